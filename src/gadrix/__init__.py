@@ -1,0 +1,1 @@
+"""Upset-hardened cells for IHP SG13G2."""
