@@ -18,10 +18,10 @@ def dice_devices():
         node, before, after = f"X{i}", f"X{(i - 2) % 4 + 1}", f"X{i % 4 + 1}"
         bitline = "D" if i % 2 else "DN"
         devices[f"MP{i}"] = ((node, before, "VDD", "VDD"), "sg13_lv_pmos", "0.3u")
-        devices[f"MN{i}"] = ((node, after, "VSS", "VSS"), "sg13_lv_nmos", "0.5u")
-        devices[f"MA{i}"] = ((node, "G", bitline, "VSS"), "sg13_lv_nmos", "0.5u")
-    devices["MPQ"] = (("Q", "X2", "VDD", "VDD"), "sg13_lv_pmos", "0.8u")
-    devices["MNQ"] = (("Q", "X2", "VSS", "VSS"), "sg13_lv_nmos", "0.5u")
+        devices[f"MN{i}"] = ((node, after, "VSS", "VSS"), "sg13_lv_nmos", "0.46u")
+        devices[f"MA{i}"] = ((node, "G", bitline, "VSS"), "sg13_lv_nmos", "0.46u")
+    devices["MPQ"] = (("Q", "X4", "VDD", "VDD"), "sg13_lv_pmos", "0.8u")
+    devices["MNQ"] = (("Q", "X4", "VSS", "VSS"), "sg13_lv_nmos", "0.5u")
     return devices
 
 

@@ -59,8 +59,8 @@ N 1220 -170 1220 -30 {lab=Q}
 N 1220 30 1220 80 {lab=VSS}
 N 1220 -200 1260 -200 {lab=VDD}
 N 1220 0 1260 0 {lab=VSS}
-N 1180 -200 1180 0 {lab=X2}
-N 1140 -100 1180 -100 {lab=X2}
+N 1180 -200 1180 0 {lab=X4}
+N 1140 -100 1180 -100 {lab=X4}
 N 1220 -100 1300 -100 {lab=Q}
 N 200 -280 260 -280 {lab=VDD}
 N 200 80 260 80 {lab=VSS}
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=N1
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -85,7 +85,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 220 0 0 {name=A1
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -101,7 +101,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=N2
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -109,7 +109,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 220 0 0 {name=A2
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=N3
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -133,7 +133,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 220 0 0 {name=A3
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -149,7 +149,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=N4
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -157,7 +157,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=A4
 l=0.13u
-w=0.5u
+w=0.46u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -223,7 +223,7 @@ C {lab_pin.sym} 900 220 0 0 {name=l35 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 -200 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 0 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1140 -100 0 0 {name=l39 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1140 -100 0 0 {name=l39 sig_type=std_logic lab=X4}
 C {lab_pin.sym} 20 -200 0 1 {name=l40 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 -160 0 1 {name=l41 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 -120 0 1 {name=l42 sig_type=std_logic lab=G}

@@ -1,0 +1,70 @@
+# gadrix: cells, views and checks
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+HOST_PYTHON ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+VENV_READY := $(VENV)/installed
+export PDK_ROOT
+export PYTHONPATH := $(CURDIR)/src
+
+CELLS := gadice_1
+PINS_gadice_1 := D:input DN:input G:input Q:output
+
+SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
+
+.PHONY: all cells views check test signoff update-views clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: cells views
+
+cells: $(SPICE) $(GDS)
+
+views: $(LEF)
+
+# python environment
+$(VENV_READY): pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet "klayout>=0.30" "pytest>=8"
+	touch $@
+
+# schematic netlists
+build/spice/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym src/gadrix/netlist.py | $(VENV_READY)
+	$(PYTHON) -m gadrix.netlist $< -o $@
+
+# layouts from the kit's PCells; the temporary folder keeps the .gds suffix that KLayout writes by
+build/gds/%.gds: cells/$$*/$$*_layout.py $(TEMPLATE_SOURCES)
+	@mkdir -p build/gds/tmp.$*
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=build/gds/tmp.$*/$*.gds
+	mv build/gds/tmp.$*/$*.gds $@
+	rmdir build/gds/tmp.$*
+
+# LEF abstracts
+build/lef/%.lef: build/gds/%.gds src/gadrix/lef.py | $(VENV_READY)
+	$(PYTHON) -m gadrix.lef $< --cell $* --pins $(PINS_$*) -o $@
+
+update-views: views
+	cp $(LEF) lef/
+
+test: | $(VENV_READY)
+	$(PYTHON) -m pytest -q
+
+signoff: cells views
+	$(SIGNOFF) run signoff/gadrix.toml
+
+check: cells views
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

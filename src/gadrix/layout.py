@@ -1,0 +1,129 @@
+"""Drawing helpers for gadrix cells: kit PCells on the row template, wires, vias and pins."""
+
+import klayout.db as kdb
+
+from gadrix.template import LAYERS, Box, Template, TemplateError
+
+CONTACT = 160
+POLY_PAD = 300
+VIA1 = 190
+METAL1_WIDTH = 160
+METAL2_WIDTH = 200
+
+# The PCells carry pin and marker shapes (S/D Metal1.pin, GatPoly.pin, a bulk
+# pin on Substrate, HeatTrans, TEXT). Once flattened into the cell they would
+# read as ports or stray layers, so they are dropped, as the kit's cells have none.
+PCELL_MARKERS = [(8, 2), (5, 2), (40, 0), (51, 0), (63, 0)]
+
+
+class CellDrawing:
+    def __init__(self, name: str, sites: int):
+        self.template = Template(sites)
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.pins: dict[str, list[Box]] = {}
+        self.labels: list[tuple[str, int, int, bool]] = []
+
+    def layer(self, name: str) -> int:
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, layer: str, left: int, bottom: int, right: int, top: int) -> None:
+        if left >= right or bottom >= top:
+            raise TemplateError(f"empty {layer} box {left} {bottom} {right} {top} in {self.name}")
+        self.cell.shapes(self.layer(layer)).insert(kdb.Box(left, bottom, right, top))
+
+    # devices
+
+    def device(self, kind: str, x: int, y: int, width_nm: int, length_nm: int = 130) -> None:
+        """Places an SG13_dev nmos or pmos with one finger, its active area's lower left at (x, y)."""
+        params = {"w": f"{width_nm / 1000:g}u", "l": f"{length_nm / 1000:g}u", "ng": "1"}
+        variant = self.layout.create_cell(kind, "SG13_dev", params)
+        if variant is None:
+            raise TemplateError("the SG13_dev PCell library is not loaded; run in KLayout with "
+                                "KLAYOUT_PATH at the kit's klayout folder")
+        self.cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(x, y)))
+
+    # wiring
+
+    def metal1(self, left, bottom, right, top):
+        self.box("Metal1", left, bottom, right, top)
+
+    def metal2(self, left, bottom, right, top):
+        self.box("Metal2", left, bottom, right, top)
+
+    def poly(self, left, bottom, right, top):
+        self.box("GatPoly", left, bottom, right, top)
+
+    def via1(self, x: int, y: int, metal1_along_x: bool = False, island: bool = False) -> None:
+        """Via1 with its Metal1 landing; the Metal2 is drawn by the caller's wire.
+
+        An island landing, on a gate contact with no other Metal1, is stretched
+        along x to the 0.09 um2 minimum area (M1.d).
+        """
+        half = VIA1 // 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        long_half, short_half = half + 50, half + 10
+        if island:
+            long_half = 215
+        if metal1_along_x or island:
+            self.metal1(x - long_half, y - short_half, x + long_half, y + short_half)
+        else:
+            self.metal1(x - short_half, y - long_half, x + short_half, y + long_half)
+
+    def poly_contact(self, x: int, y: int) -> None:
+        half = CONTACT // 2
+        pad = POLY_PAD // 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+        self.poly(x - pad, y - pad, x + pad, y + pad)
+        self.metal1(x - half - 50, y - half, x + half + 50, y + half)
+
+    def metal2_wire(self, x1: int, x2: int, y: int) -> None:
+        """Horizontal Metal2 between two via centres."""
+        left, right = sorted((x1, x2))
+        end = VIA1 // 2 + 50
+        self.metal2(left - end, y - METAL2_WIDTH // 2, right + end, y + METAL2_WIDTH // 2)
+
+    # pins and labels
+
+    def pin(self, name: str, left: int, bottom: int, right: int, top: int, x: int | None = None,
+            y: int | None = None) -> None:
+        box = Box(left, bottom, right, top)
+        self.metal1(left, bottom, right, top)
+        self.box("Metal1.pin", left, bottom, right, top)
+        self.pins.setdefault(name, []).append(box)
+        self.labels.append((name, (left + right) // 2 if x is None else x,
+                            (bottom + top) // 2 if y is None else y, True))
+
+    def net_label(self, name: str, x: int, y: int) -> None:
+        self.labels.append((name, x, y, False))
+
+    def finish(self, path: str) -> None:
+        self.template.check_pins(self.pins)
+
+        # one flat cell, so that no PCell variant name can clash with another cell's in a block GDS
+        self.cell.flatten(True)
+        for marker in PCELL_MARKERS:
+            index = self.layout.find_layer(*marker)
+            if index is not None:
+                self.cell.shapes(index).clear()
+
+        self.template.draw(self.layout, self.cell)
+        for boxes in self.pins.values():
+            for box in boxes:
+                self.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
+        text = self.layer("Metal1.text")
+        for name, x, y, _ in self.labels:
+            self.cell.shapes(text).insert(kdb.Text(name, kdb.Trans(x, y)))
+
+        for index in self.layout.layer_indexes():
+            shapes = self.cell.shapes(index)
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            merged = kdb.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(merged)
+            for label in texts:
+                shapes.insert(label)
+        self.layout.write(path)
