@@ -18,14 +18,15 @@ PINS_gadice_1 := D:input DN:input G:input Q:output
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+REPORTS := build/reports/gadice_1_spacing.txt
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views check test signoff update-views clean
+.PHONY: all cells views reports check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells views
+all: cells views reports
 
 cells: $(SPICE) $(GDS)
 
@@ -53,6 +54,14 @@ build/gds/%.gds: cells/$$*/$$*_layout.py $(TEMPLATE_SOURCES)
 build/lef/%.lef: build/gds/%.gds src/gadrix/lef.py | $(VENV_READY)
 	$(PYTHON) -m gadrix.lef $< --cell $* --pins $(PINS_$*) -o $@
 
+# quick pair spacing of the DICE nodes
+build/reports/gadice_1_spacing.txt: build/gds/gadice_1.gds src/gadrix/spacing.py | $(VENV_READY)
+	@mkdir -p $(@D)
+	$(PYTHON) -m gadrix.spacing $< --cell gadice_1 --pair X1 X3 --pair X2 X4 > $@
+	cat $@
+
+reports: $(REPORTS)
+
 update-views: views
 	cp $(LEF) lef/
 
@@ -63,8 +72,10 @@ signoff: cells views
 	$(SIGNOFF) run signoff/gadrix.toml
 
 check: cells views
-	$(MAKE) test
-	$(MAKE) signoff
+	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
+	    echo "pytest took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
+	    echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,59 @@
+# gadrix
+
+Upset-hardened standard cells for IHP SG13G2 and the 16-word by 8-bit latch-array register file built from them.
+The cells sit on the kit's 3.78 um rows and abut sg13g2_stdcell, so a block can mix them with kit logic.
+Storage is a dual interlocked storage cell (DICE), which keeps its value when any one of its four nodes is struck.
+
+The first cell is gadice_1, the DICE latch bitcell. Its four storage nodes X1 to X4 sit in four units across the
+cell, so that the diffusions of the sensitive pairs (X1 with X3, X2 with X4) are 2.68 um apart. It is 17 sites
+(8.16 um) wide, 30.845 um2. The row template is described in [doc/template.rst](doc/template.rst) and the cell in
+[doc/gadice_1.rst](doc/gadice_1.rst).
+
+| Cell | Function | State |
+|---|---|---|
+| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Verilog |
+| garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
+| garf16x8 | 16x8 register file from the cells above | not built yet |
+
+## Setting up and running
+
+On a machine with the tools listed below:
+
+    make            # schematic netlists, GDS and LEF of every cell under build/
+    make check      # pytest, then signoff run signoff/gadrix.toml
+
+`make` creates a Python environment in build/venv with KLayout's Python module and pytest.
+`make update-views` copies the LEF just written into lef/, where the committed views live.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which the project needs on the machine and does not ship. It is configured by
+signoff/gadrix.toml, which includes the locked specification signoff/gadrix.limits.toml. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also
+lists every cell, study row and fault of the request that is not built yet.
+
+## Tools taken from the machine
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, DRC and LVS decks, device models, kit cells |
+| KLayout | layout scripts with the kit's SG13_dev PCells, the kit's DRC |
+| xschem | schematics, netlisted in batch with the kit's xschemrc |
+| ngspice | simulation, through signoff now and the characteriser later |
+| Magic and netgen | extraction and LVS, through signoff |
+| OpenROAD and ORFS | the routed block, from the first slice of garf16x8 on |
+| signoff | the project's sign-off |
+
+No package stands in for one that the request names. The Python package needs KLayout's `klayout` module and pytest
+from PyPI.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/CELL/ | schematic, symbol, layout script and Verilog model of each cell |
+| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script |
+| lef/ | committed LEF abstracts, written from the GDS by `make update-views` |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | template, cells, design review table and CI budget |
+| tests/ | pytest; inputs we write are in tests/cases/ |
