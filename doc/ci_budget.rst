@@ -36,5 +36,6 @@ on this machine with all 8 cores, and again under ``taskset -c 0,1`` so that npr
      - 61 s
      - 57 min
 
-Of signoff's 41 s at 2 cores, DRC and the abutment check take most; logic at both corners takes 4 s. There is no
-characterisation, block, extraction or strike stage yet.
+signoff runs its checks in parallel. At 2 cores the abutment check ends after 40 s, DRC after 29 s and logic at
+both corners after 26 s; at 8 cores the same three end after 14, 13 and 4 s. There is no characterisation, block,
+extraction or strike stage yet.
