@@ -102,3 +102,12 @@ part and its row in signoff/pending.
      - low
      - None now; the cell meets its goal and the block still meets the stretch row on this estimate.
      - signoff goals (gadice_1.area_um2), later rates.area_ratio
+   * - G2
+     - A strike on X3 also moves Q, not only one on X4, which drives it. X3 pulled low turns on P4, which lifts X4
+       against N4 for as long as the pulse lasts. A single ngspice probe on the extracted gadice_1 (1000 fC,
+       Tr 10 ps, Tf 200 ps, D = 1) took Q down to 0.59 V at typ_1p20V_25C and to 0.01 V at slow_1p08V_125C.
+       The stored value recovered in every probe of X1 to X4 in both states.
+     - low
+     - None in the bitcell. A glitch on Q corrupts one read, not the stored word, as the plan already accepts for
+       the node that feeds Q; the output register samples once per cycle.
+     - strike study on Q and on the stored value (``study:strike``)

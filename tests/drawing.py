@@ -2,16 +2,18 @@
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-PR_BOUNDARY = (189, 4)
+from gadrix.template import LAYERS
+
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
+CONT = LAYERS["Cont"]
+METAL1 = LAYERS["Metal1"]
+METAL1_PIN = LAYERS["Metal1.pin"]
+METAL1_TEXT = LAYERS["Metal1.text"]
+METAL2 = LAYERS["Metal2"]
+PSD = LAYERS["pSD"]
+VIA1 = LAYERS["Via1"]
+PR_BOUNDARY = LAYERS["prBoundary"]
 
 
 class Sketch:

@@ -6,17 +6,19 @@ from pathlib import Path
 
 import klayout.db as db
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-PR_BOUNDARY = (189, 4)
+from gadrix.template import HEIGHT, LAYERS, SITE
 
-SITE_WIDTH_NM = 480
-SITE_HEIGHT_NM = 3780
+METAL1 = LAYERS["Metal1"]
+METAL1_PIN = LAYERS["Metal1.pin"]
+METAL1_TEXT = LAYERS["Metal1.text"]
+VIA1 = LAYERS["Via1"]
+METAL2 = LAYERS["Metal2"]
+METAL2_PIN = LAYERS["Metal2.pin"]
+METAL2_TEXT = LAYERS["Metal2.text"]
+PR_BOUNDARY = LAYERS["prBoundary"]
+
+SITE_WIDTH_NM = SITE
+SITE_HEIGHT_NM = HEIGHT
 
 DIRECTIONS = {
     "input": "INPUT",

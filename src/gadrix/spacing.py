@@ -19,10 +19,12 @@ from gadrix.lef import (
     where,
 )
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
+from gadrix.template import LAYERS
+
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
+CONT = LAYERS["Cont"]
+PSD = LAYERS["pSD"]
 
 
 class SpacingError(Exception):
