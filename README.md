@@ -5,9 +5,9 @@ The cells sit on the kit's 3.78 um rows and abut sg13g2_stdcell, so a block can 
 Storage is a dual interlocked storage cell (DICE), which keeps its value when any one of its four nodes is struck.
 
 The first cell is gadice_1, the DICE latch bitcell. Its four storage nodes X1 to X4 sit in four units across the
-cell, so that the diffusions of the sensitive pairs (X1 with X3, X2 with X4) are 2.68 um apart. It is 17 sites
-(8.16 um) wide, 30.845 um2. The row template is described in [doc/template.rst](doc/template.rst) and the cell in
-[doc/gadice_1.rst](doc/gadice_1.rst).
+cell, so that the diffusions of the sensitive pairs (X1 with X3, X2 with X4) are 2.68 um apart (`make reports`).
+It is 17 sites (8.16 um) wide, 30.845 um2 (figure gadice_1.area_um2 of `signoff run signoff/gadrix.toml`). The row
+template is described in [doc/template.rst](doc/template.rst) and the cell in [doc/gadice_1.rst](doc/gadice_1.rst).
 
 | Cell | Function | State |
 |---|---|---|
@@ -19,7 +19,7 @@ cell, so that the diffusions of the sensitive pairs (X1 with X3, X2 with X4) are
 
 On a machine with the tools listed below:
 
-    make            # schematic netlists, GDS and LEF of every cell under build/
+    make            # schematic netlists, GDS, LEF and pair-spacing report of every cell under build/
     make check      # pytest, then signoff run signoff/gadrix.toml
 
 `make` creates a Python environment in build/venv with KLayout's Python module and pytest.
