@@ -2,18 +2,8 @@
 
 import klayout.db as db
 
-from gadrix.template import LAYERS
-
-ACTIV = LAYERS["Activ"]
-GATPOLY = LAYERS["GatPoly"]
-CONT = LAYERS["Cont"]
-METAL1 = LAYERS["Metal1"]
-METAL1_PIN = LAYERS["Metal1.pin"]
-METAL1_TEXT = LAYERS["Metal1.text"]
-METAL2 = LAYERS["Metal2"]
-PSD = LAYERS["pSD"]
-VIA1 = LAYERS["Via1"]
-PR_BOUNDARY = LAYERS["prBoundary"]
+from gadrix.lef import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY, VIA1  # noqa: F401
+from gadrix.spacing import ACTIV, CONT, GATPOLY, PSD  # noqa: F401
 
 
 class Sketch:
