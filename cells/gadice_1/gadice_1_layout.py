@@ -30,10 +30,10 @@ DN_TRACK = 3200
 # Each storage node is a unit: access device, node, split gate, supply.
 # Units 1 and 3 read D from their left end; 2 and 4 are mirrored and read DN at their right end.
 UNITS = {
-    "X1": {"origin": 730, "mirrored": False, "data": "D"},
-    "X2": {"origin": 2260, "mirrored": True, "data": "DN"},
-    "X3": {"origin": 3790, "mirrored": False, "data": "D"},
-    "X4": {"origin": 5320, "mirrored": True, "data": "DN"},
+    "X1": {"origin": 730, "mirrored": False},
+    "X2": {"origin": 2260, "mirrored": True},
+    "X3": {"origin": 3790, "mirrored": False},
+    "X4": {"origin": 5320, "mirrored": True},
 }
 INVERTER = 7020
 PITCH = 510
@@ -136,11 +136,10 @@ def draw(output):
 
     # data lines
     d_left, d_right = cols["X1"]["data"], cols["X3"]["data"]
-    cell.pin("D", 815, 735, 1105, 945, 960, D_TRACK)
+    cell.pin("D", d_left - 65, 735, 1105, 945, 960, D_TRACK)
     cell.via1(960, D_TRACK, metal1_along_x=True)
     cell.via1(d_right, D_TRACK, metal1_along_x=True)
     cell.metal2_wire(960, d_right, D_TRACK)
-    assert d_left - 80 <= 815
 
     dn_left, dn_right = cols["X2"]["data"], cols["X4"]["data"]
     for x in (dn_left, dn_right):

@@ -2,18 +2,15 @@
 
 import klayout.db as kdb
 
-from gadrix.template import LAYERS, Box, Template, TemplateError
+from gadrix.template import CONTACT, LAYERS, VIA1, Box, Template, TemplateError
 
-CONTACT = 160
 POLY_PAD = 300
-VIA1 = 190
-METAL1_WIDTH = 160
 METAL2_WIDTH = 200
 
 # The PCells carry pin and marker shapes (S/D Metal1.pin, GatPoly.pin, a bulk
 # pin on Substrate, HeatTrans, TEXT). Once flattened into the cell they would
 # read as ports or stray layers, so they are dropped, as the kit's cells have none.
-PCELL_MARKERS = [(8, 2), (5, 2), (40, 0), (51, 0), (63, 0)]
+PCELL_MARKERS = [LAYERS["Metal1.pin"], (5, 2), (40, 0), (51, 0), (63, 0)]
 
 
 class CellDrawing:
@@ -25,7 +22,7 @@ class CellDrawing:
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.pins: dict[str, list[Box]] = {}
-        self.labels: list[tuple[str, int, int, bool]] = []
+        self.labels: list[tuple[str, int, int]] = []
 
     def layer(self, name: str) -> int:
         return self.layout.layer(*LAYERS[name])
@@ -95,10 +92,10 @@ class CellDrawing:
         self.box("Metal1.pin", left, bottom, right, top)
         self.pins.setdefault(name, []).append(box)
         self.labels.append((name, (left + right) // 2 if x is None else x,
-                            (bottom + top) // 2 if y is None else y, True))
+                            (bottom + top) // 2 if y is None else y))
 
     def net_label(self, name: str, x: int, y: int) -> None:
-        self.labels.append((name, x, y, False))
+        self.labels.append((name, x, y))
 
     def finish(self, path: str) -> None:
         self.template.check_pins(self.pins)
@@ -115,7 +112,7 @@ class CellDrawing:
             for box in boxes:
                 self.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
         text = self.layer("Metal1.text")
-        for name, x, y, _ in self.labels:
+        for name, x, y in self.labels:
             self.cell.shapes(text).insert(kdb.Text(name, kdb.Trans(x, y)))
 
         for index in self.layout.layer_indexes():
