@@ -3,7 +3,7 @@ Design review
 
 This is the project's review table. Each row is a fault that a review showed with a failing case, the fix or the
 reason for none, and the test or run that covers it. Rows R1 to R7 come from the first review of the plan, C1 to
-C3 from the second, and rows from later work follow. Where the covering part is not built yet, the row names that
+C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, and G rows from our own work on the cells. Where the covering part is not built yet, the row names that
 part and its row in signoff/pending.
 
 .. list-table::
@@ -75,17 +75,20 @@ part and its row in signoff/pending.
        0.78 ns passes at a ratio of 0.79, yet with 0.10 ns insertion and the same setup the period is
        0.78 + 0.12 - 0.10 = 0.80 ns, 8% slower. The arithmetic holds for the plan; nothing was simulated.
      - high
-     - Project row read_period_ratio in signoff/gadrix.toml: shortest period at which RD captures correctly, RA
-       timed from the CLK port edge, garf16x8 over garf16x8_flops, at most 0.99. read_access_ratio stays.
-     - rates bench (``gadrix:spec:read_period_ratio``)
+     - The specification now locks read_period_ratio at most 0.99: the shortest period at which RD captures
+       correctly with RA launched at the CLK port edge, garf16x8 over garf16x8_flops. read_access_ratio stays.
+       The gadicef_1 setup is budgeted at 0.12 ns or less.
+     - locked row read_period_ratio on the rates bench (``gadrix:spec:read_period_ratio``)
    * - C2
      - The write-period bench never switches WE, so the path through the voter and the decode to gawlg_1 is not
        timed. At 0.60 ns a write to word 3 followed by WE low and WA = 7 can leave the old enable at word 7's gate
        when CLK rises. The plan's bench alternates writes only, so the case holds; nothing was simulated.
      - high
-     - In both blocks' period search, idle cycles with WE low and WA and WD changed sit between writes. Each single
-       write must land and the words addressed in idle cycles must keep their values.
-     - rates bench (``study:rates``), rule in doc/register_file.rst
+     - The locked row write_period_ratio now names the write sequence. Between writes there are idle cycles with
+       WE low while WA and WD change; each single write must land and the words addressed in idle cycles must
+       keep their values. The write budget times WE through the voter and decode.
+     - locked row write_period_ratio on the rates bench (``gadrix:spec:write_period_ratio``), sequence in
+       doc/register_file.rst
    * - C3
      - The baseline that sets the read and write limits is swept only after the cells are finished. A 10% faster
        baseline read breaks the 0.71 ns read budget, and 5% on writes breaks 0.60 ns, after the tree, drivers and
@@ -94,6 +97,70 @@ part and its row in signoff/pending.
      - garf16x8_flops, which needs kit cells only, is swept and extracted before the garbuf step, and the read and
        write budgets are set from its figures at both corners.
      - ``garf16x8_flops:block``, order in doc/register_file.rst
+   * - D1
+     - The rate benches do not fit in CI. Eight worst RA changes, runs at the committed period and one step below,
+       and slow runs 1.6 times longer give the baseline 93 simulated ns, about 14.7 minutes at 2 cores against
+       7.5, and both blocks 22.4 minutes against 15, so CI reaches about 64 minutes before extraction slows the
+       runs further. Arithmetic on the plan's figures.
+     - high
+     - The baseline step measures seconds per simulated ns on the extracted netlist at both corners and the CI
+       table is rebalanced from it before the garbuf step. Read access comes from the committed-period read run
+       and clock charge from quiet cycles in a write run. A stage that still does not fit is a pending row.
+     - stage times in doc/ci_budget.rst, measured with ``garf16x8_flops:block`` and ``study:rates``
+   * - D2
+     - The write sequence moved all three WE copies together, so the voter was never timed with one copy
+       disagreeing. With kit gates wired as gavote_1, one copy held adds 24 ps rising at typical and 38 ps at
+       slow. A single write after idle with one copy held low can then be lost at a period that passed, and with
+       one copy held high the overwrite of C2 comes back.
+     - high
+     - The locked write sequence adds a single write after idle with one copy held low and an idle cycle after a
+       write with one copy held high, each copy in turn, in both blocks.
+     - locked row write_period_ratio (``gadrix:spec:write_period_ratio``, ``study:rates``)
+   * - D3
+     - A 10 ps period grid cannot resolve read_period_ratio at 0.99. The plan gives 0.73 / 0.74 = 0.9865, 2.6 ps of
+       margin, and reported periods of 0.73 and 0.74 ns cover true ratios from 0.973 to 1.000.
+     - medium
+     - Each period is bisected offline to a stated step of at most 2 ps. CI runs the committed period and one
+       step below, and each ratio is garf16x8's period over the baseline's less one step, so rounding can only
+       make a row stricter.
+     - locked rows read_period_ratio and write_period_ratio (``gadrix:spec:read_period_ratio``,
+       ``gadrix:spec:write_period_ratio``)
+   * - D4
+     - The baseline's clock target was coarse and never rechecked. With 50 ps steps and repair that reaches
+       0.66 ns the sweep commits 0.70 ns, and a garf16x8 at 0.69 ns passes at 0.986 while it is 4.5% slower than
+       the baseline the flow can build. A later flow or kit change could leave the target loose or failing.
+     - medium
+     - The sweep steps down in 10 ps after the 50 ps pass and records the flow and kit versions. CI fails when the
+       committed target does not close, when its worst setup slack is 10 ps or more, or when the versions differ.
+     - baseline build in CI (``garf16x8_flops:block``)
+   * - D5
+     - clock_cap_ratio moves with the stored words. From the kit's Liberty, sg13g2_dfrbpq_1 switches 21.8 fF of
+       clock energy holding 1 and 14.5 fF holding 0, so 136 flops swing the baseline by about 1,000 fF. A hand sum
+       of pins, buffers and wire covers only 22% to 30% of the figure.
+     - low (stretch row)
+     - The words are preloaded all zeros and then all ones, and the row takes garf16x8's larger figure over the
+       baseline's smaller. The hand sum adds each flop's and clock buffer's Liberty clock internal energy.
+     - stretch row clock_cap_ratio and its hand-sum test (``study:rates``)
+   * - E1
+     - Q of gadice_1, an inverter on X4, moves past half the supply at 100 fC on X4 in both states and on X1 holding
+       0, at both corners, and at 300 fC on X3 holding 1 at slow, while the stored value holds at 1000 fC. A strike
+       during a read hands gadicef_1 a wrong bit at charges where an unhardened latch also fails.
+     - high
+     - Q from a C-element of X2 and X4 with the inverter's widths, inside the 17 sites. The review simulated it on
+       the extracted cell and saw no single-node strike up to 1000 fC move Q by more than 0.11 V at either corner.
+       Q delay after a write grows from 89/140 ps to 128/177 ps into 5 fF at typical.
+     - stretch row dice_read_disturb_qcrit on seu_gadice_1 (``gadice_1:read_output``,
+       ``gadrix:spec:dice_single_node_qcrit``)
+   * - E2
+     - A read in the cycle after a write to the same word must return the new word, as the baseline's does. In
+       garf16x8 the word is written in the high phase after the edge, so edge to word line, DICE write, Q,
+       garbuf_1, garbuf_2 and gadicef_1 setup (0.91 ns on the budgets) must fit in one period of 0.60 to 0.73 ns,
+       and it does not.
+     - high
+     - A write-through path in the garbuf step: the last write's address and data are held in kit flops, compared
+       with RA, and selected into gadicef_1 by a kit mux2. The read sequence of the rate bench reads each word in
+       the cycle after it was written, in both blocks.
+     - locked row read_period_ratio (``garf16x8:write_through``, ``gadrix:spec:read_period_ratio``)
    * - G1
      - gadice_1 came out at 17 sites, 30.845 um2, against the 26 um2 that the area budget assumed. 128 bitcells
        then take about 3,950 um2 instead of 3,330, and the block budget rises from 6,920 to about 7,540 um2, an
@@ -108,6 +175,6 @@ part and its row in signoff/pending.
        Tr 10 ps, Tf 200 ps, D = 1) took Q down to 0.59 V at typ_1p20V_25C and to 0.01 V at slow_1p08V_125C.
        The stored value recovered in every probe of X1 to X4 in both states.
      - low
-     - None in the bitcell. A glitch on Q corrupts one read, not the stored word, as the plan already accepts for
-       the node that feeds Q; the output register samples once per cycle.
-     - strike study on Q and on the stored value (``study:strike``)
+     - None in the bitcell at first, because a glitch on Q corrupts one read and not the stored word. The fourth
+       review (E1) measured the same weakness from 100 fC and the plan now takes Q from a C-element of X2 and X4.
+     - as E1 (``gadice_1:read_output``, ``study:strike``)

@@ -8,6 +8,10 @@ cannot flip the cell, because each node is held by two neighbours; nodes X1 and 
 together. While G is high, four NMOS access devices write D into X1 and X3 and DN into X2 and X4. Q is X4
 inverted, so Q = D.
 
+Note that the stored value rides through a single-node strike but Q does not yet: a strike of 100 fC on X4 moves Q
+past half the supply (design review E1). Q is to come from a C-element of X2 and X4, which changes only when both
+complement nodes change. Until then the item stays in signoff/pending as ``gadice_1:read_output``.
+
 .. list-table:: Ports
    :header-rows: 1
 

@@ -13,13 +13,77 @@ garf16x8_flops needs kit cells only. It is swept to the shortest clock that its 
 the read drivers are designed, and the read and write budgets of garf16x8 are set from its measured figures at
 typ_1p20V_25C and slow_1p08V_125C.
 
+The sweep steps the clock target down from 1.0 ns in 50 ps until two targets fail, then in 10 ps from the last
+one that closed, and records the flow and kit versions beside its table. The shortest target that closes with no
+violation is committed and CI builds only that one. CI fails when it no longer closes, when its worst setup slack
+is 10 ps or more (the target is loose), or when the installed flow or kit differs from the table.
+
 Rate bench
 ----------
 
-The read figures are taken in one transient with the words preloaded. Besides read_access_ratio (RA at 50% to the
-output register's D at 50%), the bench prints read_period_ratio: the shortest clock period at which RD captures
-correctly, with RA launched from the CLK port edge, so that clock insertion and setup count as they do for writes.
+Both blocks are extracted and simulated in ngspice with the same input drivers and 10 fF on every output. The
+rate bench prints the figures below at typ_1p20V_25C and slow_1p08V_125C, and every figure is taken on the same
+sequences in garf16x8 and garf16x8_flops.
 
-The write period is searched on a grid of periods in parallel, in both blocks alike. Between writes there are
-idle cycles in which WE is low and WA and WD change. A period passes only when every single write lands and every
-word addressed during an idle cycle keeps its value. The words are read back afterwards at a fixed slow clock.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - read access
+     - RA at 50% to the output register's D at 50%, worst over the address and data changes that OpenSTA names
+       as worst on the routed block, taken from the read run at the committed period
+   * - read period
+     - shortest clock at which RD captures correctly on the read sequence, with RA launched at the CLK port edge,
+       so that clock insertion and setup count
+   * - write period
+     - shortest clock, port edge to correct capture, at which the write sequence passes
+   * - clock capacitance
+     - charge drawn from VDD in one cycle with only CLK moving, divided by VDD
+   * - rates in MHz
+     - the inverse of each period
+
+Read sequence
+~~~~~~~~~~~~~
+
+The words are preloaded and read in one transient. Besides the worst address changes, the sequence writes each
+word and reads it in the very next cycle, and that read must return the new value. The baseline does this because
+its flops update at the edge that ends the write cycle. garf16x8 writes the word during the high phase after that
+edge, so it needs a write-through path (the last write's address and data held in kit flops, compared with RA and
+selected into gadicef_1 by a kit mux2). A block without it fails the read sequence at any period that beats the
+baseline.
+
+Write sequence
+~~~~~~~~~~~~~~
+
+The write sequence holds:
+
+* writes to two words with opposite data, back to back;
+* single writes after idle cycles;
+* idle cycles in which WE is low while WA and WD change;
+* each of the above with one WE copy held against the other two, each copy in turn (held low for a write, held
+  high for an idle cycle), because the voter is slower when one copy disagrees.
+
+A period passes only when every write lands and every word addressed during an idle cycle keeps its value. The
+words are checked afterwards on the storage cells' outputs, or read back at a fixed slow clock, so the read path
+cannot limit the write period.
+
+Periods and ratios
+~~~~~~~~~~~~~~~~~~
+
+Each period is found offline by bisection to a step of at most 2 ps, and the period and its step are committed.
+CI runs each block at its committed period and one step below, and fails when the first no longer passes or the
+second passes too. A ratio is garf16x8's period over the baseline's period less one step, so rounding can only make
+the row stricter. For example, with a 2 ps step, garf16x8 at 0.730 ns and the baseline at 0.740 ns give
+0.730 / 0.738 = 0.989.
+
+Clock capacitance
+~~~~~~~~~~~~~~~~~
+
+Two quiet cycles are added to a write run, with every input but CLK held still. The charge drawn from VDD over one
+of them, divided by VDD, is the capacitance that the clock switches. It is taken with the words preloaded all zeros
+and again all ones, because a flop's clock energy moves with the value it holds (sg13g2_dfrbpq_1 switches 21.8 fF
+holding 1 and 14.5 fF holding 0 by its Liberty). The row takes garf16x8's larger figure over the baseline's
+smaller one. Note that the CLK port of a block with a clock tree sees only the root buffer, so the pin capacitance
+says little. A hand sum of pin, buffer and wire capacitance with each flop's and clock buffer's Liberty clock
+internal energy checks the figure once.
