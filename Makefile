@@ -15,14 +15,25 @@ export PYTHONPATH := $(CURDIR)/src
 CELLS := gadice_1
 PINS_gadice_1 := D:input DN:input G:input Q:output
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := typ_1p20V_25C
+
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/gadrix_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 REPORTS := build/reports/gadice_1_spacing.txt
+
+# both corners are characterised at once under make -j, so each takes half the cores
+JOBS := $(shell nproc)
+WORKERS := $(shell echo $$(( $(JOBS) / 2 > 0 ? $(JOBS) / 2 : 1 )))
+CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views reports check test signoff update-views clean
+.PHONY: all cells views liberty reports check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -30,13 +41,15 @@ all: cells views reports
 
 cells: $(SPICE) $(GDS)
 
-views: $(LEF)
+views: $(LEF) $(LIBERTY) $(VERILOG)
+
+liberty: $(LIBERTY)
 
 # python environment
 $(VENV_READY): pyproject.toml
 	$(HOST_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet "klayout>=0.30" "pytest>=8"
+	$(PYTHON) -m pip install --quiet "klayout>=0.30" "numpy>=1.24" "pytest>=8"
 	touch $@
 
 # schematic netlists
@@ -54,6 +67,18 @@ build/gds/%.gds: cells/$$*/$$*_layout.py $(TEMPLATE_SOURCES)
 build/lef/%.lef: build/gds/%.gds src/gadrix/lef.py | $(VENV_READY)
 	$(PYTHON) -m gadrix.lef $< --cell $* --pins $(PINS_$*) -o $@
 
+# netlists with parasitics, the ones that signoff simulates
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/gadrix.toml
+	$(SIGNOFF) extract signoff/gadrix.toml $*
+
+# Liberty from our own ngspice runs on the extracted netlists
+build/lib/gadrix_%.lib: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/characterise.toml) $(CHARACTERISER) | $(VENV_READY)
+	$(PYTHON) -m gadrix.characterise $(CELLS) --corner $* --library gadrix_$* --lef build/lef --workers $(WORKERS) -o $@
+
+# Verilog with delays from the typical Liberty
+build/verilog/%.v: cells/$$*/$$*.v build/lib/gadrix_$(TYPICAL).lib src/gadrix/specify.py src/gadrix/liberty.py | $(VENV_READY)
+	$(PYTHON) -m gadrix.specify --liberty build/lib/gadrix_$(TYPICAL).lib --cell $* --model $< -o $@
+
 # quick pair spacing of the DICE nodes
 build/reports/gadice_1_spacing.txt: build/gds/gadice_1.gds src/gadrix/spacing.py | $(VENV_READY)
 	@mkdir -p $(@D)
@@ -64,6 +89,8 @@ reports: $(REPORTS)
 
 update-views: views
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 test: | $(VENV_READY)
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,1 @@
+"""Cell characterisation with ngspice for the gadrix Liberty files."""

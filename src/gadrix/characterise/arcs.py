@@ -1,0 +1,558 @@
+"""Delay, slew, constraint, capacitance, energy and leakage measurements of one cell."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .bench import Bench, Stimulus, internal_nets, ramp
+from .cells import CellSpec, evaluate, side_states, with_complements
+from .ngspice import Point, run_op
+from .search import bisect
+from .waves import MeasureError, crossing, delay, integral, level_at, slew
+
+NS = 1e-9
+PF = 1e-12
+SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
+QUIET = 0.5 * NS
+SUPPLY = "i(vsupply)"
+
+
+class ArcError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+    def worst(self, other: "Table") -> "Table":
+        """Entry by entry the larger of two tables on the same grid."""
+        if (self.index_1, self.index_2) != (other.index_1, other.index_2):
+            raise ArcError("tables on different grids cannot be merged")
+        values = [[max(a, b) for a, b in zip(row, other_row)] for row, other_row in zip(self.values, other.values)]
+        return Table(self.index_1, self.index_2, values)
+
+
+@dataclass
+class Timing:
+    pin: str
+    related: str
+    timing_type: str
+    sense: str = ""
+    when: str = ""
+    tables: dict[str, Table] = field(default_factory=dict)
+
+
+@dataclass
+class Power:
+    pin: str
+    related: str = ""
+    when: str = ""
+    rise: Table | float = 0.0
+    fall: Table | float = 0.0
+
+
+@dataclass
+class Capacitance:
+    rise: float
+    fall: float
+
+    @property
+    def value(self) -> float:
+        return max(self.rise, self.fall)
+
+
+@dataclass
+class Results:
+    timings: list[Timing] = field(default_factory=list)
+    powers: list[Power] = field(default_factory=list)
+    capacitances: dict[str, Capacitance] = field(default_factory=dict)
+    leakages: list[tuple[str, float]] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+
+
+def ramp_time(slew_ns: float) -> float:
+    return slew_ns * NS / SLEW_SPAN
+
+
+def settle_time(load_pf: float, vdd: float) -> float:
+    # generous, since a run that has not settled fails its final-level check
+    return (0.6 + 20.0 * load_pf) * NS * (1.2 / vdd) ** 2
+
+
+# Pass or fail runs take a longer step. A looser current tolerance avoids 'timestep too small' where a
+# fast data edge meets the closing gate; delays, energies and leakage keep the defaults.
+SEARCH_SETTINGS = {"step": 40e-12, "options": ["abstol=1e-10"]}
+
+
+def vector(pin: str) -> str:
+    return f"v({pin.lower()})"
+
+
+def check_level(waves, pin: str, at: float, level: int, vdd: float, what: str) -> None:
+    value = level_at(waves.time, waves[vector(pin)], at)
+    if abs(value - level * vdd) > 0.1 * vdd:
+        raise ArcError(f"{what}: {pin} is {value:.3f} V at {at / NS:.3f} ns, not {level}")
+
+
+def supply_energy(waves, vdd: float, start: float, stop: float) -> float:
+    return -vdd * integral(waves.time, waves[SUPPLY], start, stop)
+
+
+def static_power(waves, vdd: float, at: float) -> float:
+    return -vdd * level_at(waves.time, waves[SUPPLY], at)
+
+
+def leakage_power(bench: Bench, spec: CellSpec, states: dict) -> dict[str, float]:
+    """Static power from every source, supply and inputs alike, in each state at its operating point.
+
+    The nodes start from the levels that the quiet sequence reached, so that a storage cell settles in
+    the state that was written rather than in whichever one the solver finds first.
+    """
+    vdd = bench.corner.vdd
+    circuit, figures = [], {}
+    for number, (condition, (inputs, levels)) in enumerate(sorted(states.items())):
+        circuit.append(f".subckt state{number}")
+        ports = ["vdd_cell" if port == "VDD" else "0" if port == "VSS" else port.lower() for port in bench.ports]
+        circuit += [f"Xdut {' '.join(ports)} {spec.name}", "Vsupply vdd_cell 0 'vdd'"]
+        total = [f"-{vdd:g}*i(v.x{number}.vsupply)"]
+        for pin, level in inputs.items():
+            circuit.append(f"Vin_{pin.lower()} {pin.lower()} 0 {level * vdd:g}")
+            total.append(f"-{level * vdd:g}*i(v.x{number}.vin_{pin.lower()})")
+        circuit += [".ends", f"X{number} state{number}"]
+        for name, value in levels.items():
+            node = name[2:-1]
+            circuit.append(f".nodeset v(x{number}.{node})={value:.6g}")
+        figures[f"leak{number}"] = " ".join(total)
+    values = run_op(bench.work / bench.corner.name / "leakage", bench.corner, [bench.netlist], circuit, figures,
+                    title=f"{spec.name} leakage at {bench.corner.name}")
+    bench.runs += 1
+    return {condition: values[f"leak{number}"] for number, condition in enumerate(sorted(states))}
+
+
+def when_of(spec: CellSpec, values: dict[str, int]) -> str:
+    terms = [pin if values[pin] else f"!{pin}" for pin in spec.inputs + spec.outputs
+             if pin in values and pin not in spec.complements and pin not in spec.ties]
+    return "&".join(terms)
+
+
+# output arcs from a data input, with the other inputs held
+
+
+def data_arc(bench: Bench, spec: CellSpec, pin: str, output: str, held: dict[str, int], positive: bool,
+             name: str) -> tuple[dict[str, Table], Power]:
+    vdd = bench.corner.vdd
+    stimulus = Stimulus({**held, **spec.ties, pin: 0})
+    stimulus.add(pin, 1, "t_up")
+    stimulus.add(pin, 0, "t_down")
+    defaults = {ramp(pin): 1e-10, "cl": 1e-15, "t_up": 1e-9, "t_down": 3e-9}
+    circuit = bench.circuit(stimulus, {output: "cl"}, defaults)
+
+    grid = [(slew_ns, load_pf) for slew_ns in spec.slews for load_pf in spec.loads]
+    points = []
+    for slew_ns, load_pf in grid:
+        width = ramp_time(slew_ns)
+        settle = settle_time(load_pf, vdd) + width
+        up = QUIET + width
+        down = up + settle
+        points.append(Point({ramp(pin): width, "cl": load_pf * PF, "t_up": up, "t_down": down}, down + settle))
+    runs = bench.simulate(name, circuit, points, [vector(pin), vector(output), SUPPLY])
+
+    rows = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise", "fall")}
+    for (slew_ns, load_pf), point, waves in zip(grid, points, runs):
+        width = point.params[ramp(pin)]
+        up, down, stop = point.params["t_up"], point.params["t_down"], point.stop
+        what = f"{spec.name} {pin} to {output} at {slew_ns} ns, {load_pf} pF"
+        check_level(waves, output, up - width, 0 if positive else 1, vdd, what)
+        check_level(waves, output, down - width, 1 if positive else 0, vdd, what)
+        check_level(waves, output, stop, 0 if positive else 1, vdd, what)
+        try:
+            first = delay(waves.time, waves[vector(pin)], waves[vector(output)], vdd, True, positive, up - width)
+            second = delay(waves.time, waves[vector(pin)], waves[vector(output)], vdd, False, not positive,
+                           down - width)
+            first_slew = slew(waves.time, waves[vector(output)], vdd, positive, up - width)
+            second_slew = slew(waves.time, waves[vector(output)], vdd, not positive, down - width)
+        except MeasureError as error:
+            raise ArcError(f"{what}: {error}") from None
+
+        load_energy = load_pf * PF * vdd ** 2
+        first_energy = supply_energy(waves, vdd, up - width, down - width)
+        first_energy -= static_power(waves, vdd, up - width) * (down - up)
+        second_energy = supply_energy(waves, vdd, down - width, stop)
+        second_energy -= static_power(waves, vdd, down - width) * (stop - down + width)
+        if positive:
+            rise, fall = first, second
+            rise_slew, fall_slew = first_slew, second_slew
+            rise_energy, fall_energy = first_energy - load_energy, second_energy
+        else:
+            rise, fall = second, first
+            rise_slew, fall_slew = second_slew, first_slew
+            rise_energy, fall_energy = second_energy - load_energy, first_energy
+        rows["cell_rise"].append(rise / NS)
+        rows["cell_fall"].append(fall / NS)
+        rows["rise_transition"].append(rise_slew / NS)
+        rows["fall_transition"].append(fall_slew / NS)
+        rows["rise"].append(rise_energy / PF)
+        rows["fall"].append(fall_energy / PF)
+
+    tables = {key: table(spec, values) for key, values in rows.items()}
+    power = Power(output, pin, rise=tables.pop("rise"), fall=tables.pop("fall"))
+    return tables, power
+
+
+def table(spec: CellSpec, flat: list[float]) -> Table:
+    width = len(spec.loads)
+    return Table(list(spec.slews), list(spec.loads),
+                 [flat[row * width:(row + 1) * width] for row in range(len(spec.slews))])
+
+
+def combinational(bench: Bench, spec: CellSpec, results: Results) -> None:
+    for output in spec.outputs:
+        for pin in spec.driven:
+            merged: dict[str, Table] = {}
+            merged_power: Power | None = None
+            senses = set()
+            for number, (held, positive) in enumerate(side_states(spec, output, pin)):
+                tables, power = data_arc(bench, spec, pin, output, held, positive,
+                                         f"{pin.lower()}_{output.lower()}_{number}")
+                merged = merge_tables(merged, tables)
+                merged_power = power if merged_power is None else Power(
+                    output, pin, rise=power.rise.worst(merged_power.rise), fall=power.fall.worst(merged_power.fall))
+                senses.add(positive)
+            if not merged:
+                continue
+            sense = "non_unate" if len(senses) > 1 else "positive_unate" if senses == {True} else "negative_unate"
+            results.timings.append(Timing(output, pin, "combinational", sense, tables=merged))
+            results.powers.append(merged_power)
+
+
+def merge_tables(kept: dict[str, Table], new: dict[str, Table]) -> dict[str, Table]:
+    """Keep the slower side state entry by entry, whichever came first."""
+    if not kept:
+        return dict(new)
+    if set(kept) != set(new):
+        raise ArcError("side states gave different tables")
+    return {key: kept[key].worst(new[key]) for key in kept}
+
+
+# sequential cells: the gate or clock edge that passes data, and the edge that closes
+
+
+def sequential_pins(spec: CellSpec) -> tuple[str, int]:
+    """The control pin and the level at which the cell is open (latch) or idles (flop)."""
+    if spec.kind == "latch":
+        return spec.enable, 1
+    return spec.clock, 0
+
+
+def edge_arc(bench: Bench, spec: CellSpec, results: Results) -> None:
+    vdd = bench.corner.vdd
+    control, open_level = sequential_pins(spec)
+    data, output = spec.data, spec.output
+    stimulus = Stimulus({**spec.ties, data: 0, control: 1})
+    # a latch starts open and a flop takes a first edge at t_a, so both hold 0 before the first measured edge
+    stimulus.add(control, 0, "t_a")
+    stimulus.add(data, 1, "t_b")
+    stimulus.add(control, 1, "t_c")
+    stimulus.add(control, 0, "t_d")
+    stimulus.add(data, 0, "t_e")
+    stimulus.add(control, 1, "t_f")
+    if spec.kind == "flop":
+        stimulus.initial[control] = 0
+        stimulus.edges.insert(0, type(stimulus.edges[0])(control, 1, "t_0"))
+    defaults = {ramp(control): 1e-10, ramp(data): 5e-11 / SLEW_SPAN, "cl": 1e-15}
+    defaults |= {f"t_{name}": float(number) * 1e-9 for number, name in enumerate("0abcdef")}
+    circuit = bench.circuit(stimulus, {output: "cl"}, defaults)
+
+    data_ramp = defaults[ramp(data)]
+    grid = [(slew_ns, load_pf) for slew_ns in spec.slews for load_pf in spec.loads]
+    points = []
+    for slew_ns, load_pf in grid:
+        width = ramp_time(slew_ns)
+        settle = settle_time(load_pf, vdd) + width
+        times = {"t_0": QUIET + width}
+        times["t_a"] = times["t_0"] + width + settle
+        times["t_b"] = times["t_a"] + width + data_ramp + QUIET
+        times["t_c"] = times["t_b"] + width + data_ramp + QUIET
+        times["t_d"] = times["t_c"] + settle
+        times["t_e"] = times["t_d"] + width + data_ramp + QUIET
+        times["t_f"] = times["t_e"] + width + data_ramp + QUIET
+        points.append(Point({ramp(control): width, "cl": load_pf * PF, **times}, times["t_f"] + settle))
+    runs = bench.simulate("edge", circuit, points, [vector(control), vector(output), SUPPLY])
+
+    rows = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise", "fall")}
+    for (slew_ns, load_pf), point, waves in zip(grid, points, runs):
+        width = point.params[ramp(control)]
+        times = point.params
+        what = f"{spec.name} {control} to {output} at {slew_ns} ns, {load_pf} pF"
+        check_level(waves, output, times["t_c"] - width, 0, vdd, what)
+        check_level(waves, output, times["t_d"] - width / 2, 1, vdd, what)
+        check_level(waves, output, times["t_f"] - width, 1, vdd, what)
+        check_level(waves, output, point.stop, 0, vdd, what)
+        try:
+            rise = delay(waves.time, waves[vector(control)], waves[vector(output)], vdd, True, True,
+                         times["t_c"] - width)
+            fall = delay(waves.time, waves[vector(control)], waves[vector(output)], vdd, True, False,
+                         times["t_f"] - width)
+            rise_slew = slew(waves.time, waves[vector(output)], vdd, True, times["t_c"] - width)
+            fall_slew = slew(waves.time, waves[vector(output)], vdd, False, times["t_f"] - width)
+        except MeasureError as error:
+            raise ArcError(f"{what}: {error}") from None
+        load_energy = load_pf * PF * vdd ** 2
+        rise_start, fall_start = times["t_c"] - width, times["t_f"] - width
+        rise_energy = supply_energy(waves, vdd, rise_start, times["t_d"] - width)
+        rise_energy -= static_power(waves, vdd, rise_start) * (times["t_d"] - times["t_c"]) + load_energy
+        fall_energy = supply_energy(waves, vdd, fall_start, point.stop)
+        fall_energy -= static_power(waves, vdd, fall_start) * (point.stop - fall_start)
+        rows["cell_rise"].append(rise / NS)
+        rows["cell_fall"].append(fall / NS)
+        rows["rise_transition"].append(rise_slew / NS)
+        rows["fall_transition"].append(fall_slew / NS)
+        rows["rise"].append(rise_energy / PF)
+        rows["fall"].append(fall_energy / PF)
+
+    tables = {key: table(spec, values) for key, values in rows.items()}
+    power = Power(output, control, rise=tables.pop("rise"), fall=tables.pop("fall"))
+    results.timings.append(Timing(output, control, "rising_edge", "non_unate", tables=tables))
+    results.powers.append(power)
+
+
+def latch_data_arc(bench: Bench, spec: CellSpec, results: Results) -> None:
+    held = {spec.enable: 1}
+    tables, power = data_arc(bench, spec, spec.data, spec.output, held, True, "data")
+    results.timings.append(Timing(spec.output, spec.data, "combinational", "positive_unate", tables=tables))
+    results.powers.append(power)
+
+
+# setup and hold against the closing edge
+
+
+@dataclass(frozen=True)
+class Check:
+    kind: str          # setup or hold
+    rising: bool       # the data edge
+    data_slew: float   # ns
+    control_slew: float
+
+
+def constraint_stimulus(spec: CellSpec, check: Check) -> Stimulus:
+    control, open_level = sequential_pins(spec)
+    data = spec.data
+    new = 1 if check.rising else 0
+    if spec.kind == "latch":
+        # open with the old value, data moves around the closing (falling) edge
+        stimulus = Stimulus({**spec.ties, data: 1 - new, control: 1})
+        events = [(data, new, "t_data"), (control, 0, "t_close")]
+    else:
+        # a first edge stores the opposite of what the measured edge must take
+        captured = new if check.kind == "setup" else 1 - new
+        stimulus = Stimulus({**spec.ties, data: 1 - captured, control: 0})
+        events = [(control, 1, "t_first"), (control, 0, "t_low")]
+        if check.kind == "setup":
+            events += [(data, new, "t_data"), (control, 1, "t_close")]
+        else:
+            events += [(data, 1 - new, "t_ready"), (control, 1, "t_close"), (data, new, "t_data")]
+    for pin, level, time in events:
+        stimulus.add(pin, level, time)
+    return stimulus
+
+
+def expected(spec: CellSpec, check: Check) -> int:
+    new = 1 if check.rising else 0
+    return new if check.kind == "setup" else 1 - new
+
+
+def constraints(bench: Bench, spec: CellSpec, results: Results) -> None:
+    control, _ = sequential_pins(spec)
+    checks = [Check(kind, rising, data_slew, control_slew)
+              for kind in ("setup", "hold") for rising in (True, False)
+              for data_slew in spec.constraint_slews for control_slew in spec.constraint_slews]
+    vdd = bench.corner.vdd
+    load = spec.loads[len(spec.loads) // 2]
+
+    def plan(check: Check, value_ns: float) -> Point:
+        data_width, control_width = ramp_time(check.data_slew), ramp_time(check.control_slew)
+        low, high = bounds(check)
+        reach = max(abs(low), abs(high)) * NS + data_width + control_width
+        if spec.kind == "latch":
+            times = {"t_close": QUIET + reach}
+        else:
+            times = {"t_first": QUIET + control_width}
+            times["t_low"] = times["t_first"] + control_width + settle_time(load, vdd)
+            times["t_ready"] = times["t_low"] + control_width + QUIET
+            times["t_close"] = times["t_ready"] + data_width + reach + QUIET
+        times["t_data"] = times["t_close"] + (-value_ns if check.kind == "setup" else value_ns) * NS
+        stop = max(times["t_close"], times["t_data"]) + control_width + data_width + settle_time(load, vdd)
+        return Point({ramp(spec.data): data_width, ramp(control): control_width, "cl": load * PF, **times}, stop)
+
+    def bounds(check: Check) -> tuple[float, float]:
+        widths = (ramp_time(check.data_slew) + ramp_time(check.control_slew)) / NS
+        if check.kind == "setup":
+            return -widths - 0.1, widths + 0.6
+        return -widths - 0.6, widths + 0.3
+
+    groups = {}
+    for index, check in enumerate(checks):
+        groups.setdefault((check.kind, check.rising), []).append(index)
+    circuits = {}
+    for key, members in groups.items():
+        stimulus = constraint_stimulus(spec, checks[members[0]])
+        defaults = plan(checks[members[0]], 0.0).params
+        circuits[key] = bench.circuit(stimulus, {spec.output: "cl"}, defaults)
+    step_count = [0]
+
+    def judge(indices: list[int], values: list[float]) -> list[bool]:
+        step_count[0] += 1
+        jobs = {}
+        for position, (index, value) in enumerate(zip(indices, values)):
+            check = checks[index]
+            jobs.setdefault((check.kind, check.rising), []).append((position, check, value))
+        verdicts = [False] * len(values)
+        batches = []
+        for key, members in jobs.items():
+            points = [plan(check, value) for _, check, value in members]
+            batches.append((f"{key[0]}_{'rise' if key[1] else 'fall'}_{step_count[0]}", circuits[key], points))
+        outputs = bench.simulate_many([(name, circuit, points, [vector(spec.output)])
+                                       for name, circuit, points in batches], **SEARCH_SETTINGS)
+        for (key, members), runs in zip(jobs.items(), outputs):
+            for (position, check, _), point, waves in zip(members, [plan(c, v) for _, c, v in members], runs):
+                final = level_at(waves.time, waves[vector(spec.output)], point.stop)
+                verdicts[position] = abs(final - expected(spec, check) * vdd) < 0.1 * vdd
+        return verdicts
+
+    outcomes = bisect(judge, [bounds(check) for check in checks], spec.search_steps)
+
+    edge = "falling" if spec.kind == "latch" else "rising"
+    for kind in ("setup", "hold"):
+        timing = Timing(spec.data, control, f"{kind}_{edge}")
+        for rising in (True, False):
+            flat = []
+            for check, outcome in zip(checks, outcomes):
+                if check.kind != kind or check.rising != rising:
+                    continue
+                if not outcome.found:
+                    results.failures.append(
+                        f"{kind} of {spec.data} {'rising' if rising else 'falling'} at data slew "
+                        f"{check.data_slew} ns, {control} slew {check.control_slew} ns: {outcome.reason}")
+                    flat.append(float("nan"))
+                else:
+                    flat.append(outcome.value)
+            size = len(spec.constraint_slews)
+            timing.tables["rise_constraint" if rising else "fall_constraint"] = Table(
+                list(spec.constraint_slews), list(spec.constraint_slews),
+                [flat[row * size:(row + 1) * size] for row in range(size)])
+        results.timings.append(timing)
+
+
+# pin capacitance, input energy and leakage
+
+
+def inputs_and_leakage(bench: Bench, spec: CellSpec, results: Results) -> None:
+    """One run that toggles each driven input where the output stays put, then walks the leakage states."""
+    vdd = bench.corner.vdd
+    sequence = quiet_sequence(spec)
+    stimulus = Stimulus({**spec.ties, **sequence[0][0]})
+    for number, (values, _) in enumerate(sequence[1:], 1):
+        for pin, level in values.items():
+            stimulus.add(pin, level, f"t_{number}")
+    slew_ns = spec.slews[len(spec.slews) // 2]
+    width = ramp_time(slew_ns)
+    hold = 2 * NS
+    params = {ramp(pin): width for pin in spec.driven}
+    params["cl"] = spec.loads[0] * PF
+    params |= {f"t_{number}": hold * number for number in range(1, len(sequence))}
+    circuit = bench.circuit(stimulus, {output: "cl" for output in spec.outputs}, params)
+    sources = [f"i(vin_{pin.lower()})" for pin in spec.inputs if pin not in spec.ties]
+    inner = [f"v(xdut.{net})" for net in internal_nets(bench.netlist, spec.name)]
+    vectors = [vector(pin) for pin in spec.inputs + spec.outputs if pin not in spec.ties] + [SUPPLY] + sources
+    vectors += inner
+    stop = hold * len(sequence)
+    waves = bench.simulate("inputs", circuit, [Point(params, stop)], vectors)[0]
+
+    charges: dict[str, dict[bool, list[float]]] = {}
+    energies: dict[str, dict[bool, list[float]]] = {}
+    states: dict[str, tuple[dict[str, int], dict[str, float]]] = {}
+    inputs: dict[str, int] = {}
+    before: dict[str, int] = {}
+    for number, (values, state) in enumerate(sequence):
+        start = hold * number
+        end = start + hold
+        inputs |= values
+        for output, level in state.items():
+            check_level(waves, output, end - width, level, vdd, f"{spec.name} quiet state {number}")
+        condition = when_of(spec, with_complements(spec, inputs) | state)
+        levels = {name: level_at(waves.time, waves[name], end - width) for name in inner}
+        levels |= {vector(output): level * vdd for output, level in state.items()}
+        states.setdefault(condition, (with_complements(spec, inputs | spec.ties), levels))
+        quiet = number > 0 and state == before
+        before = state
+        # a gate's input always moves its output, so its charge is taken anyway; a stored cell's only where quiet
+        if number == 0 or not (quiet or spec.kind == "combinational"):
+            continue
+        for pin, level in values.items():
+            moved = [pin] + [other for other, source in spec.complements.items() if source == pin]
+            for each in moved:
+                rising = bool(level) if each == pin else not level
+                charge = integral(waves.time, waves[f"i(vin_{each.lower()})"], start - width, end - width)
+                charges.setdefault(each, {True: [], False: []})[rising].append(abs(charge) / vdd)
+            if quiet:
+                energy = supply_energy(waves, vdd, start - width, end - width)
+                energy -= static_power(waves, vdd, start - width) * hold
+                energies.setdefault(pin, {True: [], False: []})[bool(level)].append(energy)
+
+    for pin in [pin for pin in spec.inputs if pin not in spec.ties]:
+        if pin not in charges or not charges[pin][True] or not charges[pin][False]:
+            raise ArcError(f"{spec.name}: the quiet sequence never moves {pin} both ways")
+        results.capacitances[pin] = Capacitance(max(charges[pin][True]) / PF, max(charges[pin][False]) / PF)
+    for pin, by_edge in energies.items():
+        results.powers.append(Power(pin, when=quiet_condition(spec, pin),
+                                    rise=max(by_edge[True]) / PF, fall=max(by_edge[False]) / PF))
+    results.leakages = sorted(leakage_power(bench, spec, states).items())
+
+
+def quiet_sequence(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]]:
+    """Input steps (one pin at a time) and the output levels after each."""
+    if spec.kind == "latch":
+        data, enable, output = spec.data, spec.enable, spec.output
+        steps = [({data: 0, enable: 1}, 0), ({enable: 0}, 0), ({data: 1}, 0), ({data: 0}, 0),
+                 ({enable: 1}, 0), ({enable: 0}, 0), ({data: 1}, 0), ({enable: 1}, 1), ({enable: 0}, 1),
+                 ({data: 0}, 1), ({data: 1}, 1), ({enable: 1}, 1), ({enable: 0}, 1)]
+        return [(values, {output: level}) for values, level in steps]
+    if spec.kind == "flop":
+        raise ArcError("the quiet sequence of a flop is not written yet")
+    state = {pin: 0 for pin in spec.driven}
+    sequence = [(dict(state), outputs_of(spec, state))]
+    for pin in spec.driven:
+        for level in (1, 0):
+            state[pin] = level
+            sequence.append(({pin: level}, outputs_of(spec, state)))
+    return sequence
+
+
+def outputs_of(spec: CellSpec, state: dict[str, int]) -> dict[str, int]:
+    values = with_complements(spec, state | spec.ties)
+    return {output: evaluate(spec.functions[output], values) for output in spec.outputs}
+
+
+def quiet_condition(spec: CellSpec, pin: str) -> str:
+    if spec.kind == "latch":
+        if pin == spec.data:
+            return f"!{spec.enable}"
+        if pin == spec.enable:
+            return f"({spec.data}&{spec.output})|(!{spec.data}&!{spec.output})"
+    return ""
+
+
+def characterise(bench: Bench, spec: CellSpec) -> Results:
+    results = Results()
+    if spec.kind == "combinational":
+        combinational(bench, spec, results)
+    else:
+        if spec.kind == "latch":
+            latch_data_arc(bench, spec, results)
+        edge_arc(bench, spec, results)
+        constraints(bench, spec, results)
+    inputs_and_leakage(bench, spec, results)
+    return results

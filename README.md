@@ -11,7 +11,7 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 
 | Cell | Function | State |
 |---|---|---|
-| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Verilog |
+| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Liberty at both corners, Verilog with delays |
 | garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
 | garf16x8 | 16x8 register file from the cells above | not built yet |
 
@@ -19,11 +19,17 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 
 On a machine with the tools listed below:
 
-    make            # schematic netlists, GDS, LEF and pair-spacing report of every cell under build/
+    make            # netlists, GDS, extraction, LEF, Liberty, Verilog and reports of every cell under build/
     make check      # pytest, then signoff run signoff/gadrix.toml
 
-`make` creates a Python environment in build/venv with KLayout's Python module and pytest.
-`make update-views` copies the LEF just written into lef/, where the committed views live.
+`make` creates a Python environment in build/venv with KLayout's Python module, NumPy and pytest.
+`make update-views` copies the LEF, Liberty and Verilog just written into lef/, lib/ and verilog/, where the
+committed views live; signoff holds the committed views equal to the rebuilt ones.
+
+Liberty comes from our own characteriser (`python -m gadrix.characterise`, described in
+[doc/characterisation.rst](doc/characterisation.rst)), which drives ngspice on the netlists that
+`signoff extract` writes into build/extracted/. The Verilog delays are read from the typical Liberty by
+`python -m gadrix.specify`.
 
 ## Sign-off
 
@@ -39,12 +45,12 @@ lists every cell, study row and fault of the request that is not built yet.
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, DRC and LVS decks, device models, kit cells |
 | KLayout | layout scripts with the kit's SG13_dev PCells, the kit's DRC |
 | xschem | schematics, netlisted in batch with the kit's xschemrc |
-| ngspice | simulation, through signoff now and the characteriser later |
+| ngspice | simulation, through signoff and our characteriser |
 | Magic and netgen | extraction and LVS, through signoff |
 | OpenROAD and ORFS | the routed block, from the first slice of garf16x8 on |
 | signoff | the project's sign-off |
 
-No package stands in for one that the request names. The Python package needs KLayout's `klayout` module and pytest
+No package stands in for one that the request names. The Python package needs KLayout's `klayout` module, NumPy and pytest
 from PyPI.
 
 ## Layout of the repository
@@ -52,8 +58,8 @@ from PyPI.
 | Path | Contents |
 |---|---|
 | cells/CELL/ | schematic, symbol, layout script and Verilog model of each cell |
-| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script |
-| lef/ | committed LEF abstracts, written from the GDS by `make update-views` |
+| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script, characteriser, Liberty reader, specify writer |
+| lef/, lib/, verilog/ | committed LEF, Liberty (typ_1p20V_25C, slow_1p08V_125C) and Verilog views, written by `make update-views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | template, cells, design review table and CI budget |
 | tests/ | pytest; inputs we write are in tests/cases/ |
