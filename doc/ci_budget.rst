@@ -4,38 +4,67 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. Each stage is timed by .ci/run when it lands, and the figures
 are kept here next to the plan's budget for the stage.
 
-The figures below are from clean clones of main at commit 8cd7894, run as ``HOME=$(mktemp -d) bash .ci/run``
-on this machine with all 8 cores, and again under ``taskset -c 0,1`` so that nproc gives 2.
+The table gives two runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
+column is from commit 8cd7894, before there was any characterisation. The 2-core column is from commit 57d027f under
+``taskset -c 0,1``, so that nproc gives 2.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Contents
-     - 8 cores
-     - 2 cores
+     - 8 cores, 8cd7894
+     - 2 cores, 57d027f
      - Budget at 2 cores
    * - install
-     - Python environment with klayout and pytest, tool checks
+     - Python environment with klayout, NumPy and pytest, tool checks
      - 17 s
-     - 14 s
-     - 4 min with build
+     - 22 s
+     - 4 min with build, extraction excluded
    * - build
-     - xschem netlist, KLayout layout, LEF and pair spacing of gadice_1
+     - netlist, layout, LEF, extraction and pair spacing of gadice_1, then characterisation at both corners and
+       Verilog
      - 4 s
-     - 5 s
-     - (with install)
+     - 76 s
+     - 8 min for characterisation of all cells
    * - check
-     - pytest (29 cases, 1 s), then signoff run
+     - pytest (117 cases, 11 s), then signoff run
      - 15 s
-     - 42 s
+     - 45 s
      - 15 min for the rest of signoff
    * - total
      -
      - 36 s
-     - 61 s
+     - 143 s
      - 57 min
 
-signoff runs its checks in parallel. At 2 cores the abutment check ends after 40 s, DRC after 29 s and logic at
-both corners after 26 s; at 8 cores the same three end after 14, 13 and 4 s. There is no characterisation, block,
-extraction or strike stage yet.
+Characterisation
+----------------
+
+``make`` characterises both corners at once, each with half of the cores. On 2 cores each corner takes 532 ngspice
+runs in 68 s (57d027f), so gadice_1 costs about 68 s of wall time and 135 core-seconds for both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measurement
+     - Runs per corner
+   * - D to Q, 7 slews by 7 loads
+     - 49
+   * - G to Q, 7 by 7
+     - 49
+   * - setup and hold, 36 searches of 10 steps after both ends are tried
+     - 432
+   * - capacitance and input energy, one run through the quiet states
+     - 1
+   * - leakage, one operating point of six states
+     - 1
+
+The constraint searches are four fifths of the runs, and they are what a latch or flip-flop costs. At 68 s for
+each storage cell and a small fraction of that for a gate without constraints, the six storage cells of the plan
+(gadice_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1) and three gates take about 7.5 minutes, just inside
+the 8 minutes that the plan gives characterisation. There is no margin left, so a later storage cell that needs
+more than this must cut its search steps or constraint grid, or its stage becomes a pending row.
+
+signoff's own checks at 2 cores (57d027f): logic 20 s, DRC 30 s, abutment 32 s and arcs 32 s, in parallel, 33 s in
+all. There is no block, extraction of a block or strike stage yet.

@@ -61,6 +61,59 @@ complement nodes change. Until then the item stays in signoff/pending as ``gadic
 The pull-ups are kept narrow so that the NMOS access devices overpower them when a node is written low, and so
 that a pull-down that holds a node low wins against a neighbour's pull-up turned on by a strike.
 
+Timing and power
+----------------
+
+The Liberty files in lib/ hold gadice_1 as a latch (enable G, data_in D) with DN as a plain input, because D and
+DN are always driven as a pair. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
+lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 57d027f, which signoff's arcs check
+re-simulated within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
+the point that the Verilog delays quote. The kit's sg13g2_dlhq_1 is interpolated from its own Liberty at the
+same point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gadice_1, typ
+     - sg13g2_dlhq_1, typ
+     - gadice_1, slow
+     - sg13g2_dlhq_1, slow
+   * - D to Q, rise and fall (ps)
+     - 123, 174
+     - 223, 201
+     - 168, 258
+     - 334, 299
+   * - G to Q, rise and fall (ps)
+     - 126, 178
+     - 197, 206
+     - 173, 263
+     - 293, 310
+   * - setup of D rising and falling against G falling, slews 0.1 ns (ps)
+     - 134, 131
+     - 118, 45
+     - 155, 151
+     - 180, 74
+   * - hold of D rising and falling (ps)
+     - -133, -130
+     - -109, -36
+     - -153, -150
+     - -165, -60
+   * - capacitance of D, DN, G (fF)
+     - 1.57, 2.64, 3.33
+     - 2.28 (D), 2.28 (GATE)
+     - 1.62, 2.68, 3.25
+     - 2.13 (D), 2.13 (GATE)
+   * - mean leakage (pW)
+     - 147
+     - 369
+     - 649
+     - 1701
+
+The setup and hold of gadice_1 are nearly equal and opposite, so the window in which D must be still is only a
+few picoseconds wide. It lies a little over 0.1 ns before the 50% point of G at these slews, because a new D needs
+that long to flip the four nodes through the NMOS access devices before they turn off.
+
 Layout
 ------
 
