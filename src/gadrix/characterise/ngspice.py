@@ -114,27 +114,14 @@ def read_point(path: Path, vectors: list[str], stop: float) -> Waves:
     return Waves(time, {name: data[:, column + 1] for column, name in enumerate(expected[1:])})
 
 
-def run_batch(
-    folder: Path,
-    corner: Corner,
-    netlists: list[Path],
-    circuit: list[str],
-    points: list[Point],
-    vectors: list[str],
-    step: float,
-    title: str = "gadrix characterisation",
-) -> list[Waves]:
-    """Simulate every point in one ngspice process and return their waveforms in order."""
-    if not points:
-        raise NgspiceError("a batch needs at least one point")
+def run_deck(folder: Path, deck: list[str]) -> str:
+    """Write the deck into a fresh folder, run ngspice on it and return its log; any error fails."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     write_spiceinit(folder)
-
-    deck = [f"* {title}", *header(corner, netlists), *circuit, *control(points, vectors, step), ".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
@@ -152,7 +139,23 @@ def run_batch(
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
         raise NgspiceError(f"{folder}: ngspice failed: {detail}")
+    return log
 
+
+def run_batch(
+    folder: Path,
+    corner: Corner,
+    netlists: list[Path],
+    circuit: list[str],
+    points: list[Point],
+    vectors: list[str],
+    step: float,
+    title: str = "gadrix characterisation",
+) -> list[Waves]:
+    """Simulate every point in one ngspice process and return their waveforms in order."""
+    if not points:
+        raise NgspiceError("a batch needs at least one point")
+    run_deck(folder, [f"* {title}", *header(corner, netlists), *circuit, *control(points, vectors, step), ".end"])
     return [read_point(folder / f"point{index}.txt", vectors, point.stop) for index, point in enumerate(points)]
 
 
@@ -162,30 +165,11 @@ PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 def run_op(folder: Path, corner: Corner, netlists: list[Path], circuit: list[str], figures: dict[str, str],
            title: str = "gadrix operating points") -> dict[str, float]:
     """One operating point; each figure is an ngspice expression, printed and read back."""
-    if shutil.which("ngspice") is None:
-        raise NgspiceError("ngspice is not on PATH")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    write_spiceinit(folder)
     control_lines = [".control", "op"]
     for name, expression in figures.items():
         control_lines += [f"let {name} = {expression}", f"print {name}"]
     control_lines += ["quit", ".endc"]
-    deck = [f"* {title}", *header(corner, netlists), *circuit, *control_lines, ".end"]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=BATCH_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{folder}: ngspice did not finish in {BATCH_TIMEOUT} s") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-    if result.returncode != 0 or errors:
-        raise NgspiceError(f"{folder}: ngspice failed: {'; '.join(errors[:3]) or result.returncode}")
+    log = run_deck(folder, [f"* {title}", *header(corner, netlists), *circuit, *control_lines, ".end"])
 
     values = {match.group(1).lower(): match.group(2) for match in PRINTED.finditer(log)}
     found = {}
