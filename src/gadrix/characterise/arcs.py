@@ -4,11 +4,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .bench import Bench, Stimulus, internal_nets, ramp
+from .bench import Bench, Edge, Stimulus, internal_nets, ramp
 from .cells import CellSpec, evaluate, side_states, with_complements
 from .ngspice import Point, run_op
 from .search import bisect
-from .waves import MeasureError, crossing, delay, integral, level_at, slew
+from .waves import MeasureError, delay, integral, level_at, slew
 
 NS = 1e-9
 PF = 1e-12
@@ -115,8 +115,7 @@ def leakage_power(bench: Bench, spec: CellSpec, states: dict) -> dict[str, float
     circuit, figures = [], {}
     for number, (condition, (inputs, levels)) in enumerate(sorted(states.items())):
         circuit.append(f".subckt state{number}")
-        ports = ["vdd_cell" if port == "VDD" else "0" if port == "VSS" else port.lower() for port in bench.ports]
-        circuit += [f"Xdut {' '.join(ports)} {spec.name}", "Vsupply vdd_cell 0 'vdd'"]
+        circuit += [bench.instance(), "Vsupply vdd_cell 0 'vdd'"]
         total = [f"-{vdd:g}*i(v.x{number}.vsupply)"]
         for pin, level in inputs.items():
             circuit.append(f"Vin_{pin.lower()} {pin.lower()} 0 {level * vdd:g}")
@@ -160,7 +159,7 @@ def data_arc(bench: Bench, spec: CellSpec, pin: str, output: str, held: dict[str
         points.append(Point({ramp(pin): width, "cl": load_pf * PF, "t_up": up, "t_down": down}, down + settle))
     runs = bench.simulate(name, circuit, points, [vector(pin), vector(output), SUPPLY])
 
-    rows = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise", "fall")}
+    rows = Rows()
     for (slew_ns, load_pf), point, waves in zip(grid, points, runs):
         width = point.params[ramp(pin)]
         up, down, stop = point.params["t_up"], point.params["t_down"], point.stop
@@ -177,29 +176,36 @@ def data_arc(bench: Bench, spec: CellSpec, pin: str, output: str, held: dict[str
         except MeasureError as error:
             raise ArcError(f"{what}: {error}") from None
 
-        load_energy = load_pf * PF * vdd ** 2
         first_energy = supply_energy(waves, vdd, up - width, down - width)
         first_energy -= static_power(waves, vdd, up - width) * (down - up)
         second_energy = supply_energy(waves, vdd, down - width, stop)
         second_energy -= static_power(waves, vdd, down - width) * (stop - down + width)
         if positive:
-            rise, fall = first, second
-            rise_slew, fall_slew = first_slew, second_slew
-            rise_energy, fall_energy = first_energy - load_energy, second_energy
+            rows.add(vdd, load_pf, (first, second), (first_slew, second_slew), (first_energy, second_energy))
         else:
-            rise, fall = second, first
-            rise_slew, fall_slew = second_slew, first_slew
-            rise_energy, fall_energy = second_energy - load_energy, first_energy
-        rows["cell_rise"].append(rise / NS)
-        rows["cell_fall"].append(fall / NS)
-        rows["rise_transition"].append(rise_slew / NS)
-        rows["fall_transition"].append(fall_slew / NS)
-        rows["rise"].append(rise_energy / PF)
-        rows["fall"].append(fall_energy / PF)
+            rows.add(vdd, load_pf, (second, first), (second_slew, first_slew), (second_energy, first_energy))
+    return rows.tables(spec, output, pin)
 
-    tables = {key: table(spec, values) for key, values in rows.items()}
-    power = Power(output, pin, rise=tables.pop("rise"), fall=tables.pop("fall"))
-    return tables, power
+
+class Rows:
+    """Delay, slew and energy of each grid point, in table order."""
+
+    def __init__(self):
+        self.columns = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                            "rise", "fall")}
+
+    def add(self, vdd: float, load_pf: float, delays, slews, energies) -> None:
+        """Rise first in each pair; the load's C V squared comes off the energy of a rising output."""
+        self.columns["cell_rise"].append(delays[0] / NS)
+        self.columns["cell_fall"].append(delays[1] / NS)
+        self.columns["rise_transition"].append(slews[0] / NS)
+        self.columns["fall_transition"].append(slews[1] / NS)
+        self.columns["rise"].append((energies[0] - load_pf * PF * vdd ** 2) / PF)
+        self.columns["fall"].append(energies[1] / PF)
+
+    def tables(self, spec: CellSpec, output: str, related: str) -> tuple[dict[str, Table], Power]:
+        tables = {key: table(spec, values) for key, values in self.columns.items()}
+        return tables, Power(output, related, rise=tables.pop("rise"), fall=tables.pop("fall"))
 
 
 def table(spec: CellSpec, flat: list[float]) -> Table:
@@ -240,16 +246,14 @@ def merge_tables(kept: dict[str, Table], new: dict[str, Table]) -> dict[str, Tab
 # sequential cells: the gate or clock edge that passes data, and the edge that closes
 
 
-def sequential_pins(spec: CellSpec) -> tuple[str, int]:
-    """The control pin and the level at which the cell is open (latch) or idles (flop)."""
-    if spec.kind == "latch":
-        return spec.enable, 1
-    return spec.clock, 0
+def sequential_pins(spec: CellSpec) -> str:
+    """The enable of a latch or the clock of a flip-flop."""
+    return spec.enable if spec.kind == "latch" else spec.clock
 
 
 def edge_arc(bench: Bench, spec: CellSpec, results: Results) -> None:
     vdd = bench.corner.vdd
-    control, open_level = sequential_pins(spec)
+    control = sequential_pins(spec)
     data, output = spec.data, spec.output
     stimulus = Stimulus({**spec.ties, data: 0, control: 1})
     # a latch starts open and a flop takes a first edge at t_a, so both hold 0 before the first measured edge
@@ -261,7 +265,7 @@ def edge_arc(bench: Bench, spec: CellSpec, results: Results) -> None:
     stimulus.add(control, 1, "t_f")
     if spec.kind == "flop":
         stimulus.initial[control] = 0
-        stimulus.edges.insert(0, type(stimulus.edges[0])(control, 1, "t_0"))
+        stimulus.edges.insert(0, Edge(control, 1, "t_0"))
     defaults = {ramp(control): 1e-10, ramp(data): 5e-11 / SLEW_SPAN, "cl": 1e-15}
     defaults |= {f"t_{name}": float(number) * 1e-9 for number, name in enumerate("0abcdef")}
     circuit = bench.circuit(stimulus, {output: "cl"}, defaults)
@@ -282,7 +286,7 @@ def edge_arc(bench: Bench, spec: CellSpec, results: Results) -> None:
         points.append(Point({ramp(control): width, "cl": load_pf * PF, **times}, times["t_f"] + settle))
     runs = bench.simulate("edge", circuit, points, [vector(control), vector(output), SUPPLY])
 
-    rows = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise", "fall")}
+    rows = Rows()
     for (slew_ns, load_pf), point, waves in zip(grid, points, runs):
         width = point.params[ramp(control)]
         times = point.params
@@ -300,21 +304,14 @@ def edge_arc(bench: Bench, spec: CellSpec, results: Results) -> None:
             fall_slew = slew(waves.time, waves[vector(output)], vdd, False, times["t_f"] - width)
         except MeasureError as error:
             raise ArcError(f"{what}: {error}") from None
-        load_energy = load_pf * PF * vdd ** 2
         rise_start, fall_start = times["t_c"] - width, times["t_f"] - width
         rise_energy = supply_energy(waves, vdd, rise_start, times["t_d"] - width)
-        rise_energy -= static_power(waves, vdd, rise_start) * (times["t_d"] - times["t_c"]) + load_energy
+        rise_energy -= static_power(waves, vdd, rise_start) * (times["t_d"] - times["t_c"])
         fall_energy = supply_energy(waves, vdd, fall_start, point.stop)
         fall_energy -= static_power(waves, vdd, fall_start) * (point.stop - fall_start)
-        rows["cell_rise"].append(rise / NS)
-        rows["cell_fall"].append(fall / NS)
-        rows["rise_transition"].append(rise_slew / NS)
-        rows["fall_transition"].append(fall_slew / NS)
-        rows["rise"].append(rise_energy / PF)
-        rows["fall"].append(fall_energy / PF)
+        rows.add(vdd, load_pf, (rise, fall), (rise_slew, fall_slew), (rise_energy, fall_energy))
 
-    tables = {key: table(spec, values) for key, values in rows.items()}
-    power = Power(output, control, rise=tables.pop("rise"), fall=tables.pop("fall"))
+    tables, power = rows.tables(spec, output, control)
     results.timings.append(Timing(output, control, "rising_edge", "non_unate", tables=tables))
     results.powers.append(power)
 
@@ -338,7 +335,7 @@ class Check:
 
 
 def constraint_stimulus(spec: CellSpec, check: Check) -> Stimulus:
-    control, open_level = sequential_pins(spec)
+    control = sequential_pins(spec)
     data = spec.data
     new = 1 if check.rising else 0
     if spec.kind == "latch":
@@ -365,7 +362,7 @@ def expected(spec: CellSpec, check: Check) -> int:
 
 
 def constraints(bench: Bench, spec: CellSpec, results: Results) -> None:
-    control, _ = sequential_pins(spec)
+    control = sequential_pins(spec)
     checks = [Check(kind, rising, data_slew, control_slew)
               for kind in ("setup", "hold") for rising in (True, False)
               for data_slew in spec.constraint_slews for control_slew in spec.constraint_slews]
@@ -408,16 +405,15 @@ def constraints(bench: Bench, spec: CellSpec, results: Results) -> None:
         jobs = {}
         for position, (index, value) in enumerate(zip(indices, values)):
             check = checks[index]
-            jobs.setdefault((check.kind, check.rising), []).append((position, check, value))
+            jobs.setdefault((check.kind, check.rising), []).append((position, check, plan(check, value)))
+        batches = [(f"{kind}_{'rise' if rising else 'fall'}_{step_count[0]}", circuits[(kind, rising)],
+                    [point for _, _, point in members], [vector(spec.output)])
+                   for (kind, rising), members in jobs.items()]
+        outputs = bench.simulate_many(batches, **SEARCH_SETTINGS)
+
         verdicts = [False] * len(values)
-        batches = []
-        for key, members in jobs.items():
-            points = [plan(check, value) for _, check, value in members]
-            batches.append((f"{key[0]}_{'rise' if key[1] else 'fall'}_{step_count[0]}", circuits[key], points))
-        outputs = bench.simulate_many([(name, circuit, points, [vector(spec.output)])
-                                       for name, circuit, points in batches], **SEARCH_SETTINGS)
-        for (key, members), runs in zip(jobs.items(), outputs):
-            for (position, check, _), point, waves in zip(members, [plan(c, v) for _, c, v in members], runs):
+        for members, runs in zip(jobs.values(), outputs):
+            for (position, check, point), waves in zip(members, runs):
                 final = level_at(waves.time, waves[vector(spec.output)], point.stop)
                 verdicts[position] = abs(final - expected(spec, check) * vdd) < 0.1 * vdd
         return verdicts

@@ -70,20 +70,23 @@ def ramp(pin: str) -> str:
     return f"ramp_{pin.lower()}"
 
 
-def pwl(pin: str, initial: int, edges: list[Edge], invert: bool = False) -> str:
-    def volts(level: int) -> str:
-        return "'vdd'" if level ^ invert else "0"
-
-    points = [f"0 {volts(initial)}"]
-    level = initial
-    for edge in edges:
-        if edge.pin != pin or edge.level == level:
+def pwl(stimulus: Stimulus, source: str, invert: bool, params: dict[str, float], vdd: float) -> list[float]:
+    """Time and voltage pairs of one input's straight ramps, each centred on its edge's time."""
+    level = stimulus.initial[source]
+    corners = [0.0, (level ^ invert) * vdd]
+    for edge in stimulus.edges:
+        if edge.pin != source or edge.level == level:
             continue
-        half = f"{ramp(pin)}/2"
-        points.append(f"'{edge.time}-{half}' {volts(level)}")
-        points.append(f"'{edge.time}+{half}' {volts(edge.level)}")
+        if ramp(source) not in params:
+            raise NgspiceError(f"no ramp for {source} in the point's parameters")
+        middle, width = params[edge.time], params[ramp(source)]
+        corners += [middle - width / 2, (level ^ invert) * vdd, middle + width / 2, (edge.level ^ invert) * vdd]
         level = edge.level
-    return "pwl(" + " ".join(points) + ")"
+    return corners
+
+
+def numbers(values: list[float]) -> str:
+    return " ".join(f"{value:.12g}" for value in values)
 
 
 class Circuit(list):
@@ -97,25 +100,16 @@ class Circuit(list):
         self.loads = loads
         self.complements = complements
 
+    def sources(self) -> list[tuple[str, str, bool]]:
+        """Each driven pin with the pin whose edges it follows and whether it is inverted."""
+        pins = [(pin, pin, False) for pin in self.stimulus.initial]
+        return pins + [(pin, source, True) for pin, source in self.complements.items()]
+
     def alters(self, params: dict[str, float], vdd: float) -> tuple[str, ...]:
         """The same sources and loads with this point's numbers, as ngspice alter commands."""
-        lines = []
         params = self.defaults | params
-        pins = [(pin, pin, False) for pin in self.stimulus.initial]
-        pins += [(pin, source, True) for pin, source in self.complements.items()]
-        for pin, source, invert in pins:
-            level = self.stimulus.initial[source]
-            width = params[ramp(source)] if ramp(source) in params else None
-            corners = [0.0, (level ^ invert) * vdd]
-            for edge in self.stimulus.edges:
-                if edge.pin != source or edge.level == level:
-                    continue
-                if width is None:
-                    raise NgspiceError(f"no ramp for {source} in the point's parameters")
-                middle = params[edge.time]
-                corners += [middle - width / 2, (level ^ invert) * vdd, middle + width / 2, (edge.level ^ invert) * vdd]
-                level = edge.level
-            lines.append(f"@vin_{pin.lower()}[pwl] = [ {' '.join(f'{value:.12g}' for value in corners)} ]")
+        lines = [f"@vin_{pin.lower()}[pwl] = [ {numbers(pwl(self.stimulus, source, invert, params, vdd))} ]"
+                 for pin, source, invert in self.sources()]
         for pin, value in self.loads.items():
             lines.append(f"cload_{pin.lower()} = {params[value]:.12g}")
         return tuple(lines)
@@ -139,27 +133,31 @@ class Bench:
         if missing:
             raise NgspiceError(f"{self.netlist}: {self.cell} has no {', '.join(missing)} port")
 
-    def circuit(self, stimulus: Stimulus, loads: dict[str, str], params: dict[str, float]) -> list[str]:
+    def circuit(self, stimulus: Stimulus, loads: dict[str, str], params: dict[str, float]) -> Circuit:
         """Cell with its own VDD source (vdd_cell), one PWL source per driven input and load capacitors."""
-        lines = [f".param {name}={value:.12g}" for name, value in params.items()]
-        lines += ["Vsupply vdd_cell 0 'vdd'"]
-        for pin, level in stimulus.initial.items():
-            lines.append(f"Vin_{pin.lower()} {pin.lower()} 0 {pwl(pin, level, stimulus.edges)}")
-        for pin, source in self.complements.items():
-            if source not in stimulus.initial:
-                raise NgspiceError(f"{pin} is the complement of {source}, which the stimulus does not drive")
-            edges = [Edge(pin, edge.level, edge.time) for edge in stimulus.edges if edge.pin == source]
-            lines.append(f"Vin_{pin.lower()} {pin.lower()} 0 {pwl(pin, stimulus.initial[source], edges, True)}")
-            lines.append(f".param {ramp(pin)}='{ramp(source)}'")
+        missing = [source for source in self.complements.values() if source not in stimulus.initial]
+        if missing:
+            raise NgspiceError(f"the stimulus does not drive {', '.join(missing)}, whose complement the cell needs")
         undriven = [pin for pin in self.inputs if pin not in stimulus.initial and pin not in self.complements]
         if undriven:
             raise NgspiceError(f"the stimulus leaves {', '.join(undriven)} of {self.cell} undriven")
 
-        nodes = ["vdd_cell" if port == "VDD" else SUPPLIES.get(port, port.lower()) for port in self.ports]
-        lines.append(f"Xdut {' '.join(nodes)} {self.cell}")
+        circuit = Circuit([], stimulus, loads, self.complements, dict(params))
+        lines = [f".param {name}={value:.12g}" for name, value in params.items()]
+        lines.append("Vsupply vdd_cell 0 'vdd'")
+        for pin, source, invert in circuit.sources():
+            corners = pwl(stimulus, source, invert, params, self.corner.vdd)
+            lines.append(f"Vin_{pin.lower()} {pin.lower()} 0 pwl({numbers(corners)})")
+        lines.append(self.instance())
         for pin, value in loads.items():
             lines.append(f"Cload_{pin.lower()} {pin.lower()} 0 '{value}'")
-        return Circuit(lines, stimulus, loads, self.complements, dict(params))
+        circuit.extend(lines)
+        return circuit
+
+    def instance(self) -> str:
+        """The cell with its own supply node, so that its supply current can be measured alone."""
+        nodes = ["vdd_cell" if port == "VDD" else SUPPLIES.get(port, port.lower()) for port in self.ports]
+        return f"Xdut {' '.join(nodes)} {self.cell}"
 
     def simulate(self, name: str, circuit: list[str], points: list[Point], vectors: list[str]) -> list[Waves]:
         return self.simulate_many([(name, circuit, points, vectors)])[0]

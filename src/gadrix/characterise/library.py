@@ -79,7 +79,7 @@ def templates(views: list[CellView]) -> tuple[list[str], dict]:
         spec = view.spec
         grid = (tuple(spec.slews), tuple(spec.loads))
         if grid not in names:
-            suffix = f"{len(spec.slews)}x{len(spec.loads)}_{len(names) // 3}"
+            suffix = f"{len(spec.slews)}x{len(spec.loads)}_{len(names)}"
             names[grid] = (f"delay_{suffix}", f"power_{suffix}")
             for kind, name in zip(("lu_table_template", "power_lut_template"), names[grid]):
                 first = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
@@ -149,25 +149,13 @@ def cell_lines(view: CellView, names: dict) -> list[str]:
                   f"      rise_capacitance : {number(capacitance.rise)};",
                   f"      fall_capacitance : {number(capacitance.fall)};",
                   f"      max_transition : {number(spec.slews[-1])};"]
-        for timing in results.timings:
-            if timing.pin == pin:
-                lines += timing_lines(timing, constraint_template, "      ")
-        for power in results.powers:
-            if power.pin == pin:
-                lines += power_lines(power, power_template, "      ")
-        lines.append("    }")
+        lines += pin_arcs(results, pin, constraint_template, power_template)
 
     for pin in spec.outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
                   f"      function : \"{output_function(spec, pin)}\";",
                   f"      max_capacitance : {number(spec.loads[-1])};"]
-        for timing in results.timings:
-            if timing.pin == pin:
-                lines += timing_lines(timing, delay_template, "      ")
-        for power in results.powers:
-            if power.pin == pin:
-                lines += power_lines(power, power_template, "      ")
-        lines.append("    }")
+        lines += pin_arcs(results, pin, delay_template, power_template)
 
     if spec.kind == "latch":
         lines += ["    latch (IQ, IQN) {", f"      enable : \"{spec.enable}\";", f"      data_in : \"{spec.data}\";",
@@ -176,6 +164,18 @@ def cell_lines(view: CellView, names: dict) -> list[str]:
         lines += ["    ff (IQ, IQN) {", f"      clocked_on : \"{spec.clock}\";", f"      next_state : \"{spec.data}\";",
                   "    }"]
     return lines + ["  }"]
+
+
+def pin_arcs(results: Results, pin: str, timing_template: str, power_template: str) -> list[str]:
+    """The pin's timing and internal power groups, and the brace that closes the pin."""
+    lines = []
+    for timing in results.timings:
+        if timing.pin == pin:
+            lines += timing_lines(timing, timing_template, "      ")
+    for power in results.powers:
+        if power.pin == pin:
+            lines += power_lines(power, power_template, "      ")
+    return lines + ["    }"]
 
 
 def output_function(spec: CellSpec, pin: str) -> str:
