@@ -1,6 +1,7 @@
 # gadrix: cells, views and checks
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 KIT := $(PDK_ROOT)/ihp-sg13g2
 HOST_PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -33,7 +34,7 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views liberty reports check test signoff update-views clean
+.PHONY: all cells views liberty reports block check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -86,6 +87,22 @@ build/reports/gadice_1_spacing.txt: build/gds/gadice_1.gds src/gadrix/spacing.py
 	cat $@
 
 reports: $(REPORTS)
+
+# routed slice of garf16x8 through ORFS, in its own run folder
+BLOCK_RUN := build/block/garf16x8
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/garf16x8/base
+BLOCK_SOURCES := $(wildcard block/garf16x8/*)
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) build/lef/gadice_1.lef build/gds/gadice_1.gds lib/gadrix_$(TYPICAL).lib
+	rm -rf $(BLOCK_RUN)
+	@mkdir -p $(BLOCK_RUN)
+	@start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/garf16x8/config.mk \
+	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(JOBS) finish > $(BLOCK_RUN)/flow.log 2>&1; \
+	status=$$?; echo "flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
+	if [ $$status -ne 0 ]; then tail -40 $(BLOCK_RUN)/flow.log; exit 1; fi
 
 update-views: views
 	cp $(LEF) lef/

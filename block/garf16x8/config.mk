@@ -1,0 +1,37 @@
+# ORFS configuration of the garf16x8 slice; GADRIX is the project's root
+export DESIGN_NAME = garf16x8
+export DESIGN_NICKNAME = garf16x8
+export PLATFORM = ihp-sg13g2
+
+BLOCK_DIR = $(GADRIX)/block/garf16x8
+export VERILOG_FILES = $(BLOCK_DIR)/garf16x8.v
+export SDC_FILE = $(BLOCK_DIR)/garf16x8.sdc
+
+# gadrix cells
+export ADDITIONAL_LEFS = $(GADRIX)/build/lef/gadice_1.lef
+export ADDITIONAL_GDS = $(GADRIX)/build/gds/gadice_1.gds
+export ADDITIONAL_LIBS = $(GADRIX)/lib/gadrix_typ_1p20V_25C.lib
+# the platform reads its corner lists, not ADDITIONAL_LIBS
+export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+export ADDITIONAL_SLOW_LIBS = $(GADRIX)/lib/gadrix_slow_1p08V_125C.lib
+
+# floorplan: eleven rows of 175 sites, the top four for the words
+export DIE_AREA = 0 0 96.96 56.7
+export CORE_AREA = 6.24 7.56 90.24 49.14
+export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
+export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/place_array.tcl
+export ARRAY_CONFIG = $(BLOCK_DIR)/array.json
+export PLACE_DENSITY = 0.60
+
+# decap cells break M1.b next to some kit cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# the platform's tracks miss the cells' grid
+export MAKE_TRACKS = $(BLOCK_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(BLOCK_DIR)/fastroute.tcl
+
+# Liberty's fanout limit of 8 binds the tree as well
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 60
+
+export TNS_END_PERCENT = 100

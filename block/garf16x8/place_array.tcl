@@ -1,0 +1,129 @@
+# Places the array: word N of the configuration in core row first_row + N, its cells
+# side by side from site first_site, each in its row's orientation, then fixed.
+package require json
+
+proc array_config_error {message} {
+    error "place_array: $message"
+}
+
+proc read_array_config {path} {
+    if {$path eq ""} {
+        array_config_error "no configuration given (set ARRAY_CONFIG)"
+    }
+    if {![file readable $path]} {
+        array_config_error "cannot read configuration $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {[catch {json::json2dict $text} config]} {
+        array_config_error "$path is not valid JSON: $config"
+    }
+    if {[catch {dict size $config}]} {
+        array_config_error "$path must hold a JSON object"
+    }
+
+    foreach key {first_row first_site words} {
+        if {![dict exists $config $key]} {
+            array_config_error "$path has no '$key'"
+        }
+    }
+    foreach key {first_row first_site} {
+        set value [dict get $config $key]
+        if {![string is integer -strict $value] || $value < 0} {
+            array_config_error "$path: '$key' must be a whole number of 0 or more, not '$value'"
+        }
+    }
+    dict for {key value} $config {
+        if {$key ni {first_row first_site words}} {
+            array_config_error "$path: unknown key '$key'"
+        }
+    }
+
+    set words [dict get $config words]
+    if {[llength $words] == 0} {
+        array_config_error "$path: 'words' is empty"
+    }
+    set seen [dict create]
+    set index 0
+    foreach word $words {
+        if {[llength $word] == 0} {
+            array_config_error "$path: word $index has no cells"
+        }
+        foreach name $word {
+            if {$name eq "" || [llength $name] != 1} {
+                array_config_error "$path: word $index has a bad instance name '$name'"
+            }
+            if {[dict exists $seen $name]} {
+                array_config_error "$path: instance $name is listed twice"
+            }
+            dict set seen $name 1
+        }
+        incr index
+    }
+    return $config
+}
+
+proc place_array {path} {
+    set config [read_array_config $path]
+    set block [ord::get_db_block]
+    set rows [lsort -command compare_rows [$block getRows]]
+    set first_row [dict get $config first_row]
+    set first_site [dict get $config first_site]
+    set words [dict get $config words]
+
+    if {$first_row + [llength $words] > [llength $rows]} {
+        array_config_error "[llength $words] words from row $first_row do not fit in [llength $rows] rows"
+    }
+
+    # check every instance before moving any
+    set word_index 0
+    foreach word $words {
+        set row [lindex $rows [expr {$first_row + $word_index}]]
+        set site_width [[$row getSite] getWidth]
+        set free [expr {[$row getSiteCount] - $first_site}]
+        set used 0
+        foreach name $word {
+            set inst [$block findInst $name]
+            if {$inst eq "NULL"} {
+                array_config_error "instance $name of word $word_index is not in the design"
+            }
+            set width [[$inst getMaster] getWidth]
+            if {$width % $site_width != 0} {
+                array_config_error "[[$inst getMaster] getName] is not a whole number of sites wide"
+            }
+            incr used [expr {$width / $site_width}]
+        }
+        if {$used > $free} {
+            array_config_error "word $word_index needs $used sites and row [expr {$first_row + $word_index}] has $free from site $first_site"
+        }
+        incr word_index
+    }
+
+    set word_index 0
+    foreach word $words {
+        set row [lindex $rows [expr {$first_row + $word_index}]]
+        set site_width [[$row getSite] getWidth]
+        lassign [$row getOrigin] x y
+        set x [expr {$x + $first_site * $site_width}]
+        foreach name $word {
+            set inst [$block findInst $name]
+            $inst setOrient [$row getOrient]
+            $inst setLocation $x $y
+            $inst setPlacementStatus FIRM
+            incr x [[$inst getMaster] getWidth]
+        }
+        incr word_index
+    }
+    puts "place_array: placed [llength $words] words from row $first_row"
+}
+
+proc compare_rows {a b} {
+    set ya [lindex [$a getOrigin] 1]
+    set yb [lindex [$b getOrigin] 1]
+    expr {$ya < $yb ? -1 : ($ya > $yb ? 1 : 0)}
+}
+
+if {[info exists ::env(ARRAY_CONFIG)] && [info commands ord::get_db_block] ne ""} {
+    place_array $::env(ARRAY_CONFIG)
+}

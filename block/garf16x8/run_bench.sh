@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# Runs garf16x8_tb.v on a garf16x8 netlist; passes only on a last line of BENCH PASS
+set -u
+
+usage="usage: run_bench.sh NETLIST [RUN_FOLDER]"
+if [ $# -lt 1 ] || [ $# -gt 2 ]; then
+    echo "$usage" >&2
+    exit 2
+fi
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+netlist=$1
+run=${2:-$root/build/bench/garf16x8}
+kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+# inputs
+for file in "$netlist" "$here/garf16x8_tb.v" "$root/verilog/gadice_1.v" \
+        "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v"; do
+    if [ ! -r "$file" ]; then
+        echo "run_bench: cannot read $file" >&2
+        echo "BENCH FAIL"
+        exit 1
+    fi
+done
+netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
+
+mkdir -p "$run" || exit 1
+cd "$run" || exit 1
+rm -f bench.vvp compile.log simulation.log
+
+# compile
+# The kit models stay in the kit: iverilog drops their ifnone edge paths with a 'sorry' and carries on,
+# which loses nothing since every kit delay is zero; gadice_1 keeps its specify delays under -gspecify.
+if ! iverilog -g2005 -gspecify -s garf16x8_tb -o bench.vvp \
+        "$here/garf16x8_tb.v" "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v" \
+        "$root/verilog/gadice_1.v" "$netlist" > compile.log 2>&1; then
+    grep -v -e "sorry: ifnone with an edge-sensitive path" -e "Timing checks are not supported" compile.log >&2
+    echo "run_bench: iverilog failed, log in $run/compile.log" >&2
+    echo "BENCH FAIL"
+    exit 1
+fi
+
+# simulate
+# A zero-delay loop in a broken netlist never advances time, so the bench's cycle watchdog
+# cannot fire; the wall-clock limit catches that case.
+start=$(date +%s)
+timeout 300 vvp -n bench.vvp > simulation.log 2>&1
+status=$?
+echo "run_bench: vvp exit $status after $(( $(date +%s) - start )) s, log in $run/simulation.log"
+cat simulation.log
+
+last=$(tail -n 1 simulation.log)
+verdicts=$(grep -c "^BENCH " simulation.log)
+if [ $status -ne 0 ] || [ "$last" != "BENCH PASS" ] || [ "$verdicts" -ne 1 ]; then
+    [ "$last" = "BENCH FAIL" ] || echo "BENCH FAIL"
+    exit 1
+fi
