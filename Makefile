@@ -34,11 +34,11 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views liberty reports block check test signoff update-views clean
+.PHONY: all cells views liberty reports block block-bench block-cells check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells views reports
+all: cells views reports block
 
 cells: $(SPICE) $(GDS)
 
@@ -91,7 +91,8 @@ reports: $(REPORTS)
 # routed slice of garf16x8 through ORFS, in its own run folder
 BLOCK_RUN := build/block/garf16x8
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/garf16x8/base
-BLOCK_SOURCES := $(wildcard block/garf16x8/*)
+BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_bench.sh,$(wildcard block/garf16x8/*))
+BLOCK_NETLIST := $(BLOCK_RESULTS)/6_final.v
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
@@ -104,6 +105,18 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) build/lef/gadice_1.lef build/gds/
 	status=$$?; echo "flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
 	if [ $$status -ne 0 ]; then tail -40 $(BLOCK_RUN)/flow.log; exit 1; fi
 
+# the flow writes the routed netlist beside the GDS
+$(BLOCK_NETLIST): $(BLOCK_RESULTS)/6_final.gds
+	@test -f $@ || { echo "no routed netlist $@"; exit 1; }
+
+# gate-level bench of the routed block
+block-bench: $(BLOCK_NETLIST)
+	block/garf16x8/run_bench.sh $(BLOCK_NETLIST) build/bench/garf16x8
+
+# every library cell placed in the routed block
+block-cells: $(BLOCK_NETLIST) | $(VENV_READY)
+	$(PYTHON) -m gadrix.rowcells signoff/gadrix.toml $(BLOCK_NETLIST)
+
 update-views: views
 	cp $(LEF) lef/
 	cp $(LIBERTY) lib/
@@ -112,12 +125,14 @@ update-views: views
 test: | $(VENV_READY)
 	$(PYTHON) -m pytest -q
 
-signoff: cells views
+signoff: cells views block
 	$(SIGNOFF) run signoff/gadrix.toml
 
-check: cells views
+check: cells views block
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
 	    echo "pytest took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench || exit 1; \
+	    echo "block checks took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	    echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -178,3 +178,14 @@ part and its row in signoff/pending.
      - None in the bitcell at first, because a glitch on Q corrupts one read and not the stored word. The fourth
        review (E1) measured the same weakness from 100 fC and the plan now takes Q from a C-element of X2 and X4.
      - as E1 (``gadice_1:read_output``, ``study:strike``)
+   * - G3
+     - The clock tree builder of the flow takes the bitcells' G pins for clock sinks and buffers the word lines.
+       In the first routed slice each sg13g2_lgcp_1 drives one sg13g2_buf_4, which drives two more before the
+       eight bitcells, so the word line carries two buffer delays that the write budget (0.15 ns from clock to
+       word line) does not hold.
+     - medium
+     - None in the slice, which is not a rate bench. In garf16x8 gawlg_1 drives its eight bitcells directly, so
+       the word lines must be kept out of the tree (for example by setting the gawlg_1 output nets as
+       non-clock-tree nets before the tree is built), and the routed netlist must show no buffer between gawlg_1
+       and its bitcells.
+     - ``garf16x8:block``; the routed netlist of the slice shows it (``make block``)

@@ -2,9 +2,91 @@ garf16x8
 ========
 
 garf16x8 is the 16-word by 8-bit register file built from gadrix cells and kit decoders, placed and routed by
-OpenROAD. It is not built yet. Its ports are those of the flop-and-mux baseline garf16x8_flops, so the two can be
-compared pin for pin. This page holds the rules that its benches and order of work must follow, so that they are
-in place before the block is.
+OpenROAD. Its ports are those of the flop-and-mux baseline garf16x8_flops, so the two can be compared pin for pin.
+So far it is a slice of four words, described below, which grows as each cell lands. This page also holds the
+rules that its benches and order of work must follow, so that they are in place before the whole block is.
+
+First slice
+-----------
+
+The slice in block/garf16x8/ holds four words of eight gadice_1 with kit cells in the places of the gadrix cells
+that are not drawn yet. It is what signoff's routed check judges: every row cell, as now drawn, placed and routed
+in a block whose GDS passes the kit's DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - CLK
+     - in
+     - 1
+     - clock, rising edge
+   * - WE
+     - in
+     - 3
+     - three copies of write enable, voted inside
+   * - WA
+     - in
+     - 2
+     - write address (four words)
+   * - WD
+     - in
+     - 8
+     - write data
+   * - RA
+     - in
+     - 2
+     - read address
+   * - RD
+     - out
+     - 8
+     - read data, registered
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - In the slice
+     - In garf16x8
+   * - WE vote
+     - three sg13g2_nand2_1 and an sg13g2_nand3_1
+     - gavote_1
+   * - word clock gate
+     - sg13g2_lgcp_1
+     - gawlg_1
+   * - column latch, open while CLK is low
+     - sg13g2_dllrq_1 with RESET_B tied high
+     - kit latch
+   * - D and DN drivers
+     - sg13g2_buf_2 and sg13g2_inv_2
+     - kit buffers and inverters
+   * - read path
+     - sg13g2_mux4_1 into an sg13g2_dfrbpq_1
+     - garbuf_1, garbuf_2 and gadicef_1
+
+A write presented before a rising edge opens the word's clock gate for the high phase that follows, while the
+column latches hold WD. RA selects a word through the mux, and RD is registered at the next rising edge.
+
+Each word is one row of eleven rows of 175 sites: the clock gate, then bits 0 to 7 from site 24, in the top four
+rows, word 0 lowest. block/garf16x8/place_array.tcl places them from block/garf16x8/array.json after the
+floorplan and fixes them, and refuses a configuration that is missing, is not JSON, lacks a key, lists an instance
+twice, names one that is not in the design or does not fit its row. The decode and voter sit in the 24 sites
+beside the words, and the flow places the rest in the seven rows below. The block has its own grid, Metal1
+rails and two pairs of 2.2 um TopMetal1 straps that carry its supply pins, because the platform's ring needs a core
+of about 100 um. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break M1.b beside some kit cells.
+Routing tracks are put on the cells' pin grid (0.48 um by 0.42 um) with a layer adjustment of 0.3, and clock-tree
+clusters are kept to 8 sinks because of the kit's fanout limit.
+
+The SDC has the baseline's form: CLK at 2.0 ns for the slice, zero input delay from sg13g2_buf_4 drivers and 10 fF
+on every output. With zero input delay the flow adds sg13g2_dlygate4sd3_1 hold buffers on WD and RA. The clock
+tree builder also treats the gadice_1 G pins as clock sinks and puts sg13g2_buf_4 buffers between each clock gate
+and its eight bitcells. In garf16x8 gawlg_1 drives the word line directly, so the tree must be kept off the word
+lines there (review row G3).
+
+``make block`` runs the flow in build/block/garf16x8/.
 
 Order of work
 -------------

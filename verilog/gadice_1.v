@@ -10,9 +10,10 @@ module gadice_1 (D, DN, G, Q);
 
   reg Q;
 
-  always @(D or G)
+  // D and DN alike while G is high is no write: Q goes unknown
+  always @(D or DN or G)
     if (G)
-      Q <= D;
+      Q <= (D ^ DN) ? D : 1'bx;
 
   specify
     // cell_rise and cell_fall at input slew 0.1 ns and load 0.005 pF; constraints at data slew 0.1 ns and enable slew 0.1 ns

@@ -1,57 +1,65 @@
 # Places the array: word N of the configuration in core row first_row + N, its cells
 # side by side from site first_site, each in its row's orientation, then fixed.
-package require json
+package require huddle::json
 
 proc array_config_error {message} {
     error "place_array: $message"
 }
 
+# Parse into a huddle, not a dict: json2dict drops JSON types, so a string would pass for a word.
 proc read_array_config {path} {
     if {$path eq ""} {
         array_config_error "no configuration given (set ARRAY_CONFIG)"
     }
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         array_config_error "cannot read configuration $path"
     }
     set file [open $path]
     set text [read $file]
     close $file
-    if {[catch {json::json2dict $text} config]} {
+    if {[catch {huddle::json2huddle $text} config]} {
         array_config_error "$path is not valid JSON: $config"
     }
-    if {[catch {dict size $config}]} {
+    if {[huddle type $config] ne "dict"} {
         array_config_error "$path must hold a JSON object"
     }
 
     foreach key {first_row first_site words} {
-        if {![dict exists $config $key]} {
+        if {![huddle exists $config $key]} {
             array_config_error "$path has no '$key'"
         }
     }
     foreach key {first_row first_site} {
-        set value [dict get $config $key]
-        if {![string is integer -strict $value] || $value < 0} {
+        set value [huddle get_stripped $config $key]
+        if {[huddle type $config $key] ne "number" || ![string is integer -strict $value] || $value < 0} {
             array_config_error "$path: '$key' must be a whole number of 0 or more, not '$value'"
         }
     }
-    dict for {key value} $config {
+    foreach key [huddle keys $config] {
         if {$key ni {first_row first_site words}} {
             array_config_error "$path: unknown key '$key'"
         }
     }
 
-    set words [dict get $config words]
-    if {[llength $words] == 0} {
+    if {[huddle type $config words] ne "list"} {
+        array_config_error "$path: 'words' must be a list of words"
+    }
+    set count [huddle llength [huddle get $config words]]
+    if {$count == 0} {
         array_config_error "$path: 'words' is empty"
     }
     set seen [dict create]
-    set index 0
-    foreach word $words {
+    for {set index 0} {$index < $count} {incr index} {
+        if {[huddle type $config words $index] ne "list"} {
+            array_config_error "$path: word $index must be a list of instance names"
+        }
+        set word [huddle get_stripped $config words $index]
         if {[llength $word] == 0} {
             array_config_error "$path: word $index has no cells"
         }
-        foreach name $word {
-            if {$name eq "" || [llength $name] != 1} {
+        for {set position 0} {$position < [llength $word]} {incr position} {
+            set name [lindex $word $position]
+            if {[huddle type $config words $index $position] ne "string" || $name eq "" || [llength $name] != 1} {
                 array_config_error "$path: word $index has a bad instance name '$name'"
             }
             if {[dict exists $seen $name]} {
@@ -59,9 +67,9 @@ proc read_array_config {path} {
             }
             dict set seen $name 1
         }
-        incr index
     }
-    return $config
+    return [dict create first_row [huddle get_stripped $config first_row] \
+        first_site [huddle get_stripped $config first_site] words [huddle get_stripped $config words]]
 }
 
 proc place_array {path} {
@@ -122,8 +130,4 @@ proc compare_rows {a b} {
     set ya [lindex [$a getOrigin] 1]
     set yb [lindex [$b getOrigin] 1]
     expr {$ya < $yb ? -1 : ($ya > $yb ? 1 : 0)}
-}
-
-if {[info exists ::env(ARRAY_CONFIG)] && [info commands ord::get_db_block] ne ""} {
-    place_array $::env(ARRAY_CONFIG)
 }

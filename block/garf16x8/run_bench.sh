@@ -45,7 +45,7 @@ fi
 # A zero-delay loop in a broken netlist never advances time, so the bench's cycle watchdog
 # cannot fire; the wall-clock limit catches that case.
 start=$(date +%s)
-timeout 300 vvp -n bench.vvp > simulation.log 2>&1
+timeout 60 vvp -n bench.vvp > simulation.log 2>&1
 status=$?
 echo "run_bench: vvp exit $status after $(( $(date +%s) - start )) s, log in $run/simulation.log"
 cat simulation.log

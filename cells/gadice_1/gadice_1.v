@@ -9,8 +9,9 @@ module gadice_1 (D, DN, G, Q);
 
   reg Q;
 
-  always @(D or G)
+  // D and DN alike while G is high is no write: Q goes unknown
+  always @(D or DN or G)
     if (G)
-      Q <= D;
+      Q <= (D ^ DN) ? D : 1'bx;
 
 endmodule

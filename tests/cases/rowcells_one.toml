@@ -1,0 +1,3 @@
+[library]
+cells = ["gadice_1"]
+lef = ["lef/{cell}.lef"]

@@ -1,0 +1,2 @@
+[library]
+cells = ["gadice_1", "gavote_1"]

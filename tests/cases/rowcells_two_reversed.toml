@@ -1,0 +1,2 @@
+[library]
+cells = ["gavote_1", "gadice_1"]

@@ -13,14 +13,14 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 |---|---|---|
 | gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Liberty at both corners, Verilog with delays |
 | garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
-| garf16x8 | 16x8 register file from the cells above | not built yet |
+| garf16x8 | 16x8 register file from the cells above | a routed slice of four words of gadice_1 with kit cells in place of the others ([doc/register_file.rst](doc/register_file.rst)) |
 
 ## Setting up and running
 
 On a machine with the tools listed below:
 
-    make            # netlists, GDS, extraction, LEF, Liberty, Verilog and reports of every cell under build/
-    make check      # pytest, then signoff run signoff/gadrix.toml
+    make            # netlists, GDS, extraction, LEF, Liberty, Verilog and reports of every cell, and the routed block, under build/
+    make check      # pytest, the block's checks, then signoff run signoff/gadrix.toml
 
 `make` creates a Python environment in build/venv with KLayout's Python module, NumPy and pytest.
 `make update-views` copies the LEF, Liberty and Verilog just written into lef/, lib/ and verilog/, where the
@@ -58,6 +58,7 @@ from PyPI.
 | Path | Contents |
 |---|---|
 | cells/CELL/ | schematic, symbol, layout script and Verilog model of each cell |
+| block/garf16x8/ | structural Verilog, SDC, ORFS configuration, power grid, array placement and bench of the register file |
 | src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script, characteriser, Liberty reader, specify writer |
 | lef/, lib/, verilog/ | committed LEF, Liberty (typ_1p20V_25C, slow_1p08V_125C) and Verilog views, written by `make update-views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
