@@ -1,0 +1,61 @@
+"""Gate-level bench of garf16x8 on the structural netlist and on broken copies of it."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "block" / "garf16x8" / "run_bench.sh"
+NETLIST = ROOT / "block" / "garf16x8" / "garf16x8.v"
+
+
+def run_bench(tmp_path, netlist):
+    result = subprocess.run(["bash", str(BENCH), str(netlist), str(tmp_path / "run")],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout.splitlines()
+
+
+def broken(tmp_path, old, new):
+    text = NETLIST.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "garf16x8.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_structural_netlist_passes(tmp_path):
+    status, lines = run_bench(tmp_path, NETLIST)
+    assert status == 0, lines
+    assert lines[-1] == "BENCH PASS"
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        (".GATE(enable[1])", ".GATE(enable[2])"),
+        (".DN(dn[3]), .G(word_line[2])", ".DN(d[3]), .G(word_line[2])"),
+        (".A(we_01), .B(we_12), .C(we_02)", ".A(we_01), .B(we_12), .C(we_12)"),
+        (".A1(q1[5])", ".A1(q2[5])"),
+    ],
+    ids=["word enables", "DN of one bitcell", "vote without one pair", "read mux input"],
+)
+def test_broken_netlist_fails(tmp_path, old, new):
+    status, lines = run_bench(tmp_path, broken(tmp_path, old, new))
+    assert status == 1
+    assert lines[-1] == "BENCH FAIL"
+    assert any(line.startswith("mismatch:") for line in lines)
+
+
+def test_missing_netlist_fails(tmp_path):
+    status, lines = run_bench(tmp_path, tmp_path / "absent.v")
+    assert status == 1
+    assert lines[-1] == "BENCH FAIL"
+
+
+def test_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "garf16x8.v"
+    path.write_text(NETLIST.read_text()[:2000])
+    status, lines = run_bench(tmp_path, path)
+    assert status == 1
+    assert lines[-1] == "BENCH FAIL"
