@@ -88,7 +88,7 @@ build/reports/gadice_1_spacing.txt: build/gds/gadice_1.gds src/gadrix/spacing.py
 
 reports: $(REPORTS)
 
-# routed slice of garf16x8 through ORFS, in its own run folder
+# routed slice of garf16x8 through ORFS, in its own run folder; the flow's own steps must run in order
 BLOCK_RUN := build/block/garf16x8
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/garf16x8/base
 BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_bench.sh,$(wildcard block/garf16x8/*))
@@ -100,7 +100,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) build/lef/gadice_1.lef build/gds/
 	rm -rf $(BLOCK_RUN)
 	@mkdir -p $(BLOCK_RUN)
 	@start=$$(date +%s); \
-	$(MAKE) -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/garf16x8/config.mk \
+	$(MAKE) -j1 -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/garf16x8/config.mk \
 	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(JOBS) finish > $(BLOCK_RUN)/flow.log 2>&1; \
 	status=$$?; echo "flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
 	if [ $$status -ne 0 ]; then tail -40 $(BLOCK_RUN)/flow.log; exit 1; fi
