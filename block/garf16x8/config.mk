@@ -20,6 +20,7 @@ export DIE_AREA = 0 0 96.96 56.7
 export CORE_AREA = 6.24 7.56 90.24 49.14
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/floorplan.tcl
+export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/place.tcl
 export ARRAY_CONFIG = $(BLOCK_DIR)/array.json
 export PLACE_DENSITY = 0.60
 
