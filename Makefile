@@ -5,6 +5,7 @@ FLOW_HOME ?= /opt/orfs/flow
 KIT := $(PDK_ROOT)/ihp-sg13g2
 HOST_PYTHON ?= python3
 KLAYOUT ?= klayout
+MAGIC ?= magic
 SIGNOFF ?= signoff
 
 VENV := build/venv
@@ -34,7 +35,7 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views liberty reports block block-bench block-cells check test signoff update-views clean
+.PHONY: all cells views liberty reports block block-bench block-cells block-extract block-cost check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -91,7 +92,8 @@ reports: $(REPORTS)
 # routed slice of garf16x8 through ORFS, in its own run folder; the flow's own steps must run in order
 BLOCK_RUN := build/block/garf16x8
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/garf16x8/base
-BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_bench.sh,$(wildcard block/garf16x8/*))
+BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_bench.sh block/garf16x8/extract.tcl,\
+    $(wildcard block/garf16x8/*))
 BLOCK_NETLIST := $(BLOCK_RESULTS)/6_final.v
 
 block: $(BLOCK_RESULTS)/6_final.gds
@@ -116,6 +118,26 @@ block-bench: $(BLOCK_NETLIST)
 # every library cell placed in the routed block
 block-cells: $(BLOCK_NETLIST) | $(VENV_READY)
 	$(PYTHON) -m gadrix.rowcells signoff/gadrix.toml $(BLOCK_NETLIST)
+
+# flat extraction of the routed block: coupling capacitance, no wire resistance
+BLOCK_EXTRACTED := build/block/extracted/garf16x8.spice
+BLOCK_COST := build/block/cost/garf16x8
+
+block-extract: $(BLOCK_EXTRACTED)
+
+$(BLOCK_EXTRACTED): $(BLOCK_RESULTS)/6_final.gds block/garf16x8/extract.tcl
+	@mkdir -p $(@D)
+	@start=$$(date +%s); \
+	GDS=$(BLOCK_RESULTS)/6_final.gds DEF=$(BLOCK_RESULTS)/6_final.def \
+	    TECH_LEF=$(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef NETLIST=$@ \
+	    $(MAGIC) -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc block/garf16x8/extract.tcl \
+	    > $(@D)/extract.log 2>&1; \
+	status=$$?; tail -1 $(@D)/extract.log; \
+	echo "extraction took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+
+# one timed write-and-read transient of the extracted block, with one ngspice thread
+block-cost: $(BLOCK_EXTRACTED) | $(VENV_READY)
+	$(PYTHON) -m gadrix.blockcost $(BLOCK_EXTRACTED) --run $(BLOCK_COST)
 
 update-views: views
 	cp $(LEF) lef/

@@ -36,3 +36,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 60
 
 export TNS_END_PERCENT = 100
+
+# Inputs move at the CLK port edge; with the flow's 20 ps of hold slack on WA and WE into the clock gates, the
+# extracted slice lost a write when the enable fell before the gate had closed.
+export HOLD_SLACK_MARGIN = 0.1
