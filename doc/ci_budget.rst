@@ -67,4 +67,42 @@ the 8 minutes that the plan gives characterisation. There is no margin left, so 
 more than this must cut its search steps or constraint grid, or its stage becomes a pending row.
 
 signoff's own checks at 2 cores (57d027f): logic 20 s, DRC 30 s, abutment 32 s and arcs 32 s, in parallel, 33 s in
-all. There is no block, extraction of a block or strike stage yet.
+all.
+
+Routed block
+------------
+
+The slice of garf16x8 is routed in the build stage, beside the characterisation of the cells. On 2 cores
+(052dd10, taskset) the flow took 181 s and the build stage 186 s, so characterisation fits under the flow. The
+check stage then runs the gate-level bench and the row-cell check (under 1 s) and signoff's routed check (DRC and
+LVS of the block, about 24 s at 8 cores), and took 84 s in all.
+
+Cost of one extracted nanosecond
+--------------------------------
+
+The routed slice at 828e377, extracted flat by Magic with coupling capacitance and no wire resistance, holds 1,883
+transistors and 9,612 capacitors. One transient of 27 ns at typ_1p20V_25C, with one ngspice thread, KLU,
+method=gear, reltol=1e-3 and a 10 ps step (``make block-cost``), took 252 s on the 8-core machine: 9.3 s per
+simulated ns, or 5.0 s per ns for each thousand transistors. Device evaluation is nearly all of it. Four earlier
+runs on the layout of 052dd10, with other jobs on the machine, took 262 s to 317 s, so the figure moves by about
+20% with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and step
+     - s per ns per 1000 transistors
+   * - KLU, gear, 10 ps
+     - 5.0 (828e377), 5.5 to 6.6 (four runs on the layout of 052dd10)
+   * - KLU, trapezoidal, 10 ps
+     - 6.5
+   * - Sparse 1.3, gear, 10 ps
+     - 14.9
+   * - KLU, gear, 50 ps
+     - 2.75
+
+The step caps the timestep, so the cost follows it almost in proportion: every run took about 2,900 time points
+and rejected none. This figure sets the rate study's budget (review row R3). garf16x8 will hold roughly three times
+the slice's transistors, so one of its nanoseconds costs about 28 s at 10 ps, and a 50-cycle run at 0.7 ns takes
+about 16 minutes of one core. The rate bench must therefore run its period checks in parallel, one run a core, and
+keep each sequence short.

@@ -81,12 +81,72 @@ Routing tracks are put on the cells' pin grid (0.48 um by 0.42 um) with a layer 
 clusters are kept to 8 sinks because of the kit's fanout limit.
 
 The SDC has the baseline's form: CLK at 2.0 ns for the slice, zero input delay from sg13g2_buf_4 drivers and 10 fF
-on every output. With zero input delay the flow adds sg13g2_dlygate4sd3_1 hold buffers on WD and RA. The clock
-tree builder also treats the gadice_1 G pins as clock sinks and puts sg13g2_buf_4 buffers between each clock gate
-and its eight bitcells. In garf16x8 gawlg_1 drives the word line directly, so the tree must be kept off the word
-lines there (review row G3).
+on every output. The clock tree builder treats the gadice_1 G pins as clock sinks and puts sg13g2_buf_4 buffers
+between each clock gate and its eight bitcells. In garf16x8 gawlg_1 drives the word line directly, so the tree must
+be kept off the word lines there (review row G3). The column D buffers are marked dont_touch before global
+placement, which would otherwise remove them. The mark is set after the grid step, because global_connect leaves
+the supply pins of a dont_touch instance unconnected, and LVS then fails.
 
-``make block`` runs the flow in build/block/garf16x8/.
+With zero input delay, WA and WE reach the clock gates' GATE pins just after the clock does, and the flow's first
+run left 20 ps of hold slack there. The extracted slice lost a write to word 3 in that run, because the enable fell
+before the gate had closed, so the flow now repairs hold to a margin of 100 ps. It adds 22 sg13g2_dlygate4sd3_1
+cells on WD, WA, RA and the enables for that.
+
+``make block`` runs the flow in build/block/garf16x8/. ``make block-bench`` runs garf16x8_tb.v on the routed
+netlist with the kit's and our Verilog models in Icarus Verilog. It writes every word three times with different
+patterns, three of each four writes with one WE copy held low, gives each word a cycle in which one WE copy or
+none is high, and reads every word back through RD. Because the gadice_1 model goes unknown when D equals DN while
+G is high, a bitcell with its DN on the wrong column also fails the bench. ``make block-cells`` checks that every
+cell listed in signoff/gadrix.toml is instantiated in the routed netlist.
+
+The figures below are from ``make block`` at commit 828e377 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells, fill excluded
+     - 173, of which 32 gadice_1
+   * - cell area
+     - 3,246 um2
+   * - core
+     - 84.0 um by 41.58 um, 3,493 um2
+   * - utilisation
+     - 93%
+   * - worst setup and hold slack at typical
+     - 0.54 ns and 0.19 ns
+   * - detailed routing
+     - 67, 15, 16, 6 and 6 violations after the first five passes, none after the sixth
+   * - signal wire
+     - Metal2 1,381 um, Metal3 1,748 um, Metal4 528 um, Metal5 none
+   * - flow time
+     - 134 s
+
+The flow's steps take 80 s of the 134 s, detailed routing most of it. The rest is make and the flow's start-up of
+each step. gadice_1's Metal2 straps leave the columns over the array to Metal4, and the router still finished
+clean, so the slice gives no reason yet to move the cross-coupling to Metal1. The array here is four rows, against
+sixteen in garf16x8, so the question comes back with the whole block.
+
+Extraction
+~~~~~~~~~~
+
+``make block-extract`` reads the routed GDS into Magic with block/garf16x8/extract.tcl, labels every routed net with
+its DEF name, flattens the kit cells and gadice_1 into the top cell and extracts it with capacitance to substrate
+and between nets. Wire resistance is not extracted. The worst net in the flow's own parasitics is about 523 ohm
+and 14.6 fF, under 8 ps against a 2 ns period, and resistance would add many nodes to every transient. Couplings
+under 1 aF are left out (about 6,600 of them, 1.6 fF in all, against 1.2 pF). The script fails when two labelled
+nets share a node or a label names no node. At 828e377 the netlist holds 1,883 transistors (Magic splits the
+fingers of the 1,550 drawn devices) and 9,612 capacitors, and takes 4 s.
+
+The kit's fill cells leave floating pieces that Magic extracts as nodes with only capacitors on them, so the
+transient sets rshunt to 1e12 ohm to give the operating point a DC path.
+
+``make block-cost`` (python -m gadrix.blockcost) drives every input of the extracted slice through an
+sg13g2_buf_4, loads RD with 10 fF and runs 13 cycles at 2 ns: two words written and read back twice with opposite
+data, then all-ones and all-zeros in the other two. RD is checked three quarters of a period after each capturing
+edge, and the command fails on any mismatch. At 828e377 all six reads match with the inputs moving at the CLK port
+edge. Its run time is the cost of one extracted nanosecond in doc/ci_budget.rst.
 
 Order of work
 -------------
