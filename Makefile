@@ -153,7 +153,7 @@ signoff: cells views block
 check: cells views block
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
 	    echo "pytest took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench || exit 1; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-extract || exit 1; \
 	    echo "block checks took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	    echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status

@@ -41,7 +41,8 @@ part and its row in signoff/pending.
      - Every stage is budgeted at 2 cores from run counts and measured run times. Hardened nodes are probed at
        the ceiling, only reference cells and pairs are bisected, reads share one transient, write periods are a
        parallel grid and sweeps share one ngspice process.
-     - stage times printed by .ci/run and kept in doc/ci_budget.rst
+     - stage times printed by .ci/run and kept in doc/ci_budget.rst, with the cost of one extracted nanosecond
+       measured on the routed slice (``make block-cost``)
    * - R4
      - A fixed-step bisection never prints 1000 fC: a cell that never flips reads 999.0 fC after 10 steps. One Io
        ceiling caps some (Tr, Tf) pairs at 517 fC, and integrating for 1 ns gives 963 fC at Tr 10 ps, Tf 300 ps.
