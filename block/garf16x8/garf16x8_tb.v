@@ -39,26 +39,26 @@ module garf16x8_tb;
     end
   endtask
 
-  task write(input [1:0] address, input [7:0] data, input [2:0] copies);
+  task present(input [1:0] address, input [7:0] data, input [2:0] copies);
     begin
       WE = copies;
       WA = address;
       WD = data;
       next_cycle;
       WE = 3'b000;
+    end
+  endtask
+
+  task write(input [1:0] address, input [7:0] data, input [2:0] copies);
+    begin
+      present(address, data, copies);
       expected[address] = data;
     end
   endtask
 
   // a lone WE copy is outvoted and the word keeps its value
   task idle(input [1:0] address, input [7:0] data, input [2:0] copies);
-    begin
-      WE = copies;
-      WA = address;
-      WD = data;
-      next_cycle;
-      WE = 3'b000;
-    end
+    present(address, data, copies);
   endtask
 
   task read(input [1:0] address);
