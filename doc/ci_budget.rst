@@ -4,9 +4,9 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. Each stage is timed by .ci/run when it lands, and the figures
 are kept here next to the plan's budget for the stage.
 
-The table gives two runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
-column is from commit 8cd7894, before there was any characterisation. The 2-core column is from commit 57d027f under
-``taskset -c 0,1``, so that nproc gives 2.
+The table gives three runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
+column is from commit 8cd7894, before there was any characterisation. The 2-core columns are from commit 57d027f,
+before the routed block, and 718ecf4, with it, each under ``taskset`` on two cores, so that nproc gives 2.
 
 .. list-table::
    :header-rows: 1
@@ -15,27 +15,33 @@ column is from commit 8cd7894, before there was any characterisation. The 2-core
      - Contents
      - 8 cores, 8cd7894
      - 2 cores, 57d027f
+     - 2 cores, 718ecf4
      - Budget at 2 cores
    * - install
      - Python environment with klayout, NumPy and pytest, tool checks
      - 17 s
      - 22 s
+     - 19 s
      - 4 min with build, extraction excluded
    * - build
      - netlist, layout, LEF, extraction and pair spacing of gadice_1, then characterisation at both corners and
-       Verilog
+       Verilog; from 718ecf4 also the routed slice of garf16x8
      - 4 s
      - 76 s
+     - 252 s
      - 8 min for characterisation of all cells
    * - check
-     - pytest (117 cases, 11 s), then signoff run
+     - pytest (117 cases at 57d027f, 166 at 718ecf4), the block's bench, row-cell check and extraction, then
+       signoff run
      - 15 s
      - 45 s
+     - 71 s
      - 15 min for the rest of signoff
    * - total
      -
      - 36 s
      - 143 s
+     - 342 s
      - 57 min
 
 Characterisation
@@ -72,10 +78,12 @@ all.
 Routed block
 ------------
 
-The slice of garf16x8 is routed in the build stage, beside the characterisation of the cells. On 2 cores
-(052dd10, taskset) the flow took 181 s and the build stage 186 s, so characterisation fits under the flow. The
-check stage then runs the gate-level bench and the row-cell check (under 1 s) and signoff's routed check (DRC and
-LVS of the block, about 24 s at 8 cores), and took 84 s in all.
+The slice of garf16x8 is routed in the build stage, beside the characterisation of the cells. On 2 cores at
+718ecf4 the flow took 247 s and the build stage 252 s, so characterisation fits under the flow. The flow took 181 s
+at 052dd10, before the hold margin of 100 ps, which adds 13 delay cells and most of the difference. The check stage
+runs the gate-level bench and the row-cell check (under 1 s), the Magic extraction (4 s) and signoff, whose routed
+check (DRC and LVS of the block) ends last of its checks at 50 s. The plan's 4 minutes for install and build are
+now spent on the slice alone, so the whole garf16x8 will need the build stage's budget reset.
 
 Cost of one extracted nanosecond
 --------------------------------
