@@ -82,8 +82,9 @@ The slice of garf16x8 is routed in the build stage, beside the characterisation 
 718ecf4 the flow took 247 s and the build stage 252 s, so characterisation fits under the flow. The flow took 181 s
 at 052dd10, before the hold margin of 100 ps, which adds 13 delay cells and most of the difference. The check stage
 runs the gate-level bench and the row-cell check (under 1 s), the Magic extraction (4 s) and signoff, whose routed
-check (DRC and LVS of the block) ends last of its checks at 50 s. The plan's 4 minutes for install and build are
-now spent on the slice alone, so the whole garf16x8 will need the build stage's budget reset.
+check (DRC and LVS of the block) ends last of its checks at 50 s. The plan gives 10 minutes to the block and the
+baseline through the flow, and the four-word slice already takes 4.1 of them, so the whole garf16x8 and
+garf16x8_flops must be timed against that line as they land.
 
 Cost of one extracted nanosecond
 --------------------------------
@@ -110,7 +111,9 @@ runs on the layout of 052dd10, with other jobs on the machine, took 262 s to 317
      - 2.75
 
 The step caps the timestep, so the cost follows it almost in proportion: every run took about 2,900 time points
-and rejected none. This figure sets the rate study's budget (review row R3). garf16x8 will hold roughly three times
+and rejected none. The plan's estimate, 10 s per ns for a 4,200-transistor block, is 2.4 s per ns for each
+thousand transistors, half of what the extracted slice costs. This figure sets the rate study's budget (review row
+R3). garf16x8 will hold roughly three times
 the slice's transistors, so one of its nanoseconds costs about 28 s at 10 ps, and a 50-cycle run at 0.7 ns takes
 about 16 minutes of one core. The rate bench must therefore run its period checks in parallel, one run a core, and
 keep each sequence short.
