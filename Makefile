@@ -6,6 +6,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 HOST_PYTHON ?= python3
 KLAYOUT ?= klayout
 MAGIC ?= magic
+# the kit's LVS script wants the machine's Python with klayout and docopt
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 SIGNOFF ?= signoff
 
 VENV := build/venv
