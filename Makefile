@@ -150,7 +150,11 @@ update-views: views
 test: | $(VENV_READY)
 	$(PYTHON) -m pytest -q
 
-signoff: cells views block
+# kit latch that the strike bench takes for its reference
+build/extracted/sg13g2_dlhq_1.spice: signoff/gadrix.toml
+	$(SIGNOFF) extract signoff/gadrix.toml sg13g2_dlhq_1
+
+signoff: cells views block build/extracted/sg13g2_dlhq_1.spice
 	$(SIGNOFF) run signoff/gadrix.toml
 
 check: cells views block

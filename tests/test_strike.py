@@ -1,0 +1,206 @@
+"""Strike bench: the charge search at its ceiling, least figures, the injected charge and failures."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gadrix import strike
+from gadrix.characterise.ngspice import Point, Waves, control, read_point, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DICE = CASES / "strike_gadice_1.spice"
+REFERENCE = CASES / "strike_dlhq_1.spice"
+GARBLED_POINT = CASES / "strike_garbled_point.txt"
+
+
+def stand_in(threshold):
+    """A cell that flips at and above the threshold, in fC, whatever the case."""
+    def flips(cases, charges):
+        return [charge >= threshold for charge in charges]
+
+    return flips
+
+
+def by_node(thresholds):
+    """A cell whose nodes flip at their own thresholds; a pair flips at the lesser of its two."""
+    def flips(cases, charges):
+        return [charge >= min(thresholds[node] for node in case.nodes) for case, charge in zip(cases, charges)]
+
+    return flips
+
+
+def one_case(node="x1", state=1, shape=strike.SHAPES[0]):
+    return strike.Case(strike.dice(DICE), (node,), state, shape)
+
+
+# Charge search at the ceiling
+
+def test_flip_just_under_the_ceiling_is_not_the_ceiling():
+    [finding] = strike.search(stand_in(999.0), [one_case()])
+    assert finding.flipped is not None
+    assert 999.0 - strike.CEILING / 2 ** strike.STEPS <= finding.figure < 999.0
+    assert finding.figure != strike.CEILING
+
+
+def test_flip_at_the_ceiling_reads_below_it():
+    [finding] = strike.search(stand_in(strike.CEILING), [one_case()])
+    assert strike.CEILING - strike.CEILING / 2 ** strike.STEPS <= finding.figure < strike.CEILING
+
+
+def test_hold_at_the_ceiling_reads_exactly_the_ceiling():
+    [finding] = strike.search(stand_in(1000.5), [one_case()])
+    assert finding.flipped is None
+    assert finding.figure == 1000.0
+
+
+def test_hold_at_the_ceiling_needs_no_bisection():
+    asked = []
+
+    def flips(cases, charges):
+        asked.extend(charges)
+        return [False] * len(charges)
+
+    strike.search(flips, [one_case(node) for node in ("x1", "x2", "x3", "x4")])
+    assert asked == [strike.CEILING] * 4
+
+
+def test_flip_with_no_charge_fails():
+    with pytest.raises(strike.StrikeError, match="flips with no charge"):
+        strike.search(stand_in(0.0), [one_case()])
+
+
+# Least figure over nodes
+
+@pytest.mark.parametrize("order", [("x2", "x4"), ("x4", "x2")])
+def test_least_over_nodes_in_either_order(order):
+    thresholds = {"x1": 1e9, "x2": 400.0, "x3": 1e9, "x4": 700.0}
+    cases = [one_case(node, state) for node in order for state in (0, 1)]
+    findings = strike.search(by_node(thresholds), cases)
+    assert strike.least(findings).case.nodes == ("x2",)
+    assert 399.0 < strike.least(findings).figure < 400.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_printed_figures_pick_the_least(reverse):
+    latch, reference = strike.dice(DICE), strike.dlhq(REFERENCE)
+    groups = [strike.singles(latch), strike.pairs(latch), strike.singles(reference)]
+    thresholds = {"x1": 2000.0, "x2": 2000.0, "x3": 650.0, "x4": 300.0, "qint": 12.0, "qint_b": 40.0}
+    findings = []
+    for group in groups:
+        ordered = group[::-1] if reverse else group
+        findings.append(strike.search(by_node(thresholds), ordered))
+    found = strike.figures(*findings)
+    assert 299.0 < found["single_qcrit_fc"] < 300.0
+    assert found["x1_state0_qcrit_fc"] == 1000.0
+    assert 649.0 < found["x3_state1_qcrit_fc"] < 650.0
+    assert 649.0 < found["pair_x1_x3_qcrit_fc"] < 650.0
+    assert 299.0 < found["pair_x2_x4_state0_qcrit_fc"] < 300.0
+    assert 11.0 < found["dlhq_1_qcrit_fc"] < 12.0
+    assert 39.0 < found["dlhq_1_qint_b_qcrit_fc"] < 40.0
+
+
+def test_cases_cover_nodes_states_and_shapes():
+    latch = strike.dice(DICE)
+    assert len(strike.singles(latch)) == 4 * 2 * 9
+    assert {case.nodes for case in strike.pairs(latch)} == {("x1", "x3"), ("x2", "x4")}
+    assert len(set(strike.SHAPES)) == 9
+
+
+# Current direction and the judge
+
+def test_current_leaves_a_node_at_one_and_enters_a_node_at_zero():
+    case = strike.Case(strike.dice(DICE), ("x1", "x3"), 1, strike.Shape(10e-12, 200e-12))
+    lines = {line.split("[")[0]: line for line in strike.alters(case, 190.0, 1.2)}
+    assert "[ 0 0.001 " in lines["@istrike_x1"] and "[ 0 0.001 " in lines["@istrike_x3"]
+    assert "[ 0 0 " in lines["@istrike_x2"]
+    zero = strike.Case(case.latch, ("x2",), 1, case.shape)
+    assert "[ 0 -0.001 " in {line.split("[")[0]: line for line in strike.alters(zero, 190.0, 1.2)}["@istrike_x2"]
+
+
+def waves(before, after):
+    time = np.array([0.0, strike.STRIKE - 1e-12, strike.STRIKE, 3e-9])
+    names = ["x1", "x3", "x2", "x4"]
+    return Waves(time, {f"v(xdut.{name})": np.array([0.0, before[index], before[index], after[index]])
+                        for index, name in enumerate(names)})
+
+
+@pytest.mark.parametrize("after, expected", [
+    ((1.2, 1.2, 0.0, 0.0), "held"),
+    ((1.2, 1.2, 0.0, 0.5), "held"),
+    ((0.0, 0.0, 1.2, 1.2), "flipped"),
+    ((1.2, 1.2, 0.0, 0.7), "undecided"),
+])
+def test_judge_at_the_end(after, expected):
+    assert strike.verdict(one_case(state=1), waves((1.2, 1.2, 0.0, 0.0), after), 1.2) == expected
+
+
+def test_unwritten_state_fails():
+    with pytest.raises(strike.StrikeError, match="before the strike"):
+        strike.verdict(one_case(state=1), waves((1.2, 0.6, 0.0, 0.0), (1.2, 1.2, 0.0, 0.0)), 1.2)
+
+
+# Charge of the simulated current
+
+def test_simulated_charge_is_io_times_tf_less_tr(tmp_path):
+    # the integral runs to 7 Tf after the strike; to 1 ns it would fall about 4% short at Tf 300 ps
+    node = "sink"
+    points = []
+    for shape in strike.SHAPES:
+        assert shape.stop >= strike.STRIKE + 7 * shape.fall
+        points.append(Point({}, shape.stop, (f"@{strike.source(node)}[exp] = "
+                                             f"[ {strike.exp_values(shape.current(strike.CEILING), shape)} ]",)))
+    deck = ["* strike current into a voltage source", f"Vsink {node} 0 0",
+            f"{strike.source(node)} {node} 0 exp({strike.exp_values(0.0, strike.SHAPES[0])})",
+            *control(points, ["i(vsink)"], strike.STEP), ".end"]
+    run_deck(tmp_path / "integral", deck)
+
+    for index, (shape, point) in enumerate(zip(strike.SHAPES, points)):
+        wave = read_point(tmp_path / "integral" / f"point{index}.txt", ["i(vsink)"], point.stop)
+        current = wave["i(vsink)"]
+        # the source draws charge out of the node, which the voltage source puts back
+        charge = -float(np.sum(np.diff(wave.time) * (current[1:] + current[:-1]) / 2))
+        expected = shape.current(strike.CEILING) * (shape.fall - shape.rise)
+        assert charge == pytest.approx(expected, rel=0.01), shape
+
+
+# Failures of the command
+
+def run_bench(tmp_path, *options, path=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if path:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    command = [sys.executable, "-m", "gadrix.strike", "--header", str(header), "--work", str(tmp_path / "run"),
+               "--vdd", "1.2", "--corner", "typ_1p20V_25C", "--workers", "1", *options]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_bench(tmp_path, "--netlist", str(tmp_path / "gadice_1.spice"), "--reference", str(REFERENCE))
+    assert result.returncode != 0
+    assert "gadice_1.spice: no such netlist" in result.stderr
+    assert "_qcrit_fc =" not in result.stdout
+
+
+def test_missing_reference_fails(tmp_path):
+    result = run_bench(tmp_path, "--netlist", str(DICE), "--reference", str(tmp_path / "sg13g2_dlhq_1.spice"))
+    assert result.returncode != 0
+    assert "sg13g2_dlhq_1.spice: no such netlist" in result.stderr
+
+
+def test_garbled_ngspice_output_fails(tmp_path):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nfor index in $(seq 0 200); do cp {GARBLED_POINT} point$index.txt; done\n")
+    fake.chmod(0o755)
+    result = run_bench(tmp_path, "--netlist", str(DICE), "--reference", str(REFERENCE), path=tools)
+    assert result.returncode != 0
+    assert "point0.txt: unreadable number" in result.stderr
+    assert "_qcrit_fc =" not in result.stdout
