@@ -38,7 +38,7 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views liberty reports block block-bench block-cells block-extract block-cost check test signoff update-views clean
+.PHONY: all cells views liberty reports strike-tables block block-bench block-cells block-extract block-cost check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -156,6 +156,11 @@ build/extracted/sg13g2_dlhq_1.spice: signoff/gadrix.toml
 
 signoff: cells views block build/extracted/sg13g2_dlhq_1.spice
 	$(SIGNOFF) run signoff/gadrix.toml
+
+# per-case strike tables of doc/study/strike.rst, from the last signoff run
+STRIKE_RUN := build/signoff/gadrix/spec/seu_gadice_1
+strike-tables: | $(VENV_READY)
+	$(PYTHON) -m gadrix.striketable $(CORNERS:%=$(STRIKE_RUN)/%/strike_cases.csv) -o doc/study/strike_cases.rst
 
 check: cells views block
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
