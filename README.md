@@ -11,7 +11,7 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 
 | Cell | Function | State |
 |---|---|---|
-| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Liberty at both corners, Verilog with delays |
+| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Liberty at both corners, Verilog with delays, strike and pair-spacing benches ([doc/study/strike.rst](doc/study/strike.rst)) |
 | garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
 | garf16x8 | 16x8 register file from the cells above | a routed slice of four words of gadice_1 with kit cells in place of the others ([doc/register_file.rst](doc/register_file.rst)) |
 
@@ -59,8 +59,8 @@ from PyPI.
 |---|---|
 | cells/CELL/ | schematic, symbol, layout script and Verilog model of each cell |
 | block/garf16x8/ | structural Verilog, SDC, ORFS configuration, power grid, array placement and bench of the register file |
-| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script, characteriser, Liberty reader, specify writer |
+| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script and bench, characteriser, Liberty reader, specify writer, strike bench, block checks |
 | lef/, lib/, verilog/ | committed LEF, Liberty (typ_1p20V_25C, slow_1p08V_125C) and Verilog views, written by `make update-views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | template, cells, design review table and CI budget |
-| tests/ | pytest; inputs we write are in tests/cases/ |
+| doc/ | template, cells, register file, design review table and CI budget; doc/study/ holds the study's figures |
+| tests/ | pytest; inputs we write are in tests/cases/, planted faults in tests/faults/ |
