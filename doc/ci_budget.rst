@@ -4,9 +4,10 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. Each stage is timed by .ci/run when it lands, and the figures
 are kept here next to the plan's budget for the stage.
 
-The table gives three runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
+The table gives four runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
 column is from commit 8cd7894, before there was any characterisation. The 2-core columns are from commit 57d027f,
-before the routed block, and 718ecf4, with it, each under ``taskset`` on two cores, so that nproc gives 2.
+before the routed block, 718ecf4, with it, and 85e6bb9, with the strike and spacing benches and the first planted
+fault, each under ``taskset`` on two cores, so that nproc gives 2.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +17,14 @@ before the routed block, and 718ecf4, with it, each under ``taskset`` on two cor
      - 8 cores, 8cd7894
      - 2 cores, 57d027f
      - 2 cores, 718ecf4
+     - 2 cores, 85e6bb9
      - Budget at 2 cores
    * - install
      - Python environment with klayout, NumPy and pytest, tool checks
      - 17 s
      - 22 s
      - 19 s
+     - 20 s
      - 4 min with build, extraction excluded
    * - build
      - netlist, layout, LEF, extraction and pair spacing of gadice_1, then characterisation at both corners and
@@ -29,19 +32,22 @@ before the routed block, and 718ecf4, with it, each under ``taskset`` on two cor
      - 4 s
      - 76 s
      - 252 s
+     - 272 s
      - 8 min for characterisation of all cells
    * - check
-     - pytest (117 cases at 57d027f, 166 at 718ecf4), the block's bench, row-cell check and extraction, then
-       signoff run
+     - pytest (117 cases at 57d027f, 166 at 718ecf4, 212 at 85e6bb9), the block's bench, row-cell check and
+       extraction, then signoff run
      - 15 s
      - 45 s
      - 71 s
-     - 15 min for the rest of signoff
+     - 520 s
+     - 15 min for the rest of signoff, 5 min for strike and spacing
    * - total
      -
      - 36 s
      - 143 s
      - 342 s
+     - 812 s
      - 57 min
 
 Characterisation
@@ -117,3 +123,14 @@ R3). garf16x8 will hold roughly three times
 the slice's transistors, so one of its nanoseconds costs about 28 s at 10 ps, and a 50-cycle run at 0.7 ns takes
 about 16 minutes of one core. The rate bench must therefore run its period checks in parallel, one run a core, and
 keep each sequence short.
+
+Strike and spacing
+------------------
+
+seu_gadice_1 makes 1,012 ngspice runs at each corner (doc/study/strike.rst), and spacing_gadice_1 one run of the
+kit's LVS, about 8 s, which signoff repeats at each corner. On 2 cores at 85e6bb9 signoff ran its checks side by
+side, and the spec check, which holds both benches, ended at 221 s, against 5 minutes in the plan. The DRC, logic
+and arcs checks ran in the same minutes and ended from 194 s to 233 s. The faults check then takes 236 s, because
+the missing-feedback fault rebuilds gadice_1 in a copy and runs seu_gadice_1 again at both corners, and the strike
+search is longer when the cell flips. The whole signoff run took 476 s and the check stage 520 s.
+
