@@ -6,7 +6,7 @@ are kept here next to the plan's budget for the stage.
 
 The table gives four runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
 column is from commit 8cd7894, before there was any characterisation. The 2-core columns are from commit 57d027f,
-before the routed block, 718ecf4, with it, and 85e6bb9, with the strike and spacing benches and the first planted
+before the routed block, 718ecf4, with it, and 166e4e8, with the strike and spacing benches and the first planted
 fault, each under ``taskset`` on two cores, so that nproc gives 2.
 
 .. list-table::
@@ -17,7 +17,7 @@ fault, each under ``taskset`` on two cores, so that nproc gives 2.
      - 8 cores, 8cd7894
      - 2 cores, 57d027f
      - 2 cores, 718ecf4
-     - 2 cores, 85e6bb9
+     - 2 cores, 166e4e8
      - Budget at 2 cores
    * - install
      - Python environment with klayout, NumPy and pytest, tool checks
@@ -35,7 +35,7 @@ fault, each under ``taskset`` on two cores, so that nproc gives 2.
      - 272 s
      - 8 min for characterisation of all cells
    * - check
-     - pytest (117 cases at 57d027f, 166 at 718ecf4, 212 at 85e6bb9), the block's bench, row-cell check and
+     - pytest (117 cases at 57d027f, 166 at 718ecf4, 212 at 166e4e8), the block's bench, row-cell check and
        extraction, then signoff run
      - 15 s
      - 45 s
@@ -128,7 +128,7 @@ Strike and spacing
 ------------------
 
 seu_gadice_1 makes 1,012 ngspice runs at each corner (doc/study/strike.rst), and spacing_gadice_1 one run of the
-kit's LVS, about 8 s, which signoff repeats at each corner. On 2 cores at 85e6bb9 signoff ran its checks side by
+kit's LVS, about 8 s, which signoff repeats at each corner. On 2 cores at 166e4e8 signoff ran its checks side by
 side, and the spec check, which holds both benches, ended at 221 s, against 5 minutes in the plan. The DRC, logic
 and arcs checks ran in the same minutes and ended from 194 s to 233 s. The faults check then takes 236 s, because
 the missing-feedback fault rebuilds gadice_1 in a copy and runs seu_gadice_1 again at both corners, and the strike
