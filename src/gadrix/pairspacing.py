@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gadrix.lef import open_cell
-from gadrix.spacing import SpacingError, polygon_distance
+from gadrix.spacing import SpacingError, kind_gaps
 
 KIT_LVS = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
 LVS_TIMEOUT_S = 600
@@ -274,19 +274,9 @@ def pair_spacing(database, cell, pairs):
 
     rows = []
     for first, second in pairs:
-        found = False
-        for _, kind in KINDS:
-            pieces = diffusion[first][kind], diffusion[second][kind]
-            if pieces[0].is_empty() or pieces[1].is_empty():
-                continue
-            found = True
-            gap = min(
-                polygon_distance(one, other)
-                for one in pieces[0].each_merged()
-                for other in pieces[1].each_merged()
-            )
-            rows.append((first, second, kind, gap * dbu))
-        if not found:
+        gaps = kind_gaps(diffusion[first], diffusion[second], [kind for _, kind in KINDS], dbu)
+        rows += [(first, second, kind, gap) for kind, gap in gaps]
+        if not gaps:
             raise SpacingError(
                 f"{cell}: nets {first} and {second} share no diffusion type"
                 " (each needs MOS source/drain of the same type)"

@@ -104,24 +104,29 @@ def pair_spacing(gds_path, cell_name, pairs):
         if not (nets[first][0] & nets[second][0]).is_empty():
             raise SpacingError(f"{cell_name}: nets {first} and {second} are joined in metal")
 
-        found = False
-        for kind in kinds:
-            pieces = nets[first][1][kind], nets[second][1][kind]
-            if pieces[0].is_empty() or pieces[1].is_empty():
-                continue
-            found = True
-            gap = min(
-                polygon_distance(one, other)
-                for one in pieces[0].each_merged()
-                for other in pieces[1].each_merged()
-            )
-            rows.append((first, second, kind, gap * dbu))
-        if not found:
+        gaps = kind_gaps(nets[first][1], nets[second][1], kinds, dbu)
+        rows += [(first, second, kind, gap) for kind, gap in gaps]
+        if not gaps:
             raise SpacingError(
                 f"{cell_name}: nets {first} and {second} share no diffusion type"
                 " (each needs a contacted n or p piece of the same type)"
             )
     return rows
+
+
+def kind_gaps(first, second, kinds, dbu):
+    """Least gap in um between two nets' diffusion of each kind that both have."""
+    gaps = []
+    for kind in kinds:
+        if first[kind].is_empty() or second[kind].is_empty():
+            continue
+        gap = min(
+            polygon_distance(one, other)
+            for one in first[kind].each_merged()
+            for other in second[kind].each_merged()
+        )
+        gaps.append((kind, gap * dbu))
+    return gaps
 
 
 def main(argv=None):
