@@ -1,5 +1,6 @@
-"""Strike bench: the charge search at its ceiling, least figures, the injected charge and failures."""
+"""Strike bench: the charge search at its ceiling, least figures, Q disturbs, the injected charge and failures."""
 
+import csv
 import os
 import subprocess
 import sys
@@ -15,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DICE = CASES / "strike_gadice_1.spice"
 REFERENCE = CASES / "strike_dlhq_1.spice"
-GARBLED_POINT = CASES / "strike_garbled_point.txt"
+POINT_WITHOUT_Q = CASES / "strike_garbled_point.txt"
+GARBLED_POINT = CASES / "strike_garbled_point_q.txt"
 
 
 def stand_in(threshold):
@@ -34,8 +36,31 @@ def by_node(thresholds):
     return flips
 
 
-def one_case(node="x1", state=1, shape=strike.SHAPES[0]):
-    return strike.Case(strike.dice(DICE), (node,), state, shape)
+def by_watch(stored, output):
+    """A cell whose stored value and Q are upset at their own thresholds, each by node."""
+    def flips(cases, charges):
+        thresholds = {strike.STORED: stored, strike.OUTPUT: output}
+        return [charge >= min(thresholds[case.watch][node] for node in case.nodes)
+                for case, charge in zip(cases, charges)]
+
+    return flips
+
+
+def one_case(node="x1", state=1, shape=strike.SHAPES[0], watch=strike.STORED):
+    return strike.Case(strike.dice(DICE), (node,), state, shape, watch)
+
+
+def bench_groups(reverse=False):
+    latch, reference = strike.dice(DICE), strike.dlhq(REFERENCE)
+    groups = [strike.singles(latch), strike.pairs(latch), strike.singles(reference), strike.disturbs(latch)]
+    return [group[::-1] if reverse else group for group in groups]
+
+
+def printed(flips, reverse=False):
+    return strike.figures(*(strike.search(flips, group) for group in bench_groups(reverse)))
+
+
+NEVER = {"x1": 2000.0, "x2": 2000.0, "x3": 2000.0, "x4": 2000.0, "qint": 2000.0, "qint_b": 2000.0}
 
 
 # Charge search at the ceiling
@@ -87,14 +112,8 @@ def test_least_over_nodes_in_either_order(order):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_printed_figures_pick_the_least(reverse):
-    latch, reference = strike.dice(DICE), strike.dlhq(REFERENCE)
-    groups = [strike.singles(latch), strike.pairs(latch), strike.singles(reference)]
     thresholds = {"x1": 2000.0, "x2": 2000.0, "x3": 650.0, "x4": 300.0, "qint": 12.0, "qint_b": 40.0}
-    findings = []
-    for group in groups:
-        ordered = group[::-1] if reverse else group
-        findings.append(strike.search(by_node(thresholds), ordered))
-    found = strike.figures(*findings)
+    found = printed(by_node(thresholds), reverse)
     assert 299.0 < found["single_qcrit_fc"] < 300.0
     assert found["x1_state0_qcrit_fc"] == 1000.0
     assert 649.0 < found["x3_state1_qcrit_fc"] < 650.0
@@ -102,6 +121,40 @@ def test_printed_figures_pick_the_least(reverse):
     assert 299.0 < found["pair_x2_x4_state0_qcrit_fc"] < 300.0
     assert 11.0 < found["dlhq_1_qcrit_fc"] < 12.0
     assert 39.0 < found["dlhq_1_qint_b_qcrit_fc"] < 40.0
+
+
+# Q disturb search
+
+def test_q_that_never_moves_reads_exactly_the_ceiling():
+    found = printed(by_watch(NEVER, NEVER))
+    assert found["q_disturb_qcrit_fc"] == 1000.0
+    assert all(found[f"q_disturb_{node}_state{state}_qcrit_fc"] == 1000.0
+               for node in ("x1", "x2", "x3", "x4") for state in (0, 1))
+
+
+@pytest.mark.parametrize("threshold", [999.0, strike.CEILING])
+def test_q_moved_just_under_or_at_the_ceiling_reads_below_it(threshold):
+    found = printed(by_watch(NEVER, dict(NEVER, x4=threshold)))
+    assert threshold - strike.CEILING / 2 ** strike.STEPS <= found["q_disturb_qcrit_fc"] < threshold
+    assert found["q_disturb_x4_state0_qcrit_fc"] < threshold
+    assert found["q_disturb_x1_state0_qcrit_fc"] == 1000.0
+    assert found["single_qcrit_fc"] == 1000.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("first, second", [("x1", "x4"), ("x4", "x1")])
+def test_q_disturb_takes_the_least_over_nodes(reverse, first, second):
+    found = printed(by_watch(NEVER, dict(NEVER, **{first: 300.0, second: 90.0})), reverse)
+    assert 89.0 < found["q_disturb_qcrit_fc"] < 90.0
+    assert 89.0 < found[f"q_disturb_{second}_state1_qcrit_fc"] < 90.0
+    assert 299.0 < found[f"q_disturb_{first}_state0_qcrit_fc"] < 300.0
+    assert found["q_disturb_x2_state0_qcrit_fc"] == 1000.0
+    assert found["single_qcrit_fc"] == 1000.0
+
+
+def test_q_moved_with_no_charge_fails():
+    with pytest.raises(strike.StrikeError, match="moves Q with no charge"):
+        strike.search(by_watch(NEVER, dict(NEVER, x1=0.0)), [one_case(watch=strike.OUTPUT)])
 
 
 def test_cases_cover_nodes_states_and_shapes():
@@ -142,6 +195,93 @@ def test_judge_at_the_end(after, expected):
 def test_unwritten_state_fails():
     with pytest.raises(strike.StrikeError, match="before the strike"):
         strike.verdict(one_case(state=1), waves((1.2, 0.6, 0.0, 0.0), (1.2, 1.2, 0.0, 0.0)), 1.2)
+
+
+def output_waves(state, before, least_distance):
+    """Q that starts at before, comes within least_distance of the other rail mid-pulse and recovers."""
+    held = 1.2 * state
+    passing = 1.2 - held + (least_distance if state else -least_distance)
+    time = np.array([0.0, strike.STRIKE - 1e-12, strike.STRIKE, strike.STRIKE + 100e-12, 3e-9])
+    return Waves(time, {"v(q)": np.array([before, before, before, passing, held])})
+
+
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("least_distance, moved", [(0.599, True), (0.601, False)])
+def test_q_judged_over_the_whole_pulse(state, least_distance, moved):
+    case = one_case("x4", state, watch=strike.OUTPUT)
+    assert strike.disturbed(case, output_waves(state, 1.2 * state, least_distance), 1.2) is moved
+
+
+def test_q_off_its_rail_before_the_strike_fails():
+    case = one_case("x4", 1, watch=strike.OUTPUT)
+    with pytest.raises(strike.StrikeError, match=r"v\(q\) is at 0.600 V before the strike"):
+        strike.disturbed(case, output_waves(1, 0.6, 1.2), 1.2)
+
+
+# Runs shared by the two judgements
+
+def counted_striker(tmp_path, stored, output):
+    """A Striker whose batches judge in place of ngspice: the stored value by struck nodes, Q by node."""
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    latches = [strike.dice(DICE), strike.dlhq(REFERENCE)]
+    striker = strike.Striker(latches, header, 1.2, tmp_path, 2)
+
+    def batch(work):
+        _, chunk = work
+        return [strike.Judgement("flipped" if charge >= stored.get("+".join(case.nodes), 2000.0) else "held",
+                                 charge >= output[case.nodes[0]] if case.latch.output else None)
+                for case, charge in chunk]
+
+    striker.batch = batch
+    return striker
+
+
+PAIRS_FLIP = {"x1+x3": 20.0, "x2+x4": 20.0, "qint": 15.0, "qint_b": 60.0}
+
+
+def test_q_search_adds_no_ceiling_runs(tmp_path):
+    striker = counted_striker(tmp_path, PAIRS_FLIP, NEVER)
+    groups = bench_groups()
+    strike.search(striker.flips, [case for group in groups for case in group])
+    assert striker.runs == 144 + 4 + 72 * 12
+    assert striker.output_runs == 0
+
+
+def test_q_search_adds_only_its_bisections(tmp_path):
+    striker = counted_striker(tmp_path, PAIRS_FLIP, dict(NEVER, x4=100.0, x3=300.0))
+    groups = bench_groups()
+    findings = strike.search(striker.flips, [case for group in groups for case in group])
+    found = strike.figures(*strike.regroup(findings, groups))
+    assert 99.0 < found["q_disturb_qcrit_fc"] < 100.0
+    assert 299.0 < found["q_disturb_x3_state1_qcrit_fc"] < 300.0
+    assert striker.output_runs == 36 * 12
+    assert striker.runs == 144 + 4 + 72 * 12 + 36 * 12
+
+
+def test_coinciding_searches_share_their_runs(tmp_path):
+    striker = counted_striker(tmp_path, {"x4": 400.0}, dict(NEVER, x4=400.0))
+    latch = strike.dice(DICE)
+    strike.search(striker.flips, strike.singles(latch) + strike.disturbs(latch))
+    assert striker.output_runs == 0
+    assert striker.runs == 72 + 2 + 18 * 12
+
+
+# Per-case table
+
+def test_table_holds_the_q_figure(tmp_path):
+    flips = by_watch(dict(NEVER, x1=20.0, x3=20.0), dict(NEVER, x4=100.0))
+    findings = [finding for group in bench_groups() for finding in strike.search(flips, group)]
+    path = tmp_path / "strike_cases.csv"
+    strike.write_table(path, "typ_1p20V_25C", findings, {})
+    rows = list(csv.DictReader(path.open()))
+    assert len(rows) == 72 + 36 + 36
+    by_case = {(row["cell"], row["nodes"], row["state"], row["tr_ps"], row["tf_ps"]): row for row in rows}
+    assert by_case[("gadice_1", "x2", "1", "10", "200")]["q_disturb_fc"] == ">= 1000"
+    assert 99.0 < float(by_case[("gadice_1", "x4", "0", "50", "300")]["q_disturb_fc"]) < 100.0
+    assert by_case[("gadice_1", "x4", "0", "50", "300")]["qcrit_fc"] == ">= 1000"
+    assert by_case[("gadice_1", "x1+x3", "1", "10", "200")]["q_disturb_fc"] == ""
+    assert by_case[("sg13g2_dlhq_1", "qint", "0", "10", "200")]["q_disturb_fc"] == ""
 
 
 # Charge of the simulated current
@@ -194,13 +334,17 @@ def test_missing_reference_fails(tmp_path):
     assert "sg13g2_dlhq_1.spice: no such netlist" in result.stderr
 
 
-def test_garbled_ngspice_output_fails(tmp_path):
+@pytest.mark.parametrize("point, message", [
+    (GARBLED_POINT, "point0.txt: unreadable number"),
+    (POINT_WITHOUT_Q, "'v(xdut.x4)'] are not ['time', 'v(xdut.x1)', 'v(xdut.x3)', 'v(xdut.x2)', 'v(xdut.x4)', 'v(q)']"),
+])
+def test_garbled_ngspice_output_fails(tmp_path, point, message):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\nfor index in $(seq 0 200); do cp {GARBLED_POINT} point$index.txt; done\n")
+    fake.write_text(f"#!/bin/sh\nfor index in $(seq 0 200); do cp {point} point$index.txt; done\n")
     fake.chmod(0o755)
     result = run_bench(tmp_path, "--netlist", str(DICE), "--reference", str(REFERENCE), path=tools)
     assert result.returncode != 0
-    assert "point0.txt: unreadable number" in result.stderr
+    assert message in result.stderr
     assert "_qcrit_fc =" not in result.stdout

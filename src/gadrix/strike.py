@@ -1,4 +1,4 @@
-"""Critical charge of latch storage nodes under a double-exponential strike."""
+"""Critical charge of latch storage nodes under a double-exponential strike, on the stored value and on Q."""
 
 from __future__ import annotations
 
@@ -8,7 +8,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
@@ -35,6 +35,10 @@ RAIL_MARGIN = 0.2
 
 NODES = {"D": "d", "DN": "dn", "G": "g", "GATE": "g", "Q": "q", "VDD": "supply", "VSS": "0"}
 
+# what a search judges a run by
+STORED = "stored"
+OUTPUT = "q"
+
 
 class StrikeError(Exception):
     pass
@@ -48,6 +52,7 @@ class Latch:
     complement: bool
     true_nodes: tuple[str, ...]
     false_nodes: tuple[str, ...]
+    output: str | None = None
 
     @property
     def storage(self) -> tuple[str, ...]:
@@ -58,7 +63,7 @@ class Latch:
 
 
 def dice(netlist: Path) -> Latch:
-    return Latch("gadice_1", "gadice_1", netlist, True, ("x1", "x3"), ("x2", "x4"))
+    return Latch("gadice_1", "gadice_1", netlist, True, ("x1", "x3"), ("x2", "x4"), "Q")
 
 
 def dlhq(netlist: Path) -> Latch:
@@ -87,6 +92,11 @@ class Case:
     nodes: tuple[str, ...]
     state: int
     shape: Shape
+    watch: str = STORED
+
+    @property
+    def strike(self) -> tuple:
+        return self.latch.cell, self.nodes, self.state, self.shape
 
 
 @dataclass(frozen=True)
@@ -101,8 +111,13 @@ class Finding:
 
 
 def describe(case: Case) -> str:
+    judged = " judged on Q" if case.watch == OUTPUT else ""
     return (f"{case.latch.cell} {'+'.join(case.nodes)} state {case.state} "
-            f"Tr {case.shape.rise * 1e12:g} ps Tf {case.shape.fall * 1e12:g} ps")
+            f"Tr {case.shape.rise * 1e12:g} ps Tf {case.shape.fall * 1e12:g} ps{judged}")
+
+
+def effect(case: Case) -> str:
+    return "moves Q" if case.watch == OUTPUT else "flips"
 
 
 # Charge search
@@ -112,7 +127,7 @@ def search(flips: Callable[[list[Case], list[float]], list[bool]], cases: list[C
     """Strike every case at the ceiling, then bisect those that flipped over (0, ceiling] in lockstep.
 
     A case that holds at the ceiling reads exactly the ceiling. One that flips reads the greatest charge
-    seen to hold, so a flip at the ceiling never prints the ceiling.
+    seen to hold, so a flip at the ceiling never prints the ceiling. A case judged on Q flips when Q moves.
     """
     at_ceiling = checked(flips, cases, [CEILING] * len(cases))
     struck = [index for index, flipped in enumerate(at_ceiling) if flipped]
@@ -126,9 +141,9 @@ def search(flips: Callable[[list[Case], list[float]], list[bool]], cases: list[C
     for index, outcome in zip(struck, outcomes):
         case = cases[index]
         if not outcome.found and checked(flips, [case], [0.0])[0]:
-            raise StrikeError(f"{describe(case)}: flips with no charge, so the written state does not hold")
+            raise StrikeError(f"{describe(case)}: {effect(case)} with no charge, so the written state does not hold")
         if not outcome.found:
-            raise StrikeError(f"{describe(case)}: flipped at the ceiling once and held there once")
+            raise StrikeError(f"{describe(case)}: judged both ways at the ceiling")
         findings[index] = Finding(case, outcome.failing, outcome.passing)
     return findings
 
@@ -176,6 +191,8 @@ def circuit(latch: Latch, vdd: float) -> list[str]:
     strange = [port for port in ports if port not in NODES]
     if strange:
         raise StrikeError(f"{latch.netlist}: {latch.cell} has ports {', '.join(strange)} that the bench cannot drive")
+    if latch.output and latch.output not in ports:
+        raise StrikeError(f"{latch.netlist}: {latch.cell} has no port {latch.output}")
     nets = {net.lower() for net in internal_nets(latch.netlist, latch.cell)}
     missing = [node for node in latch.storage if node not in nets]
     if missing:
@@ -185,6 +202,7 @@ def circuit(latch: Latch, vdd: float) -> list[str]:
              f"Vd d 0 pwl({pwl(data_levels(0, vdd))})"]
     if latch.complement:
         lines.append(f"Vdn dn 0 pwl({pwl(data_levels(1, vdd))})")
+    # Q is left unloaded, the worst case for a disturb: a load would slow Q and hide a short dip
     lines.append(f"Xdut {' '.join(NODES[port] for port in ports)} {latch.cell}")
     lines += [f"{source(node)} xdut.{node} 0 exp({exp_values(0.0, SHAPES[0])})" for node in latch.storage]
     return lines
@@ -205,7 +223,15 @@ def alters(case: Case, charge: float, vdd: float) -> tuple[str, ...]:
 
 
 def vectors(latch: Latch) -> list[str]:
-    return [f"v(xdut.{node})" for node in latch.storage]
+    # a port has no name inside the instance, so Q is read on the bench's net
+    names = [f"v(xdut.{node})" for node in latch.storage]
+    if latch.output:
+        names.append(output_vector(latch))
+    return names
+
+
+def output_vector(latch: Latch) -> str:
+    return f"v({NODES[latch.output]})"
 
 
 def rail(value: float, vdd: float) -> int | None:
@@ -239,6 +265,40 @@ def verdict(case: Case, waves: Waves, vdd: float) -> str:
     return "undecided"
 
 
+def disturbed(case: Case, waves: Waves, vdd: float) -> bool:
+    """Whether Q reads the other side of half the supply at any sample from the strike on.
+
+    Q carries the written value, and must sit at its rail before the strike.
+    """
+    vector = output_vector(case.latch)
+    time, values = waves.time, waves[vector]
+    before = max(0, int((time < STRIKE).sum()) - 1)
+    if rail(values[before], vdd) != case.state:
+        raise StrikeError(f"{describe(case)}: {vector} is at {values[before]:.3f} V before the strike, "
+                          f"not at the written level {case.state}")
+
+    reads = values[time >= STRIKE] > vdd / 2
+    return bool((reads != bool(case.state)).any())
+
+
+@dataclass(frozen=True)
+class Judgement:
+    stored: str
+    moved: bool | None
+
+    def upset(self, case: Case) -> bool:
+        if case.watch == STORED:
+            return self.stored != "held"
+        if self.moved is None:
+            raise StrikeError(f"{describe(case)}: Q is not read in the runs of {case.latch.cell}")
+        return self.moved
+
+
+def judgement(case: Case, waves: Waves, vdd: float) -> Judgement:
+    moved = disturbed(case, waves, vdd) if case.latch.output else None
+    return Judgement(verdict(case, waves, vdd), moved)
+
+
 # Batches
 
 class Striker:
@@ -252,27 +312,32 @@ class Striker:
         self.work = work
         self.workers = max(1, workers)
         self.circuits = {latch.cell: circuit(latch, vdd) for latch in latches}
-        self.known: dict[tuple, str] = {}
-        self.undecided: dict[Case, int] = {}
+        self.known: dict[tuple, Judgement] = {}
+        self.undecided: dict[tuple, int] = {}
         self.runs = 0
+        self.output_runs = 0
         self.batches = 0
         self.rounds = 0
 
     @staticmethod
     def key(case: Case, charge: float) -> tuple:
-        # every unstruck run of a latch in one state is the same run
+        # every unstruck run of a latch in one state is the same run, and a run serves both judgements
         if charge == 0:
             return case.latch.cell, case.state
-        return case, charge
+        return case.strike, charge
 
     def flips(self, cases: list[Case], charges: list[float]) -> list[bool]:
-        wanted = {}
+        wanted, for_stored = {}, set()
         for case, charge in zip(cases, charges):
-            if self.key(case, charge) not in self.known:
-                wanted[self.key(case, charge)] = (case, charge)
+            key = self.key(case, charge)
+            if key not in self.known:
+                wanted.setdefault(key, (case, charge))
+                if case.watch == STORED:
+                    for_stored.add(key)
         if wanted:
             self.simulate(list(wanted.values()))
-        return [self.known[self.key(case, charge)] != "held" for case, charge in zip(cases, charges)]
+            self.output_runs += len(wanted) - len(for_stored)
+        return [self.known[self.key(case, charge)].upset(case) for case, charge in zip(cases, charges)]
 
     def simulate(self, trials: list[tuple[Case, float]]) -> None:
         self.rounds += 1
@@ -291,12 +356,12 @@ class Striker:
         for (_, chunk), outcomes in zip(batches, results):
             for (case, charge), outcome in zip(chunk, outcomes):
                 self.known[self.key(case, charge)] = outcome
-                if outcome == "undecided":
-                    self.undecided[case] = self.undecided.get(case, 0) + 1
+                if outcome.stored == "undecided":
+                    self.undecided[case.strike] = self.undecided.get(case.strike, 0) + 1
         self.runs += len(trials)
         self.batches += len(batches)
 
-    def batch(self, batch: tuple[Path, list[tuple[Case, float]]]) -> list[str]:
+    def batch(self, batch: tuple[Path, list[tuple[Case, float]]]) -> list[Judgement]:
         folder, chunk = batch
         latch = chunk[0][0].latch
         points = [Point({}, case.shape.stop, alters(case, charge, self.vdd)) for case, charge in chunk]
@@ -308,7 +373,7 @@ class Striker:
         outcomes = []
         for index, (case, _) in enumerate(chunk):
             waves = read_point(folder / f"point{index}.txt", names, points[index].stop)
-            outcomes.append(verdict(case, waves, self.vdd))
+            outcomes.append(judgement(case, waves, self.vdd))
         return outcomes
 
 
@@ -317,6 +382,10 @@ class Striker:
 def singles(latch: Latch) -> list[Case]:
     return [Case(latch, (node,), state, shape)
             for node in sorted(latch.storage) for state in (0, 1) for shape in SHAPES]
+
+
+def disturbs(latch: Latch) -> list[Case]:
+    return [replace(case, watch=OUTPUT) for case in singles(latch)]
 
 
 def pairs(latch: Latch) -> list[Case]:
@@ -330,11 +399,17 @@ def least_of(findings: list[Finding], nodes: tuple[str, ...] | None = None, stat
     return least(chosen).figure
 
 
-def figures(dice_singles: list[Finding], dice_pairs: list[Finding], reference: list[Finding]) -> dict[str, float]:
+def figures(dice_singles: list[Finding], dice_pairs: list[Finding], reference: list[Finding],
+            dice_disturbs: list[Finding]) -> dict[str, float]:
     found = {"single_qcrit_fc": least_of(dice_singles)}
     for (node,) in sorted({finding.case.nodes for finding in dice_singles}):
         for state in (0, 1):
             found[f"{node}_state{state}_qcrit_fc"] = least_of(dice_singles, (node,), state)
+
+    found["q_disturb_qcrit_fc"] = least_of(dice_disturbs)
+    for (node,) in sorted({finding.case.nodes for finding in dice_disturbs}):
+        for state in (0, 1):
+            found[f"q_disturb_{node}_state{state}_qcrit_fc"] = least_of(dice_disturbs, (node,), state)
 
     for nodes in sorted({finding.case.nodes for finding in dice_pairs}):
         name = "pair_" + "_".join(nodes)
@@ -351,18 +426,34 @@ def figures(dice_singles: list[Finding], dice_pairs: list[Finding], reference: l
     return found
 
 
-def write_table(path: Path, corner: str, findings: list[Finding], undecided: dict[Case, int]) -> None:
+def regroup(findings: list[Finding], groups: list[list[Case]]) -> list[list[Finding]]:
+    grouped, start = [], 0
+    for group in groups:
+        grouped.append(findings[start:start + len(group)])
+        start += len(group)
+    return grouped
+
+
+def bound(finding: Finding) -> str:
+    return f">= {CEILING:g}" if finding.flipped is None else f"{finding.held:.2f}"
+
+
+def write_table(path: Path, corner: str, findings: list[Finding], undecided: dict[tuple, int]) -> None:
+    """One row for each strike; q_disturb_fc is empty where Q was not judged."""
+    on_output = {finding.case.strike: finding for finding in findings if finding.case.watch == OUTPUT}
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "cell", "nodes", "state", "tr_ps", "tf_ps", "qcrit_fc", "flipped_at_fc",
-                         "undecided_runs"])
+                         "q_disturb_fc", "undecided_runs"])
         for finding in findings:
             case = finding.case
-            qcrit = f">= {CEILING:g}" if finding.flipped is None else f"{finding.held:.2f}"
+            if case.watch != STORED:
+                continue
             flipped = "" if finding.flipped is None else f"{finding.flipped:.2f}"
+            disturb = bound(on_output[case.strike]) if case.strike in on_output else ""
             writer.writerow([corner, case.latch.cell, "+".join(case.nodes), case.state,
-                             f"{case.shape.rise * 1e12:g}", f"{case.shape.fall * 1e12:g}", qcrit, flipped,
-                             undecided.get(case, 0)])
+                             f"{case.shape.rise * 1e12:g}", f"{case.shape.fall * 1e12:g}", bound(finding), flipped,
+                             disturb, undecided.get(case.strike, 0)])
 
 
 def environment(name: str) -> str:
@@ -398,7 +489,7 @@ def main(argv: list[str] | None = None) -> int:
 
         latch, reference = dice(netlist), dlhq(args.reference)
         striker = Striker([latch, reference], header, vdd, work / "strike", args.workers)
-        groups = [singles(latch), pairs(latch), singles(reference)]
+        groups = [singles(latch), pairs(latch), singles(reference), disturbs(latch)]
         findings = search(striker.flips, [case for group in groups for case in group], args.steps)
     except (StrikeError, NgspiceError, SearchError, ValueError) as error:
         print(f"strike: {error}", file=sys.stderr)
@@ -406,13 +497,13 @@ def main(argv: list[str] | None = None) -> int:
 
     table = work / args.table
     write_table(table, corner, findings, striker.undecided)
-    split = [len(groups[0]), len(groups[0]) + len(groups[1])]
-    found = figures(findings[:split[0]], findings[split[0]:split[1]], findings[split[1]:])
+    found = figures(*regroup(findings, groups))
     found["undecided_runs"] = sum(striker.undecided.values())
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print(f"strike at {corner}: {striker.runs} ngspice runs in {striker.batches} batches over {striker.rounds} "
-          f"rounds on {args.workers} workers, {time.monotonic() - started:.0f} s; cases in {table}")
+    print(f"strike at {corner}: {striker.runs} ngspice runs ({striker.output_runs} for Q alone) in {striker.batches} "
+          f"batches over {striker.rounds} rounds on {args.workers} workers, {time.monotonic() - started:.0f} s; "
+          f"cases in {table}")
     return 0
 
 
