@@ -20,8 +20,10 @@ def dice_devices():
         devices[f"MP{i}"] = ((node, before, "VDD", "VDD"), "sg13_lv_pmos", "0.3u")
         devices[f"MN{i}"] = ((node, after, "VSS", "VSS"), "sg13_lv_nmos", "0.46u")
         devices[f"MA{i}"] = ((node, "G", bitline, "VSS"), "sg13_lv_nmos", "0.46u")
-    devices["MPQ"] = (("Q", "X4", "VDD", "VDD"), "sg13_lv_pmos", "0.8u")
-    devices["MNQ"] = (("Q", "X4", "VSS", "VSS"), "sg13_lv_nmos", "0.5u")
+    devices["MPQ2"] = (("PSTACK", "X2", "VDD", "VDD"), "sg13_lv_pmos", "0.8u")
+    devices["MPQ4"] = (("Q", "X4", "PSTACK", "VDD"), "sg13_lv_pmos", "0.8u")
+    devices["MNQ2"] = (("Q", "X2", "NSTACK", "VSS"), "sg13_lv_nmos", "0.5u")
+    devices["MNQ4"] = (("NSTACK", "X4", "VSS", "VSS"), "sg13_lv_nmos", "0.5u")
     return devices
 
 
@@ -46,7 +48,7 @@ def test_devices(written):
     _, cell = written
     found = {device.name: device for device in cell.devices}
 
-    assert len(cell.devices) == 14
+    assert len(cell.devices) == 16
     assert {"X1", "X2", "X3", "X4"} <= cell.nets
     for name, (nodes, model, width) in dice_devices().items():
         device = found[name]

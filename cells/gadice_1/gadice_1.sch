@@ -54,13 +54,13 @@ N 940 220 900 220 {lab=G}
 N 980 220 1020 220 {lab=VSS}
 N 260 -280 1220 -280 {lab=VDD}
 N 260 80 1220 80 {lab=VSS}
-N 1220 -230 1220 -280 {lab=VDD}
-N 1220 -170 1220 -30 {lab=Q}
-N 1220 30 1220 80 {lab=VSS}
-N 1220 -200 1260 -200 {lab=VDD}
-N 1220 0 1260 0 {lab=VSS}
-N 1180 -200 1180 0 {lab=X4}
-N 1140 -100 1180 -100 {lab=X4}
+N 1220 -220 1220 -190 {lab=PSTACK}
+N 1220 -130 1220 -70 {lab=Q}
+N 1220 -10 1220 20 {lab=NSTACK}
+N 1220 -250 1260 -250 {lab=VDD}
+N 1220 -160 1260 -160 {lab=VDD}
+N 1220 -40 1260 -40 {lab=VSS}
+N 1220 50 1260 50 {lab=VSS}
 N 1220 -100 1300 -100 {lab=Q}
 N 200 -280 260 -280 {lab=VDD}
 N 200 80 260 80 {lab=VSS}
@@ -163,7 +163,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=PQ
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=PQ2
 l=0.13u
 w=0.8u
 ng=1
@@ -171,7 +171,23 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=NQ
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -160 0 0 {name=PQ4
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -40 0 0 {name=NQ2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 50 0 0 {name=NQ4
 l=0.13u
 w=0.5u
 ng=1
@@ -221,9 +237,16 @@ C {lab_pin.sym} 980 150 0 1 {name=l33 sig_type=std_logic lab=X4}
 C {lab_pin.sym} 980 290 0 1 {name=l34 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 900 220 0 0 {name=l35 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 -200 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 0 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1140 -100 0 0 {name=l39 sig_type=std_logic lab=X4}
+C {lab_pin.sym} 1260 -250 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 -40 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 -160 0 0 {name=l39 sig_type=std_logic lab=X4}
+C {lab_pin.sym} 1180 -250 0 0 {name=l43 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1180 -40 0 0 {name=l44 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1180 50 0 0 {name=l45 sig_type=std_logic lab=X4}
+C {lab_pin.sym} 1260 -160 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 50 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -220 0 1 {name=l48 sig_type=std_logic lab=PSTACK}
+C {lab_pin.sym} 1220 20 0 1 {name=l49 sig_type=std_logic lab=NSTACK}
 C {lab_pin.sym} 20 -200 0 1 {name=l40 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 -160 0 1 {name=l41 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 -120 0 1 {name=l42 sig_type=std_logic lab=G}

@@ -4,18 +4,15 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "src"))
 
-from gadrix.layout import CellDrawing  # noqa: E402
+from gadrix.layout import METAL2_WIDTH, CellDrawing  # noqa: E402
 
 SITES = 17
 
 # vertical plan, nm
 NMOS_Y = 710
 NMOS_W = 460
-INV_NMOS_W = 500
 PMOS_Y = 3000
 PMOS_W = 300
-INV_PMOS_Y = 2500
-INV_PMOS_W = 800
 GATE_LINE = (220, 350)
 NMOS_TOP = NMOS_Y + NMOS_W
 PMOS_TOP = PMOS_Y + PMOS_W
@@ -35,8 +32,21 @@ UNITS = {
     "X3": {"origin": 3790, "mirrored": False},
     "X4": {"origin": 5320, "mirrored": True},
 }
-INVERTER = 7020
 PITCH = 510
+
+# C-element of X2 and X4: two-gate stacks, X4 on the left gate, X2 on the right.
+# The n stack sits as low as pSD.j allows against the substrate tap's pSD, so that the
+# middle band holds both gate contacts with Q running between them.
+STACK = 6850
+STACK_NMOS_Y = 480
+STACK_NMOS_W = 500
+STACK_PMOS_Y = 2500
+STACK_PMOS_W = 800
+STACK_LENGTH = 1120
+X4_PAD = 1270
+Q_TRACK = 1680
+X2_PAD = 2180
+X2_CONTACT = 7735
 
 
 def columns(unit):
@@ -59,8 +69,8 @@ def draw(output):
         cell.device("nmos", left, NMOS_Y, NMOS_W)        # access
         cell.device("nmos", right, NMOS_Y, NMOS_W)       # pull-down
         cell.device("pmos", base + (0 if unit["mirrored"] else PITCH), PMOS_Y, PMOS_W)
-    cell.device("nmos", INVERTER, NMOS_Y, INV_NMOS_W)
-    cell.device("pmos", INVERTER, INV_PMOS_Y, INV_PMOS_W)
+    gate_x4, gate_x2 = cell.stack(STACK, STACK_NMOS_Y, STACK_NMOS_W, gates=2)
+    cell.stack(STACK, STACK_PMOS_Y, STACK_PMOS_W, gates=2)
 
     # supplies and node straps
     for name, c in cols.items():
@@ -70,9 +80,9 @@ def draw(output):
         x = c["node"]
         cell.metal1(x - 80, NMOS_TOP, x + 80, PMOS_Y)
         cell.net_label(name, x, (NMOS_TOP + PMOS_Y) // 2)
-    inv_supply, inv_gate, inv_out = INVERTER + 150, INVERTER + 405, INVERTER + 660
-    cell.metal1(inv_supply - 80, 0, inv_supply + 80, NMOS_Y)
-    cell.metal1(inv_supply - 80, INV_PMOS_Y + INV_PMOS_W, inv_supply + 80, 3780)
+    stack_left, stack_right = STACK + 150, STACK + STACK_LENGTH - 150
+    cell.metal1(stack_left - 80, 0, stack_left + 80, STACK_NMOS_Y)
+    cell.metal1(stack_right - 80, STACK_PMOS_Y + STACK_PMOS_W, stack_right + 80, 3780)
 
     # access gates tied by a poly line under the NMOS row
     cell.poly(330, GATE_LINE[0], cols["X4"]["access"] + 65, GATE_LINE[1])
@@ -126,13 +136,27 @@ def draw(output):
     metal2_link(cols["X2"]["node"], cols["X3"]["supply"], T3)     # X2 to P3
     metal2_link(cols["X4"]["node"], cols["X1"]["supply"], T4)     # X4 to P1
 
-    # output inverter, gate from X4
-    cell.poly(inv_gate - 65, NMOS_Y + INV_NMOS_W + POLY_END - 40, inv_gate + 65, INV_PMOS_Y - POLY_END + 40)
-    cell.poly(inv_supply - 150, T2 - 150, inv_gate + 65, T2 + 150)
-    cell.poly_contact(inv_supply, T2)
-    metal2_link(cols["X4"]["node"], inv_supply, T2)
-    cell.metal1(inv_out - 80, NMOS_Y + INV_NMOS_W, inv_out + 80, INV_PMOS_Y)
-    cell.pin("Q", inv_out - 105, 1115, inv_out + 105, 1405, inv_out, 1260)
+    # C-element gates
+    for x in (gate_x4, gate_x2):
+        cell.poly(x - 65, STACK_NMOS_Y + STACK_NMOS_W, x + 65, STACK_PMOS_Y)
+    cell.poly(stack_left - 150, X4_PAD - 150, gate_x4 + 65, X4_PAD + 150)
+    cell.poly_contact(stack_left, X4_PAD)
+    cell.via1(cols["X4"]["node"], X4_PAD)
+    cell.via1(stack_left, X4_PAD, island=True)
+    cell.metal2_wire(cols["X4"]["node"], stack_left, X4_PAD)
+
+    cell.poly(gate_x2 - 65, X2_PAD - 150, X2_CONTACT + 150, X2_PAD + 150)
+    cell.poly_contact(X2_CONTACT, X2_PAD)
+    cell.via1(X2_CONTACT, X2_PAD, island=True)
+    # X2 goes on along T3 past P3's pad and drops to its contact, which sits below T3
+    # to keep Metal1 spacing from the p stack
+    cell.metal2_wire(cols["X3"]["supply"], X2_CONTACT, T3)
+    cell.metal2(X2_CONTACT - METAL2_WIDTH // 2, X2_PAD - 145, X2_CONTACT + METAL2_WIDTH // 2, T3 + METAL2_WIDTH // 2)
+
+    # Q, from the n stack's right end to the p stack's left end
+    cell.metal1(stack_right - 80, STACK_NMOS_Y + STACK_NMOS_W, stack_right + 80, Q_TRACK)
+    cell.metal1(stack_left - 80, Q_TRACK, stack_left + 80, STACK_PMOS_Y)
+    cell.pin("Q", stack_left - 80, Q_TRACK - 105, stack_right + 80, Q_TRACK + 105, 7680, Q_TRACK)
 
     # data lines
     d_left, d_right = cols["X1"]["data"], cols["X3"]["data"]

@@ -7,6 +7,14 @@ from gadrix.template import CONTACT, LAYERS, VIA1, Box, Template, TemplateError
 POLY_PAD = 300
 METAL2_WIDTH = 200
 
+# series stack, as the SG13_dev PCells space their contacts and gates
+STACK_END = 340
+STACK_CONTACT = 150
+GATE_SPACE = 180
+GATE_EXTENSION = 180
+ACTIV_OVER_CONTACT = 70
+CONTACT_PITCH = 340
+
 # The PCells carry pin and marker shapes (S/D Metal1.pin, GatPoly.pin, a bulk
 # pin on Substrate, HeatTrans, TEXT). Once flattened into the cell they would
 # read as ports or stray layers, so they are dropped, as the kit's cells have none.
@@ -42,6 +50,34 @@ class CellDrawing:
             raise TemplateError("the SG13_dev PCell library is not loaded; run in KLayout with "
                                 "KLAYOUT_PATH at the kit's klayout folder")
         self.cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(x, y)))
+
+    def stack(self, x: int, y: int, width_nm: int, gates: int, length_nm: int = 130) -> list[int]:
+        """Series devices on one active area, contacted only at its two ends; returns the gate centres.
+
+        The inner diffusions carry no contact, so the gates sit at the poly spacing (Gat.b) and the
+        stack is narrower than PCells that share a contacted edge. The implant comes from the template.
+        """
+        length = 2 * STACK_END + gates * length_nm + (gates - 1) * GATE_SPACE
+        self.box("Activ", x, y, x + length, y + width_nm)
+
+        centres = []
+        for k in range(gates):
+            left = x + STACK_END + k * (length_nm + GATE_SPACE)
+            self.poly(left, y - GATE_EXTENSION, left + length_nm, y + width_nm + GATE_EXTENSION)
+            centres.append(left + length_nm // 2)
+
+        span = width_nm - 2 * ACTIV_OVER_CONTACT - CONTACT
+        if span < 0:
+            raise TemplateError(f"stack in {self.name} is {width_nm} nm wide, too narrow for a contact")
+        count = span // CONTACT_PITCH + 1
+        bottoms = ([y + (width_nm - CONTACT) // 2] if count == 1 else
+                   [y + ACTIV_OVER_CONTACT + k * span // (count - 1) for k in range(count)])
+        half = CONTACT // 2
+        for column in (x + STACK_CONTACT, x + length - STACK_CONTACT):
+            for bottom in bottoms:
+                self.box("Cont", column - half, bottom, column + half, bottom + CONTACT)
+            self.metal1(column - half, y, column + half, y + width_nm)
+        return centres
 
     # wiring
 

@@ -1,0 +1,48 @@
+"""Series stacks drawn from shapes by the layout helper."""
+
+import klayout.db as kdb
+import pytest
+
+from gadrix.layout import CellDrawing
+from gadrix.template import LAYERS, TemplateError
+
+
+def boxes(drawing, name):
+    shapes = drawing.cell.shapes(drawing.layout.layer(*LAYERS[name]))
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (shape.bbox() for shape in shapes.each()))
+
+
+def test_two_gate_stack_of_the_inverter_widths():
+    drawing = CellDrawing("probe", 4)
+    centres = drawing.stack(100, 500, 500, gates=2)
+
+    assert centres == [505, 815]
+    assert boxes(drawing, "Activ") == [(100, 500, 1220, 1000)]
+    assert boxes(drawing, "GatPoly") == [(440, 320, 570, 1180), (750, 320, 880, 1180)]
+    assert boxes(drawing, "Cont") == [(170, 670, 330, 830), (990, 670, 1150, 830)]
+
+
+def test_gates_at_poly_spacing_and_contacts_as_the_pcell():
+    drawing = CellDrawing("probe", 4)
+    drawing.stack(0, 0, 800, gates=2)
+
+    gates = boxes(drawing, "GatPoly")
+    assert gates[1][0] - gates[0][2] == 180
+    contacts = boxes(drawing, "Cont")
+    assert [c[1] for c in contacts if c[0] == 70] == [70, 570]
+    assert gates[0][0] - contacts[0][2] == 110
+
+
+def test_stack_too_narrow_for_a_contact():
+    with pytest.raises(TemplateError, match="too narrow for a contact"):
+        CellDrawing("probe", 4).stack(0, 0, 200, gates=2)
+
+
+def test_stack_region_is_one_active_area():
+    drawing = CellDrawing("probe", 4)
+    drawing.stack(0, 0, 500, gates=3)
+
+    active = kdb.Region(drawing.cell.shapes(drawing.layout.layer(*LAYERS["Activ"]))).merged()
+    assert active.count() == 1
+    assert active.bbox().width() == 2 * 340 + 3 * 130 + 2 * 180
