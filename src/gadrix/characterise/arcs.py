@@ -165,7 +165,9 @@ def data_arc(bench: Bench, spec: CellSpec, pin: str, output: str, held: dict[str
         up, down, stop = point.params["t_up"], point.params["t_down"], point.stop
         what = f"{spec.name} {pin} to {output} at {slew_ns} ns, {load_pf} pF"
         check_level(waves, output, up - width, 0 if positive else 1, vdd, what)
-        check_level(waves, output, down - width, 1 if positive else 0, vdd, what)
+        # Ramps are centred on their edge times, so the second edge starts at down - width / 2. Checked
+        # earlier, a slow ramp is still moving, and an output that waits for the input's full swing fails.
+        check_level(waves, output, down - width / 2, 1 if positive else 0, vdd, what)
         check_level(waves, output, stop, 0 if positive else 1, vdd, what)
         try:
             first = delay(waves.time, waves[vector(pin)], waves[vector(output)], vdd, True, positive, up - width)
