@@ -49,8 +49,9 @@ MACRO gadice_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.575 1.115 7.785 1.405 ;
-        RECT 7.6 0.71 7.76 3.3 ;
+        RECT 6.92 1.575 7.08 3.3 ;
+        RECT 6.92 1.575 7.9 1.785 ;
+        RECT 7.74 0.48 7.9 1.785 ;
     END
   END Q
   PIN VDD
@@ -64,7 +65,7 @@ MACRO gadice_1
         RECT 2.33 3 2.49 4 ;
         RECT 4.88 3 5.04 4 ;
         RECT 5.39 3 5.55 4 ;
-        RECT 7.09 2.5 7.25 4 ;
+        RECT 7.74 2.5 7.9 4 ;
     END
   END VDD
   PIN VSS
@@ -78,7 +79,7 @@ MACRO gadice_1
         RECT 2.33 -0.22 2.49 1.17 ;
         RECT 4.88 -0.22 5.04 1.17 ;
         RECT 5.39 -0.22 5.55 1.17 ;
-        RECT 7.09 -0.22 7.25 1.21 ;
+        RECT 6.92 -0.22 7.08 0.98 ;
     END
   END VSS
   OBS
@@ -97,10 +98,11 @@ MACRO gadice_1
       RECT 4.745 2.19 5.175 2.4 ;
       RECT 4.83 1.375 6.06 1.535 ;
       RECT 5.255 1.77 5.685 1.98 ;
-      RECT 5.875 1.73 6.085 2.02 ;
+      RECT 5.875 1.125 6.085 1.415 ;
       RECT 5.875 2.57 6.085 2.86 ;
       RECT 5.9 0.71 6.06 3.3 ;
-      RECT 6.955 1.77 7.385 1.98 ;
+      RECT 6.785 1.165 7.215 1.375 ;
+      RECT 7.52 2.075 7.95 2.285 ;
     LAYER Via1 ;
       RECT 1.295 1.78 1.485 1.97 ;
       RECT 1.805 2.62 1.995 2.81 ;
@@ -109,15 +111,17 @@ MACRO gadice_1
       RECT 4.355 1.36 4.545 1.55 ;
       RECT 4.865 2.2 5.055 2.39 ;
       RECT 5.375 1.78 5.565 1.97 ;
-      RECT 5.885 1.78 6.075 1.97 ;
+      RECT 5.885 1.175 6.075 1.365 ;
       RECT 5.885 2.62 6.075 2.81 ;
-      RECT 7.075 1.78 7.265 1.97 ;
+      RECT 6.905 1.175 7.095 1.365 ;
+      RECT 7.64 2.085 7.83 2.275 ;
     LAYER Metal2 ;
       RECT 1.245 1.775 5.615 1.975 ;
       RECT 1.755 2.615 6.125 2.815 ;
       RECT 2.265 1.355 4.595 1.555 ;
-      RECT 2.775 2.195 5.105 2.395 ;
-      RECT 5.835 1.775 7.315 1.975 ;
+      RECT 2.775 2.195 7.88 2.395 ;
+      RECT 5.835 1.17 7.145 1.37 ;
+      RECT 7.635 2.035 7.835 2.395 ;
   END
 END gadice_1
 

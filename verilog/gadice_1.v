@@ -17,10 +17,10 @@ module gadice_1 (D, DN, G, Q);
 
   specify
     // cell_rise and cell_fall at input slew 0.1 ns and load 0.005 pF; constraints at data slew 0.1 ns and enable slew 0.1 ns
-    (D => Q) = (0.1233, 0.1740);
-    (posedge G => (Q +: D)) = (0.1257, 0.1781);
-    $setuphold(negedge G, posedge D, 0.1339, -0.1332);
-    $setuphold(negedge G, negedge D, 0.1312, -0.1301);
+    (D => Q) = (0.1710, 0.2165);
+    (posedge G => (Q +: D)) = (0.1716, 0.2205);
+    $setuphold(negedge G, posedge D, 0.1379, -0.1362);
+    $setuphold(negedge G, negedge D, 0.1326, -0.1316);
   endspecify
 
 endmodule
