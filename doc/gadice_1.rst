@@ -5,12 +5,13 @@ gadice_1 is the DICE latch bitcell of the register file. Four storage nodes X1 t
 the data, X2 and X4 its complement, and each node is driven by one PMOS gated by the node before it and one NMOS
 gated by the node after it (node numbering as in the Categorization review, section 3.3). A strike on one node
 cannot flip the cell, because each node is held by two neighbours; nodes X1 and X3, or X2 and X4, must flip
-together. While G is high, four NMOS access devices write D into X1 and X3 and DN into X2 and X4. Q is X4
-inverted, so Q = D.
+together. While G is high, four NMOS access devices write D into X1 and X3 and DN into X2 and X4.
 
-Note that the stored value rides through a single-node strike but Q does not yet: a strike of 100 fC on X4 moves Q
-past half the supply (design review E1). Q is to come from a C-element of X2 and X4, which changes only when both
-complement nodes change. Until then the item stays in signoff/pending as ``gadice_1:read_output``.
+Q comes from a C-element of X2 and X4: two PMOS in series from VDD to Q and two NMOS in series from Q to VSS, one
+of each gated by X2 and one by X4. When X2 and X4 agree, Q is their inverse, so Q = D. A strike on one of them
+turns one stack off and leaves the other off too, so Q floats at its old value until the node recovers. An
+inverter on X4, which Q came from before, moved past half the supply at 100 fC on X4 (design review E1). The
+strike bench does not print Q's own disturbance yet, so ``gadice_1:read_output`` stays in signoff/pending.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -29,7 +30,7 @@ complement nodes change. Until then the item stays in signoff/pending as ``gadic
      - word line, active high
    * - Q
      - output
-     - stored value, buffered from X4
+     - stored value, from the C-element of X2 and X4
    * - VDD, VSS
      - supply
      - rails of the row template
@@ -53,20 +54,29 @@ complement nodes change. Until then the item stays in signoff/pending as ``gadic
      - sg13_lv_nmos
      - 0.46
      - X1 and X3 to D, X2 and X4 to DN, gate G
-   * - PQ, NQ
-     - sg13_lv_pmos, sg13_lv_nmos
-     - 0.80, 0.50
-     - inverter from X4 to Q
+   * - PQ2, PQ4
+     - sg13_lv_pmos
+     - 0.80 each
+     - in series from VDD to Q, gates X2 (at VDD) and X4 (at Q)
+   * - NQ2, NQ4
+     - sg13_lv_nmos
+     - 0.50 each
+     - in series from Q to VSS, gates X2 (at Q) and X4 (at VSS)
 
 The pull-ups are kept narrow so that the NMOS access devices overpower them when a node is written low, and so
 that a pull-down that holds a node low wins against a neighbour's pull-up turned on by a strike.
+
+Each device of the C-element keeps the width of the inverter that it replaces (0.8 um PMOS, 0.5 um NMOS), so
+the rise and fall of Q keep their ratio and the C-element fits where the inverter was. It is the C-element, not
+its size, that matters for upsets: Q moves only when both X2 and X4 have moved. Two devices in series pass less
+current than one, so Q is slower than the inverter's was, by about 45 ps into 5 fF at typical (table below).
 
 Timing and power
 ----------------
 
 The Liberty files in lib/ hold gadice_1 as a latch (enable G, data_in D) with DN as a plain input, because D and
 DN are always driven as a pair. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
-lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 57d027f, which signoff's arcs check
+lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd, which signoff's arcs check
 re-simulated within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
 the point that the Verilog delays quote. The kit's sg13g2_dlhq_1 is interpolated from its own Liberty at the
 same point.
@@ -80,46 +90,88 @@ same point.
      - gadice_1, slow
      - sg13g2_dlhq_1, slow
    * - D to Q, rise and fall (ps)
-     - 123, 174
+     - 171, 217
      - 223, 201
-     - 168, 258
+     - 244, 327
      - 334, 299
    * - G to Q, rise and fall (ps)
-     - 126, 178
+     - 172, 221
      - 197, 206
-     - 173, 263
+     - 247, 332
      - 293, 310
    * - setup of D rising and falling against G falling, slews 0.1 ns (ps)
-     - 134, 131
+     - 138, 133
      - 118, 45
-     - 155, 151
+     - 161, 153
      - 180, 74
    * - hold of D rising and falling (ps)
-     - -133, -130
+     - -136, -132
      - -109, -36
-     - -153, -150
+     - -159, -152
      - -165, -60
    * - capacitance of D, DN, G (fF)
-     - 1.57, 2.64, 3.33
+     - 1.57, 2.76, 3.33
      - 2.28 (D), 2.28 (GATE)
-     - 1.62, 2.68, 3.25
+     - 1.62, 2.80, 3.25
      - 2.13 (D), 2.13 (GATE)
    * - mean leakage (pW)
-     - 147
+     - 140
      - 369
-     - 649
+     - 542
      - 1701
 
 The setup and hold of gadice_1 are nearly equal and opposite, so the window in which D must be still is only a
 few picoseconds wide. It lies a little over 0.1 ns before the 50% point of G at these slews, because a new D needs
 that long to flip the four nodes through the NMOS access devices before they turn off.
 
+The C-element replaced the inverter on X4 between commit 0f6a323, whose committed Liberty gives the figures
+before, and commit 570e0fd, which gives those after. Delays are rise and fall of Q in ps at an input slew of
+0.1 ns, read from the same tables (both loads are table points, so nothing is interpolated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc and load
+     - typ, 0f6a323
+     - typ, 570e0fd
+     - slow, 0f6a323
+     - slow, 570e0fd
+   * - D to Q, 2 fF
+     - 110, 157
+     - 145, 192
+     - 146, 230
+     - 202, 287
+   * - D to Q, 5 fF
+     - 123, 174
+     - 171, 217
+     - 168, 258
+     - 244, 327
+   * - G to Q, 2 fF
+     - 112, 161
+     - 145, 196
+     - 152, 235
+     - 205, 292
+   * - G to Q, 5 fF
+     - 126, 178
+     - 172, 221
+     - 173, 263
+     - 247, 332
+   * - mean leakage (pW)
+     - 147
+     - 140
+     - 649
+     - 542
+
+The C-element leaks less than the inverter did, because its off stack has two devices off in series. At an input
+slew of 1.2 ns Q switches late in the ramp of D and DN, since X2 and X4 follow DN down through the access devices
+and Q waits for both.
+
 Layout
 ------
 
 The cell is 17 sites (8.16 um) wide. Each storage node is a unit of its own: the access device and the pull-down
 share the node's diffusion, the pull-up sits above it, and a Metal1 strap joins the node's n and p diffusions.
-The units are placed in the order X1, X2, X3, X4, with the output inverter at the right end, so each sensitive pair
+The units are placed in the order X1, X2, X3, X4, with the C-element at the right end, so each sensitive pair
 is two units apart. Units 2 and 4 are mirrored, which puts the supply columns of units 1 and 2 (and of 3 and 4)
 side by side and the DN contacts at the right end of units 2 and 4.
 
@@ -129,6 +181,20 @@ of units runs on Metal1; the four links between the pairs run on Metal2 tracks a
 2.715 um. D joins units 1 and 3 on Metal2 over the NMOS row (y = 0.84 um), DN joins units 2 and 4 on Metal2
 over the PMOS row (y = 3.2 um), and the four access gates are tied by a poly line under the NMOS row to the G pin
 at the left end.
+
+The C-element is two stacks of two gates, drawn from shapes by ``CellDrawing.stack`` rather than placed as PCells.
+The inner diffusion of a stack carries no contact, so its gates sit at the poly spacing of 0.18 um and the stack
+is 1.12 um long; two PCells that share a contacted edge would take 1.32 um, which does not fit between X4's unit
+and the cell edge. Both stacks hang on two poly columns, X4 on the left and X2 on the right. The n stack has VSS
+at its left end and Q at its right, the p stack Q at its left and VDD at its right, so Q's Metal1 crosses the
+middle band at y = 1.68 um, where it is also the Q pin. X4's gate is contacted below that crossing over the VSS
+column, and X2's above it next to the VDD column. To make room for both contacts, the n stack sits at
+y = 0.48 um, as low as pSD.j allows against the substrate tap. X4 reaches its contact on Metal2 at y = 1.27 um
+from its node strap, and X2 goes on along T3 past P3's pad and drops to its contact at y = 2.18 um.
+
+A struck complement node leaves Q floating, so Q's coupling to X2 and X4 is kept small: Q crosses each of their
+gate columns once and passes each gate contact at 0.2 um. The largest coupling on Q is to DN, whose Metal1 column
+runs beside Q's on the left.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -145,6 +211,9 @@ at the left end.
    * - pair spacing, p diffusion
      - 2.720 um
      - as above
+   * - coupling of Q to X2, X4 and DN
+     - 0.116 fF, 0.108 fF, 0.181 fF (0.059 fF to X4 and 0.033 fF to DN with the inverter, commit 0f6a323)
+     - ``signoff extract signoff/gadrix.toml gadice_1`` at commit 570e0fd, build/extracted/gadice_1.spice
 
 The spacing is the quick figure from ``src/gadrix/spacing.py``, which finds each node from its label and measures
 edge to edge between like diffusions. It agrees with the drawn coordinates (X1's n diffusion ends at x = 1.58 um and
