@@ -127,7 +127,9 @@ keep each sequence short.
 Strike and spacing
 ------------------
 
-seu_gadice_1 makes 1,012 ngspice runs at each corner (doc/study/strike.rst), and spacing_gadice_1 one run of the
+seu_gadice_1 makes 1,012 ngspice runs at each corner (doc/study/strike.rst). Its Q search adds 12 runs for each
+case that moves Q, which on the inverter output of 679d4ab came to 1,360 runs at typ_1p20V_25C and 1,444 at
+slow_1p08V_125C, and on the C-element output adds none. spacing_gadice_1 makes one run of the
 kit's LVS, about 8 s, which signoff repeats at each corner. On 2 cores at 166e4e8 signoff ran its checks side by
 side, and the spec check, which holds both benches, ended at 221 s, against 5 minutes in the plan. The DRC, logic
 and arcs checks ran in the same minutes and ended from 194 s to 233 s. The faults check then takes 236 s, because

@@ -150,7 +150,8 @@ part and its row in signoff/pending.
      - Q from a C-element of X2 and X4 with the inverter's widths, inside the 17 sites. The review simulated it on
        the extracted cell and saw no single-node strike up to 1000 fC move Q by more than 0.11 V at either corner.
        Q delay after a write grows from 89/140 ps to 128/177 ps into 5 fF at typical.
-     - stretch row dice_read_disturb_qcrit on seu_gadice_1 (``gadice_1:read_output``)
+     - stretch row dice_read_disturb_qcrit on seu_gadice_1, met at both corners at 321814e (21.7 and 14.6 fC
+       with the inverter at 679d4ab, doc/study/strike.rst); Q delays before and after in doc/gadice_1.rst
    * - E2
      - A read in the cycle after a write to the same word must return the new word, as the baseline's does. In
        garf16x8 the word is written in the high phase after the edge, so edge to word line, DICE write, Q,
@@ -177,7 +178,7 @@ part and its row in signoff/pending.
      - low
      - None in the bitcell at first, because a glitch on Q corrupts one read and not the stored word. The fourth
        review (E1) measured the same weakness from 100 fC and the plan now takes Q from a C-element of X2 and X4.
-     - as E1 (``gadice_1:read_output``)
+     - as E1
    * - G3
      - The clock tree builder of the flow takes the bitcells' G pins for clock sinks and buffers the word lines.
        In the first routed slice each sg13g2_lgcp_1 drives one sg13g2_buf_4, which drives two more before the

@@ -2,12 +2,13 @@ Upset charge
 ============
 
 gadice_1 keeps its stored value when any one of its four nodes is struck with up to 1000 fC, at both corners and
-for every pulse shape tried. Struck on both nodes of a sensitive pair, it flips at 14 to 21 fC, about as easily as
-the storage node of the kit's sg13g2_dlhq_1 (11 to 16 fC).
+for every pulse shape tried, and since Q comes from a C-element of X2 and X4 no such strike moves Q either.
+Struck on both nodes of a sensitive pair, it flips at 14 to 22 fC, about as easily as the storage node of the
+kit's sg13g2_dlhq_1 (11 to 16 fC).
 
-The figures come from the strike bench seu_gadice_1 (python -m gadrix.strike) in ``signoff run
-signoff/gadrix.toml`` at commit 33f3613, which printed SIGNOFF OPEN with the locked row dice_single_node_qcrit met
-at both corners.
+The figures come from the strike bench seu_gadice_1 (python -m gadrix.strike) in ``make check`` at commit 321814e,
+whose signoff run printed SIGNOFF OPEN with the locked row dice_single_node_qcrit and the stretch row
+dice_read_disturb_qcrit met at both corners.
 
 Bench
 -----
@@ -20,17 +21,19 @@ Io (Tf - Tr) within 1% for all nine shapes (tests/test_strike.py).
 Each run writes the state with a G pulse, then holds G low and turns D and DN to the opposite values, which is the
 harder case for the access devices. The strike starts at 700 ps. 7 Tf later each storage node is compared with
 half the supply: all nodes at the written values means the cell held, anything else is a flip. A mix of the two
-is counted in undecided_runs as well, and none occurred. Before the strike every storage node must be within 20%
-of the supply from its rail, or the bench fails.
+is counted in undecided_runs as well, and none occurred. Before the strike every storage node and Q must be within
+20% of the supply from its rail, or the bench fails. Q carries no load, which is the worst case for a disturb, and
+it counts as moved when it crosses half the supply at any time after the strike starts.
 
-Every case is struck first at the 1000 fC ceiling. A case that holds there prints exactly 1000. One that flips is
-bisected over (0, 1000] fC for 12 steps and prints the greatest charge seen to hold, so its figure is at most
+Every case is struck first at the 1000 fC ceiling. A case that holds there prints exactly 1000. One that flips, or
+moves Q, is bisected over (0, 1000] fC for 12 steps and prints the greatest charge seen to hold, so its figure is at most
 0.24 fC low and a flip at the ceiling never prints 1000. The pairs (X1 with X3, X2 with X4) get the same current
 on both nodes, with the charge counted per node. sg13g2_dlhq_1 is struck on qint and qint_b of the netlist that
 ``signoff extract`` writes for it.
 
 At each corner that is 1,012 ngspice runs: 144 strikes at the ceiling, four unstruck runs and 72 searches of
-12 steps. The bench puts many runs in one ngspice process and runs the batches in parallel, one thread each.
+12 steps. The Q search shares the single-node runs and adds 12 runs for each case that moves Q, none on the cell as
+it is now. The bench puts many runs in one ngspice process and runs the batches in parallel, one thread each.
 
 Results
 -------
@@ -44,12 +47,15 @@ Results
    * - gadice_1, any one of X1 to X4 (single_qcrit_fc)
      - 1000
      - 1000
+   * - gadice_1, any one of X1 to X4, moving Q (q_disturb_qcrit_fc)
+     - 1000
+     - 1000
    * - gadice_1, X1 and X3
-     - 19.5
-     - 13.9
+     - 20.0
+     - 14.2
    * - gadice_1, X2 and X4
-     - 20.8
-     - 14.9
+     - 21.5
+     - 15.4
    * - sg13g2_dlhq_1, qint
      - 15.9
      - 11.0
@@ -62,9 +68,67 @@ up to about 1.5 times higher. A pair holding 1 on X1 and X3 (state 1) is the wea
 same holds for X2 and X4 holding 1 (state 0). The pair figures are why the two nodes of a pair are drawn apart
 (spacing_gadice_1 gives 2.68 um), since one particle must then reach both.
 
-Q is not part of the stored value. It comes from an inverter on X4, which a strike on X4 or X1 moves well below
-1000 fC (review rows G2 and E1). That figure, q_disturb_qcrit_fc, is not printed yet and stays pending as
-gadice_1:read_output.
+Read output
+-----------
+
+Q is not part of the stored value, but a strike that moves it during a read hands the output register a wrong
+bit. gadice_1 first took Q from an inverter on X4 (review rows G2 and E1). The bench measured that output at commit
+679d4ab, the last before the C-element, and then the C-element output at 321814e. The table gives the least
+charge over the nine shapes that moves Q, by struck node and state.
+
+.. list-table:: Charge that moves Q in fC, inverter on X4 (679d4ab) and C-element of X2 and X4 (321814e)
+   :header-rows: 1
+
+   * - Node, state
+     - inverter, typ_1p20V_25C
+     - inverter, slow_1p08V_125C
+     - C-element, typ_1p20V_25C
+     - C-element, slow_1p08V_125C
+   * - X1, 0
+     - 69.3
+     - 45.2
+     - 1000
+     - 1000
+   * - X1, 1
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+   * - X2, 0
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+   * - X2, 1
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+   * - X3, 0
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+   * - X3, 1
+     - 807.6
+     - 124.5
+     - 1000
+     - 1000
+   * - X4, 0
+     - 21.7
+     - 14.6
+     - 1000
+     - 1000
+   * - X4, 1
+     - 53.0
+     - 33.4
+     - 1000
+     - 1000
+
+With the inverter the least figure was 21.7 fC at typ_1p20V_25C and 14.6 fC at slow_1p08V_125C, from X4 holding
+0, so a strike during a read was about as likely to corrupt the read as one on the kit latch's stored value. X1
+and X3 moved Q through X4, which they drive. The C-element waits for X2 and X4 to agree, and no single-node strike
+up to 1000 fC moved it at either corner. The price is Q delay (doc/gadice_1.rst).
 
 Planted fault
 -------------
@@ -78,6 +142,7 @@ Per case
 --------
 
 The tables below hold every case. They are generated by ``make strike-tables`` from the strike_cases.csv that the
-bench writes at each corner, here from the run at 33f3613. ">= 1000" means that the case held at the ceiling.
+bench writes at each corner, here from the run at 321814e. ">= 1000" means that the case held at the ceiling,
+or that Q did not move.
 
 .. include:: strike_cases.rst
