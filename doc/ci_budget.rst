@@ -136,3 +136,6 @@ and arcs checks ran in the same minutes and ended from 194 s to 233 s. The fault
 the missing-feedback fault rebuilds gadice_1 in a copy and runs seu_gadice_1 again at both corners, and the strike
 search is longer when the cell flips. The whole signoff run took 476 s and the check stage 520 s.
 
+At 5ace1a9, with the Q search and the C-element output of gadice_1, the same 2-core run took install 21 s, build
+192 s and check 455 s. The spec check ended at 200 s, the faults check took 209 s and signoff 413 s in all.
+
