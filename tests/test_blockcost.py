@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from gadrix import blockcost
-from gadrix.blockcost import PERIOD, RAMP, CostError, Cycle, edge, figures_from, reads, subckt_ports
+from gadrix.blockcost import PERIOD, RAMP, CostError, Cycle, edge, figures_from, reads
+from gadrix.characterise.bench import subckt_ports
+from gadrix.characterise.ngspice import NgspiceError
 from gadrix.characterise.ngspice import Waves
 
 NETLIST = """* NGSPICE file created from garf16x8.ext - technology: ihp-sg13g2
@@ -37,7 +39,7 @@ def test_ports_across_continuation_lines(tmp_path):
 def test_missing_subckt_fails(tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text(NETLIST.replace("garf16x8 CLK", "other CLK"))
-    with pytest.raises(CostError, match="no .subckt garf16x8"):
+    with pytest.raises(NgspiceError, match="no .subckt garf16x8"):
         subckt_ports(netlist, "garf16x8")
 
 

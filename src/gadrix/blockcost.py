@@ -9,6 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from gadrix.characterise.bench import numbers, subckt_ports
 from gadrix.characterise.corners import Corner, CornerError, corner
 from gadrix.characterise.ngspice import NgspiceError, header, kit_root, read_point, run_deck
 
@@ -80,17 +81,6 @@ def stop_time(sequence: list[Cycle]) -> float:
     return edge(len(sequence))
 
 
-def subckt_ports(netlist: Path, top: str) -> list[str]:
-    """Ports of one .subckt, continuation lines included (Magic wraps them)."""
-    if not netlist.is_file():
-        raise CostError(f"{netlist}: no such netlist (run block/garf16x8/extract.tcl first)")
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise CostError(f"{netlist}: no .subckt {top}")
-    return match.group(1).split()
-
-
 def node(port: str) -> str:
     """Bench node of a block port: CLK is clk, RD[3] is rd3 and VSS is ground."""
     if port == "VSS":
@@ -126,18 +116,14 @@ def clock_changes(stop: float) -> list[tuple[float, int]]:
     return [change for change in changes if change[0] < stop]
 
 
-def input_changes(sequence: list[Cycle], bus: str, index: int, launch: float = 0.0) -> list[tuple[float, int]]:
+def input_changes(sequence: list[Cycle], bus: str, index: int) -> list[tuple[float, int]]:
     # Inputs move with the CLK port edge before the one that takes them, as the zero input delay of
-    # garf16x8.sdc has it; the hold delay cells that the flow puts on inputs make a later launch miss.
+    # garf16x8.sdc has it.
     values = levels(sequence, bus, index)
-    return [(edge(cycle - 1) + launch, value) for cycle, value in enumerate(values) if cycle > 0]
+    return [(edge(cycle - 1), value) for cycle, value in enumerate(values) if cycle > 0]
 
 
-def numbers(values: list[float]) -> str:
-    return " ".join(f"{value:.12g}" for value in values)
-
-
-def circuit(ports: list[str], sequence: list[Cycle], vdd: float, launch: float = 0.0) -> list[str]:
+def circuit(ports: list[str], sequence: list[Cycle], vdd: float) -> list[str]:
     stop = stop_time(sequence)
     lines = ["Vsupply vdd 0 'vdd'"]
 
@@ -146,7 +132,7 @@ def circuit(ports: list[str], sequence: list[Cycle], vdd: float, launch: float =
     for bus, width in BUSES.items():
         for index in range(width):
             start = levels(sequence, bus, index)[0]
-            waves[f"{bus}[{index}]"] = ramps(start, input_changes(sequence, bus, index, launch), vdd)
+            waves[f"{bus}[{index}]"] = ramps(start, input_changes(sequence, bus, index), vdd)
     for port, points in waves.items():
         name = node(port)
         lines.append(f"Vin_{name} in_{name} 0 pwl({numbers(points)})")
@@ -173,15 +159,14 @@ def control(stop: float) -> list[str]:
     ]
 
 
-def deck(where: Corner, netlist: Path, ports: list[str], sequence: list[Cycle], options: list[str],
-         launch: float = 0.0) -> list[str]:
+def deck(where: Corner, netlist: Path, ports: list[str], sequence: list[Cycle], options: list[str]) -> list[str]:
     cells = kit_root().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not cells.is_file():
         raise CostError(f"{cells}: the kit's standard cell netlist is missing")
     lines = [f"* {TOP} extracted, write and read back at {where.name}", *header(where, [netlist])]
     lines.append(f'.include "{cells}"')
     lines += [f".option {option}" for option in options]
-    lines += circuit(ports, sequence, where.vdd, launch)
+    lines += circuit(ports, sequence, where.vdd)
     lines += control(stop_time(sequence))
     return lines + [".end"]
 
@@ -233,8 +218,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", default=TYPICAL)
     parser.add_argument("--limits", type=Path, default=Path("signoff/gadrix.limits.toml"))
     parser.add_argument("--option", action="append", help=f"ngspice .option, repeatable (default {' '.join(OPTIONS)})")
-    parser.add_argument("--launch", type=float, default=0.0,
-                        help="input launch after the CLK port edge, in ps (default 0, as garf16x8.sdc)")
     args = parser.parse_args(argv)
     options = args.option if args.option is not None else OPTIONS
 
@@ -248,7 +231,7 @@ def main(argv: list[str] | None = None) -> int:
         if missing or extra:
             raise CostError(f"{args.netlist}: ports differ from {TOP}'s: missing {missing}, unexpected {extra}")
         transistors, capacitors = count(args.netlist)
-        lines = deck(where, args.netlist, ports, SEQUENCE, options, args.launch * 1e-12)
+        lines = deck(where, args.netlist, ports, SEQUENCE, options)
 
         started = time.monotonic()
         log = run_deck(args.run, lines)
@@ -268,7 +251,6 @@ def main(argv: list[str] | None = None) -> int:
         f"netlist = {args.netlist}",
         f"corner = {where.name}",
         f"options = {' '.join(options)}",
-        f"launch_ps = {args.launch:g}",
         f"transistors = {transistors}",
         f"capacitors = {capacitors}",
         f"drivers = {sum(BUSES.values()) + 1} {DRIVER}",

@@ -16,9 +16,10 @@ SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Ports of one .subckt, continuation lines included (Magic wraps them on a block)."""
     if not netlist.is_file():
-        raise NgspiceError(f"{netlist}: no such netlist (run `signoff extract` first)")
-    for match in SUBCKT.finditer(netlist.read_text()):
+        raise NgspiceError(f"{netlist}: no such netlist")
+    for match in SUBCKT.finditer(re.sub(r"\n\+", " ", netlist.read_text())):
         if match.group(1) == cell:
             return match.group(2).split()
     raise NgspiceError(f"{netlist}: no .subckt {cell}")
