@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 KIT := $(PDK_ROOT)/ihp-sg13g2
 HOST_PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -38,11 +39,12 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views liberty reports strike-tables block block-bench block-cells block-extract block-cost check test signoff update-views clean
+.PHONY: all cells views liberty reports strike-tables block block-bench block-cells block-extract block-cost \
+    baseline baseline-sweep baseline-closure baseline-extract rates-search rates-check check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells views reports block
+all: cells views reports block baseline
 
 cells: $(SPICE) $(GDS)
 
@@ -92,10 +94,22 @@ build/reports/gadice_1_spacing.txt: build/gds/gadice_1.gds src/gadrix/spacing.py
 
 reports: $(REPORTS)
 
+# flat extraction of a routed block with Magic: coupling capacitance, no wire resistance
+define extract
+@mkdir -p $(@D)
+@start=$$(date +%s); \
+GDS=$(1)/6_final.gds DEF=$(1)/6_final.def \
+    TECH_LEF=$(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef NETLIST=$@ \
+    $(MAGIC) -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl \
+    > $(basename $@).log 2>&1; \
+status=$$?; tail -1 $(basename $@).log; \
+echo "extraction took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+endef
+
 # routed slice of garf16x8 through ORFS, in its own run folder; the flow's own steps must run in order
 BLOCK_RUN := build/block/garf16x8
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/garf16x8/base
-BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_bench.sh block/garf16x8/extract.tcl,\
+BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_bench.sh,\
     $(wildcard block/garf16x8/*))
 BLOCK_NETLIST := $(BLOCK_RESULTS)/6_final.v
 
@@ -122,25 +136,73 @@ block-bench: $(BLOCK_NETLIST)
 block-cells: $(BLOCK_NETLIST) | $(VENV_READY)
 	$(PYTHON) -m gadrix.rowcells signoff/gadrix.toml $(BLOCK_NETLIST)
 
-# flat extraction of the routed block: coupling capacitance, no wire resistance
 BLOCK_EXTRACTED := build/block/extracted/garf16x8.spice
 BLOCK_COST := build/block/cost/garf16x8
 
 block-extract: $(BLOCK_EXTRACTED)
 
-$(BLOCK_EXTRACTED): $(BLOCK_RESULTS)/6_final.gds block/garf16x8/extract.tcl
-	@mkdir -p $(@D)
-	@start=$$(date +%s); \
-	GDS=$(BLOCK_RESULTS)/6_final.gds DEF=$(BLOCK_RESULTS)/6_final.def \
-	    TECH_LEF=$(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef NETLIST=$@ \
-	    $(MAGIC) -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc block/garf16x8/extract.tcl \
-	    > $(@D)/extract.log 2>&1; \
-	status=$$?; tail -1 $(@D)/extract.log; \
-	echo "extraction took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+$(BLOCK_EXTRACTED): $(BLOCK_RESULTS)/6_final.gds block/extract.tcl
+	$(call extract,$(BLOCK_RESULTS))
 
 # one timed write-and-read transient of the extracted block, with one ngspice thread
 block-cost: $(BLOCK_EXTRACTED) | $(VENV_READY)
 	$(PYTHON) -m gadrix.blockcost $(BLOCK_EXTRACTED) --run $(BLOCK_COST)
+
+# flop-and-mux baseline through ORFS at its committed clock target, in its own run folder
+BASELINE := garf16x8_flops
+BASELINE_RUN := build/block/$(BASELINE)
+BASELINE_RESULTS := $(BASELINE_RUN)/results/ihp-sg13g2/$(BASELINE)/base
+BASELINE_SOURCES := block/$(BASELINE)/$(BASELINE).v block/$(BASELINE)/$(BASELINE).sdc block/$(BASELINE)/config.mk \
+    block/garf16x8/tracks.tcl block/garf16x8/fastroute.tcl
+BASELINE_EXTRACTED := build/block/extracted/$(BASELINE).spice
+BASELINE_PATHS := $(BASELINE_RUN)/paths.txt
+BASELINE_PERIODS := block/$(BASELINE)/periods.toml
+KIT_LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+RATES := build/rates/$(BASELINE)
+
+baseline: $(BASELINE_RESULTS)/6_final.gds
+
+$(BASELINE_RESULTS)/6_final.gds: $(BASELINE_SOURCES)
+	rm -rf $(BASELINE_RUN)
+	@mkdir -p $(BASELINE_RUN)
+	@start=$$(date +%s); \
+	$(MAKE) -j1 -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/$(BASELINE)/config.mk \
+	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BASELINE_RUN) NUM_CORES=$(JOBS) finish > $(BASELINE_RUN)/flow.log 2>&1; \
+	status=$$?; echo "baseline flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
+	if [ $$status -ne 0 ]; then tail -40 $(BASELINE_RUN)/flow.log; exit 1; fi
+
+# the clock sweep behind the committed target; not run in CI
+baseline-sweep: | $(VENV_READY)
+	$(PYTHON) -m gadrix.sweep --parallel $(WORKERS) --cores $(JOBS)
+
+# the committed target still closes, is not loose, and the flow and kit are those of the sweep
+baseline-closure: $(BASELINE_RESULTS)/6_final.gds | $(VENV_READY)
+	$(PYTHON) -m gadrix.closure --run $(BASELINE_RUN) --sdc block/$(BASELINE)/$(BASELINE).sdc --table doc/baseline_sweep.rst
+
+$(BASELINE_EXTRACTED): $(BASELINE_RESULTS)/6_final.gds block/extract.tcl
+	$(call extract,$(BASELINE_RESULTS))
+
+# OpenSTA's worst read paths on the routed baseline, with the flow's parasitics
+$(BASELINE_PATHS): $(BASELINE_RESULTS)/6_final.gds block/$(BASELINE)/paths.tcl
+	RESULTS=$(BASELINE_RESULTS) LIBERTY=$(KIT_LIBERTY) REPORT=$@ sta -no_init -exit block/$(BASELINE)/paths.tcl > $(BASELINE_RUN)/paths.log 2>&1 \
+	    || { tail -5 $(BASELINE_RUN)/paths.log; exit 1; }
+
+baseline-extract: $(BASELINE_EXTRACTED) $(BASELINE_PATHS)
+
+# offline search of the read and write periods at both corners, written into the committed periods
+RATES_BOUNDS ?= 400 1000
+rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.spice | $(VENV_READY)
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) --routed $(BASELINE_RESULTS)/6_final.v \
+	        --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --periods $(BASELINE_PERIODS) \
+	        --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$corner \
+	        --work build/rates/search/$$corner --search $(RATES_BOUNDS) || exit 1; \
+	done
+
+# the rate bench's verdicts and its two cross-checks, after signoff has run it
+rates-check: | $(VENV_READY)
+	$(PYTHON) -m gadrix.ratecheck $(RATES) --verilog $(BASELINE_RESULTS)/6_final.v --liberty $(KIT_LIBERTY) \
+	    --netlist $(BASELINE_EXTRACTED) --report $(BASELINE_RUN)/logs/ihp-sg13g2/$(BASELINE)/base/6_report.json
 
 update-views: views
 	cp $(LEF) lef/
@@ -154,7 +216,8 @@ test: | $(VENV_READY)
 build/extracted/sg13g2_dlhq_1.spice: signoff/gadrix.toml
 	$(SIGNOFF) extract signoff/gadrix.toml sg13g2_dlhq_1
 
-signoff: cells views block build/extracted/sg13g2_dlhq_1.spice
+signoff: cells views block build/extracted/sg13g2_dlhq_1.spice baseline-extract
+	rm -rf $(RATES)
 	$(SIGNOFF) run signoff/gadrix.toml
 
 # per-case strike tables of doc/study/strike.rst, from the last signoff run
@@ -162,13 +225,16 @@ STRIKE_RUN := build/signoff/gadrix/spec/seu_gadice_1
 strike-tables: | $(VENV_READY)
 	$(PYTHON) -m gadrix.striketable $(CORNERS:%=$(STRIKE_RUN)/%/strike_cases.csv) -o doc/study/strike_cases.rst
 
-check: cells views block
+check: cells views block baseline
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
 	    echo "pytest took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-extract || exit 1; \
 	    echo "block checks took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory baseline-closure baseline-extract || exit 1; \
+	    echo "baseline checks took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
-	    echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+	    echo "signoff took $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit $$status
+	$(MAKE) --no-print-directory rates-check
 
 clean:
 	rm -rf build

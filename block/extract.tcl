@@ -1,4 +1,4 @@
-# Flat extraction of the routed garf16x8 slice for ngspice
+# Flat extraction of a routed block for ngspice
 #
 # magic -dnull -noconsole -rcfile <kit>/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl
 # with GDS, DEF and TECH_LEF naming the flow's results and NETLIST the SPICE file to write;

@@ -1,0 +1,144 @@
+"""Verdicts of the rate bench at every corner, and its read access and clock charge against second figures."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from gadrix.characterise.corners import CornerError, load_corners
+
+PREFIX = "flops"
+TYPICAL = "typ_1p20V_25C"
+ACCESS_TOLERANCE = 0.15
+CLOCK_TOLERANCE = 0.25
+# OpenSTA's periods come from the kit's Liberty and the flow's parasitics, so only a gross error shows
+PERIOD_TOLERANCE = 0.25
+AREA_TOLERANCE = 0.001
+AREA_KEY = "finish__design__instance__area"
+SLEW_NS = 0.1
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_summary(folder: Path, corner: str) -> dict[str, float]:
+    path = folder / f"{corner}.toml"
+    if not path.is_file():
+        raise CheckError(f"{path}: the rate bench left no summary at {corner}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: {error}") from None
+    if not all(type(value) in (int, float) for value in data.values()):
+        raise CheckError(f"{path}: every entry must be a number")
+    return data
+
+
+def figure(summary: dict[str, float], name: str, corner: str) -> float:
+    if name not in summary:
+        raise CheckError(f"the summary at {corner} has no {name}")
+    return float(summary[name])
+
+
+def apart(measured: float, reference: float) -> float:
+    """Relative difference of measured from reference."""
+    if reference <= 0:
+        raise CheckError(f"the reference figure {reference:g} is not positive")
+    return abs(measured - reference) / reference
+
+
+def check_access(summary: dict[str, float], prefix: str = PREFIX) -> tuple[bool, str]:
+    measured = figure(summary, f"{prefix}_read_access_ns", TYPICAL)
+    sta = figure(summary, f"{prefix}_sta_typ_read_access_ns", TYPICAL)
+    difference = apart(measured, sta)
+    ok = difference <= ACCESS_TOLERANCE
+    return ok, (f"read access at {TYPICAL}: ngspice {measured:.4f} ns, OpenSTA {sta:.4f} ns, "
+                f"{difference:.1%} apart (at most {ACCESS_TOLERANCE:.0%})")
+
+
+def check_clock(measured: float, hand: float, value: int) -> tuple[bool, str]:
+    difference = apart(measured, hand)
+    ok = difference <= CLOCK_TOLERANCE
+    words = "zeros" if value == 0 else "ones"
+    return ok, (f"clock charge over VDD, words all {words}: ngspice {measured:.1f} fF, hand sum {hand:.1f} fF, "
+                f"{difference:.1%} apart (at most {CLOCK_TOLERANCE:.0%})")
+
+
+def check_period(summary: dict[str, float], kind: str, prefix: str = PREFIX) -> tuple[bool, str]:
+    measured = figure(summary, f"{prefix}_{kind}_period_ns", TYPICAL)
+    sta = figure(summary, f"{prefix}_sta_typ_{kind}_period_ns", TYPICAL)
+    difference = apart(measured, sta)
+    ok = difference <= PERIOD_TOLERANCE
+    return ok, (f"{kind} period at {TYPICAL}: ngspice {measured:.3f} ns, OpenSTA {sta:.3f} ns, "
+                f"{difference:.1%} apart (at most {PERIOD_TOLERANCE:.0%})")
+
+
+def flow_area(report: Path) -> float:
+    if not report.is_file():
+        raise CheckError(f"{report}: no flow report")
+    try:
+        return float(json.loads(report.read_text())[AREA_KEY])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{report}: no readable {AREA_KEY} ({error})") from None
+
+
+def check_area(summary: dict[str, float], flow: float, prefix: str = PREFIX) -> tuple[bool, str]:
+    measured = figure(summary, f"{prefix}_area_um2", TYPICAL)
+    difference = apart(measured, flow)
+    ok = difference <= AREA_TOLERANCE
+    return ok, (f"cell area: bench {measured:.1f} um2, flow {flow:.1f} um2, {difference:.2%} apart "
+                f"(at most {AREA_TOLERANCE:.1%})")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m gadrix.ratecheck", description=__doc__)
+    parser.add_argument("summaries", type=Path, help="folder of the bench's summaries, one per corner")
+    parser.add_argument("--verilog", type=Path, required=True, help="routed netlist of the block")
+    parser.add_argument("--liberty", type=Path, required=True, help="the kit's typical Liberty")
+    parser.add_argument("--netlist", type=Path, required=True, help="flat extraction of the block")
+    parser.add_argument("--report", type=Path, required=True, help="the flow's final metrics, 6_report.json")
+    parser.add_argument("--top", default="garf16x8_flops")
+    parser.add_argument("--prefix", default=PREFIX)
+    parser.add_argument("--limits", type=Path, default=Path("signoff/gadrix.limits.toml"))
+    args = parser.parse_args(argv)
+
+    from gadrix import clockhand
+
+    lines, failed = [], False
+    try:
+        corners = load_corners(args.limits)
+        for corner in corners:
+            summary = read_summary(args.summaries, corner)
+            problems = figure(summary, "problems", corner)
+            if problems != 0:
+                failed = True
+                lines.append(f"rate bench at {corner}: {problems:g} problems (see its log)")
+            else:
+                lines.append(f"rate bench at {corner}: committed periods hold, one step below fails")
+        typical = read_summary(args.summaries, TYPICAL)
+        checks = [check_access(typical, args.prefix), check_period(typical, "read", args.prefix),
+                  check_period(typical, "write", args.prefix), check_area(typical, flow_area(args.report), args.prefix)]
+        for ok, text in checks:
+            failed |= not ok
+            lines.append(text)
+        for value, name in ((0, "zeros"), (1, "ones")):
+            measured = figure(typical, f"{args.prefix}_clock_cap_{name}_fF", TYPICAL)
+            hand = clockhand.hand_sum(args.verilog, args.liberty, args.netlist, args.top, value, SLEW_NS)
+            ok, text = check_clock(measured, hand.total_ff, value)
+            failed |= not ok
+            lines.append(text)
+    except (CheckError, CornerError, clockhand.HandError, OSError) as error:
+        print(f"ratecheck: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    print("ratecheck: " + ("FAIL" if failed else "pass"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,904 @@
+"""Rate bench of a register file block after extraction: read access, read and write periods, clock charge."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from gadrix.characterise.bench import subckt_ports
+from gadrix.characterise import corners, ngspice
+from gadrix.characterise.corners import CornerError
+from gadrix.characterise.ngspice import NgspiceError, kit_root, read_point, run_deck
+
+TOP = "garf16x8_flops"
+PREFIX = "flops"
+WORDS = 16
+WIDTH = 8
+BUSES = {"WE": 3, "WA": 4, "WD": 8, "RA": 4}
+DRIVER = "sg13g2_buf_4"
+LOAD = 10e-15
+RAMP = 50e-12
+FIRST_EDGE = 0.3e-9
+# after the last edge: slow-corner clock insertion and clock-to-Q, with room to spare
+SETTLE = 1.5e-9
+# tran's step caps nothing once the maximum step is given; 50 ps lets quiet stretches go fast
+STEP = 10e-12
+MAX_STEP = 50e-12
+# The kit's fill cells each hold a floating piece that Magic extracts as a node with only capacitors;
+# rshunt gives those nodes the DC path that the operating point needs. KLU's first Newton pass at the
+# operating point meets a singular matrix at a PSP noise node, so noopiter goes straight to gmin stepping.
+OPTIONS = ["method=gear", "reltol=1e-3", "rshunt=1e12", "klu", "noopiter"]
+STEP_PS = 2
+# a bit between these fractions of the supply is neither value, and fails
+LOW, HIGH = 0.2, 0.8
+PATHS = 8
+NEXT_CHANGE = 100e-12
+RELEASE = 0.1e-9
+PRELOAD_OHMS = 1e3
+QUIET_CYCLES = 3
+
+STORAGE = "words[{word}].data[{bit}]"
+TRANSISTOR = re.compile(r"^X\S*\s.*\bsg13_(lv|hv)_[np]mos\b", re.IGNORECASE | re.MULTILINE)
+
+
+class RateError(Exception):
+    pass
+
+
+# sequences
+
+@dataclass(frozen=True)
+class Cycle:
+    """Inputs launched at one CLK port edge and taken at the next."""
+
+    we: int
+    wa: int
+    wd: int
+    ra: int
+
+
+@dataclass
+class Plan:
+    name: str
+    cycles: list[Cycle]
+    preload: list[int]
+    # cycles whose RD capture is judged; quiet runs judge none
+    reads: list[int] = field(default_factory=list)
+    # cycle ranges of single RA bit changes, for the access measure
+    toggles: list[int] = field(default_factory=list)
+    check_words: bool = False
+    quiet: bool = False
+
+
+def vote(we: int) -> bool:
+    return bin(we & 0b111).count("1") >= 2
+
+
+def model(plan: Plan) -> tuple[list[int], list[int]]:
+    """RD captured for each cycle and the words after the last edge, as the baseline's RTL has them."""
+    words = list(plan.preload)
+    captured = []
+    for cycle in plan.cycles:
+        captured.append(words[cycle.ra])
+        if vote(cycle.we):
+            words[cycle.wa] = cycle.wd
+    return captured, words
+
+
+def parity(word: int) -> int:
+    return 0xFF if bin(word).count("1") % 2 else 0x00
+
+
+# each step of the read walk changes one RA bit, and each bit moves both ways
+WALK = [0, 1, 3, 7, 15, 13, 12, 4, 0]
+
+
+def read_plan(written: list[int]) -> Plan:
+    """RA walk over words preloaded so that every step flips all of RD, then writes each read in the next cycle."""
+    if len(set(written)) != len(written) or not all(0 <= word < WORDS for word in written):
+        raise RateError(f"words written in the read sequence must be distinct word numbers, not {written}")
+    preload = [parity(word) for word in range(WORDS)]
+    cycles = [Cycle(we=0, wa=0, wd=0, ra=address) for address in WALK]
+    toggles = list(range(1, len(WALK)))
+    previous = WALK[-1]
+    for word in written:
+        cycles.append(Cycle(we=0b111, wa=word, wd=~preload[word] & 0xFF, ra=previous))
+        previous = word
+    cycles.append(Cycle(we=0, wa=previous, wd=preload[previous], ra=previous))
+    return Plan("read", cycles, preload, reads=list(range(len(cycles))), toggles=toggles)
+
+
+def write_plan() -> Plan:
+    """An idle cycle, a write and a write of the opposite data, plain and then with each WE copy against the others."""
+    preload = [0] * WORDS
+    cycles = []
+    data = [0xA5, 0x3C, 0x96, 0x0F]
+    for group, held in enumerate([None, 0, 1, 2]):
+        idle_we = 0 if held is None else 1 << held
+        write_we = 0b111 if held is None else 0b111 & ~(1 << held)
+        idle, first, second = 3 * group, 3 * group + 1, 3 * group + 2
+        preload[idle] = data[group] ^ 0x55
+        preload[first] = ~data[group] & 0xFF
+        preload[second] = data[group]
+        cycles.append(Cycle(we=idle_we, wa=idle, wd=~preload[idle] & 0xFF, ra=0))
+        cycles.append(Cycle(we=write_we, wa=first, wd=data[group], ra=0))
+        cycles.append(Cycle(we=write_we, wa=second, wd=~data[group] & 0xFF, ra=0))
+    for word in range(3 * 4, WORDS):
+        preload[word] = 0x69 ^ word
+    return Plan("write", cycles, preload, check_words=True)
+
+
+def quiet_plan(value: int) -> Plan:
+    level = 0xFF if value else 0x00
+    cycles = [Cycle(we=0, wa=0, wd=level, ra=0)] * QUIET_CYCLES
+    return Plan(f"quiet{value}", cycles, [level] * WORDS, quiet=True)
+
+
+def edge(index: int, period: float) -> float:
+    return FIRST_EDGE + index * period
+
+
+def stop_time(plan: Plan, period: float) -> float:
+    if plan.quiet:
+        return edge(QUIET_CYCLES, period)
+    # reads are sampled at the edge after their capture
+    last = len(plan.cycles) + (1 if plan.reads else 0)
+    return edge(last, period) + SETTLE
+
+
+def clock_edges(plan: Plan) -> int:
+    """Rising edges 0, 1, ... that the clock makes; edge k + 1 takes cycle k."""
+    if plan.quiet:
+        return QUIET_CYCLES + 1
+    return len(plan.cycles) + (2 if plan.reads else 1)
+
+
+# netlist
+
+NAME_CHARACTERS = re.compile(r"[\[\].#]")
+
+
+def plain(net: str) -> str:
+    """The net's name as ngspice can address it: brackets, dots and hashes mean other things there."""
+    return NAME_CHARACTERS.sub("_", net)
+
+
+def node(port: str) -> str:
+    if port == "VSS":
+        return "0"
+    if port == "VDD":
+        return "vdd_block"
+    return re.sub(r"\[(\d+)\]$", r"\1", port).lower()
+
+
+def wanted_ports() -> list[str]:
+    names = ["CLK", "VDD", "VSS"]
+    names += [f"{bus}[{index}]" for bus, width in BUSES.items() for index in range(width)]
+    return names + [f"RD[{index}]" for index in range(WIDTH)]
+
+
+@dataclass
+class Block:
+    top: str
+    ports: list[str]
+    text: str
+    nets: set[str]
+    # devices as (drain, gate, source, kind)
+    devices: list[tuple[str, str, str, str]]
+
+    @property
+    def transistors(self) -> int:
+        return len(self.devices)
+
+
+def read_block(netlist: Path, top: str) -> Block:
+    ports = subckt_ports(netlist, top)
+    missing = [port for port in wanted_ports() if port not in ports]
+    extra = [port for port in ports if port not in wanted_ports()]
+    if missing or extra:
+        raise RateError(f"{netlist}: ports differ from {top}'s: missing {missing}, unexpected {extra}")
+    text = netlist.read_text()
+    nets, devices = set(), []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "XxCc":
+            continue
+        if words[0][0] in "Cc":
+            if len(words) < 4:
+                raise RateError(f"{netlist}: unreadable capacitor: {line}")
+            nets.update(words[1:3])
+            continue
+        fields = [word for word in words[1:] if "=" not in word]
+        if len(fields) != 5:
+            raise RateError(f"{netlist}: unreadable device: {line}")
+        drain, gate, source, bulk, kind = fields
+        if not re.fullmatch(r"sg13_(lv|hv)_[np]mos", kind):
+            raise RateError(f"{netlist}: unknown device {kind}: {line}")
+        nets.update((drain, gate, source, bulk))
+        devices.append((drain, gate, source, "p" if kind.endswith("pmos") else "n"))
+    if not devices:
+        raise RateError(f"{netlist}: no transistors")
+    return Block(top, ports, text, nets, devices)
+
+
+def plain_netlist(block: Block) -> str:
+    """The netlist with every net renamed by plain(); two nets that would meet fail."""
+    seen: dict[str, str] = {}
+    for net in block.nets | set(block.ports):
+        other = seen.setdefault(plain(net), net)
+        if other != net:
+            raise RateError(f"nets {other} and {net} would both be {plain(net)} in ngspice")
+    lines = []
+    for line in block.text.splitlines():
+        words = line.split()
+        if not words:
+            pass
+        elif words[0].lower() == ".subckt":
+            line = " ".join(words[:2] + [plain(word) for word in words[2:]])
+        elif words[0] == "+":
+            line = " ".join(["+"] + [plain(word) for word in words[1:]])
+        elif words[0][0] in "Cc":
+            line = " ".join([words[0], plain(words[1]), plain(words[2]), *words[3:]])
+        elif words[0][0] in "Xx":
+            line = " ".join([words[0], *(plain(word) for word in words[1:5]), *words[5:]])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def inverter_input(block: Block, output: str) -> str:
+    """Gate net of the inverter that drives output: every device from output to a supply shares one gate."""
+    gates = set()
+    kinds = set()
+    for drain, gate, source, kind in block.devices:
+        for near, far in ((drain, source), (source, drain)):
+            if near == output and far in ("VDD", "VSS"):
+                if (kind == "p") != (far == "VDD"):
+                    raise RateError(f"{output}: a {kind}mos device ties it to {far}")
+                gates.add(gate)
+                kinds.add(kind)
+    if len(gates) != 1 or kinds != {"n", "p"}:
+        raise RateError(f"{output} is not driven by one inverter (gates {sorted(gates)}, devices {sorted(kinds)})")
+    return gates.pop()
+
+
+def storage_nodes(block: Block) -> dict[tuple[int, int], tuple[str, str, str]]:
+    """Q, its inverter's input and that inverter's input (the slave latch node) of each storage flop."""
+    found = {}
+    for word in range(WORDS):
+        for bit in range(WIDTH):
+            q = STORAGE.format(word=word, bit=bit)
+            if q not in block.nets:
+                raise RateError(f"no storage net {q} in the netlist")
+            middle = inverter_input(block, q)
+            found[(word, bit)] = (q, middle, inverter_input(block, middle))
+    return found
+
+
+# routed design facts from OpenSTA
+
+@dataclass(frozen=True)
+class Access:
+    address: int
+    bit: int
+    edge: str
+    arrival_ns: float
+
+
+@dataclass
+class Paths:
+    d_nets: dict[int, str]
+    clock_nets: dict[int, str]
+    access: list[Access]
+    words: dict[int, float]
+    periods: dict[str, float] = field(default_factory=dict)
+
+    def worst_access(self, count: int) -> list[Access]:
+        return sorted(self.access, key=lambda path: -path.arrival_ns)[:count]
+
+    def worst_words(self, count: int) -> list[int]:
+        return [word for word, _ in sorted(self.words.items(), key=lambda item: (-item[1], item[0]))[:count]]
+
+
+REGISTER = re.compile(r"^register RD\[(\d+)\] d (\S+) clock (\S+)$")
+ACCESS = re.compile(r"^access RA\[(\d+)\] RD\[(\d+)\] (rise|fall) (\S+)$")
+WORD = re.compile(r"^word (\d+) (\S+)$")
+PERIOD = re.compile(r"^period (read|read_after_write|write) (\S+)$")
+
+
+def index(text: str, count: int) -> int:
+    value = int(text)
+    if not 0 <= value < count:
+        raise ValueError(f"{value} is out of range")
+    return value
+
+
+def finite(text: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text} is not a finite number")
+    return value
+
+
+def read_paths(path: Path) -> Paths:
+    if not path.is_file():
+        raise RateError(f"{path}: no path report (run paths.tcl on the routed block)")
+    d_nets, clock_nets, access, words, periods = {}, {}, [], {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        try:
+            if match := REGISTER.match(line):
+                bit = index(match[1], WIDTH)
+                if bit in d_nets:
+                    raise ValueError("register listed twice")
+                d_nets[bit], clock_nets[bit] = match[2], match[3]
+            elif match := ACCESS.match(line):
+                entry = Access(index(match[1], 4), index(match[2], WIDTH), match[3], finite(match[4]))
+                if any((other.address, other.bit, other.edge) == (entry.address, entry.bit, entry.edge) for other in access):
+                    raise ValueError("path listed twice")
+                access.append(entry)
+            elif match := WORD.match(line):
+                word = index(match[1], WORDS)
+                if word in words:
+                    raise ValueError("word listed twice")
+                words[word] = finite(match[2])
+            elif match := PERIOD.match(line):
+                if match[1] in periods:
+                    raise ValueError("period listed twice")
+                periods[match[1]] = finite(match[2])
+            else:
+                raise ValueError("unknown line")
+        except ValueError:
+            raise RateError(f"{path}:{number}: unreadable line: {line}") from None
+    if sorted(d_nets) != list(range(WIDTH)) or len(access) != 4 * WIDTH * 2 or sorted(words) != list(range(WORDS)):
+        raise RateError(f"{path}: needs {WIDTH} registers, {4 * WIDTH * 2} access paths and {WORDS} words; "
+                        f"has {len(d_nets)}, {len(access)} and {len(words)}")
+    if sorted(periods) != ["read", "read_after_write", "write"]:
+        raise RateError(f"{path}: needs the read, read_after_write and write periods, has {sorted(periods)}")
+    return Paths(d_nets, clock_nets, access, words, periods)
+
+
+# area
+
+def cell_area(verilog: Path, lefs: list[Path]) -> float:
+    """Cell area of the routed netlist from the cells' LEF sizes, fill left out."""
+    sizes = {}
+    for lef in lefs:
+        if not lef.is_file():
+            raise RateError(f"{lef}: no such LEF")
+        for name, body in re.findall(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", lef.read_text(), re.MULTILINE | re.DOTALL):
+            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
+            if size:
+                sizes[name] = float(size[1]) * float(size[2])
+    if not verilog.is_file():
+        raise RateError(f"{verilog}: no routed netlist")
+    cells = re.findall(r"^\s*(sg13g2_\w+|ga\w+)\s+\S+\s*\(", verilog.read_text(), re.MULTILINE)
+    if not cells:
+        raise RateError(f"{verilog}: no cell instances")
+    unknown = sorted({cell for cell in cells if cell not in sizes})
+    if unknown:
+        raise RateError(f"{verilog}: no LEF size for {', '.join(unknown)}")
+    return sum(sizes[cell] for cell in cells if not re.match(r"sg13g2_(fill|decap)_", cell))
+
+
+# deck
+
+def levels(plan: Plan, bus: str, index: int) -> list[int]:
+    return [(getattr(cycle, bus.lower()) >> index) & 1 for cycle in plan.cycles]
+
+
+def ramps(start: int, changes: list[tuple[float, int]], vdd: float) -> list[float]:
+    points = [0.0, start * vdd]
+    level = start
+    for middle, new in changes:
+        if new == level:
+            continue
+        points += [middle - RAMP / 2, level * vdd, middle + RAMP / 2, new * vdd]
+        level = new
+    return points
+
+
+def clock_wave(plan: Plan, period: float, vdd: float) -> list[float]:
+    changes = []
+    for index in range(clock_edges(plan)):
+        changes += [(edge(index, period), 1), (edge(index, period) + period / 2, 0)]
+    return ramps(0, changes, vdd)
+
+
+def input_wave(plan: Plan, bus: str, index: int, period: float, vdd: float) -> list[float]:
+    # Cycle k moves at edge k, with the clock, as the zero input delay of the constraints has it. Before
+    # edge 0 the inputs hold cycle 0's values with WE low, and after the last cycle WE falls again.
+    values = levels(plan, bus, index)
+    changes = [(edge(cycle, period), value) for cycle, value in enumerate(values)]
+    if bus == "WE":
+        changes.append((edge(len(plan.cycles), period), 0))
+    return ramps(0 if bus == "WE" else values[0], changes, vdd)
+
+
+def numbers(values: list[float]) -> str:
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def vectors(plan: Plan, paths: Paths | None, storage: dict) -> list[str]:
+    names = ["v(clk)", "i(vblock)"] if plan.quiet else ["v(clk)"]
+    if plan.reads:
+        names += [f"v(ra{index})" for index in range(4)]
+        names += [f"v(rd{index})" for index in range(WIDTH)]
+        names += [f"v(xblock.{plain(paths.d_nets[bit])})" for bit in range(WIDTH)]
+        names += [f"v(xblock.{plain(net)})" for net in sorted(set(paths.clock_nets.values()))]
+    return names + [f"v(xblock.{plain(storage[key][0])})" for key in sorted(storage)]
+
+
+def preloaded(text: str, storage: dict, preload: list[int]) -> str:
+    """The renamed netlist with a switch from each storage flop's slave node to the supply of its preloaded value.
+
+    .ic held the nodes through gmin stepping, which then took over ten minutes, and a .nodeset is lost in gmin
+    stepping, so the words are set by switches inside the block that open before the first edge.
+    """
+    lines = text.rstrip("\n").split("\n")
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise RateError(f"the block netlist must hold one .subckt, found {len(ends)} .ends lines")
+    switches = [f"Spreload_{word}_{bit} {plain(nodes[2])} {'VDD' if (preload[word] >> bit) & 1 else 'VSS'} "
+                f"preload_hold 0 gadrix_preload" for (word, bit), nodes in sorted(storage.items())]
+    lines[ends[0]:ends[0]] = switches
+    return "\n".join(lines) + "\n"
+
+
+def deck(plan: Plan, period: float, vdd: float, header: list[str], netlist: Path, block: Block,
+         storage: dict, paths: Paths | None) -> list[str]:
+    cells = kit_root().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not cells.is_file():
+        raise RateError(f"{cells}: the kit's standard cell netlist is missing")
+    lines = [f"* {block.top} extracted, {plan.name} sequence at {period * 1e12:.0f} ps", *header,
+             f'.include "{netlist.resolve()}"', f'.include "{cells}"']
+    lines += [f".option {option}" for option in OPTIONS]
+
+    # supplies: the block on its own source, so that its charge can be read
+    lines += ["Vsupply vdd 0 'vdd'", "Vblock vdd_block 0 'vdd'"]
+
+    # inputs, each through a kit driver
+    waves = {"CLK": clock_wave(plan, period, vdd)}
+    for bus, width in BUSES.items():
+        for index in range(width):
+            waves[f"{bus}[{index}]"] = input_wave(plan, bus, index, period, vdd)
+    for port, points in waves.items():
+        name = node(port)
+        lines.append(f"Vin_{name} in_{name} 0 pwl({numbers(points)})")
+        lines.append(f"Xdrive_{name} {name} in_{name} vdd 0 {DRIVER}")
+
+    lines.append(f"Xblock {' '.join(node(port) for port in block.ports)} {block.top}")
+    lines += [f"Cload_rd{index} rd{index} 0 {LOAD:.3g}" for index in range(WIDTH)]
+
+    # switches of the preload, closed for the operating point and opened before the first edge
+    lines += [".global preload_hold", f"Vpreload preload_hold 0 pwl(0 1 {RELEASE:.4g} 1 {RELEASE + RAMP / 5:.4g} 0)",
+              f".model gadrix_preload sw vt=0.5 vh=0.1 ron={PRELOAD_OHMS:g} roff=1e12"]
+
+    stop = stop_time(plan, period)
+    names = vectors(plan, paths, storage)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
+              f"save {' '.join(names)}",
+              f"tran {STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+              "rusage all",
+              f"wrdata waves.txt {' '.join(names)}",
+              "quit", ".endc", ".end"]
+    return lines
+
+
+# judging
+
+def crossings(time_: np.ndarray, values: np.ndarray, level: float, start: float, stop: float) -> list[tuple[float, str]]:
+    """Times and senses of every crossing of level between start and stop, linearly interpolated."""
+    found = []
+    above = values >= level
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, v0, v1 = time_[index], time_[index + 1], values[index], values[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= at <= stop:
+            found.append((float(at), "rise" if v1 > v0 else "fall"))
+    return found
+
+
+def at(time_: np.ndarray, values: np.ndarray, moment: float) -> float:
+    if not time_[0] <= moment <= time_[-1]:
+        raise RateError(f"no sample at {moment * 1e9:.3f} ns (the run spans {time_[0] * 1e9:.3f} to {time_[-1] * 1e9:.3f} ns)")
+    return float(np.interp(moment, time_, values))
+
+
+def bits_of(volts: list[float], vdd: float) -> str:
+    """Most significant bit first; x for a level between LOW and HIGH of the supply."""
+    return "".join("1" if value > HIGH * vdd else "0" if value < LOW * vdd else "x" for value in reversed(volts))
+
+
+def judge_words(found: dict[tuple[int, int], float], expected: list[int], vdd: float) -> list[str]:
+    problems = []
+    for word, value in enumerate(expected):
+        volts = []
+        for bit in range(WIDTH):
+            if (word, bit) not in found:
+                raise RateError(f"no level for word {word} bit {bit}")
+            volts.append(found[(word, bit)])
+        seen = bits_of(volts, vdd)
+        if seen != f"{value:08b}":
+            problems.append(f"word {word} holds {seen}, expected {value:08b}")
+    return problems
+
+
+def judge_reads(found: dict[int, list[float]], expected: list[int], cycles: list[int], vdd: float) -> list[str]:
+    problems = []
+    for cycle in cycles:
+        if cycle not in found:
+            raise RateError(f"no RD sample for cycle {cycle}")
+        seen = bits_of(found[cycle], vdd)
+        if seen != f"{expected[cycle]:08b}":
+            problems.append(f"cycle {cycle} read {seen}, expected {expected[cycle]:08b}")
+    return problems
+
+
+def rd_samples(waves, plan: Plan, paths: Paths, period: float, vdd: float) -> dict[int, list[float]]:
+    """RD of cycle k, taken where each output flop's own clock rises for edge k + 2, before its Q can move."""
+    samples = {}
+    for cycle in plan.reads:
+        volts = []
+        for bit in range(WIDTH):
+            clock = waves[f"v(xblock.{plain(paths.clock_nets[bit])})"]
+            start = edge(cycle + 2, period)
+            rises = [moment for moment, sense in crossings(waves.time, clock, vdd / 2, start, start + period) if sense == "rise"]
+            if not rises:
+                raise RateError(f"the clock of RD[{bit}] does not rise within a period of edge {cycle + 2}")
+            volts.append(at(waves.time, waves[f"v(rd{bit})"], rises[0]))
+        samples[cycle] = volts
+    return samples
+
+
+def access_delays(waves, plan: Plan, paths: Paths, period: float, vdd: float, count: int) -> list[tuple[Access, float]]:
+    """RA at 50% to the output register's D at 50%, for each of OpenSTA's worst paths, worst over the walk's steps."""
+    measured = []
+    for path in paths.worst_access(count):
+        delays = []
+        for cycle in plan.toggles:
+            before, after = plan.cycles[cycle - 1], plan.cycles[cycle]
+            if (before.ra ^ after.ra) != 1 << path.address:
+                continue
+            old, new = (parity(before.ra) >> path.bit) & 1, (parity(after.ra) >> path.bit) & 1
+            if old == new or ("rise" if new else "fall") != path.edge:
+                continue
+            start, stop = edge(cycle, period) - period / 2, edge(cycle + 2, period)
+            moves = crossings(waves.time, waves[f"v(ra{path.address})"], vdd / 2, start, edge(cycle, period) + period / 2)
+            if len(moves) != 1:
+                raise RateError(f"RA[{path.address}] crosses half the supply {len(moves)} times near edge {cycle}")
+            # D may start on the next step's change no sooner than the input buffer after RA moves again
+            following = [moment for address in range(4) for moment, _ in
+                         crossings(waves.time, waves[f"v(ra{address})"], vdd / 2, moves[0][0] + period / 2, stop)]
+            if following:
+                stop = min(following) + NEXT_CHANGE
+            d = crossings(waves.time, waves[f"v(xblock.{plain(paths.d_nets[path.bit])})"], vdd / 2, moves[0][0], stop)
+            if not d or d[-1][1] != path.edge:
+                raise RateError(f"D of RD[{path.bit}] does not settle with a {path.edge} after RA[{path.address}] "
+                                f"moves at edge {cycle}")
+            delays.append(d[-1][0] - moves[0][0])
+        if not delays:
+            raise RateError(f"the read walk never moves RA[{path.address}] with D of RD[{path.bit}] making a {path.edge}")
+        measured.append((path, max(delays)))
+    return measured
+
+
+def clock_charge_ff(time_: np.ndarray, current: np.ndarray, start: float, stop: float, vdd: float) -> float:
+    """Charge drawn from the block's supply source between start and stop, over the supply, in fF."""
+    if not time_[0] <= start < stop <= time_[-1] + 1e-15:
+        raise RateError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the run")
+    inside = (time_ > start) & (time_ < stop)
+    moments = np.concatenate(([start], time_[inside], [stop]))
+    values = np.interp(moments, time_, current)
+    # ngspice gives a source's current flowing into its positive node, so the supply's delivery is negative
+    charge = -float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(moments)))
+    return charge / vdd * 1e15
+
+
+# runs
+
+@dataclass
+class Result:
+    plan: str
+    period_ps: int
+    passed: bool
+    problems: list[str]
+    seconds: float
+    simulated_ns: float
+    access: list[tuple[Access, float]] = field(default_factory=list)
+    clock_ff: float | None = None
+
+
+@dataclass
+class Bench:
+    header: list[str]
+    renamed: str
+    block: Block
+    storage: dict
+    paths: Paths
+    vdd: float
+    work: Path
+    count: int = PATHS
+
+    def plan(self, kind: str) -> Plan:
+        if kind == "read":
+            return read_plan(self.paths.worst_words(4))
+        if kind == "write":
+            return write_plan()
+        if kind in ("quiet0", "quiet1"):
+            return quiet_plan(int(kind[-1]))
+        raise RateError(f"no sequence named {kind}")
+
+    def run(self, kind: str, period_ps: int) -> Result:
+        plan = self.plan(kind)
+        period = period_ps * 1e-12
+        folder = self.work / f"{kind}_{period_ps}ps"
+        netlist = self.work / f"{self.block.top}_{kind}_{period_ps}ps.spice"
+        netlist.write_text(preloaded(self.renamed, self.storage, plan.preload))
+        lines = deck(plan, period, self.vdd, self.header, netlist, self.block, self.storage, self.paths)
+        started = time.monotonic()
+        run_deck(folder, lines)
+        seconds = time.monotonic() - started
+        stop = stop_time(plan, period)
+        waves = read_point(folder / "waves.txt", vectors(plan, self.paths, self.storage), stop)
+        result = Result(kind, period_ps, True, [], seconds, stop * 1e9)
+
+        captured, words = model(plan)
+        start = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], FIRST_EDGE - RAMP)
+                 for key, nets in self.storage.items()}
+        result.problems += [f"preload: {problem}" for problem in judge_words(start, plan.preload, self.vdd)]
+        if plan.quiet:
+            result.clock_ff = clock_charge_ff(waves.time, waves["i(vblock)"], edge(QUIET_CYCLES - 1, period),
+                                              edge(QUIET_CYCLES, period), self.vdd)
+        if plan.check_words:
+            moment = stop - SETTLE / 10
+            found = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], moment) for key, nets in self.storage.items()}
+            result.problems += judge_words(found, words, self.vdd)
+        if plan.reads:
+            samples = rd_samples(waves, plan, self.paths, period, self.vdd)
+            result.problems += judge_reads(samples, captured, plan.reads, self.vdd)
+            if not result.problems:
+                result.access = access_delays(waves, plan, self.paths, period, self.vdd, self.count)
+        result.passed = not result.problems
+        (folder / "result.txt").write_text(summary(result) + "\n")
+        return result
+
+
+def summary(result: Result) -> str:
+    lines = [f"{result.plan} at {result.period_ps} ps: {'pass' if result.passed else 'FAIL'}, "
+             f"{result.simulated_ns:.2f} ns simulated in {result.seconds:.0f} s"]
+    lines += [f"  {problem}" for problem in result.problems]
+    lines += [f"  RA[{path.address}] to D of RD[{path.bit}] ({path.edge}): {delay * 1e12:.1f} ps, "
+              f"OpenSTA {path.arrival_ns * 1e3:.1f} ps" for path, delay in result.access]
+    if result.clock_ff is not None:
+        lines.append(f"  clock charge over VDD: {result.clock_ff:.1f} fF")
+    return "\n".join(lines)
+
+
+def in_pool(jobs: list, workers: int, work) -> list:
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        return list(pool.map(lambda job: work(*job), jobs))
+
+
+# period search
+
+def search(judge, first: int, second: int, step: int, workers: int = 1) -> tuple[int, int, int]:
+    """Least passing period on a grid of step ps, between two bounds in either order.
+
+    judge takes a list of periods in ps and returns a verdict for each. The bounds are tried first: one
+    must pass and the other fail. Each round tries up to workers periods spread over the open bracket.
+    Returns the least passing period, the greatest failing one below it and the number of trials.
+    """
+    if step < 1:
+        raise RateError("the search step must be at least 1 ps")
+    low, high = sorted((first, second))
+    if (high - low) % step:
+        raise RateError(f"the bounds {low} and {high} ps are not a whole number of {step} ps steps apart")
+    low_pass, high_pass = judge([low, high])
+    trials = 2
+    if not high_pass:
+        raise RateError(f"fails even at {high} ps")
+    if low_pass:
+        raise RateError(f"passes already at {low} ps, so the bracket holds no boundary")
+    while high - low > step:
+        spaces = (high - low) // step
+        count = max(1, min(workers, spaces - 1))
+        tries = sorted({low + min(spaces - 1, max(1, round(spaces * (index + 1) / (count + 1)))) * step
+                        for index in range(count)})
+        verdicts = judge(tries)
+        trials += len(tries)
+        for period, verdict in zip(tries, verdicts):
+            if verdict:
+                high = min(high, period)
+        low = max([low] + [period for period, verdict in zip(tries, verdicts) if not verdict and period < high])
+    return high, low, trials
+
+
+# committed periods
+
+def whole(value) -> int:
+    if type(value) is not int:
+        raise ValueError(f"{value!r} is not a whole number of ps")
+    return value
+
+
+def read_periods(path: Path, corner: str) -> tuple[int, int, int]:
+    if not path.is_file():
+        raise RateError(f"{path}: no committed periods (run the period search)")
+    try:
+        data = tomllib.loads(path.read_text())
+        step = whole(data["step_ps"])
+        entry = data[corner]
+        periods = whole(entry["read_period_ps"]), whole(entry["write_period_ps"])
+    except tomllib.TOMLDecodeError as error:
+        raise RateError(f"{path}: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise RateError(f"{path}: no step_ps, or no read and write period for {corner} ({error})") from None
+    if not 1 <= step <= STEP_PS:
+        raise RateError(f"{path}: step_ps = {step}, and the step may be at most {STEP_PS} ps")
+    return periods[0], periods[1], step
+
+
+def write_periods(path: Path, found: dict[str, dict[str, int]], step: int, note: list[str]) -> None:
+    lines = ["# Generated by `make rates-search` with src/gadrix/rates.py; the rate bench holds these in CI.",
+             *[f"# {line}" for line in note], f"step_ps = {step}", ""]
+    for corner, periods in found.items():
+        lines.append(f"[{corner}]")
+        lines += [f"{name} = {value}" for name, value in periods.items()]
+        lines.append("")
+    path.write_text("\n".join(lines))
+
+
+# command line
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise RateError(f"{name} is not set: run the bench through signoff, or give the option")
+    return value
+
+
+def header_lines(path: Path) -> list[str]:
+    if not path.is_file():
+        raise RateError(f"{path}: no simulation header")
+    return [f'.include "{path.resolve()}"']
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m gadrix.rates", description=__doc__)
+    parser.add_argument("netlist", type=Path, help="flat extraction of the routed block")
+    parser.add_argument("--paths", type=Path, required=True, help="report of paths.tcl on the routed block")
+    parser.add_argument("--routed", type=Path, required=True, help="the flow's routed Verilog, for the cell area")
+    parser.add_argument("--lef", type=Path, action="append", required=True, help="LEF with the cells' sizes")
+    parser.add_argument("--periods", type=Path, required=True, help="committed periods")
+    parser.add_argument("--summary", type=Path, help="folder for a copy of the figures, named by corner")
+    parser.add_argument("--top", default=TOP)
+    parser.add_argument("--prefix", default=PREFIX)
+    parser.add_argument("--cell-netlist", type=Path, help="the library cell's netlist (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", type=Path, help="models, corner and supply (default $SIGNOFF_HEADER)")
+    parser.add_argument("--work", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
+    parser.add_argument("--corner", help="corner of the committed periods (default $SIGNOFF_CORNER)")
+    parser.add_argument("--own-header", action="store_true",
+                        help="models and supply of --corner from the locked limits, for a search outside signoff")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--search", nargs=2, type=int, metavar=("FIRST_PS", "SECOND_PS"),
+                        help="search both periods between these bounds and write them into --periods")
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        work = args.work or Path(environment("SIGNOFF_DIR"))
+        corner = args.corner or environment("SIGNOFF_CORNER")
+        if args.own_header:
+            where = corners.corner(corner)
+            header, vdd = ngspice.header(where, []), where.vdd
+        else:
+            header = header_lines(args.header or Path(environment("SIGNOFF_HEADER")))
+            vdd = args.vdd if args.vdd is not None else float(environment("SIGNOFF_VDD"))
+        # signoff ties the bench to a library cell; the cell's netlist joins every deck, which the baseline leaves unused
+        cell_netlist = args.cell_netlist or Path(environment("SIGNOFF_NETLIST"))
+        if not cell_netlist.is_file():
+            raise RateError(f"{cell_netlist}: no cell netlist")
+        header.append(f'.include "{cell_netlist.resolve()}"')
+
+        block = read_block(args.netlist, args.top)
+        storage = storage_nodes(block)
+        paths = read_paths(args.paths)
+        area = cell_area(args.routed, args.lef)
+        work.mkdir(parents=True, exist_ok=True)
+        bench = Bench(header, plain_netlist(block), block, storage, paths, vdd, work)
+
+        if args.search:
+            return period_search(bench, args, corner)
+        read_ps, write_ps, step = read_periods(args.periods, corner)
+        jobs = [("read", read_ps), ("read", read_ps - step), ("write", write_ps), ("write", write_ps - step),
+                ("quiet0", write_ps), ("quiet1", write_ps)]
+        results = in_pool(jobs, args.workers, bench.run)
+    except (RateError, NgspiceError, CornerError, OSError) as error:
+        print(f"rates: {error}", file=sys.stderr)
+        return 1
+
+    for result in results:
+        print(summary(result))
+    read_at, read_below, write_at, write_below, zeros, ones = results
+    problems = []
+    for at_period, below, name in ((read_at, read_below, "read"), (write_at, write_below, "write")):
+        if not at_period.passed:
+            problems.append(f"the committed {name} period {at_period.period_ps} ps no longer passes")
+        if below.passed:
+            problems.append(f"the {name} sequence passes at {below.period_ps} ps too, so the committed period is stale")
+    prefix = args.prefix
+    figures = {}
+    if read_at.access:
+        worst = max(read_at.access, key=lambda item: item[1])
+        figures[f"{prefix}_read_access_ns"] = worst[1] * 1e9
+        figures[f"{prefix}_sta_typ_path_access_ns"] = worst[0].arrival_ns
+        figures[f"{prefix}_sta_typ_read_access_ns"] = paths.worst_access(1)[0].arrival_ns
+    figures[f"{prefix}_read_period_ns"] = read_ps / 1000
+    figures[f"{prefix}_write_period_ns"] = write_ps / 1000
+    figures[f"{prefix}_sta_typ_read_period_ns"] = max(paths.periods["read"], paths.periods["read_after_write"])
+    figures[f"{prefix}_sta_typ_write_period_ns"] = paths.periods["write"]
+    figures[f"{prefix}_period_step_ns"] = step / 1000
+    figures[f"{prefix}_area_um2"] = area
+    figures[f"{prefix}_clock_cap_zeros_fF"] = zeros.clock_ff
+    figures[f"{prefix}_clock_cap_ones_fF"] = ones.clock_ff
+    figures[f"{prefix}_clock_cap_fF"] = min(zeros.clock_ff, ones.clock_ff)
+    simulated = sum(result.simulated_ns for result in results)
+    figures[f"{prefix}_seconds_per_ns"] = sum(result.seconds for result in results) / simulated
+    figures[f"{prefix}_transistors"] = block.transistors
+    text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()) + f"problems = {len(problems)}\n"
+    (work / "rates.toml").write_text(text)
+    if args.summary:
+        args.summary.mkdir(parents=True, exist_ok=True)
+        (args.summary / f"{corner}.toml").write_text(text)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"rates at {corner}: {len(results)} runs, {simulated:.1f} ns simulated, {time.monotonic() - started:.0f} s")
+    for problem in problems:
+        print(f"rates: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def period_search(bench: Bench, args, corner: str) -> int:
+    """Both searches at once, each with half the workers; the result joins the committed file."""
+    first, second = args.search
+    share = max(1, args.workers // 2)
+
+    def one(kind: str) -> tuple[int, int, int]:
+        def judge(periods: list[int]) -> list[bool]:
+            results = in_pool([(kind, period) for period in periods], share, bench.run)
+            for result in results:
+                print(summary(result), flush=True)
+            return [result.passed for result in results]
+        return search(judge, first, second, STEP_PS, share)
+
+    kinds = ["read", "write"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outcomes = list(pool.map(one, kinds))
+    found = {}
+    for kind, (least, failing, trials) in zip(kinds, outcomes):
+        print(f"{kind} period at {corner}: {least} ps passes, {failing} ps fails ({trials} runs)", flush=True)
+        found[f"{kind}_period_ps"] = least
+    existing = {}
+    if args.periods.is_file():
+        data = tomllib.loads(args.periods.read_text())
+        existing = {name: value for name, value in data.items() if isinstance(value, dict)}
+    existing[corner] = found
+    write_periods(args.periods, existing, STEP_PS, [])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,527 @@
+"""Rate bench of the extracted baseline block."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gadrix import rates
+from gadrix.characterise.ngspice import NgspiceError, Waves, read_point
+from gadrix.rates import (NEXT_CHANGE, STORAGE, WALK, Access, Block, Paths, RateError, edge, model,
+                          read_plan, write_plan)
+
+CASES = Path(__file__).parent / "cases" / "rates"
+NETLIST = CASES / "block.spice"
+PATHS = CASES / "paths.txt"
+TOP = "garf16x8_flops"
+VDD = 1.2
+PERIOD = 700e-12
+WRITTEN = [9, 2, 11, 4]
+TYPICAL = "typ_1p20V_25C"
+
+
+def volts(value, vdd=VDD):
+    return [vdd * ((value >> bit) & 1) for bit in range(8)]
+
+
+def storage_levels(words, vdd=VDD):
+    return {(word, bit): level for word, value in enumerate(words) for bit, level in enumerate(volts(value, vdd))}
+
+
+def held_copy(cycle):
+    """Index of the WE copy held against the other two, None when all three agree."""
+    odd = cycle.we if not rates.vote(cycle.we) else ~cycle.we & 0b111
+    assert odd in (0, 1, 2, 4)
+    return None if odd == 0 else odd.bit_length() - 1
+
+
+def threshold(least):
+    def judge(periods):
+        return [period >= least for period in periods]
+
+    return judge
+
+
+def limited(judge, calls):
+    count = 0
+
+    def bounded(periods):
+        nonlocal count
+        count += 1
+        if count > calls:
+            raise RuntimeError(f"the search is still going after {calls} rounds, trying {periods}")
+        return judge(periods)
+
+    return bounded
+
+
+def variant(tmp_path, source, old, new):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# write sequence
+
+def test_write_plan_has_each_kind_with_each_copy_held():
+    plan = write_plan()
+    assert len(plan.cycles) == 12
+    assert plan.check_words and not plan.reads and not plan.quiet
+
+    kinds = []
+    for index, cycle in enumerate(plan.cycles):
+        if not rates.vote(cycle.we):
+            kind = "idle"
+        elif index and rates.vote(plan.cycles[index - 1].we) and cycle.wd == ~plan.cycles[index - 1].wd & 0xFF:
+            kind = "opposite"
+        else:
+            kind = "write"
+        kinds.append((kind, held_copy(cycle)))
+    assert sorted(kinds, key=str) == sorted(
+        [(kind, held) for kind in ("idle", "write", "opposite") for held in (None, 0, 1, 2)], key=str)
+
+
+def test_write_plan_data_and_addresses():
+    plan = write_plan()
+    addresses = [cycle.wa for cycle in plan.cycles]
+    assert len(set(addresses)) == len(addresses)
+    for cycle in plan.cycles:
+        assert cycle.wd ^ plan.preload[cycle.wa] == 0xFF
+
+    writes = [cycle for cycle in plan.cycles if rates.vote(cycle.we)]
+    assert len(writes) == 8
+    for first, second in zip(writes[0::2], writes[1::2]):
+        assert first.wd ^ second.wd == 0xFF
+
+
+def test_write_plan_model_keeps_idle_words():
+    plan = write_plan()
+    _, words = model(plan)
+    for cycle in plan.cycles:
+        expected = cycle.wd if rates.vote(cycle.we) else plan.preload[cycle.wa]
+        assert words[cycle.wa] == expected
+    untouched = set(range(16)) - {cycle.wa for cycle in plan.cycles}
+    assert all(words[word] == plan.preload[word] for word in untouched)
+
+
+# read sequence
+
+def test_read_plan_walk_flips_every_rd_bit():
+    plan = read_plan(WRITTEN)
+    captured, _ = model(plan)
+    assert plan.reads == list(range(len(plan.cycles)))
+    assert plan.toggles == list(range(1, len(WALK)))
+
+    moves = set()
+    for cycle in plan.toggles:
+        before, after = plan.cycles[cycle - 1].ra, plan.cycles[cycle].ra
+        changed = before ^ after
+        assert changed in (1, 2, 4, 8)
+        moves.add((changed, "rise" if after & changed else "fall"))
+        assert captured[cycle] ^ captured[cycle - 1] == 0xFF
+    assert moves == {(1 << bit, sense) for bit in range(4) for sense in ("rise", "fall")}
+
+
+def test_read_plan_reads_each_write_in_the_next_cycle():
+    plan = read_plan(WRITTEN)
+    captured, words = model(plan)
+    for index, word in enumerate(WRITTEN):
+        write = len(WALK) + index
+        assert plan.cycles[write].we == 0b111 and plan.cycles[write].wa == word
+        assert plan.cycles[write + 1].ra == word
+        assert captured[write + 1] == words[word] == ~plan.preload[word] & 0xFF
+    assert not rates.vote(plan.cycles[-1].we)
+
+
+@pytest.mark.parametrize("written", [[3, 3], [16], [-1]])
+def test_read_plan_refuses_bad_words(written):
+    with pytest.raises(RateError, match="distinct word numbers"):
+        read_plan(written)
+
+
+# judging words and reads
+
+def test_judge_words_exact_match_passes():
+    plan = write_plan()
+    _, words = model(plan)
+    assert rates.judge_words(storage_levels(words), words, VDD) == []
+
+
+def test_judge_words_write_that_did_not_land():
+    plan = write_plan()
+    _, words = model(plan)
+    found = list(words)
+    found[1] = plan.preload[1]
+    problems = rates.judge_words(storage_levels(found), words, VDD)
+    assert problems == [f"word 1 holds {plan.preload[1]:08b}, expected {words[1]:08b}"]
+
+
+def test_judge_words_idle_word_that_changed():
+    plan = write_plan()
+    _, words = model(plan)
+    idle = plan.cycles[0]
+    assert not rates.vote(idle.we)
+    found = list(words)
+    found[idle.wa] = idle.wd
+    problems = rates.judge_words(storage_levels(found), words, VDD)
+    assert len(problems) == 1 and problems[0].startswith(f"word {idle.wa} holds")
+
+
+def test_judge_words_write_lost_with_copy_zero_held_low():
+    plan = write_plan()
+    _, words = model(plan)
+    held = [cycle for cycle in plan.cycles if rates.vote(cycle.we) and held_copy(cycle) == 0]
+    assert [cycle.we for cycle in held] == [0b110, 0b110]
+    found = list(words)
+    found[held[0].wa] = plan.preload[held[0].wa]
+    problems = rates.judge_words(storage_levels(found), words, VDD)
+    assert len(problems) == 1 and problems[0].startswith(f"word {held[0].wa} holds")
+
+
+def test_judge_words_mid_supply_reads_as_x():
+    plan = write_plan()
+    _, words = model(plan)
+    found = storage_levels(words)
+    found[(5, 3)] = VDD / 2
+    problems = rates.judge_words(found, words, VDD)
+    assert len(problems) == 1 and problems[0].startswith("word 5 holds")
+    assert "x" in problems[0].split()[3]
+
+
+def test_judge_words_missing_bit_raises():
+    plan = write_plan()
+    _, words = model(plan)
+    found = storage_levels(words)
+    del found[(7, 6)]
+    with pytest.raises(RateError, match="word 7 bit 6"):
+        rates.judge_words(found, words, VDD)
+
+
+def test_judge_reads_stale_word_after_its_write():
+    plan = read_plan(WRITTEN)
+    captured, _ = model(plan)
+    found = {cycle: volts(captured[cycle]) for cycle in plan.reads}
+    assert rates.judge_reads(found, captured, plan.reads, VDD) == []
+
+    after = len(WALK) + 1
+    found[after] = volts(plan.preload[WRITTEN[0]])
+    problems = rates.judge_reads(found, captured, plan.reads, VDD)
+    assert problems == [f"cycle {after} read {plan.preload[WRITTEN[0]]:08b}, expected {captured[after]:08b}"]
+
+
+def test_judge_reads_missing_cycle_raises():
+    plan = read_plan(WRITTEN)
+    captured, _ = model(plan)
+    found = {cycle: volts(captured[cycle]) for cycle in plan.reads[:-1]}
+    with pytest.raises(RateError, match=f"cycle {plan.reads[-1]}"):
+        rates.judge_reads(found, captured, plan.reads, VDD)
+
+
+# period search
+
+@pytest.mark.parametrize("workers", [1, 4])
+@pytest.mark.parametrize("first, second", [(500, 900), (900, 500)])
+def test_search_finds_least_passing_period(first, second, workers):
+    tried = []
+
+    def judge(periods):
+        tried.append(periods)
+        return threshold(643)(periods)
+
+    least, failing, trials = rates.search(judge, first, second, 2, workers)
+    assert 643 <= least < 643 + 2
+    assert least - failing == 2
+    assert trials == sum(len(periods) for periods in tried)
+    assert all(len(periods) <= max(2, workers) for periods in tried)
+
+
+@pytest.mark.parametrize("least, message", [(400, "passes already at 500 ps"), (1000, "fails even at 900 ps")])
+def test_search_needs_a_boundary_in_the_bracket(least, message):
+    with pytest.raises(RateError, match=message):
+        rates.search(threshold(least), 500, 900, 2)
+
+
+def test_search_step_below_one_raises():
+    with pytest.raises(RateError, match="at least 1 ps"):
+        rates.search(threshold(643), 500, 900, 0)
+
+
+def test_search_bracket_off_the_grid_ends():
+    judge = limited(threshold(703), 50)
+    try:
+        least, failing, _ = rates.search(judge, 600, 703, 2)
+    except RateError:
+        return
+    assert failing < 703 <= least and least - failing <= 2
+
+
+# committed periods
+
+def test_periods_round_trip(tmp_path):
+    path = tmp_path / "periods.toml"
+    found = {TYPICAL: {"read_period_ps": 804, "write_period_ps": 696},
+             "slow_1p08V_125C": {"read_period_ps": 1364, "write_period_ps": 1182}}
+    rates.write_periods(path, found, 2, ["bracket 500 to 1500 ps"])
+    assert rates.read_periods(path, TYPICAL) == (804, 696, 2)
+    assert rates.read_periods(path, "slow_1p08V_125C") == (1364, 1182, 2)
+
+
+def test_periods_step_past_the_limit_fails():
+    with pytest.raises(RateError, match="step_ps = 3"):
+        rates.read_periods(CASES / "periods_step3.toml", TYPICAL)
+
+
+@pytest.mark.parametrize("name, corner, message", [
+    ("periods_step3.toml", "nokit", "no read and write period for nokit"),
+    ("periods_garbled.toml", TYPICAL, "periods_garbled.toml"),
+    ("periods_none.toml", TYPICAL, "no committed periods"),
+])
+def test_periods_unreadable_fail(name, corner, message):
+    with pytest.raises(RateError, match=message):
+        rates.read_periods(CASES / name, corner)
+
+
+# OpenSTA path report
+
+def test_read_paths():
+    paths = rates.read_paths(PATHS)
+    assert paths.d_nets[3] == "selected[3]"
+    assert paths.clock_nets[7] == "clknet_5_17_0_CLK"
+    assert len(paths.access) == 64
+    assert paths.periods == {"read": 0.7554, "read_after_write": 0.8025, "write": 0.6951}
+    assert paths.worst_access(1) == [Access(3, 7, "rise", 0.744)]
+    assert paths.worst_words(4) == [9, 2, 11, 4]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("period write 0.6951\n", "", "needs the read, read_after_write and write periods"),
+    ("word 5 0.8711", "word 5 0.87l1", r"paths.txt:\d+: unreadable line"),
+    ("access RA[2] RD[4] fall", "access RA[2] RD[4] drop", "unreadable line"),
+    ("word 15 0.8933\n", "", "needs 8 registers"),
+])
+def test_read_paths_broken_report_fails(tmp_path, old, new, message):
+    with pytest.raises(RateError, match=message):
+        rates.read_paths(variant(tmp_path, PATHS, old, new))
+
+
+def test_read_paths_missing_report_fails(tmp_path):
+    with pytest.raises(RateError, match="no path report"):
+        rates.read_paths(tmp_path / "paths.txt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_paths_and_words_either_order(order):
+    access = [Access(0, 0, "rise", 0.81), Access(2, 5, "fall", 0.93), Access(1, 3, "rise", 0.87)][::order]
+    words = dict(list({4: 0.88, 12: 0.95, 7: 0.91}.items())[::order])
+    paths = Paths({}, {}, access, words)
+    assert paths.worst_access(2) == [Access(2, 5, "fall", 0.93), Access(1, 3, "rise", 0.87)]
+    assert paths.worst_words(2) == [12, 7]
+
+
+# netlist
+
+def test_plain_names():
+    assert rates.plain("words[3].data[2]") == "words_3__data_2_"
+    assert rates.plain("a_6762_24312#") == "a_6762_24312_"
+    assert rates.plain("clknet_5_26_0_CLK") == "clknet_5_26_0_CLK"
+
+
+def test_plain_netlist_renames_nets_only():
+    lines = rates.plain_netlist(rates.read_block(NETLIST, TOP)).splitlines()
+    assert lines[0] == "* NGSPICE file created from garf16x8_flops.ext - technology: ihp-sg13g2"
+    assert lines[2].startswith(".subckt garf16x8_flops CLK RA_0_ RA_1_ ")
+    assert lines[3] == "+ RD_6_ RD_7_ VDD VSS WA_0_ WA_1_ WA_2_ WA_3_ WD_0_ WD_1_ WD_2_ WD_3_ WD_4_ WD_5_"
+    assert lines[5] == ("X0 words_0__data_0_ a_6762_24312_ VDD VDD sg13_lv_pmos "
+                        "ad=0.3808p pd=2.92u as=0.2128p ps=1.5u w=1.12u l=0.13u")
+    assert lines[6].endswith(" w=0.74u l=0.13u")
+    assert not any("[" in line or "#" in line for line in lines[2:])
+
+
+def test_plain_netlist_keeps_capacitor_values():
+    lines = rates.plain_netlist(rates.read_block(NETLIST, TOP)).splitlines()
+    assert "C1 RA_0_ a_6762_24312_ 0.00734f" in lines
+    assert "C0 CLK VSS 4.487f" in lines
+
+
+def test_plain_netlist_colliding_nets_fail(tmp_path):
+    block = rates.read_block(variant(tmp_path, NETLIST, "a_6570_24336#", "RA_0_"), TOP)
+    with pytest.raises(RateError, match="would both be RA_0_"):
+        rates.plain_netlist(block)
+
+
+def test_read_block():
+    block = rates.read_block(NETLIST, TOP)
+    assert sorted(block.ports) == sorted(rates.wanted_ports())
+    assert block.transistors == 10
+    assert {"words[0].data[0]", "a_6570_24336#", "RA[0]"} <= block.nets
+    assert ("a_6762_24312#", "a_6570_24336#", "VDD", "p") in block.devices
+
+
+def test_inverter_input_follows_both_inverters():
+    block = rates.read_block(NETLIST, TOP)
+    middle = rates.inverter_input(block, "words[0].data[0]")
+    assert middle == "a_6762_24312#"
+    assert rates.inverter_input(block, middle) == "a_6570_24336#"
+
+
+@pytest.mark.parametrize("net, message", [
+    ("_042_", r"gates \[\], devices \[\]"),
+    ("_235_", r"gates \['WE\[0\]', 'WE\[1\]'\]"),
+])
+def test_inverter_input_refuses_other_drivers(net, message):
+    with pytest.raises(RateError, match=message):
+        rates.inverter_input(rates.read_block(NETLIST, TOP), net)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" WE[2]\n", "\n", r"missing \['WE\[2\]'\]"),
+    (" WE[2]\n", " WE[2] WE[3]\n", r"unexpected \['WE\[3\]'\]"),
+])
+def test_read_block_ports_must_match(tmp_path, old, new, message):
+    with pytest.raises(RateError, match=message):
+        rates.read_block(variant(tmp_path, NETLIST, old, new), TOP)
+
+
+def test_read_block_missing_netlist_fails(tmp_path):
+    with pytest.raises(NgspiceError, match="no such netlist"):
+        rates.read_block(tmp_path / "garf16x8_flops.spice", TOP)
+
+
+def storage_block(skip=None, nand=None):
+    devices = []
+    for word in range(16):
+        for bit in range(8):
+            if (word, bit) == skip:
+                continue
+            q, middle, slave = STORAGE.format(word=word, bit=bit), f"middle_{word}_{bit}", f"slave_{word}_{bit}"
+            devices += [(q, middle, "VDD", "p"), (q, "WE[0]" if (word, bit) == nand else middle, "VSS", "n"),
+                        (middle, slave, "VDD", "p"), ("VSS", slave, middle, "n")]
+    nets = {net for device in devices for net in device[:3]}
+    return Block(TOP, rates.wanted_ports(), "", nets, devices)
+
+
+def test_storage_nodes_of_every_bit():
+    found = rates.storage_nodes(storage_block())
+    assert len(found) == 128
+    assert found[(13, 6)] == ("words[13].data[6]", "middle_13_6", "slave_13_6")
+
+
+@pytest.mark.parametrize("skip, nand, message", [
+    ((4, 2), None, r"no storage net words\[4\].data\[2\]"),
+    (None, (9, 0), r"words\[9\].data\[0\] is not driven by one inverter"),
+])
+def test_storage_nodes_fail(skip, nand, message):
+    with pytest.raises(RateError, match=message):
+        rates.storage_nodes(storage_block(skip, nand))
+
+
+# area
+
+def test_cell_area_leaves_fill_out():
+    # two buf_1, a dfrbpq_1 and a tiehi: 3.78 x (1.92 + 1.92 + 12.96 + 1.92) = 70.7616
+    assert rates.cell_area(CASES / "cells.v", [CASES / "cells.lef"]) == pytest.approx(70.7616)
+
+
+def test_cell_area_unknown_cell_fails(tmp_path):
+    verilog = variant(tmp_path, CASES / "cells.v", "sg13g2_buf_1 output2", "sg13g2_inv_1 output2")
+    with pytest.raises(RateError, match="no LEF size for sg13g2_inv_1"):
+        rates.cell_area(verilog, [CASES / "cells.lef"])
+
+
+def test_cell_area_missing_lef_fails(tmp_path):
+    with pytest.raises(RateError, match="no such LEF"):
+        rates.cell_area(CASES / "cells.v", [tmp_path / "cells.lef"])
+
+
+# clock charge
+
+def test_clock_charge_against_hand_arithmetic():
+    time = np.array([0.0, 0.5e-9, 1.0e-9, 2.0e-9])
+    current = np.full(4, -1e-6)
+    # 1 uA for 1 ns is 1e-15 C, and 1e-15 C / 1.2 V = 0.8333 fF
+    assert rates.clock_charge_ff(time, current, 0.25e-9, 1.25e-9, 1.2) == pytest.approx(0.8333, abs=1e-4)
+
+
+def test_clock_charge_sign_follows_ngspice():
+    time = np.array([0.0, 1.0e-9, 2.0e-9])
+    delivering = rates.clock_charge_ff(time, np.full(3, -2e-6), 0.0, 2.0e-9, 1.0)
+    absorbing = rates.clock_charge_ff(time, np.full(3, 2e-6), 0.0, 2.0e-9, 1.0)
+    assert delivering == pytest.approx(4.0)
+    assert absorbing == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1e-9, 1.0e-9), (1.0e-9, 2.1e-9), (1.5e-9, 1.0e-9)])
+def test_clock_charge_window_outside_run_fails(start, stop):
+    time = np.array([0.0, 1.0e-9, 2.0e-9])
+    with pytest.raises(RateError, match="is not inside the run"):
+        rates.clock_charge_ff(time, np.full(3, -1e-6), start, stop, 1.2)
+
+
+# access on synthetic waveforms
+
+def walk_waves(d_moves, drop=()):
+    """RA as the read plan drives it, and D of RD[0] making the given (time, level) moves."""
+    plan = read_plan(WRITTEN)
+    time = np.arange(0.0, rates.stop_time(plan, PERIOD), 1e-12)
+    vectors = {}
+    for index in range(4):
+        points = rates.input_wave(plan, "RA", index, PERIOD, VDD)
+        vectors[f"v(ra{index})"] = np.interp(time, points[0::2], points[1::2])
+    points = rates.ramps(0, d_moves, VDD)
+    vectors["v(xblock.selected_0_)"] = np.interp(time, points[0::2], points[1::2])
+    for name in drop:
+        del vectors[name]
+    return plan, Waves(time, vectors)
+
+
+PATH = Access(0, 0, "rise", 0.744)
+REPORT = Paths({0: "selected[0]"}, {0: "clknet_5_10_0_CLK"}, [PATH], {})
+
+
+def test_crossings_interpolate_and_keep_the_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.2, 1.2, 0.0])
+    assert rates.crossings(time, values, 0.6, 0.0, 3.0) == [(0.5, "rise"), (2.5, "fall")]
+    assert rates.crossings(time, values, 0.3, 1.0, 3.0) == [(2.75, "fall")]
+
+
+def test_access_delay_of_a_known_edge():
+    # RA[0] rises at edge 1, the walk's only step that takes RD[0] up
+    plan, waves = walk_waves([(edge(1, PERIOD) + 300e-12, 1)])
+    measured = rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
+    assert len(measured) == 1 and measured[0][0] == PATH
+    assert measured[0][1] == pytest.approx(300e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("moves", [[], [(edge(1, PERIOD) + 300e-12, 1), (edge(1, PERIOD) + 400e-12, 0)]])
+def test_access_delay_d_that_does_not_settle_raises(moves):
+    plan, waves = walk_waves(moves)
+    with pytest.raises(RateError, match=r"D of RD\[0\] does not settle with a rise"):
+        rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
+
+
+def test_access_window_ends_after_the_next_ra_change():
+    # RA[1] moves next at edge 2, so D is watched until NEXT_CHANGE after it
+    inside = edge(2, PERIOD) + NEXT_CHANGE - 10e-12
+    plan, waves = walk_waves([(inside, 1)])
+    measured = rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
+    assert measured[0][1] == pytest.approx(PERIOD + NEXT_CHANGE - 10e-12, abs=1e-15)
+
+    plan, waves = walk_waves([(inside + 20e-12, 1)])
+    with pytest.raises(RateError, match="does not settle"):
+        rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
+
+
+# missing and garbled simulator output
+
+def test_missing_vector_fails():
+    plan, waves = walk_waves([(edge(1, PERIOD) + 300e-12, 1)], drop=["v(ra2)"])
+    with pytest.raises(NgspiceError, match=r"no vector v\(ra2\)"):
+        rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
+
+
+def test_garbled_waves_fail():
+    with pytest.raises(NgspiceError, match="unreadable number"):
+        read_point(CASES / "garbled_waves.txt", ["v(clk)"], 2e-10)
