@@ -159,6 +159,8 @@ BASELINE_PATHS := $(BASELINE_RUN)/paths.txt
 BASELINE_PERIODS := block/$(BASELINE)/periods.toml
 KIT_LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RATES := build/rates/$(BASELINE)
+# the sweep ran each flow on two threads, and the committed target is that result
+BASELINE_THREADS := 2
 
 baseline: $(BASELINE_RESULTS)/6_final.gds
 
@@ -167,13 +169,14 @@ $(BASELINE_RESULTS)/6_final.gds: $(BASELINE_SOURCES)
 	@mkdir -p $(BASELINE_RUN)
 	@start=$$(date +%s); \
 	$(MAKE) -j1 -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/$(BASELINE)/config.mk \
-	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BASELINE_RUN) NUM_CORES=$(JOBS) finish > $(BASELINE_RUN)/flow.log 2>&1; \
+	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BASELINE_RUN) NUM_CORES=$(BASELINE_THREADS) finish > $(BASELINE_RUN)/flow.log 2>&1; \
 	status=$$?; echo "baseline flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
 	if [ $$status -ne 0 ]; then tail -40 $(BASELINE_RUN)/flow.log; exit 1; fi
 
 # the clock sweep behind the committed target; not run in CI
 baseline-sweep: | $(VENV_READY)
-	$(PYTHON) -m gadrix.sweep --parallel $(WORKERS) --cores $(JOBS)
+	$(PYTHON) -m gadrix.sweep --parallel $$(( $(JOBS) / $(BASELINE_THREADS) > 0 ? $(JOBS) / $(BASELINE_THREADS) : 1 )) \
+	    --cores $$(( $(JOBS) / $(BASELINE_THREADS) > 0 ? $(JOBS) : $(BASELINE_THREADS) ))
 
 # the committed target still closes, is not loose, and the flow and kit are those of the sweep
 baseline-closure: $(BASELINE_RESULTS)/6_final.gds | $(VENV_READY)

@@ -3,8 +3,9 @@ Design review
 
 This is the project's review table. Each row is a fault that a review showed with a failing case, the fix or the
 reason for none, and the test or run that covers it. Rows R1 to R7 come from the first review of the plan, C1 to
-C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, and G rows from our own work on the cells. Where the covering part is not built yet, the row names that
-part and its row in signoff/pending.
+C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, G rows from our own work on the cells and
+H rows from the baseline and its rate bench. Where the covering part is not built yet, the row names that part and
+its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +191,56 @@ part and its row in signoff/pending.
        non-clock-tree nets before the tree is built), and the routed netlist must show no buffer between gawlg_1
        and its bitcells.
      - ``garf16x8:block``; the routed netlist of the slice shows it (``make block``)
+   * - H1
+     - The baseline swept with the flow's own hold repair closed at 0.81 ns with 11 ps of hold slack at typical,
+       but in the extracted block at that period word 7 took bits 3 to 5 of the next cycle's WD and RD took bits
+       of the next address's word. The inputs move at the CLK port edge and the flops are clocked about 0.4 ns
+       later, so a hold race that OpenSTA passes by a few ps fails after extraction.
+     - high
+     - The baseline repairs hold to 100 ps, as the garf16x8 slice does, and the sweep was run again. It still
+       closes at 0.81 ns.
+     - the rate bench's write and read runs at the committed periods (``make check``, signoff spec)
+   * - H2
+     - Preloading the words with .ic held 384 nodes through gmin stepping, which had not converged after ten
+       minutes, and a .nodeset on the same nodes was dropped by gmin stepping: every word preloaded with ones
+       read zeros at the operating point.
+     - high
+     - A switch inside the block netlist from each storage flop's slave node to the supply of its value, closed
+       for the operating point and opened 0.2 ns before the first edge. Every run checks all 128 words before the
+       first edge and stops with an error when one differs.
+     - the bench's preload check in every run; tests/test_rates.py
+   * - H3
+     - Magic extracts each finger of a transistor as a device of its own, 10,998 devices on the baseline, and one
+       simulated ns of the extracted baseline took about 50 s of one core with the options of the slice. The six
+       runs of each corner (two periods of each sequence, two quiet runs) came to about 110 core-minutes for both
+       corners, more than CI has at 2 cores.
+     - high
+     - Fingers with the same nets, width and length are joined with m and their mean diffusion areas, which keeps
+       every total (8,742 devices). One step below a committed period only the cycles up to the one that failed in
+       the search, and one more, are run. The quiet cycles are added to the write run at the committed period,
+       with the words set by a second and third bank of switches. The read sequence writes two words, not four.
+     - doc/ci_budget.rst; tests/test_rates.py
+   * - H4
+     - The first version of the bench's netlist renaming ran capacitor values through the name filter, so 4.487f
+       became 4_487f, which ngspice reads as 4 F. Its period search looped without end when the bracket was not a
+       whole number of steps wide.
+     - high
+     - Only net names are renamed, and a bracket off the step grid is refused. Both were found by the bench's
+       tests before any figure was taken.
+     - tests/test_rates.py (capacitor values, bracket off the grid)
+   * - H5
+     - OpenSTA's worst RA path names gates whose other inputs must hold a given word; the read walk of the bench
+       moves each RA bit both ways from several addresses but cannot hold every address, so ngspice may miss the
+       path that OpenSTA calls worst and read a shorter access.
+     - low
+     - The access is taken over the eight worst paths that OpenSTA names, each over every step of the walk that
+       moves its RA bit with its D edge, and it is checked against OpenSTA's worst arrival within 15%.
+     - ``make rates-check`` after signoff
+   * - H6
+     - The shortest closing target of the sweep is loose by the CI rule: 0.81 ns closes with 11.1 ps of
+       setup slack, and 0.80 ns fails at -9.8 ps. The flow's slack does not fall steadily as the target is cut by
+       10 ps.
+     - low
+     - None; the closure check prints the loose slack as a listed miss while the row is in signoff/pending, and
+       fails on every other problem and once the slack is under 10 ps with the row still there.
+     - ``make baseline-closure`` (``garf16x8_flops:closure:loose``)

@@ -160,6 +160,40 @@ one that closed, and records the flow and kit versions beside its table. The sho
 violation is committed and CI builds only that one. CI fails when it no longer closes, when its worst setup slack
 is 10 ps or more (the target is loose), or when the installed flow or kit differs from the table.
 
+Baseline
+--------
+
+garf16x8_flops (block/garf16x8_flops/) is behavioural Verilog with garf16x8's ports. Sixteen words of eight flops
+are written at the rising edge of CLK when two of the three WE copies are high, and RA selects a word
+combinationally into the RD register. Yosys maps it to sg13g2_dfrbpq_1 flops with their RESET_B tied high, an
+sg13g2_mux2_1 per storage flop for the write enable and a tree of AND-OR gates for the read.
+
+``make baseline`` runs ORFS on it in build/block/garf16x8_flops/ with the constraints of garf16x8 (one clock at
+the CLK port, zero input delay from sg13g2_buf_4 drivers, 10 fF on every output) at the committed clock target.
+It shares the slice's routing tracks, fill cells, 8-sink clock clusters and 100 ps hold margin, and otherwise
+takes the platform's defaults at 60% utilisation. The flow runs on two threads on every machine, as it did in the
+sweep, so that CI rebuilds the swept result.
+
+The clock sweep is in doc/baseline_sweep.rst. The shortest target that closes is committed in
+block/garf16x8_flops/garf16x8_flops.sdc, and ``make baseline-closure`` (python -m gadrix.closure) checks in CI
+that it still closes with less than 10 ps of setup slack on the flow and kit of the table. The first sweep, with the
+flow's own hold repair, closed at 0.81 ns, but the extracted block then took the next cycle's WD into a word and the
+next word into RD, because the inputs move at the CLK port edge and the flops are clocked about 0.4 ns later. The
+hold margin of 100 ps fixed that, and the sweep was run again.
+
+Extraction of the baseline
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make baseline-extract`` extracts the routed baseline with block/extract.tcl, the script of the slice, so both
+blocks carry the same parasitics: the routed DEF labels every net, the kit cells are flattened into the top cell,
+and capacitance to substrate and between nets is extracted without wire resistance. The worst net of the flow's
+own parasitics on the baseline is a few hundred ohms and tens of fF, a few ps against a period of 0.8 ns, while
+resistance would multiply the nodes of a transient that already costs about 50 s per simulated ns. The same
+target runs block/garf16x8_flops/paths.tcl in OpenSTA on the routed netlist with the kit's typical Liberty and the
+flow's SPEF. It lists the worst arrival from each RA bit to each RD register's D for each edge, the worst path from
+each word's flops to the RD register, and the shortest period that the read, read-after-write and write paths
+allow.
+
 Rate bench
 ----------
 
@@ -222,10 +256,85 @@ the row stricter. For example, with a 2 ps step, garf16x8 at 0.730 ns and the ba
 Clock capacitance
 ~~~~~~~~~~~~~~~~~
 
-Two quiet cycles are added to a write run, with every input but CLK held still. The charge drawn from VDD over one
-of them, divided by VDD, is the capacitance that the clock switches. It is taken with the words preloaded all zeros
+Quiet cycles are added to the write run at the committed period, with every input but CLK held still. The charge
+drawn from VDD over one of them, divided by VDD, is the capacitance that the clock switches. It is taken with the words preloaded all zeros
 and again all ones, because a flop's clock energy moves with the value it holds (sg13g2_dfrbpq_1 switches 21.8 fF
 holding 1 and 14.5 fF holding 0 by its Liberty). The row takes garf16x8's larger figure over the baseline's
 smaller one. Note that the CLK port of a block with a clock tree sees only the root buffer, so the pin capacitance
 says little. A hand sum of pin, buffer and wire capacitance with each flop's and clock buffer's Liberty clock
 internal energy checks the figure once.
+
+The bench
+~~~~~~~~~
+
+The rate bench is src/gadrix/rates.py, run by signoff as the bench ``rates`` at each corner on the flat extraction
+of the routed block. Every input is driven through an sg13g2_buf_4 from a 50 ps ramp, RD is loaded with 10 fF, and
+the block has a supply source of its own so that its charge can be read. ngspice runs with KLU, method=gear,
+reltol=1e-3, a 10 ps step and a largest step of 50 ps, one thread a run and each run in its own folder.
+
+The words are preloaded by switches that the bench adds inside its copy of the block netlist, one from each
+storage flop's slave node to the supply of its value. They are closed for the operating point and open 0.2 ns
+before the first edge, and the run stops with an error unless all 128 words hold their values at that point.
+Inputs of cycle k move with the CLK port edge k and are taken at edge k + 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Cycles
+     - Judged
+   * - read
+     - RA steps through 0, 1, 3, 7, 15, 13, 12, 4 and 0, one bit at a time and each bit both ways, over words
+       preloaded 0xFF where the address has an odd number of ones and 0x00 elsewhere, so every step flips all of
+       RD. Then the two words that OpenSTA gives the slowest path to the RD register are written, each read in
+       the next cycle, and the last is read once more.
+     - RD of each cycle, where the RD register's own clock rises for the edge after the capture
+   * - write
+     - four groups of an idle cycle, a write and a write of the opposite data to the next word, first with all
+       three WE copies and then with copy 0, 1 and 2 held against the others (high in the idle cycle, low in the
+       writes); each write's data is the complement of the word's preload and each idle cycle drives the
+       complement of its word on WD
+     - all 128 storage flop outputs, 1.35 ns after the last edge
+   * - quiet tail of the write run
+     - with CLK low the words are set all zeros by a second bank of switches, CLK runs three cycles alone, then
+       the words are set all ones and CLK runs three more
+     - charge from the block's supply over the second cycle of each three
+
+Read access is taken from the read run at the committed period. For each of the eight worst RA paths that
+block/garf16x8_flops/paths.tcl names, it is the time from RA at half the supply to the RD register's D at half the
+supply, over every step of the walk that moves that RA bit with that edge at D, and the worst of all is printed.
+
+The periods are searched by ``make rates-search``, two runs at a time on each sequence at each corner, from a
+bracket that must pass at its top and fail at its bottom, to a step of 2 ps. block/garf16x8_flops/periods.toml
+holds the result with the first cycle that failed one step below. In CI the bench runs the read sequence and the
+write sequence with its quiet tail at the committed periods, and one step below it runs only the cycles up to that
+first failing cycle and one more. The shorter run fails wherever the whole sequence fails first, at about half the
+cost. The bench fails when a committed period no longer passes or the step below passes, and ``make rates-check``
+reads its summary after signoff.
+
+``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second figure
+     - Tolerance
+   * - read access
+     - OpenSTA's worst RA to RD register arrival on the routed block, kit typical Liberty and the flow's SPEF
+     - 15%
+   * - read period
+     - OpenSTA's shortest period of the RA and read-after-write paths (the target less the worst slack)
+     - 25%
+   * - write period
+     - OpenSTA's shortest period of the WE, WA and WD paths to the storage flops
+     - 25%
+   * - clock capacitance, all zeros and all ones
+     - hand sum (python -m gadrix.clockhand) of Liberty clock pin capacitances and clock internal energies over
+       VDD squared of every flop and clock buffer for the held value, and the extracted capacitance of the clock
+       nets; the root buffer's input and the port net are left out, because the CLK driver charges them
+     - 25%
+   * - cell area
+     - the flow's own cell area of the routed block
+     - 0.1%
+

@@ -11,9 +11,11 @@ CASES = Path(__file__).parent / "cases" / "sweep"
 TABLE = sweep.read_table((CASES / "table.rst").read_text())
 
 
-def problems(report="report_closed.json", route="route_clean.json", period=970, flow=TABLE.flow, kit=TABLE.kit):
+def problems(report="report_closed.json", route="route_clean.json", period=970, flow=TABLE.flow, kit=TABLE.kit,
+             listed=False):
     figures = sweep.metrics(CASES / report, CASES / route)
-    return closure.problems(figures, period, TABLE, flow, kit)
+    found, misses = closure.problems(figures, period, TABLE, flow, kit, listed)
+    return found if not listed else (found, misses)
 
 
 def run_folder(tmp_path, report="report_closed.json"):
@@ -24,11 +26,11 @@ def run_folder(tmp_path, report="report_closed.json"):
     return tmp_path / "run"
 
 
-def check(monkeypatch, run, table=CASES / "table.rst", flow=TABLE.flow):
+def check(monkeypatch, run, table=CASES / "table.rst", flow=TABLE.flow, pending=CASES / "pending_empty"):
     monkeypatch.setattr(closure, "flow_version", lambda flow_home: flow)
     monkeypatch.setattr(closure, "kit_version", lambda pdk_root: TABLE.kit)
     arguments = ["--run", str(run), "--sdc", str(CASES / "period_097.sdc"), "--table", str(table)]
-    return closure.main(arguments + ["--flow-home", "flow", "--pdk-root", "pdk"])
+    return closure.main(arguments + ["--flow-home", "flow", "--pdk-root", "pdk", "--pending", str(pending)])
 
 
 def test_closed_and_tight_passes():
@@ -82,3 +84,25 @@ def test_main_fails_on_missing_inputs(tmp_path, monkeypatch, capsys):
 def test_main_fails_on_other_flow(tmp_path, monkeypatch, capsys):
     assert check(monkeypatch, run_folder(tmp_path), flow="openroad 26Q3, yosys 0.69+post, ORFS 0123456789ab") == 1
     assert "installed flow 'openroad 26Q3" in capsys.readouterr().err
+
+
+def test_loose_slack_listed_in_pending_is_printed_not_failed():
+    found, misses = problems("report_loose.json", listed=True)
+    assert found == [] and misses == ["setup slack 10.0 ps is 10 ps or more, so 0.97 ns is loose"]
+
+
+def test_loose_row_left_in_pending_after_the_slack_is_tight_fails():
+    found, misses = problems(listed=True)
+    assert misses == [] and found == [
+        "setup slack 9.0 ps is under 10 ps, so the row garf16x8_flops:closure:loose must leave signoff/pending"]
+
+
+def test_listed_loose_row_still_fails_other_problems(tmp_path, monkeypatch, capsys):
+    run = run_folder(tmp_path, "report_fanout.json")
+    assert check(monkeypatch, run, pending=CASES / "pending_loose") == 1
+    assert "max fanout violations 1" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path, monkeypatch, capsys):
+    assert check(monkeypatch, run_folder(tmp_path), pending=tmp_path / "none") == 1
+    assert "no pending list" in capsys.readouterr().err

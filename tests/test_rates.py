@@ -68,7 +68,7 @@ def variant(tmp_path, source, old, new):
 def test_write_plan_has_each_kind_with_each_copy_held():
     plan = write_plan()
     assert len(plan.cycles) == 12
-    assert plan.check_words and not plan.reads and not plan.quiet
+    assert plan.check_words and not plan.reads and not plan.tail
 
     kinds = []
     for index, cycle in enumerate(plan.cycles):
@@ -261,11 +261,13 @@ def test_search_bracket_off_the_grid_ends():
 
 def test_periods_round_trip(tmp_path):
     path = tmp_path / "periods.toml"
-    found = {TYPICAL: {"read_period_ps": 804, "write_period_ps": 696},
-             "slow_1p08V_125C": {"read_period_ps": 1364, "write_period_ps": 1182}}
+    found = {TYPICAL: {"read_period_ps": 804, "write_period_ps": 696, "read_fails_by_cycle": 9,
+                       "write_fails_by_cycle": 4},
+             "slow_1p08V_125C": {"read_period_ps": 1364, "write_period_ps": 1182, "read_fails_by_cycle": 3,
+                                 "write_fails_by_cycle": 11}}
     rates.write_periods(path, found, 2, ["bracket 500 to 1500 ps"])
-    assert rates.read_periods(path, TYPICAL) == (804, 696, 2)
-    assert rates.read_periods(path, "slow_1p08V_125C") == (1364, 1182, 2)
+    assert rates.read_periods(path, TYPICAL) == (804, 696, 9, 4, 2)
+    assert rates.read_periods(path, "slow_1p08V_125C") == (1364, 1182, 3, 11, 2)
 
 
 def test_periods_step_past_the_limit_fails():
@@ -274,7 +276,7 @@ def test_periods_step_past_the_limit_fails():
 
 
 @pytest.mark.parametrize("name, corner, message", [
-    ("periods_step3.toml", "nokit", "no read and write period for nokit"),
+    ("periods_step3.toml", "nokit", "read_period_ps, write_period_ps, .* for nokit"),
     ("periods_garbled.toml", TYPICAL, "periods_garbled.toml"),
     ("periods_none.toml", TYPICAL, "no committed periods"),
 ])
@@ -333,10 +335,30 @@ def test_plain_netlist_renames_nets_only():
     assert lines[0] == "* NGSPICE file created from garf16x8_flops.ext - technology: ihp-sg13g2"
     assert lines[2].startswith(".subckt garf16x8_flops CLK RA_0_ RA_1_ ")
     assert lines[3] == "+ RD_6_ RD_7_ VDD VSS WA_0_ WA_1_ WA_2_ WA_3_ WD_0_ WD_1_ WD_2_ WD_3_ WD_4_ WD_5_"
-    assert lines[5] == ("X0 words_0__data_0_ a_6762_24312_ VDD VDD sg13_lv_pmos "
-                        "ad=0.3808p pd=2.92u as=0.2128p ps=1.5u w=1.12u l=0.13u")
-    assert lines[6].endswith(" w=0.74u l=0.13u")
+    # the device's nets come in name order, drain and source swapped with their areas
+    assert ("X0 VDD a_6762_24312_ words_0__data_0_ VDD sg13_lv_pmos w=1.12e-06 l=1.3e-07 "
+            "ad=2.128e-13 as=3.808e-13 pd=1.5e-06 ps=2.92e-06 m=1") in lines
     assert not any("[" in line or "#" in line for line in lines[2:])
+
+
+def test_fingers_join_with_their_totals_kept():
+    lines = ["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u",
+             "X2 b g a VSS sg13_lv_nmos ad=0.3p pd=3u as=0.4p ps=4u w=0.74u l=0.13u",
+             "X3 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=1u l=0.13u"]
+    joined = rates.merged(lines)
+    # drain a: areas 0.2p and 0.4p (X2 swapped), so the mean is 0.3p; source b: 0.1p and 0.3p, mean 0.2p
+    assert joined[0] == ("X1 a g b VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 ad=3e-13 as=2e-13 pd=2.5e-06 "
+                         "ps=2.5e-06 m=2")
+    assert joined[1].endswith(" w=1e-06 l=1.3e-07 ad=2e-13 as=1e-13 pd=1e-06 ps=2e-06 m=1")
+
+
+def test_fingers_with_odd_parameters_fail():
+    with pytest.raises(RateError, match="unreadable device parameter nf=2"):
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u nf=2"])
+    with pytest.raises(RateError, match="unexpected device parameters"):
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p w=0.74u l=0.13u"])
+    with pytest.raises(RateError, match="unreadable device parameter"):
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74e-6 l=0.13u"])
 
 
 def test_plain_netlist_keeps_capacitor_values():
@@ -525,3 +547,67 @@ def test_missing_vector_fails():
 def test_garbled_waves_fail():
     with pytest.raises(NgspiceError, match="unreadable number"):
         read_point(CASES / "garbled_waves.txt", ["v(clk)"], 2e-10)
+
+
+# prefix one step below
+
+def test_prefix_keeps_the_first_cycles_and_their_checks():
+    plan = rates.read_plan([5, 10])
+    part = plan.prefix(6)
+    assert part.cycles == plan.cycles[:6]
+    assert part.reads == [0, 1, 2, 3, 4, 5] and part.toggles == [1, 2, 3, 4, 5]
+    assert part.preload == plan.preload and part.name == "read6"
+    with pytest.raises(RateError, match="needs 1 to 12 cycles"):
+        plan.prefix(13)
+
+
+def test_first_bad_read_is_the_earliest_wrong_cycle():
+    plan = rates.read_plan([5, 10])
+    captured, _ = rates.model(plan)
+    found = {cycle: [1.2 * ((captured[cycle] >> bit) & 1) for bit in range(8)] for cycle in plan.reads}
+    assert rates.first_bad_read(found, captured, plan.reads, 1.2) is None
+    found[7][0] = 0.6
+    found[3][2] = 1.2 - found[3][2]
+    assert rates.first_bad_read(found, captured, plan.reads, 1.2) == 3
+
+
+def test_first_bad_write_names_the_cycle_that_addressed_the_word():
+    plan = rates.write_plan()
+    _, words = rates.model(plan)
+    found = {(word, bit): 1.2 * ((words[word] >> bit) & 1) for word in range(16) for bit in range(8)}
+    assert rates.first_bad_write(found, words, plan, 1.2) is None
+    found[(7, 3)] = 1.2 - found[(7, 3)]
+    found[(10, 0)] = 1.2 - found[(10, 0)]
+    assert rates.first_bad_write(found, words, plan, 1.2) == 7
+    # a word that no cycle addresses counts at the last cycle
+    found = {(word, bit): 1.2 * ((words[word] >> bit) & 1) for word in range(16) for bit in range(8)}
+    found[(14, 1)] = 1.2 - found[(14, 1)]
+    assert rates.first_bad_write(found, words, plan, 1.2) == 11
+
+
+# quiet tail of the write run
+
+def test_tail_reloads_with_the_clock_down_and_measures_the_second_quiet_cycle():
+    plan = rates.write_plan(tail=True)
+    period = 0.8e-9
+    times = rates.tail_times(plan, period)
+    last_fall = rates.edge(len(plan.cycles), period) + period / 2
+    assert times.reloads[0][0] > rates.check_time(plan, period) > last_fall + 0.6e-9
+    assert len(times.edges) == 6
+    assert times.windows[0] == pytest.approx((times.edges[1], times.edges[2]))
+    assert times.windows[1] == pytest.approx((times.edges[4], times.edges[5]))
+    # the second reload waits CLOCK_DOWN after the last quiet cycle's fall
+    assert times.reloads[1][0] == pytest.approx(times.edges[2] + period / 2 + rates.CLOCK_DOWN)
+    assert rates.stop_time(plan, period) == pytest.approx(times.windows[1][1])
+
+
+def test_tail_adds_a_zeros_and_a_ones_switch_to_each_slave_node():
+    block = rates.read_block(NETLIST, TOP)
+    storage = {(0, 0): ("words[0].data[0]", "a_6762_24312#", "a_6570_24336#")}
+    preload = [0x01] + [0] * 15
+    plain = rates.plain_netlist(block)
+    text = rates.preloaded(plain, storage, preload, tail=True)
+    assert "Spreload_0_0 a_6570_24336_ VDD preload_hold 0 gadrix_preload" in text
+    assert "Sreload_zeros_0_0 a_6570_24336_ VSS reload_zeros 0 gadrix_preload" in text
+    assert "Sreload_ones_0_0 a_6570_24336_ VDD reload_ones 0 gadrix_preload" in text
+    assert "Sreload_" not in rates.preloaded(plain, storage, preload)

@@ -21,3 +21,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 60
 
 export TNS_END_PERCENT = 100
+
+# Inputs move at the CLK port edge and the flops are clocked about 0.4 ns later. With the flow's own hold repair
+# the extracted baseline at 0.81 ns took the next cycle's WD into word 7 and RA's next word into RD, so hold is
+# repaired to a margin of 100 ps, as in the garf16x8 slice.
+export HOLD_SLACK_MARGIN = 0.1

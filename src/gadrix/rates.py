@@ -42,10 +42,15 @@ STEP_PS = 2
 # a bit between these fractions of the supply is neither value, and fails
 LOW, HIGH = 0.2, 0.8
 PATHS = 8
+RAW_WORDS = 2
 NEXT_CHANGE = 100e-12
 RELEASE = 0.1e-9
 PRELOAD_OHMS = 1e3
-QUIET_CYCLES = 3
+# quiet tail of the write run: the words are set by switches with CLK low, then CLK runs alone
+QUIET_EDGES = 3
+RELOAD = 0.1e-9
+RELOAD_GAP = 0.3e-9
+CLOCK_DOWN = 0.8e-9
 
 STORAGE = "words[{word}].data[{bit}]"
 TRANSISTOR = re.compile(r"^X\S*\s.*\bsg13_(lv|hv)_[np]mos\b", re.IGNORECASE | re.MULTILINE)
@@ -72,12 +77,21 @@ class Plan:
     name: str
     cycles: list[Cycle]
     preload: list[int]
-    # cycles whose RD capture is judged; quiet runs judge none
+    # cycles whose RD capture is judged
     reads: list[int] = field(default_factory=list)
     # cycle ranges of single RA bit changes, for the access measure
     toggles: list[int] = field(default_factory=list)
     check_words: bool = False
-    quiet: bool = False
+    # quiet cycles after the check, with the words set all zeros and then all ones
+    tail: bool = False
+
+    def prefix(self, count: int) -> Plan:
+        """The first count cycles, judged as a whole sequence."""
+        if not 1 <= count <= len(self.cycles):
+            raise RateError(f"a prefix of the {self.name} sequence needs 1 to {len(self.cycles)} cycles, not {count}")
+        return Plan(f"{self.name}{count}", self.cycles[:count], self.preload,
+                    [cycle for cycle in self.reads if cycle < count], [cycle for cycle in self.toggles if cycle < count],
+                    self.check_words)
 
 
 def vote(we: int) -> bool:
@@ -118,7 +132,7 @@ def read_plan(written: list[int]) -> Plan:
     return Plan("read", cycles, preload, reads=list(range(len(cycles))), toggles=toggles)
 
 
-def write_plan() -> Plan:
+def write_plan(tail: bool = False) -> Plan:
     """An idle cycle, a write and a write of the opposite data, plain and then with each WE copy against the others."""
     preload = [0] * WORDS
     cycles = []
@@ -135,31 +149,53 @@ def write_plan() -> Plan:
         cycles.append(Cycle(we=write_we, wa=second, wd=~data[group] & 0xFF, ra=0))
     for word in range(3 * 4, WORDS):
         preload[word] = 0x69 ^ word
-    return Plan("write", cycles, preload, check_words=True)
-
-
-def quiet_plan(value: int) -> Plan:
-    level = 0xFF if value else 0x00
-    cycles = [Cycle(we=0, wa=0, wd=level, ra=0)] * QUIET_CYCLES
-    return Plan(f"quiet{value}", cycles, [level] * WORDS, quiet=True)
+    return Plan("write_quiet" if tail else "write", cycles, preload, check_words=True, tail=tail)
 
 
 def edge(index: int, period: float) -> float:
     return FIRST_EDGE + index * period
 
 
+@dataclass(frozen=True)
+class Tail:
+    """Times of the quiet tail: each reload of the words, the clock's rising edges after it and the window
+    of one cycle over which the supply's charge is taken."""
+
+    reloads: tuple[tuple[float, float], tuple[float, float]]
+    edges: tuple[float, ...]
+    windows: tuple[tuple[float, float], tuple[float, float]]
+
+
+def check_time(plan: Plan, period: float) -> float:
+    """When the words are judged: after the last capture has settled, even at the slow corner."""
+    return edge(len(plan.cycles), period) + 0.9 * SETTLE
+
+
+def tail_times(plan: Plan, period: float) -> Tail:
+    # The clock stays low from the last edge's fall, so every storage flop holds with its master open; each
+    # reload waits for the clock tree to fall, and two quiet cycles follow it, the second of which is measured.
+    start = check_time(plan, period) + RAMP
+    reloads, edges, windows = [], [], []
+    for _ in range(2):
+        reloads.append((start, start + RELOAD))
+        first = start + RELOAD + RELOAD_GAP
+        rising = [first + index * period for index in range(QUIET_EDGES)]
+        edges += rising
+        windows.append((rising[1], rising[2]))
+        start = rising[-1] + period / 2 + CLOCK_DOWN
+    return Tail(tuple(reloads), tuple(edges), tuple(windows))
+
+
 def stop_time(plan: Plan, period: float) -> float:
-    if plan.quiet:
-        return edge(QUIET_CYCLES, period)
+    if plan.tail:
+        return tail_times(plan, period).windows[1][1]
     # reads are sampled at the edge after their capture
     last = len(plan.cycles) + (1 if plan.reads else 0)
     return edge(last, period) + SETTLE
 
 
 def clock_edges(plan: Plan) -> int:
-    """Rising edges 0, 1, ... that the clock makes; edge k + 1 takes cycle k."""
-    if plan.quiet:
-        return QUIET_CYCLES + 1
+    """Rising edges 0, 1, ... of the sequence; edge k + 1 takes cycle k."""
     return len(plan.cycles) + (2 if plan.reads else 1)
 
 
@@ -231,14 +267,57 @@ def read_block(netlist: Path, top: str) -> Block:
     return Block(top, ports, text, nets, devices)
 
 
+SIZES = re.compile(r"^(ad|as|pd|ps|w|l)=([0-9.]+)([munpf]?)$")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def size(text: str) -> tuple[str, float]:
+    match = SIZES.match(text)
+    if not match:
+        raise RateError(f"unreadable device parameter {text}")
+    return match[1], float(match[2]) * SCALE[match[3]]
+
+
+def merged(lines: list[str]) -> list[str]:
+    """Device lines with the fingers of each transistor joined into one device with m.
+
+    Magic extracts each finger as a device of its own. Fingers with the same nets, width and length are
+    joined with m = their count and the mean of their diffusion areas and perimeters, so every total is kept
+    and the simulator evaluates one device instead of up to sixteen.
+    """
+    groups: dict[tuple, list[dict[str, float]]] = {}
+    names: dict[tuple, str] = {}
+    for line in lines:
+        words = line.split()
+        nets, model = words[1:5], words[5]
+        values = dict(size(word) for word in words[6:])
+        if set(values) != {"ad", "as", "pd", "ps", "w", "l"}:
+            raise RateError(f"unexpected device parameters: {line}")
+        drain, gate, source, bulk = nets
+        if source < drain:
+            drain, source = source, drain
+            values["ad"], values["as"], values["pd"], values["ps"] = values["as"], values["ad"], values["ps"], values["pd"]
+        key = (drain, gate, source, bulk, model, round(values["w"] * 1e12), round(values["l"] * 1e12))
+        groups.setdefault(key, []).append(values)
+        names.setdefault(key, words[0])
+    result = []
+    for key, fingers in groups.items():
+        drain, gate, source, bulk, model = key[:5]
+        mean = {name: sum(finger[name] for finger in fingers) / len(fingers) for name in ("ad", "as", "pd", "ps")}
+        result.append(f"{names[key]} {drain} {gate} {source} {bulk} {model} w={fingers[0]['w']:.6g} "
+                      f"l={fingers[0]['l']:.6g} ad={mean['ad']:.6g} as={mean['as']:.6g} pd={mean['pd']:.6g} "
+                      f"ps={mean['ps']:.6g} m={len(fingers)}")
+    return result
+
+
 def plain_netlist(block: Block) -> str:
-    """The netlist with every net renamed by plain(); two nets that would meet fail."""
+    """The netlist with every net renamed by plain() and fingers joined; two nets that would meet fail."""
     seen: dict[str, str] = {}
     for net in block.nets | set(block.ports):
         other = seen.setdefault(plain(net), net)
         if other != net:
             raise RateError(f"nets {other} and {net} would both be {plain(net)} in ngspice")
-    lines = []
+    lines, devices = [], []
     for line in block.text.splitlines():
         words = line.split()
         if not words:
@@ -250,8 +329,14 @@ def plain_netlist(block: Block) -> str:
         elif words[0][0] in "Cc":
             line = " ".join([words[0], plain(words[1]), plain(words[2]), *words[3:]])
         elif words[0][0] in "Xx":
-            line = " ".join([words[0], *(plain(word) for word in words[1:5]), *words[5:]])
+            devices.append(" ".join([words[0], *(plain(word) for word in words[1:5]), *words[5:]]))
+            continue
+        elif words[0].lower().startswith(".ends"):
+            lines += merged(devices)
+            devices = []
         lines.append(line)
+    if devices:
+        raise RateError("device lines after the last .ends")
     return "\n".join(lines) + "\n"
 
 
@@ -410,9 +495,12 @@ def ramps(start: int, changes: list[tuple[float, int]], vdd: float) -> list[floa
 
 
 def clock_wave(plan: Plan, period: float, vdd: float) -> list[float]:
+    rising = [edge(index, period) for index in range(clock_edges(plan))]
+    if plan.tail:
+        rising += list(tail_times(plan, period).edges)
     changes = []
-    for index in range(clock_edges(plan)):
-        changes += [(edge(index, period), 1), (edge(index, period) + period / 2, 0)]
+    for moment in rising:
+        changes += [(moment, 1), (moment + period / 2, 0)]
     return ramps(0, changes, vdd)
 
 
@@ -431,7 +519,7 @@ def numbers(values: list[float]) -> str:
 
 
 def vectors(plan: Plan, paths: Paths | None, storage: dict) -> list[str]:
-    names = ["v(clk)", "i(vblock)"] if plan.quiet else ["v(clk)"]
+    names = ["v(clk)", "i(vblock)"] if plan.tail else ["v(clk)"]
     if plan.reads:
         names += [f"v(ra{index})" for index in range(4)]
         names += [f"v(rd{index})" for index in range(WIDTH)]
@@ -440,7 +528,7 @@ def vectors(plan: Plan, paths: Paths | None, storage: dict) -> list[str]:
     return names + [f"v(xblock.{plain(storage[key][0])})" for key in sorted(storage)]
 
 
-def preloaded(text: str, storage: dict, preload: list[int]) -> str:
+def preloaded(text: str, storage: dict, preload: list[int], tail: bool = False) -> str:
     """The renamed netlist with a switch from each storage flop's slave node to the supply of its preloaded value.
 
     .ic held the nodes through gmin stepping, which then took over ten minutes, and a .nodeset is lost in gmin
@@ -452,6 +540,10 @@ def preloaded(text: str, storage: dict, preload: list[int]) -> str:
         raise RateError(f"the block netlist must hold one .subckt, found {len(ends)} .ends lines")
     switches = [f"Spreload_{word}_{bit} {plain(nodes[2])} {'VDD' if (preload[word] >> bit) & 1 else 'VSS'} "
                 f"preload_hold 0 gadrix_preload" for (word, bit), nodes in sorted(storage.items())]
+    if tail:
+        for supply, control in (("VSS", "reload_zeros"), ("VDD", "reload_ones")):
+            switches += [f"S{control}_{word}_{bit} {plain(nodes[2])} {supply} {control} 0 gadrix_preload"
+                         for (word, bit), nodes in sorted(storage.items())]
     lines[ends[0]:ends[0]] = switches
     return "\n".join(lines) + "\n"
 
@@ -484,6 +576,9 @@ def deck(plan: Plan, period: float, vdd: float, header: list[str], netlist: Path
     # switches of the preload, closed for the operating point and opened before the first edge
     lines += [".global preload_hold", f"Vpreload preload_hold 0 pwl(0 1 {RELEASE:.4g} 1 {RELEASE + RAMP / 5:.4g} 0)",
               f".model gadrix_preload sw vt=0.5 vh=0.1 ron={PRELOAD_OHMS:g} roff=1e12"]
+    if plan.tail:
+        for control, (start, end) in zip(("reload_zeros", "reload_ones"), tail_times(plan, period).reloads):
+            lines += [f".global {control}", f"V{control} {control} 0 pwl({numbers(ramps(0, [(start, 1), (end, 0)], 1.0))})"]
 
     stop = stop_time(plan, period)
     names = vectors(plan, paths, storage)
@@ -544,6 +639,21 @@ def judge_reads(found: dict[int, list[float]], expected: list[int], cycles: list
         if seen != f"{expected[cycle]:08b}":
             problems.append(f"cycle {cycle} read {seen}, expected {expected[cycle]:08b}")
     return problems
+
+
+def first_bad_read(found: dict[int, list[float]], expected: list[int], cycles: list[int], vdd: float) -> int | None:
+    wrong = [cycle for cycle in cycles if bits_of(found[cycle], vdd) != f"{expected[cycle]:08b}"]
+    return min(wrong, default=None)
+
+
+def first_bad_write(found: dict[tuple[int, int], float], expected: list[int], plan: Plan, vdd: float) -> int | None:
+    """The last cycle that addressed the first wrongly held word; a word never addressed counts at the end."""
+    bad = []
+    for word, value in enumerate(expected):
+        if bits_of([found[(word, bit)] for bit in range(WIDTH)], vdd) != f"{value:08b}":
+            touched = [index for index, cycle in enumerate(plan.cycles) if cycle.wa == word]
+            bad.append(max(touched, default=len(plan.cycles) - 1))
+    return min(bad, default=None)
 
 
 def rd_samples(waves, plan: Plan, paths: Paths, period: float, vdd: float) -> dict[int, list[float]]:
@@ -617,7 +727,10 @@ class Result:
     seconds: float
     simulated_ns: float
     access: list[tuple[Access, float]] = field(default_factory=list)
-    clock_ff: float | None = None
+    # charge over VDD in fF of one quiet cycle, words all zeros and all ones
+    clock_ff: list[float] | None = None
+    # first cycle whose capture went wrong, for the prefix that CI runs one step below
+    first_bad: int | None = None
 
 
 @dataclass
@@ -631,43 +744,58 @@ class Bench:
     work: Path
     count: int = PATHS
 
-    def plan(self, kind: str) -> Plan:
+    def plan(self, kind: str, cycles: int | None = None) -> Plan:
         if kind == "read":
-            return read_plan(self.paths.worst_words(4))
-        if kind == "write":
-            return write_plan()
-        if kind in ("quiet0", "quiet1"):
-            return quiet_plan(int(kind[-1]))
-        raise RateError(f"no sequence named {kind}")
+            plan = read_plan(self.paths.worst_words(RAW_WORDS))
+        elif kind == "write":
+            plan = write_plan()
+        elif kind == "write_quiet":
+            plan = write_plan(tail=True)
+        else:
+            raise RateError(f"no sequence named {kind}")
+        return plan if cycles is None else plan.prefix(cycles)
 
-    def run(self, kind: str, period_ps: int) -> Result:
-        plan = self.plan(kind)
+    def run(self, kind: str, period_ps: int, cycles: int | None = None) -> Result:
+        plan = self.plan(kind, cycles)
         period = period_ps * 1e-12
-        folder = self.work / f"{kind}_{period_ps}ps"
-        netlist = self.work / f"{self.block.top}_{kind}_{period_ps}ps.spice"
-        netlist.write_text(preloaded(self.renamed, self.storage, plan.preload))
+        folder = self.work / f"{plan.name}_{period_ps}ps"
+        netlist = self.work / f"{self.block.top}_{plan.name}_{period_ps}ps.spice"
+        netlist.write_text(preloaded(self.renamed, self.storage, plan.preload, plan.tail))
         lines = deck(plan, period, self.vdd, self.header, netlist, self.block, self.storage, self.paths)
         started = time.monotonic()
         run_deck(folder, lines)
         seconds = time.monotonic() - started
         stop = stop_time(plan, period)
         waves = read_point(folder / "waves.txt", vectors(plan, self.paths, self.storage), stop)
-        result = Result(kind, period_ps, True, [], seconds, stop * 1e9)
+        result = Result(plan.name, period_ps, True, [], seconds, stop * 1e9)
 
         captured, words = model(plan)
         start = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], FIRST_EDGE - RAMP)
                  for key, nets in self.storage.items()}
-        result.problems += [f"preload: {problem}" for problem in judge_words(start, plan.preload, self.vdd)]
-        if plan.quiet:
-            result.clock_ff = clock_charge_ff(waves.time, waves["i(vblock)"], edge(QUIET_CYCLES - 1, period),
-                                              edge(QUIET_CYCLES, period), self.vdd)
+        missed = judge_words(start, plan.preload, self.vdd)
+        if missed:
+            raise RateError(f"{folder}: the preload did not hold before the first edge: {'; '.join(missed[:3])}")
+        if plan.tail:
+            times = tail_times(plan, period)
+            result.clock_ff = [clock_charge_ff(waves.time, waves["i(vblock)"], start, end, self.vdd)
+                               for start, end in times.windows]
+            for value, (_, end) in zip((0x00, 0xFF), times.reloads):
+                moment = end + RELOAD_GAP - RAMP
+                held = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], moment) for key, nets in self.storage.items()}
+                missed = judge_words(held, [value] * WORDS, self.vdd)
+                if missed:
+                    raise RateError(f"{folder}: the reload to {value:08b} did not hold: {'; '.join(missed[:3])}")
         if plan.check_words:
-            moment = stop - SETTLE / 10
+            moment = check_time(plan, period)
             found = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], moment) for key, nets in self.storage.items()}
             result.problems += judge_words(found, words, self.vdd)
+            result.first_bad = first_bad_write(found, words, plan, self.vdd)
         if plan.reads:
             samples = rd_samples(waves, plan, self.paths, period, self.vdd)
             result.problems += judge_reads(samples, captured, plan.reads, self.vdd)
+            bad = first_bad_read(samples, captured, plan.reads, self.vdd)
+            if bad is not None and (result.first_bad is None or bad < result.first_bad):
+                result.first_bad = bad
             if not result.problems:
                 result.access = access_delays(waves, plan, self.paths, period, self.vdd, self.count)
         result.passed = not result.problems
@@ -682,7 +810,8 @@ def summary(result: Result) -> str:
     lines += [f"  RA[{path.address}] to D of RD[{path.bit}] ({path.edge}): {delay * 1e12:.1f} ps, "
               f"OpenSTA {path.arrival_ns * 1e3:.1f} ps" for path, delay in result.access]
     if result.clock_ff is not None:
-        lines.append(f"  clock charge over VDD: {result.clock_ff:.1f} fF")
+        lines.append(f"  clock charge over VDD, words all zeros and all ones: {result.clock_ff[0]:.1f} fF and "
+                     f"{result.clock_ff[1]:.1f} fF")
     return "\n".join(lines)
 
 
@@ -733,21 +862,25 @@ def whole(value) -> int:
     return value
 
 
-def read_periods(path: Path, corner: str) -> tuple[int, int, int]:
+PERIOD_ENTRIES = ["read_period_ps", "write_period_ps", "read_fails_by_cycle", "write_fails_by_cycle"]
+
+
+def read_periods(path: Path, corner: str) -> tuple[int, int, int, int, int]:
     if not path.is_file():
         raise RateError(f"{path}: no committed periods (run the period search)")
     try:
         data = tomllib.loads(path.read_text())
         step = whole(data["step_ps"])
         entry = data[corner]
-        periods = whole(entry["read_period_ps"]), whole(entry["write_period_ps"])
+        periods = tuple(whole(entry[name]) for name in PERIOD_ENTRIES)
     except tomllib.TOMLDecodeError as error:
         raise RateError(f"{path}: {error}") from None
     except (KeyError, TypeError, ValueError) as error:
-        raise RateError(f"{path}: no step_ps, or no read and write period for {corner} ({error})") from None
+        raise RateError(f"{path}: no step_ps, or not every one of {', '.join(PERIOD_ENTRIES)} for {corner} "
+                        f"({error})") from None
     if not 1 <= step <= STEP_PS:
         raise RateError(f"{path}: step_ps = {step}, and the step may be at most {STEP_PS} ps")
-    return periods[0], periods[1], step
+    return (*periods, step)
 
 
 def write_periods(path: Path, found: dict[str, dict[str, int]], step: int, note: list[str]) -> None:
@@ -822,9 +955,13 @@ def main(argv: list[str] | None = None) -> int:
 
         if args.search:
             return period_search(bench, args, corner)
-        read_ps, write_ps, step = read_periods(args.periods, corner)
-        jobs = [("read", read_ps), ("read", read_ps - step), ("write", write_ps), ("write", write_ps - step),
-                ("quiet0", write_ps), ("quiet1", write_ps)]
+        read_ps, write_ps, read_bad, write_bad, step = read_periods(args.periods, corner)
+        # One step below, only the cycles up to the one that failed in the search and the cycle after it are
+        # run: that prefix fails wherever the whole sequence fails there first, and it costs about half.
+        jobs = [("read", read_ps, None), ("read", read_ps - step, read_bad + 2), ("write_quiet", write_ps, None),
+                ("write", write_ps - step, write_bad + 2)]
+        jobs = [(kind, period, None if cycles is None else min(cycles, len(bench.plan(kind).cycles)))
+                for kind, period, cycles in jobs]
         results = in_pool(jobs, args.workers, bench.run)
     except (RateError, NgspiceError, CornerError, OSError) as error:
         print(f"rates: {error}", file=sys.stderr)
@@ -832,7 +969,7 @@ def main(argv: list[str] | None = None) -> int:
 
     for result in results:
         print(summary(result))
-    read_at, read_below, write_at, write_below, zeros, ones = results
+    read_at, read_below, write_at, write_below = results
     problems = []
     for at_period, below, name in ((read_at, read_below, "read"), (write_at, write_below, "write")):
         if not at_period.passed:
@@ -852,9 +989,10 @@ def main(argv: list[str] | None = None) -> int:
     figures[f"{prefix}_sta_typ_write_period_ns"] = paths.periods["write"]
     figures[f"{prefix}_period_step_ns"] = step / 1000
     figures[f"{prefix}_area_um2"] = area
-    figures[f"{prefix}_clock_cap_zeros_fF"] = zeros.clock_ff
-    figures[f"{prefix}_clock_cap_ones_fF"] = ones.clock_ff
-    figures[f"{prefix}_clock_cap_fF"] = min(zeros.clock_ff, ones.clock_ff)
+    zeros, ones = write_at.clock_ff
+    figures[f"{prefix}_clock_cap_zeros_fF"] = zeros
+    figures[f"{prefix}_clock_cap_ones_fF"] = ones
+    figures[f"{prefix}_clock_cap_fF"] = min(zeros, ones)
     simulated = sum(result.simulated_ns for result in results)
     figures[f"{prefix}_seconds_per_ns"] = sum(result.seconds for result in results) / simulated
     figures[f"{prefix}_transistors"] = block.transistors
@@ -876,21 +1014,29 @@ def period_search(bench: Bench, args, corner: str) -> int:
     first, second = args.search
     share = max(1, args.workers // 2)
 
-    def one(kind: str) -> tuple[int, int, int]:
+    def one(kind: str) -> tuple[int, int, int, int]:
+        seen = {}
+
         def judge(periods: list[int]) -> list[bool]:
             results = in_pool([(kind, period) for period in periods], share, bench.run)
             for result in results:
                 print(summary(result), flush=True)
+                seen[result.period_ps] = result
             return [result.passed for result in results]
-        return search(judge, first, second, STEP_PS, share)
+
+        least, failing, trials = search(judge, first, second, STEP_PS, share)
+        return least, failing, trials, seen[failing].first_bad
 
     kinds = ["read", "write"]
     with ThreadPoolExecutor(max_workers=2) as pool:
         outcomes = list(pool.map(one, kinds))
     found = {}
-    for kind, (least, failing, trials) in zip(kinds, outcomes):
-        print(f"{kind} period at {corner}: {least} ps passes, {failing} ps fails ({trials} runs)", flush=True)
+    for kind, (least, failing, trials, bad) in zip(kinds, outcomes):
+        print(f"{kind} period at {corner}: {least} ps passes, {failing} ps fails first at cycle {bad} "
+              f"({trials} runs)", flush=True)
         found[f"{kind}_period_ps"] = least
+    for kind, (_, _, _, bad) in zip(kinds, outcomes):
+        found[f"{kind}_fails_by_cycle"] = bad
     existing = {}
     if args.periods.is_file():
         data = tomllib.loads(args.periods.read_text())

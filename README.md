@@ -14,13 +14,18 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 | gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Liberty at both corners, Verilog with delays, strike and pair-spacing benches ([doc/study/strike.rst](doc/study/strike.rst)) |
 | garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
 | garf16x8 | 16x8 register file from the cells above | a routed slice of four words of gadice_1 with kit cells in place of the others ([doc/register_file.rst](doc/register_file.rst)) |
+| garf16x8_flops | flop-and-mux baseline of garf16x8 from kit cells | swept to 0.81 ns ([doc/baseline_sweep.rst](doc/baseline_sweep.rst)), routed, extracted and measured by the rate bench at both corners ([doc/register_file.rst](doc/register_file.rst)) |
 
 ## Setting up and running
 
 On a machine with the tools listed below:
 
-    make            # netlists, GDS, extraction, LEF, Liberty, Verilog and reports of every cell, and the routed block, under build/
-    make check      # pytest, the block's checks, then signoff run signoff/gadrix.toml
+    make            # netlists, GDS, extraction, LEF, Liberty, Verilog and reports of every cell, the routed block and the baseline, under build/
+    make check      # pytest, the block's and the baseline's checks, signoff run signoff/gadrix.toml, then the rate bench's cross-checks
+
+Two targets are run by hand and their results committed: `make baseline-sweep` (the baseline's clock sweep,
+doc/baseline_sweep.rst) and `make rates-search` (the baseline's read and write periods at both corners,
+block/garf16x8_flops/periods.toml).
 
 `make` creates a Python environment in build/venv with KLayout's Python module, NumPy and pytest.
 `make update-views` copies the LEF, Liberty and Verilog just written into lef/, lib/ and verilog/, where the
@@ -47,7 +52,8 @@ lists every cell, study row and fault of the request that is not built yet.
 | xschem | schematics, netlisted in batch with the kit's xschemrc |
 | ngspice | simulation, through signoff and our characteriser |
 | Magic and netgen | extraction and LVS, through signoff |
-| OpenROAD and ORFS | the routed block, from the first slice of garf16x8 on |
+| OpenROAD and ORFS | the routed block, from the first slice of garf16x8 on, and the baseline |
+| OpenSTA (`sta`) | the baseline's worst read paths for the rate bench |
 | signoff | the project's sign-off |
 
 No package stands in for one that the request names. The Python package needs KLayout's `klayout` module, NumPy and pytest
@@ -59,7 +65,9 @@ from PyPI.
 |---|---|
 | cells/CELL/ | schematic, symbol, layout script and Verilog model of each cell |
 | block/garf16x8/ | structural Verilog, SDC, ORFS configuration, power grid, array placement and bench of the register file |
-| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script and bench, characteriser, Liberty reader, specify writer, strike bench, block checks |
+| block/garf16x8_flops/ | behavioural Verilog, SDC at the swept target, ORFS configuration, OpenSTA path script and committed periods of the baseline |
+| block/extract.tcl | Magic extraction of a routed block, shared by both blocks |
+| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script and bench, characteriser, Liberty reader, specify writer, strike bench, block checks, clock sweep and closure check, rate bench and its cross-checks |
 | lef/, lib/, verilog/ | committed LEF, Liberty (typ_1p20V_25C, slow_1p08V_125C) and Verilog views, written by `make update-views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | template, cells, register file, design review table and CI budget; doc/study/ holds the study's figures |
