@@ -192,14 +192,17 @@ $(BASELINE_PATHS): $(BASELINE_RESULTS)/6_final.gds block/$(BASELINE)/paths.tcl
 
 baseline-extract: $(BASELINE_EXTRACTED) $(BASELINE_PATHS)
 
-# offline search of the read and write periods at both corners, written into the committed periods
-RATES_BOUNDS ?= 400 1000
+# offline search of the read and write periods at each corner, written into the committed periods; each
+# bracket must fail at its lower end and pass at its upper one
+RATES_BOUNDS_typ_1p20V_25C ?= 600 1000
+RATES_BOUNDS_slow_1p08V_125C ?= 1000 1800
 rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.spice | $(VENV_READY)
 	for corner in $(CORNERS); do \
+	    bounds="$(RATES_BOUNDS_typ_1p20V_25C)"; [ $$corner = slow_1p08V_125C ] && bounds="$(RATES_BOUNDS_slow_1p08V_125C)"; \
 	    $(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) --routed $(BASELINE_RESULTS)/6_final.v \
 	        --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --periods $(BASELINE_PERIODS) \
 	        --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$corner \
-	        --work build/rates/search/$$corner --search $(RATES_BOUNDS) || exit 1; \
+	        --work build/rates/search/$$corner --search $$bounds || exit 1; \
 	done
 
 # the rate bench's verdicts and its two cross-checks, after signoff has run it

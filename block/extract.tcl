@@ -131,10 +131,14 @@ if {[catch {
         }
         lappend elements "$first $second $rest"
     }
+    # The kit's models add an allowance for overlap capacitance unless pre_layout=0, which an extracted
+    # netlist must set, because its wiring and diffusion capacitance is already in the netlist.
     set file [open $netlist w]
     set number 0
     foreach line $lines {
-        if {![string match C* $line]} {
+        if {[regexp {^X\S*\s.*\ssg13_(lv|hv)_[np]mos\s} $line]} {
+            puts $file "$line pre_layout=0"
+        } elseif {![string match C* $line]} {
             puts $file $line
         } elseif {$number == 0} {
             foreach rest [lsort $elements] {

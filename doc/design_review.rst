@@ -244,3 +244,14 @@ its row in signoff/pending.
      - None; the closure check prints the loose slack as a listed miss while the row is in signoff/pending, and
        fails on every other problem and once the slack is under 10 ps with the row still there.
      - ``make baseline-closure`` (``garf16x8_flops:closure:loose``)
+   * - H7
+     - block/extract.tcl wrote the block's devices without pre_layout=0, so the kit's models added their own
+       allowance for overlap capacitance (a longer overlap and charge length) on top of the extracted wiring and
+       diffusion capacitance. The extracted baseline then read 1.116 ns of read access at typical against
+       0.902 ns from OpenSTA, 24% apart, and failed the write sequence at 0.834 ns where OpenSTA allows 0.697 ns.
+       ``signoff extract`` sets pre_layout=0 on the cells it extracts.
+     - high
+     - extract.tcl appends pre_layout=0 to every transistor, and the rate bench refuses a device without it. The
+       slice's extraction takes the same script. The period search was run again on the corrected netlist.
+     - tests/test_rates.py (a device without pre_layout=0 fails); ``make rates-check``
+

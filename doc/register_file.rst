@@ -136,7 +136,8 @@ its DEF name, flattens the kit cells and gadice_1 into the top cell and extracts
 and between nets. Wire resistance is not extracted. The worst net in the flow's own parasitics is about 523 ohm
 and 14.6 fF, under 8 ps against a 2 ns period, and resistance would add many nodes to every transient. Couplings
 under 1 aF are left out (about 6,600 of them, 1.6 fF in all, against 1.2 pF). The script fails when two labelled
-nets share a node or a label names no node. At 828e377 the netlist holds 1,883 transistors (Magic splits the
+nets share a node or a label names no node. Every transistor is written with pre_layout=0, because the kit's
+models otherwise add an allowance for overlap capacitance that the extracted netlist already holds. At 828e377 the netlist holds 1,883 transistors (Magic splits the
 fingers of the 1,550 drawn devices) and 9,612 capacitors, and takes 4 s.
 
 The kit's fill cells leave floating pieces that Magic extracts as nodes with only capacitors on them, so the

@@ -7,7 +7,7 @@ import pytest
 
 from gadrix import rates
 from gadrix.characterise.ngspice import NgspiceError, Waves, read_point
-from gadrix.rates import (NEXT_CHANGE, STORAGE, WALK, Access, Block, Paths, RateError, edge, model,
+from gadrix.rates import (STORAGE, WALK, Access, Block, Paths, RateError, edge, model,
                           read_plan, write_plan)
 
 CASES = Path(__file__).parent / "cases" / "rates"
@@ -337,28 +337,31 @@ def test_plain_netlist_renames_nets_only():
     assert lines[3] == "+ RD_6_ RD_7_ VDD VSS WA_0_ WA_1_ WA_2_ WA_3_ WD_0_ WD_1_ WD_2_ WD_3_ WD_4_ WD_5_"
     # the device's nets come in name order, drain and source swapped with their areas
     assert ("X0 VDD a_6762_24312_ words_0__data_0_ VDD sg13_lv_pmos w=1.12e-06 l=1.3e-07 "
-            "ad=2.128e-13 as=3.808e-13 pd=1.5e-06 ps=2.92e-06 m=1") in lines
+            "ad=2.128e-13 as=3.808e-13 pd=1.5e-06 ps=2.92e-06 m=1 pre_layout=0") in lines
     assert not any("[" in line or "#" in line for line in lines[2:])
 
 
 def test_fingers_join_with_their_totals_kept():
-    lines = ["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u",
-             "X2 b g a VSS sg13_lv_nmos ad=0.3p pd=3u as=0.4p ps=4u w=0.74u l=0.13u",
-             "X3 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=1u l=0.13u"]
+    lines = ["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u pre_layout=0",
+             "X2 b g a VSS sg13_lv_nmos ad=0.3p pd=3u as=0.4p ps=4u w=0.74u l=0.13u pre_layout=0",
+             "X3 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=1u l=0.13u pre_layout=0"]
     joined = rates.merged(lines)
     # drain a: areas 0.2p and 0.4p (X2 swapped), so the mean is 0.3p; source b: 0.1p and 0.3p, mean 0.2p
     assert joined[0] == ("X1 a g b VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 ad=3e-13 as=2e-13 pd=2.5e-06 "
-                         "ps=2.5e-06 m=2")
-    assert joined[1].endswith(" w=1e-06 l=1.3e-07 ad=2e-13 as=1e-13 pd=1e-06 ps=2e-06 m=1")
+                         "ps=2.5e-06 m=2 pre_layout=0")
+    assert joined[1].endswith(" w=1e-06 l=1.3e-07 ad=2e-13 as=1e-13 pd=1e-06 ps=2e-06 m=1 pre_layout=0")
 
 
 def test_fingers_with_odd_parameters_fail():
     with pytest.raises(RateError, match="unreadable device parameter nf=2"):
-        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u nf=2"])
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u nf=2 pre_layout=0"])
     with pytest.raises(RateError, match="unexpected device parameters"):
-        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p w=0.74u l=0.13u"])
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p w=0.74u l=0.13u pre_layout=0"])
     with pytest.raises(RateError, match="unreadable device parameter"):
-        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74e-6 l=0.13u"])
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74e-6 l=0.13u pre_layout=0"])
+    # without pre_layout=0 the models would add their own overlap to the extracted capacitance
+    with pytest.raises(RateError, match="must set pre_layout=0"):
+        rates.merged(["X1 a g b VSS sg13_lv_nmos ad=0.2p pd=1u as=0.1p ps=2u w=0.74u l=0.13u"])
 
 
 def test_plain_netlist_keeps_capacitor_values():
@@ -493,12 +496,17 @@ def walk_waves(d_moves, drop=()):
         vectors[f"v(ra{index})"] = np.interp(time, points[0::2], points[1::2])
     points = rates.ramps(0, d_moves, VDD)
     vectors["v(xblock.selected_0_)"] = np.interp(time, points[0::2], points[1::2])
+    # the RD[0] register's clock, INSERTION after the port's
+    points = rates.ramps(0, [(edge(index, PERIOD) + INSERTION + shift, level) for index in range(rates.clock_edges(plan))
+                             for shift, level in ((0, 1), (PERIOD / 2, 0))], VDD)
+    vectors["v(xblock.clknet_5_10_0_clk)"] = np.interp(time, points[0::2], points[1::2])
     for name in drop:
         del vectors[name]
     return plan, Waves(time, vectors)
 
 
 PATH = Access(0, 0, "rise", 0.744)
+INSERTION = 0.4e-9
 REPORT = Paths({0: "selected[0]"}, {0: "clknet_5_10_0_CLK"}, [PATH], {})
 
 
@@ -524,12 +532,12 @@ def test_access_delay_d_that_does_not_settle_raises(moves):
         rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
 
 
-def test_access_window_ends_after_the_next_ra_change():
-    # RA[1] moves next at edge 2, so D is watched until NEXT_CHANGE after it
-    inside = edge(2, PERIOD) + NEXT_CHANGE - 10e-12
+def test_access_window_ends_where_the_register_clock_rises():
+    # D may settle after RA has moved for the next step at edge 2, up to the RD register's clock for the capture
+    inside = edge(2, PERIOD) + INSERTION - 10e-12
     plan, waves = walk_waves([(inside, 1)])
     measured = rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
-    assert measured[0][1] == pytest.approx(PERIOD + NEXT_CHANGE - 10e-12, abs=1e-15)
+    assert measured[0][1] == pytest.approx(PERIOD + INSERTION - 10e-12, abs=2e-15)
 
     plan, waves = walk_waves([(inside + 20e-12, 1)])
     with pytest.raises(RateError, match="does not settle"):
@@ -539,8 +547,8 @@ def test_access_window_ends_after_the_next_ra_change():
 # missing and garbled simulator output
 
 def test_missing_vector_fails():
-    plan, waves = walk_waves([(edge(1, PERIOD) + 300e-12, 1)], drop=["v(ra2)"])
-    with pytest.raises(NgspiceError, match=r"no vector v\(ra2\)"):
+    plan, waves = walk_waves([(edge(1, PERIOD) + 300e-12, 1)], drop=["v(ra0)"])
+    with pytest.raises(NgspiceError, match=r"no vector v\(ra0\)"):
         rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
 
 
@@ -611,3 +619,63 @@ def test_tail_adds_a_zeros_and_a_ones_switch_to_each_slave_node():
     assert "Sreload_zeros_0_0 a_6570_24336_ VSS reload_zeros 0 gadrix_preload" in text
     assert "Sreload_ones_0_0 a_6570_24336_ VDD reload_ones 0 gadrix_preload" in text
     assert "Sreload_" not in rates.preloaded(plain, storage, preload)
+
+
+# the run in CI, with the simulations stood in for
+
+def ci_run(tmp_path, monkeypatch, verdicts):
+    """main() on committed periods, with each run's pass or fail taken from verdicts by its sequence name."""
+    monkeypatch.setattr(rates, "read_block", lambda netlist, top: Block(top, [], "", set(), [("a", "b", "c", "n")]))
+    monkeypatch.setattr(rates, "storage_nodes", lambda block: {})
+    monkeypatch.setattr(rates, "plain_netlist", lambda block: "")
+    monkeypatch.setattr(rates, "cell_area", lambda verilog, lefs: 15000.0)
+    ran = []
+
+    def run(bench, kind, period_ps, cycles=None):
+        plan = bench.plan(kind, cycles)
+        ran.append((plan.name, period_ps))
+        result = rates.Result(plan.name, period_ps, verdicts[plan.name], [] if verdicts[plan.name] else ["wrong"],
+                              10.0, 5.0)
+        if plan.name == "read":
+            result.access = [(Access(0, 2, "fall", 0.9), 0.85e-9)]
+        if plan.tail:
+            result.clock_ff = [8000.0, 8100.0]
+        return result
+
+    monkeypatch.setattr(rates.Bench, "run", run)
+    periods = tmp_path / "periods.toml"
+    rates.write_periods(periods, {TYPICAL: {"read_period_ps": 800, "write_period_ps": 750, "read_fails_by_cycle": 9,
+                                            "write_fails_by_cycle": 4}}, 2, [])
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cell = tmp_path / "cell.spice"
+    cell.write_text("* cell\n")
+    arguments = [str(NETLIST), "--paths", str(PATHS), "--routed", "routed.v", "--lef", "cells.lef", "--periods",
+                 str(periods), "--header", str(header), "--cell-netlist", str(cell), "--work", str(tmp_path / "work"),
+                 "--vdd", "1.2", "--corner", TYPICAL, "--summary", str(tmp_path / "summary"), "--workers", "1"]
+    return rates.main(arguments), ran
+
+
+def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypatch, capsys):
+    verdicts = {"read": True, "read11": False, "write_quiet": True, "write6": False}
+    status, ran = ci_run(tmp_path, monkeypatch, verdicts)
+    assert status == 0
+    assert ran == [("read", 800), ("read11", 798), ("write_quiet", 750), ("write6", 748)]
+    printed = capsys.readouterr().out
+    assert "flops_read_access_ns = 0.85\n" in printed and "flops_read_period_ns = 0.8\n" in printed
+    assert "flops_clock_cap_fF = 8000\n" in printed and "flops_clock_cap_ones_fF = 8100\n" in printed
+    summary = (tmp_path / "summary" / f"{TYPICAL}.toml").read_text()
+    assert "problems = 0" in summary and "flops_write_period_ns = 0.75" in summary
+
+
+@pytest.mark.parametrize("verdicts, message", [
+    ({"read": False, "read11": False, "write_quiet": True, "write6": False}, "committed read period 800 ps no longer"),
+    ({"read": True, "read11": True, "write_quiet": True, "write6": False}, "passes at 798 ps too"),
+    ({"read": True, "read11": False, "write_quiet": False, "write6": False}, "committed write period 750 ps"),
+    ({"read": True, "read11": False, "write_quiet": True, "write6": True}, "passes at 748 ps too"),
+])
+def test_ci_fails_on_a_stale_or_failing_period(tmp_path, monkeypatch, capsys, verdicts, message):
+    status, _ = ci_run(tmp_path, monkeypatch, verdicts)
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert "problems = 1" in (tmp_path / "summary" / f"{TYPICAL}.toml").read_text()

@@ -31,7 +31,7 @@ RAMP = 50e-12
 FIRST_EDGE = 0.3e-9
 # after the last edge: slow-corner clock insertion and clock-to-Q, with room to spare
 SETTLE = 1.5e-9
-# tran's step caps nothing once the maximum step is given; 50 ps lets quiet stretches go fast
+# with a largest step given, the step no longer caps the timestep; 100 ps took no fewer points than 50 ps
 STEP = 10e-12
 MAX_STEP = 50e-12
 # The kit's fill cells each hold a floating piece that Magic extracts as a node with only capacitors;
@@ -43,7 +43,6 @@ STEP_PS = 2
 LOW, HIGH = 0.2, 0.8
 PATHS = 8
 RAW_WORDS = 2
-NEXT_CHANGE = 100e-12
 RELEASE = 0.1e-9
 PRELOAD_OHMS = 1e3
 # quiet tail of the write run: the words are set by switches with CLK low, then CLK runs alone
@@ -53,7 +52,6 @@ RELOAD_GAP = 0.3e-9
 CLOCK_DOWN = 0.8e-9
 
 STORAGE = "words[{word}].data[{bit}]"
-TRANSISTOR = re.compile(r"^X\S*\s.*\bsg13_(lv|hv)_[np]mos\b", re.IGNORECASE | re.MULTILINE)
 
 
 class RateError(Exception):
@@ -79,7 +77,7 @@ class Plan:
     preload: list[int]
     # cycles whose RD capture is judged
     reads: list[int] = field(default_factory=list)
-    # cycle ranges of single RA bit changes, for the access measure
+    # cycles whose RA change is one bit, for the access measure
     toggles: list[int] = field(default_factory=list)
     check_words: bool = False
     # quiet cycles after the check, with the words set all zeros and then all ones
@@ -290,7 +288,9 @@ def merged(lines: list[str]) -> list[str]:
     for line in lines:
         words = line.split()
         nets, model = words[1:5], words[5]
-        values = dict(size(word) for word in words[6:])
+        if words[-1] != "pre_layout=0":
+            raise RateError(f"an extracted device must set pre_layout=0, or the models add their own overlap: {line}")
+        values = dict(size(word) for word in words[6:-1])
         if set(values) != {"ad", "as", "pd", "ps", "w", "l"}:
             raise RateError(f"unexpected device parameters: {line}")
         drain, gate, source, bulk = nets
@@ -306,7 +306,7 @@ def merged(lines: list[str]) -> list[str]:
         mean = {name: sum(finger[name] for finger in fingers) / len(fingers) for name in ("ad", "as", "pd", "ps")}
         result.append(f"{names[key]} {drain} {gate} {source} {bulk} {model} w={fingers[0]['w']:.6g} "
                       f"l={fingers[0]['l']:.6g} ad={mean['ad']:.6g} as={mean['as']:.6g} pd={mean['pd']:.6g} "
-                      f"ps={mean['ps']:.6g} m={len(fingers)}")
+                      f"ps={mean['ps']:.6g} m={len(fingers)} pre_layout=0")
     return result
 
 
@@ -656,19 +656,22 @@ def first_bad_write(found: dict[tuple[int, int], float], expected: list[int], pl
     return min(bad, default=None)
 
 
+def clock_rise(waves, paths: Paths, bit: int, port_edge: float, period: float, vdd: float) -> float:
+    """When the clock of the RD[bit] register first rises after a CLK port edge, within a period."""
+    clock = waves[f"v(xblock.{plain(paths.clock_nets[bit])})"]
+    rises = [moment for moment, sense in crossings(waves.time, clock, vdd / 2, port_edge, port_edge + period)
+             if sense == "rise"]
+    if not rises:
+        raise RateError(f"the clock of RD[{bit}] does not rise within a period of the edge at {port_edge * 1e9:.3f} ns")
+    return rises[0]
+
+
 def rd_samples(waves, plan: Plan, paths: Paths, period: float, vdd: float) -> dict[int, list[float]]:
     """RD of cycle k, taken where each output flop's own clock rises for edge k + 2, before its Q can move."""
     samples = {}
     for cycle in plan.reads:
-        volts = []
-        for bit in range(WIDTH):
-            clock = waves[f"v(xblock.{plain(paths.clock_nets[bit])})"]
-            start = edge(cycle + 2, period)
-            rises = [moment for moment, sense in crossings(waves.time, clock, vdd / 2, start, start + period) if sense == "rise"]
-            if not rises:
-                raise RateError(f"the clock of RD[{bit}] does not rise within a period of edge {cycle + 2}")
-            volts.append(at(waves.time, waves[f"v(rd{bit})"], rises[0]))
-        samples[cycle] = volts
+        samples[cycle] = [at(waves.time, waves[f"v(rd{bit})"],
+                             clock_rise(waves, paths, bit, edge(cycle + 2, period), period, vdd)) for bit in range(WIDTH)]
     return samples
 
 
@@ -684,15 +687,13 @@ def access_delays(waves, plan: Plan, paths: Paths, period: float, vdd: float, co
             old, new = (parity(before.ra) >> path.bit) & 1, (parity(after.ra) >> path.bit) & 1
             if old == new or ("rise" if new else "fall") != path.edge:
                 continue
-            start, stop = edge(cycle, period) - period / 2, edge(cycle + 2, period)
+            start = edge(cycle, period) - period / 2
             moves = crossings(waves.time, waves[f"v(ra{path.address})"], vdd / 2, start, edge(cycle, period) + period / 2)
             if len(moves) != 1:
                 raise RateError(f"RA[{path.address}] crosses half the supply {len(moves)} times near edge {cycle}")
-            # D may start on the next step's change no sooner than the input buffer after RA moves again
-            following = [moment for address in range(4) for moment, _ in
-                         crossings(waves.time, waves[f"v(ra{address})"], vdd / 2, moves[0][0] + period / 2, stop)]
-            if following:
-                stop = min(following) + NEXT_CHANGE
+            # D's last crossing before the RD register's clock rises for the capture is where it settled; at the
+            # slow corner that comes after RA has moved again for the next step
+            stop = clock_rise(waves, paths, path.bit, edge(cycle + 1, period), period, vdd)
             d = crossings(waves.time, waves[f"v(xblock.{plain(paths.d_nets[path.bit])})"], vdd / 2, moves[0][0], stop)
             if not d or d[-1][1] != path.edge:
                 raise RateError(f"D of RD[{path.bit}] does not settle with a {path.edge} after RA[{path.address}] "
@@ -755,7 +756,7 @@ class Bench:
             raise RateError(f"no sequence named {kind}")
         return plan if cycles is None else plan.prefix(cycles)
 
-    def run(self, kind: str, period_ps: int, cycles: int | None = None) -> Result:
+    def run(self, kind: str, period_ps: int, cycles: int | None = None, access: bool = True) -> Result:
         plan = self.plan(kind, cycles)
         period = period_ps * 1e-12
         folder = self.work / f"{plan.name}_{period_ps}ps"
@@ -796,7 +797,7 @@ class Bench:
             bad = first_bad_read(samples, captured, plan.reads, self.vdd)
             if bad is not None and (result.first_bad is None or bad < result.first_bad):
                 result.first_bad = bad
-            if not result.problems:
+            if access and not result.problems:
                 result.access = access_delays(waves, plan, self.paths, period, self.vdd, self.count)
         result.passed = not result.problems
         (folder / "result.txt").write_text(summary(result) + "\n")
@@ -822,7 +823,7 @@ def in_pool(jobs: list, workers: int, work) -> list:
 
 # period search
 
-def search(judge, first: int, second: int, step: int, workers: int = 1) -> tuple[int, int, int]:
+def search(judge, first: int, second: int, step: int, workers: int = 1, trusted: bool = False) -> tuple[int, int, int]:
     """Least passing period on a grid of step ps, between two bounds in either order.
 
     judge takes a list of periods in ps and returns a verdict for each. The bounds are tried first: one
@@ -834,8 +835,9 @@ def search(judge, first: int, second: int, step: int, workers: int = 1) -> tuple
     low, high = sorted((first, second))
     if (high - low) % step:
         raise RateError(f"the bounds {low} and {high} ps are not a whole number of {step} ps steps apart")
-    low_pass, high_pass = judge([low, high])
-    trials = 2
+    # trusted bounds come from runs already made: the lower failed and the upper passed
+    low_pass, high_pass = (False, True) if trusted else judge([low, high])
+    trials = 0 if trusted else 2
     if not high_pass:
         raise RateError(f"fails even at {high} ps")
     if low_pass:
@@ -928,6 +930,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--search", nargs=2, type=int, metavar=("FIRST_PS", "SECOND_PS"),
                         help="search both periods between these bounds and write them into --periods")
+    parser.add_argument("--trusted", action="store_true",
+                        help="take the search's lower bound as failing and its upper as passing, from earlier runs")
+    parser.add_argument("--kinds", nargs="+", choices=["read", "write"], default=["read", "write"],
+                        help="the sequences that --search searches")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -1010,25 +1016,27 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def period_search(bench: Bench, args, corner: str) -> int:
-    """Both searches at once, each with half the workers; the result joins the committed file."""
+    """The searches at once, sharing the workers; the result joins the committed file."""
     first, second = args.search
-    share = max(1, args.workers // 2)
+    kinds = list(args.kinds)
+    share = max(1, args.workers // len(kinds))
 
     def one(kind: str) -> tuple[int, int, int, int]:
         seen = {}
 
         def judge(periods: list[int]) -> list[bool]:
-            results = in_pool([(kind, period) for period in periods], share, bench.run)
+            results = in_pool([(kind, period, None, False) for period in periods], share, bench.run)
             for result in results:
                 print(summary(result), flush=True)
                 seen[result.period_ps] = result
             return [result.passed for result in results]
 
-        least, failing, trials = search(judge, first, second, STEP_PS, share)
+        least, failing, trials = search(judge, first, second, STEP_PS, share, args.trusted)
+        if failing not in seen:
+            judge([failing])
         return least, failing, trials, seen[failing].first_bad
 
-    kinds = ["read", "write"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(kinds)) as pool:
         outcomes = list(pool.map(one, kinds))
     found = {}
     for kind, (least, failing, trials, bad) in zip(kinds, outcomes):
@@ -1041,7 +1049,7 @@ def period_search(bench: Bench, args, corner: str) -> int:
     if args.periods.is_file():
         data = tomllib.loads(args.periods.read_text())
         existing = {name: value for name, value in data.items() if isinstance(value, dict)}
-    existing[corner] = found
+    existing[corner] = existing.get(corner, {}) | found
     write_periods(args.periods, existing, STEP_PS, [])
     return 0
 
