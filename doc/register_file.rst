@@ -189,8 +189,11 @@ Extraction of the baseline
 blocks carry the same parasitics: the routed DEF labels every net, the kit cells are flattened into the top cell,
 and capacitance to substrate and between nets is extracted without wire resistance. The worst net of the flow's
 own parasitics on the baseline is a few hundred ohms and tens of fF, a few ps against a period of 0.8 ns, while
-resistance would multiply the nodes of a transient that already costs about 50 s per simulated ns. The same
-target runs block/garf16x8_flops/paths.tcl in OpenSTA on the routed netlist with the kit's typical Liberty and the
+resistance would multiply the nodes of a transient that already costs about 50 s per simulated ns. Every
+transistor carries pre_layout=0, as in the slice. At the committed target the netlist holds 835 labelled nets,
+10,998 transistors and 60,218 capacitors, and takes about 20 s. Magic writes each finger as a transistor of its
+own, and the rate bench joins fingers with the same nets and size into 8,742 devices with m before it simulates.
+The same target runs block/garf16x8_flops/paths.tcl in OpenSTA on the routed netlist with the kit's typical Liberty and the
 flow's SPEF. It lists the worst arrival from each RA bit to each RD register's D for each edge, the worst path from
 each word's flops to the RD register, and the shortest period that the read, read-after-write and write paths
 allow.
@@ -308,10 +311,11 @@ supply, over every step of the walk that moves that RA bit with that edge at D, 
 The periods are searched by ``make rates-search``, two runs at a time on each sequence at each corner, from a
 bracket that must pass at its top and fail at its bottom, to a step of 2 ps. block/garf16x8_flops/periods.toml
 holds the result with the first cycle that failed one step below. In CI the bench runs the read sequence and the
-write sequence with its quiet tail at the committed periods, and one step below it runs only the cycles up to that
-first failing cycle and one more. The shorter run fails wherever the whole sequence fails first, at about half the
-cost. The bench fails when a committed period no longer passes or the step below passes, and ``make rates-check``
-reads its summary after signoff.
+write sequence with its quiet tail at the committed periods. One step below it runs only a window of each
+sequence, from two cycles before that first failing cycle to the cycle after it, with the words preloaded as the
+earlier cycles leave them. The failing cycle keeps its own input history, and the window costs a third of the
+whole sequence or less. The bench fails when a committed period no longer passes or the window one step below
+passes, and ``make rates-check`` reads its summary after signoff.
 
 ``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical:
 

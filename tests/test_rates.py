@@ -565,8 +565,28 @@ def test_prefix_keeps_the_first_cycles_and_their_checks():
     assert part.cycles == plan.cycles[:6]
     assert part.reads == [0, 1, 2, 3, 4, 5] and part.toggles == [1, 2, 3, 4, 5]
     assert part.preload == plan.preload and part.name == "read6"
-    with pytest.raises(RateError, match="needs 1 to 12 cycles"):
+    with pytest.raises(RateError, match="must lie in cycles 0 to 12"):
         plan.prefix(13)
+
+
+def test_window_starts_on_the_words_that_earlier_cycles_leave():
+    plan = rates.read_plan([5, 10])
+    part = plan.window(8, 12)
+    assert part.cycles == plan.cycles[8:12] and part.name == "read8to12"
+    assert part.reads == [0, 1, 2, 3] and part.toggles == []
+    # cycle 9 writes word 5 with the complement of its preload, so the window's read of word 5 returns it
+    _, words = rates.model(plan.prefix(9))
+    assert part.preload == words
+    captured, _ = rates.model(part)
+    assert captured == rates.model(plan)[0][8:12]
+    with pytest.raises(RateError, match="must lie in cycles 0 to 12"):
+        plan.window(10, 13)
+
+
+def test_write_window_is_judged_on_the_words_it_leaves():
+    plan = rates.write_plan()
+    part = plan.window(5, 9)
+    assert part.check_words and rates.model(part)[1] == rates.model(plan.prefix(9))[1]
 
 
 def test_first_bad_read_is_the_earliest_wrong_cycle():
@@ -657,10 +677,10 @@ def ci_run(tmp_path, monkeypatch, verdicts):
 
 
 def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypatch, capsys):
-    verdicts = {"read": True, "read11": False, "write_quiet": True, "write6": False}
+    verdicts = {"read": True, "read7to11": False, "write_quiet": True, "write2to6": False}
     status, ran = ci_run(tmp_path, monkeypatch, verdicts)
     assert status == 0
-    assert ran == [("read", 800), ("read11", 798), ("write_quiet", 750), ("write6", 748)]
+    assert ran == [("write_quiet", 750), ("read", 800), ("read7to11", 798), ("write2to6", 748)]
     printed = capsys.readouterr().out
     assert "flops_read_access_ns = 0.85\n" in printed and "flops_read_period_ns = 0.8\n" in printed
     assert "flops_clock_cap_fF = 8000\n" in printed and "flops_clock_cap_ones_fF = 8100\n" in printed
@@ -669,10 +689,10 @@ def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypa
 
 
 @pytest.mark.parametrize("verdicts, message", [
-    ({"read": False, "read11": False, "write_quiet": True, "write6": False}, "committed read period 800 ps no longer"),
-    ({"read": True, "read11": True, "write_quiet": True, "write6": False}, "passes at 798 ps too"),
-    ({"read": True, "read11": False, "write_quiet": False, "write6": False}, "committed write period 750 ps"),
-    ({"read": True, "read11": False, "write_quiet": True, "write6": True}, "passes at 748 ps too"),
+    ({"read": False, "read7to11": False, "write_quiet": True, "write2to6": False}, "committed read period 800 ps no longer"),
+    ({"read": True, "read7to11": True, "write_quiet": True, "write2to6": False}, "passes at 798 ps too"),
+    ({"read": True, "read7to11": False, "write_quiet": False, "write2to6": False}, "committed write period 750 ps"),
+    ({"read": True, "read7to11": False, "write_quiet": True, "write2to6": True}, "passes at 748 ps too"),
 ])
 def test_ci_fails_on_a_stale_or_failing_period(tmp_path, monkeypatch, capsys, verdicts, message):
     status, _ = ci_run(tmp_path, monkeypatch, verdicts)

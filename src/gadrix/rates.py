@@ -43,6 +43,8 @@ STEP_PS = 2
 LOW, HIGH = 0.2, 0.8
 PATHS = 8
 RAW_WORDS = 2
+# cycles run ahead of the one that failed in the search, one step below the committed period
+WARM = 2
 RELEASE = 0.1e-9
 PRELOAD_OHMS = 1e3
 # quiet tail of the write run: the words are set by switches with CLK low, then CLK runs alone
@@ -85,11 +87,21 @@ class Plan:
 
     def prefix(self, count: int) -> Plan:
         """The first count cycles, judged as a whole sequence."""
-        if not 1 <= count <= len(self.cycles):
-            raise RateError(f"a prefix of the {self.name} sequence needs 1 to {len(self.cycles)} cycles, not {count}")
-        return Plan(f"{self.name}{count}", self.cycles[:count], self.preload,
-                    [cycle for cycle in self.reads if cycle < count], [cycle for cycle in self.toggles if cycle < count],
-                    self.check_words)
+        return self.window(0, count)
+
+    def window(self, start: int, end: int) -> Plan:
+        """Cycles start to end - 1 as a sequence of their own, on the words that the cycles before leave."""
+        if not 0 <= start < end <= len(self.cycles):
+            raise RateError(f"a window of the {self.name} sequence must lie in cycles 0 to {len(self.cycles)}, "
+                            f"not {start} to {end}")
+        words = list(self.preload)
+        for cycle in self.cycles[:start]:
+            if vote(cycle.we):
+                words[cycle.wa] = cycle.wd
+        name = f"{self.name}{end}" if start == 0 else f"{self.name}{start}to{end}"
+        return Plan(name, self.cycles[start:end], words,
+                    [cycle - start for cycle in self.reads if start <= cycle < end],
+                    [cycle - start for cycle in self.toggles if start < cycle < end], self.check_words)
 
 
 def vote(we: int) -> bool:
@@ -745,7 +757,7 @@ class Bench:
     work: Path
     count: int = PATHS
 
-    def plan(self, kind: str, cycles: int | None = None) -> Plan:
+    def plan(self, kind: str, cycles: tuple[int, int] | None = None) -> Plan:
         if kind == "read":
             plan = read_plan(self.paths.worst_words(RAW_WORDS))
         elif kind == "write":
@@ -754,9 +766,9 @@ class Bench:
             plan = write_plan(tail=True)
         else:
             raise RateError(f"no sequence named {kind}")
-        return plan if cycles is None else plan.prefix(cycles)
+        return plan if cycles is None else plan.window(*cycles)
 
-    def run(self, kind: str, period_ps: int, cycles: int | None = None, access: bool = True) -> Result:
+    def run(self, kind: str, period_ps: int, cycles: tuple[int, int] | None = None, access: bool = True) -> Result:
         plan = self.plan(kind, cycles)
         period = period_ps * 1e-12
         folder = self.work / f"{plan.name}_{period_ps}ps"
@@ -814,6 +826,13 @@ def summary(result: Result) -> str:
         lines.append(f"  clock charge over VDD, words all zeros and all ones: {result.clock_ff[0]:.1f} fF and "
                      f"{result.clock_ff[1]:.1f} fF")
     return "\n".join(lines)
+
+
+def failing_window(kind: str, first_bad: int, bench: Bench) -> tuple[int, int]:
+    count = len(bench.plan(kind).cycles)
+    if not 0 <= first_bad < count:
+        raise RateError(f"the {kind} sequence has no cycle {first_bad} to fail at")
+    return max(0, first_bad - WARM), min(count, first_bad + 2)
 
 
 def in_pool(jobs: list, workers: int, work) -> list:
@@ -962,20 +981,21 @@ def main(argv: list[str] | None = None) -> int:
         if args.search:
             return period_search(bench, args, corner)
         read_ps, write_ps, read_bad, write_bad, step = read_periods(args.periods, corner)
-        # One step below, only the cycles up to the one that failed in the search and the cycle after it are
-        # run: that prefix fails wherever the whole sequence fails there first, and it costs about half.
-        jobs = [("read", read_ps, None), ("read", read_ps - step, read_bad + 2), ("write_quiet", write_ps, None),
-                ("write", write_ps - step, write_bad + 2)]
-        jobs = [(kind, period, None if cycles is None else min(cycles, len(bench.plan(kind).cycles)))
-                for kind, period, cycles in jobs]
-        results = in_pool(jobs, args.workers, bench.run)
+        # One step below, only a window of the sequence is run: from WARM cycles before the one that failed
+        # first in the search to the cycle after it, on the words that the earlier cycles leave. It holds the
+        # failing cycle's own input history at a third of the cost or less.
+        # the two whole sequences start first, so that the windows fill the workers at the end
+        jobs = [("write_quiet", write_ps, None), ("read", read_ps, None),
+                ("read", read_ps - step, failing_window("read", read_bad, bench)),
+                ("write", write_ps - step, failing_window("write", write_bad, bench))]
+        write_at, read_at, read_below, write_below = in_pool(jobs, args.workers, bench.run)
+        results = [read_at, read_below, write_at, write_below]
     except (RateError, NgspiceError, CornerError, OSError) as error:
         print(f"rates: {error}", file=sys.stderr)
         return 1
 
     for result in results:
         print(summary(result))
-    read_at, read_below, write_at, write_below = results
     problems = []
     for at_period, below, name in ((read_at, read_below, "read"), (write_at, write_below, "write")):
         if not at_period.passed:
