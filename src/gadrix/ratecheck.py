@@ -51,30 +51,29 @@ def apart(measured: float, reference: float) -> float:
     return abs(measured - reference) / reference
 
 
+def compare(label: str, measured: tuple[str, float], reference: tuple[str, float], tolerance: float,
+            unit: str, digits: int) -> tuple[bool, str]:
+    difference = apart(measured[1], reference[1])
+    bound = f"{tolerance:.{0 if tolerance >= 0.01 else 1}%}"
+    return difference <= tolerance, (f"{label}: {measured[0]} {measured[1]:.{digits}f} {unit}, {reference[0]} "
+                                     f"{reference[1]:.{digits}f} {unit}, {difference:.1%} apart (at most {bound})")
+
+
 def check_access(summary: dict[str, float], prefix: str = PREFIX) -> tuple[bool, str]:
-    measured = figure(summary, f"{prefix}_read_access_ns", TYPICAL)
-    sta = figure(summary, f"{prefix}_sta_typ_read_access_ns", TYPICAL)
-    difference = apart(measured, sta)
-    ok = difference <= ACCESS_TOLERANCE
-    return ok, (f"read access at {TYPICAL}: ngspice {measured:.4f} ns, OpenSTA {sta:.4f} ns, "
-                f"{difference:.1%} apart (at most {ACCESS_TOLERANCE:.0%})")
+    return compare(f"read access at {TYPICAL}", ("ngspice", figure(summary, f"{prefix}_read_access_ns", TYPICAL)),
+                   ("OpenSTA", figure(summary, f"{prefix}_sta_typ_read_access_ns", TYPICAL)), ACCESS_TOLERANCE, "ns", 4)
 
 
 def check_clock(measured: float, hand: float, value: int) -> tuple[bool, str]:
-    difference = apart(measured, hand)
-    ok = difference <= CLOCK_TOLERANCE
     words = "zeros" if value == 0 else "ones"
-    return ok, (f"clock charge over VDD, words all {words}: ngspice {measured:.1f} fF, hand sum {hand:.1f} fF, "
-                f"{difference:.1%} apart (at most {CLOCK_TOLERANCE:.0%})")
+    return compare(f"clock charge over VDD, words all {words}", ("ngspice", measured), ("hand sum", hand),
+                   CLOCK_TOLERANCE, "fF", 1)
 
 
 def check_period(summary: dict[str, float], kind: str, prefix: str = PREFIX) -> tuple[bool, str]:
-    measured = figure(summary, f"{prefix}_{kind}_period_ns", TYPICAL)
-    sta = figure(summary, f"{prefix}_sta_typ_{kind}_period_ns", TYPICAL)
-    difference = apart(measured, sta)
-    ok = difference <= PERIOD_TOLERANCE
-    return ok, (f"{kind} period at {TYPICAL}: ngspice {measured:.3f} ns, OpenSTA {sta:.3f} ns, "
-                f"{difference:.1%} apart (at most {PERIOD_TOLERANCE:.0%})")
+    return compare(f"{kind} period at {TYPICAL}", ("ngspice", figure(summary, f"{prefix}_{kind}_period_ns", TYPICAL)),
+                   ("OpenSTA", figure(summary, f"{prefix}_sta_typ_{kind}_period_ns", TYPICAL)), PERIOD_TOLERANCE,
+                   "ns", 3)
 
 
 def flow_area(report: Path) -> float:
@@ -87,11 +86,8 @@ def flow_area(report: Path) -> float:
 
 
 def check_area(summary: dict[str, float], flow: float, prefix: str = PREFIX) -> tuple[bool, str]:
-    measured = figure(summary, f"{prefix}_area_um2", TYPICAL)
-    difference = apart(measured, flow)
-    ok = difference <= AREA_TOLERANCE
-    return ok, (f"cell area: bench {measured:.1f} um2, flow {flow:.1f} um2, {difference:.2%} apart "
-                f"(at most {AREA_TOLERANCE:.1%})")
+    return compare("cell area", ("bench", figure(summary, f"{prefix}_area_um2", TYPICAL)), ("flow", flow),
+                   AREA_TOLERANCE, "um2", 1)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gadrix.blockcost import RAMP, ramps
 from gadrix.characterise.bench import subckt_ports
 from gadrix.characterise import corners, ngspice
 from gadrix.characterise.corners import CornerError
@@ -27,7 +28,6 @@ WIDTH = 8
 BUSES = {"WE": 3, "WA": 4, "WD": 8, "RA": 4}
 DRIVER = "sg13g2_buf_4"
 LOAD = 10e-15
-RAMP = 50e-12
 FIRST_EDGE = 0.3e-9
 # after the last edge: slow-corner clock insertion and clock-to-Q, with room to spare
 SETTLE = 1.5e-9
@@ -493,17 +493,6 @@ def cell_area(verilog: Path, lefs: list[Path]) -> float:
 
 def levels(plan: Plan, bus: str, index: int) -> list[int]:
     return [(getattr(cycle, bus.lower()) >> index) & 1 for cycle in plan.cycles]
-
-
-def ramps(start: int, changes: list[tuple[float, int]], vdd: float) -> list[float]:
-    points = [0.0, start * vdd]
-    level = start
-    for middle, new in changes:
-        if new == level:
-            continue
-        points += [middle - RAMP / 2, level * vdd, middle + RAMP / 2, new * vdd]
-        level = new
-    return points
 
 
 def clock_wave(plan: Plan, period: float, vdd: float) -> list[float]:
