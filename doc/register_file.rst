@@ -312,9 +312,9 @@ The periods are searched by ``make rates-search``, two runs at a time on each se
 bracket that must pass at its top and fail at its bottom, to a step of 2 ps. block/garf16x8_flops/periods.toml
 holds the result with the first cycle that failed one step below. In CI the bench runs the read sequence and the
 write sequence with its quiet tail at the committed periods. One step below it runs only a window of each
-sequence, from two cycles before that first failing cycle to the cycle after it, with the words preloaded as the
-earlier cycles leave them. The failing cycle keeps its own input history, and the window costs a third of the
-whole sequence or less. The bench fails when a committed period no longer passes or the window one step below
+sequence, from the cycle before that first failing cycle to the cycle after it, with the words preloaded as the
+earlier cycles leave them. The failing cycle keeps the input change that leads into it, and the window costs a
+third of the whole sequence or less. The bench fails when a committed period no longer passes or the window one step below
 passes, and ``make rates-check`` reads its summary after signoff.
 
 ``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical:

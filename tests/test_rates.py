@@ -677,10 +677,10 @@ def ci_run(tmp_path, monkeypatch, verdicts):
 
 
 def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypatch, capsys):
-    verdicts = {"read": True, "read7to11": False, "write_quiet": True, "write2to6": False}
+    verdicts = {"read": True, "read8to11": False, "write_quiet": True, "write3to6": False}
     status, ran = ci_run(tmp_path, monkeypatch, verdicts)
     assert status == 0
-    assert ran == [("write_quiet", 750), ("read", 800), ("read7to11", 798), ("write2to6", 748)]
+    assert ran == [("write_quiet", 750), ("read", 800), ("read8to11", 798), ("write3to6", 748)]
     printed = capsys.readouterr().out
     assert "flops_read_access_ns = 0.85\n" in printed and "flops_read_period_ns = 0.8\n" in printed
     assert "flops_clock_cap_fF = 8000\n" in printed and "flops_clock_cap_ones_fF = 8100\n" in printed
@@ -689,10 +689,10 @@ def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypa
 
 
 @pytest.mark.parametrize("verdicts, message", [
-    ({"read": False, "read7to11": False, "write_quiet": True, "write2to6": False}, "committed read period 800 ps no longer"),
-    ({"read": True, "read7to11": True, "write_quiet": True, "write2to6": False}, "passes at 798 ps too"),
-    ({"read": True, "read7to11": False, "write_quiet": False, "write2to6": False}, "committed write period 750 ps"),
-    ({"read": True, "read7to11": False, "write_quiet": True, "write2to6": True}, "passes at 748 ps too"),
+    ({"read": False, "read8to11": False, "write_quiet": True, "write3to6": False}, "committed read period 800 ps no longer"),
+    ({"read": True, "read8to11": True, "write_quiet": True, "write3to6": False}, "passes at 798 ps too"),
+    ({"read": True, "read8to11": False, "write_quiet": False, "write3to6": False}, "committed write period 750 ps"),
+    ({"read": True, "read8to11": False, "write_quiet": True, "write3to6": True}, "passes at 748 ps too"),
 ])
 def test_ci_fails_on_a_stale_or_failing_period(tmp_path, monkeypatch, capsys, verdicts, message):
     status, _ = ci_run(tmp_path, monkeypatch, verdicts)

@@ -31,6 +31,8 @@ LOAD = 10e-15
 FIRST_EDGE = 0.3e-9
 # after the last edge: slow-corner clock insertion and clock-to-Q, with room to spare
 SETTLE = 1.5e-9
+# after the last edge of a read sequence, whose last sample is where the RD register's clock rises
+READ_SETTLE = 0.8e-9
 # with a largest step given, the step no longer caps the timestep; 100 ps took no fewer points than 50 ps
 STEP = 10e-12
 MAX_STEP = 50e-12
@@ -44,7 +46,7 @@ LOW, HIGH = 0.2, 0.8
 PATHS = 8
 RAW_WORDS = 2
 # cycles run ahead of the one that failed in the search, one step below the committed period
-WARM = 2
+WARM = 1
 RELEASE = 0.1e-9
 PRELOAD_OHMS = 1e3
 # quiet tail of the write run: the words are set by switches with CLK low, then CLK runs alone
@@ -200,8 +202,9 @@ def stop_time(plan: Plan, period: float) -> float:
     if plan.tail:
         return tail_times(plan, period).windows[1][1]
     # reads are sampled at the edge after their capture
-    last = len(plan.cycles) + (1 if plan.reads else 0)
-    return edge(last, period) + SETTLE
+    if plan.reads:
+        return edge(len(plan.cycles) + 1, period) + READ_SETTLE
+    return edge(len(plan.cycles), period) + SETTLE
 
 
 def clock_edges(plan: Plan) -> int:
