@@ -343,3 +343,103 @@ passes, and ``make rates-check`` reads its summary after signoff.
      - the flow's own cell area of the routed block
      - 0.1%
 
+Baseline figures
+~~~~~~~~~~~~~~~~
+
+The baseline's figures at both corners are below. The periods are those of the search behind
+block/garf16x8_flops/periods.toml, which the rate bench holds in CI. The read access, area and clock
+capacitance are from the rate bench in CI at commit {CI_COMMIT} (``make check``, signoff spec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - read access (flops_read_access_ns)
+     - 0.929 ns
+     - 1.510 ns
+   * - read period (flops_read_period_ns), passes; one step below fails first at cycle
+     - 0.804 ns; 11
+     - 1.316 ns; 11
+   * - write period (flops_write_period_ns), passes; one step below fails first at cycle
+     - 0.726 ns; 7
+     - 1.186 ns; 7
+   * - read and write rate
+     - 1,244 MHz and 1,377 MHz
+     - 760 MHz and 843 MHz
+   * - clock capacitance, words all zeros and all ones (flops_clock_cap_zeros_fF, flops_clock_cap_ones_fF)
+     - {CZ_T} fF and {CO_T} fF
+     - {CZ_S} fF and {CO_S} fF
+   * - cell area (flops_area_um2)
+     - 15,969 um2
+     - 15,969 um2
+
+The step of every period is 2 ps. OpenSTA on the routed block at typical gives a worst RA arrival of 0.902 ns, a
+read period of 0.799 ns (the read-after-write paths from the storage flops bind, against 0.751 ns for RA) and a
+write period of 0.697 ns. The hand sum of the clock capacitance is 7,496 fF with the words all zeros and 8,496 fF
+all ones. The baseline's area is 15,969 um2 of cells, not the 11,336 um2 of the planning run, because the flow
+now repairs hold to 100 ps (164 buffers) and builds its clock tree of 8-sink clusters from 37 buffers, most of them
+sg13g2_buf_16.
+
+Budgets of garf16x8
+~~~~~~~~~~~~~~~~~~~
+
+The locked rows give garf16x8 these limits against the figures above. A ratio of periods takes the baseline's
+period less one step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - read access, at most 0.80 of the baseline's
+     - 0.743 ns
+     - 1.208 ns
+   * - read period, at most 0.99 of the baseline's less 2 ps
+     - 0.794 ns
+     - 1.301 ns
+   * - write period, at most 0.99 of the baseline's less 2 ps
+     - 0.717 ns
+     - 1.172 ns
+   * - cell area (stretch), at most 0.80
+     - 12,775 um2
+     - 12,775 um2
+
+The plan splits these into its budget lines at typical. The write lines fit: the plan's 0.60 ns write period is
+0.12 ns under 0.717 ns. The read lines do not fit on the plan's own estimates. Its read path adds up to 0.71 ns
+(input buffer 0.15, RA[1:0] decode 0.12, enable buffer 0.15, garbuf_1 0.14 and garbuf_2 0.15), and the
+write-through path that the read-after-write case needs puts an sg13g2_mux2_1 in front of gadicef_1, about
+0.12 ns more by the kit's typical Liberty. That is 0.83 ns against 0.743 ns of access, and with the 0.02 ns that
+insertion and setup add, 0.85 ns against a read period of 0.794 ns. The baseline's access is shorter than the
+planning run's (0.929 ns against 0.99 ns), so the ratio leaves less room than the plan assumed, and the
+write-through mux was not in the plan's sum. The read path must lose about 0.09 ns before the garbuf step, and
+the row ``garf16x8:read_budget`` in signoff/pending holds this. The plan gives no slow-corner lines. The baseline
+slows by 1.63 times in access and 1.64 times in read period from typical to slow, so a garf16x8 read path that
+slows alike misses there by the same fraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line of the plan, typical
+     - Plan
+     - Allowed by the baseline
+   * - read path from RA to the output line
+     - 0.71 ns
+     - 0.743 ns less the write-through mux
+   * - write-through sg13g2_mux2_1, data to output
+     - about 0.12 ns
+     -
+   * - read access in all
+     - 0.83 ns
+     - 0.743 ns
+   * - read period (access, insertion 0.10 ns, setup 0.12 ns)
+     - 0.85 ns
+     - 0.794 ns
+   * - write period at 50% duty
+     - 0.60 ns
+     - 0.717 ns
+   * - cell area
+     - 7,540 um2
+     - 12,775 um2
