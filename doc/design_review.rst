@@ -216,7 +216,7 @@ its row in signoff/pending.
        corners, more than CI has at 2 cores.
      - high
      - Fingers with the same nets, width and length are joined with m and their mean diffusion areas, which keeps
-       every total (8,742 devices). One step below a committed period only a window from the cycle before the one
+       every total (8,742 devices). One step below a committed period only a window from two cycles before the one
        that failed in the search to the cycle after it is run, on the words that the earlier cycles leave. The quiet cycles are added to the write run at the committed period,
        with the words set by a second and third bank of switches. The read sequence writes two words, not four.
      - doc/ci_budget.rst; tests/test_rates.py

@@ -312,9 +312,10 @@ The periods are searched by ``make rates-search``, two runs at a time on each se
 bracket that must pass at its top and fail at its bottom, to a step of 2 ps. block/garf16x8_flops/periods.toml
 holds the result with the first cycle that failed one step below. In CI the bench runs the read sequence and the
 write sequence with its quiet tail at the committed periods. One step below it runs only a window of each
-sequence, from the cycle before that first failing cycle to the cycle after it, with the words preloaded as the
-earlier cycles leave them. The failing cycle keeps the input change that leads into it, and the window costs a
-third of the whole sequence or less. The bench fails when a committed period no longer passes or the window one step below
+sequence, from two cycles before that first failing cycle to the cycle after it, with the words preloaded as
+the earlier cycles leave them. The failing cycle keeps the input history of the two cycles that lead into it, and
+the window costs a third of the whole sequence or less. One cycle ahead is not enough: at slow_1p08V_125C the
+window then passed at 1314 ps, because RA had not moved into the cycle before and the read path had settled. The bench fails when a committed period no longer passes or the window one step below
 passes, and ``make rates-check`` reads its summary after signoff.
 
 ``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical:
@@ -348,7 +349,7 @@ Baseline figures
 
 The baseline's figures at both corners are below. The periods are those of the search behind
 block/garf16x8_flops/periods.toml, which the rate bench holds in CI. The read access, area and clock
-capacitance are from the rate bench in CI at commit {CI_COMMIT} (``make check``, signoff spec).
+capacitance are from the rate bench in CI at commit d02a35c (``make check``, signoff spec).
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +370,8 @@ capacitance are from the rate bench in CI at commit {CI_COMMIT} (``make check``,
      - 1,244 MHz and 1,377 MHz
      - 760 MHz and 843 MHz
    * - clock capacitance, words all zeros and all ones (flops_clock_cap_zeros_fF, flops_clock_cap_ones_fF)
-     - {CZ_T} fF and {CO_T} fF
-     - {CZ_S} fF and {CO_S} fF
+     - 7,014 fF and 7,017 fF
+     - 6,841 fF and 6,862 fF
    * - cell area (flops_area_um2)
      - 15,969 um2
      - 15,969 um2
@@ -378,7 +379,9 @@ capacitance are from the rate bench in CI at commit {CI_COMMIT} (``make check``,
 The step of every period is 2 ps. OpenSTA on the routed block at typical gives a worst RA arrival of 0.902 ns, a
 read period of 0.799 ns (the read-after-write paths from the storage flops bind, against 0.751 ns for RA) and a
 write period of 0.697 ns. The hand sum of the clock capacitance is 7,496 fF with the words all zeros and 8,496 fF
-all ones. The baseline's area is 15,969 um2 of cells, not the 11,336 um2 of the planning run, because the flow
+all ones, so the bench reads 6% and 17% under it. The bench sees almost no difference between the held values,
+where the kit's Liberty gives each sg13g2_dfrbpq_1 7.3 fF more of clock energy holding one. The baseline's area
+is 15,969 um2 of cells, not the 11,336 um2 of the planning run, because the flow
 now repairs hold to 100 ps (164 buffers) and builds its clock tree of 8-sink clusters from 37 buffers, most of them
 sg13g2_buf_16.
 

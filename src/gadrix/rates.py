@@ -46,7 +46,7 @@ LOW, HIGH = 0.2, 0.8
 PATHS = 8
 RAW_WORDS = 2
 # cycles run ahead of the one that failed in the search, one step below the committed period
-WARM = 1
+WARM = 2
 RELEASE = 0.1e-9
 PRELOAD_OHMS = 1e3
 # quiet tail of the write run: the words are set by switches with CLK low, then CLK runs alone
@@ -974,12 +974,13 @@ def main(argv: list[str] | None = None) -> int:
             return period_search(bench, args, corner)
         read_ps, write_ps, read_bad, write_bad, step = read_periods(args.periods, corner)
         # One step below, only a window of the sequence is run: from WARM cycles before the one that failed
-        # first in the search to the cycle after it, on the words that the earlier cycles leave. It holds the
-        # failing cycle's own input history at a third of the cost or less.
+        # first in the search to the cycle after it, on the words that the earlier cycles leave. One cycle ahead
+        # is not enough: at slow_1p08V_125C the read-after-write read of cycle 11 then passed at 1314 ps, because
+        # RA had not moved into cycle 10 and the read path had settled long before.
         # the two whole sequences start first, so that the windows fill the workers at the end
-        jobs = [("write_quiet", write_ps, None), ("read", read_ps, None),
-                ("read", read_ps - step, failing_window("read", read_bad, bench)),
-                ("write", write_ps - step, failing_window("write", write_bad, bench))]
+        jobs = [("write_quiet", write_ps, None, True), ("read", read_ps, None, True),
+                ("read", read_ps - step, failing_window("read", read_bad, bench), False),
+                ("write", write_ps - step, failing_window("write", write_bad, bench), False)]
         write_at, read_at, read_below, write_below = in_pool(jobs, args.workers, bench.run)
         results = [read_at, read_below, write_at, write_below]
     except (RateError, NgspiceError, CornerError, OSError) as error:
