@@ -139,3 +139,56 @@ search is longer when the cell flips. The whole signoff run took 476 s and the c
 At 5ace1a9, with the Q search and the C-element output of gadice_1, the same 2-core run took install 21 s, build
 192 s and check 455 s. The spec check ended at 200 s, the faults check took 209 s and signoff 413 s in all.
 
+
+Baseline and rate bench
+-----------------------
+
+garf16x8_flops is routed in the build stage beside the slice and the characterisation, on two threads, because
+the committed target is the sweep's two-thread result and the flow gives the same DEF on two threads every time.
+In a 2-core run at 9c6f006 its flow took 342 s and the slice's 197 s, side by side. The check stage then runs the
+closure check (under 1 s), the Magic extraction of the baseline and OpenSTA's path report (18 s together) before
+signoff, and ``make rates-check`` (a few seconds) after it.
+
+One extracted nanosecond of the baseline costs far more than the plan assumed. The rate bench runs ngspice with
+KLU, method=gear, reltol=1e-3, a 10 ps step and a largest step of 50 ps, one thread a run, on 8,742 devices once
+the fingers are joined and 60,218 capacitors. The 36 runs of the period search, eight to eleven at a time on the
+8-core machine, took 85.6 s per simulated ns at typ_1p20V_25C and 55.3 s at slow_1p08V_125C, the operating point
+and the parsing of the netlist (about 90 s a run) included. In CI at 26d6428 on six cores, eight runs at a time,
+the bench printed 90.9 s per ns at typical (flops_seconds_per_ns). A run at the slow corner has a longer period
+and less switching in each nanosecond, so it costs less per nanosecond.
+
+In CI each corner makes four runs: the read sequence and the write sequence with its quiet tail at the committed
+periods, and a window of each one step below. At 26d6428 that was 34.3 simulated ns at typical and 51.5 ns at
+slow, against the 93 ns that the third review estimated for both corners, but each nanosecond costs about five
+times the review's figure, some 80 core-minutes in all.
+
+That does not fit on two cores. In the 2-core run at 9c6f006 (the committed code with provisional periods),
+signoff's spec check, which holds the strike, spacing and rate benches, ran for 2516 s. Both corners' benches ran
+at once with two workers each, beside the strike bench, so each ngspice run had about a third of a core. The write
+run at typical then passed the characteriser's 30-minute limit for one ngspice run and was stopped, and the run
+failed. The bench now takes half the cores at each corner and allows a run two hours, and signoff allows the
+bench two hours at a corner, but the whole still needs well over an hour on two cores. The row
+``ci:two_core_time`` in signoff/pending holds this. With garf16x8's rate runs still to come (about half the
+baseline's transistors, on the same sequences), the plan's 15 minutes for block extraction and rate benches would
+have to become about 60, which two cores cannot give in a 60-minute run. The choices are fewer or shorter runs in
+CI (for example the windows alone, with the whole sequences run offline) or a larger CI machine, and the plan must
+choose before garf16x8's bench lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI stage, 2 cores
+     - Plan
+     - Measured, 9c6f006
+   * - install and build: cells, views, characterisation, the slice and the baseline through the flow
+     - 22 min
+     - 6 min (install 23 s, build 350 s)
+   * - pytest, block and baseline checks
+     - (in signoff's share)
+     - 1 min
+   * - signoff, of which the spec check with the rate benches
+     - 35 min, 15 of them for extraction and rate benches
+     - 45 min (2712 s), spec 42 min (2516 s)
+   * - total
+     - 57 min
+     - 52 min (3144 s), failed when the typical write run was stopped at 30 minutes

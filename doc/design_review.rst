@@ -254,4 +254,14 @@ its row in signoff/pending.
      - extract.tcl appends pre_layout=0 to every transistor, and the rate bench refuses a device without it. The
        slice's extraction takes the same script. The period search was run again on the corrected netlist.
      - tests/test_rates.py (a device without pre_layout=0 fails); ``make rates-check``
+   * - H8
+     - On two cores the rate bench does not fit in CI. Both corners ran at once with two workers each beside the
+       strike bench, so each ngspice run had about a third of a core, and the write run at typical passed the
+       characteriser's 30-minute limit for one run after 2516 s of the spec check. The whole bench is about 80
+       core-minutes at 26d6428.
+     - high
+     - The bench takes half the cores at each corner and allows a run two hours, and signoff two hours a corner,
+       so it no longer stops on a busy machine. CI on two cores still runs over 60 minutes; the plan must cut the
+       rate runs in CI or move CI to a larger machine.
+     - ``ci:two_core_time`` in signoff/pending; doc/ci_budget.rst
 

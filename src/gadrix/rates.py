@@ -44,6 +44,9 @@ STEP_PS = 2
 # a bit between these fractions of the supply is neither value, and fails
 LOW, HIGH = 0.2, 0.8
 PATHS = 8
+# A whole sequence is 15 to 25 ns of a 9,000-device netlist, up to 25 minutes of one core; with the two corners,
+# the strike bench and the rest of signoff sharing two cores, one run took over the characteriser's 30 minutes.
+RUN_TIMEOUT = 7200
 RAW_WORDS = 2
 # cycles run ahead of the one that failed in the search, one step below the committed period
 WARM = 2
@@ -768,7 +771,7 @@ class Bench:
         netlist.write_text(preloaded(self.renamed, self.storage, plan.preload, plan.tail))
         lines = deck(plan, period, self.vdd, self.header, netlist, self.block, self.storage, self.paths)
         started = time.monotonic()
-        run_deck(folder, lines)
+        run_deck(folder, lines, RUN_TIMEOUT)
         seconds = time.monotonic() - started
         stop = stop_time(plan, period)
         waves = read_point(folder / "waves.txt", vectors(plan, self.paths, self.storage), stop)
@@ -938,7 +941,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", help="corner of the committed periods (default $SIGNOFF_CORNER)")
     parser.add_argument("--own-header", action="store_true",
                         help="models and supply of --corner from the locked limits, for a search outside signoff")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    # signoff runs the corners at once, so each takes half the cores
+    parser.add_argument("--workers", type=int, default=max(1, len(os.sched_getaffinity(0)) // 2))
     parser.add_argument("--search", nargs=2, type=int, metavar=("FIRST_PS", "SECOND_PS"),
                         help="search both periods between these bounds and write them into --periods")
     parser.add_argument("--trusted", action="store_true",

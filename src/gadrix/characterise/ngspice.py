@@ -114,7 +114,7 @@ def read_point(path: Path, vectors: list[str], stop: float) -> Waves:
     return Waves(time, {name: data[:, column + 1] for column, name in enumerate(expected[1:])})
 
 
-def run_deck(folder: Path, deck: list[str]) -> str:
+def run_deck(folder: Path, deck: list[str], timeout: int = BATCH_TIMEOUT) -> str:
     """Write the deck into a fresh folder, run ngspice on it and return its log; any error fails."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
@@ -128,10 +128,10 @@ def run_deck(folder: Path, deck: list[str]) -> str:
     try:
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-            capture_output=True, text=True, timeout=BATCH_TIMEOUT,
+            capture_output=True, text=True, timeout=timeout,
         )
     except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{folder}: ngspice did not finish in {BATCH_TIMEOUT} s") from None
+        raise NgspiceError(f"{folder}: ngspice did not finish in {timeout} s") from None
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
 
