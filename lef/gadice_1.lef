@@ -12,12 +12,17 @@ MACRO gadice_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3128 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3128 LAYER Metal2 ;
     PORT
       LAYER Metal1 ;
         RECT 0.8 0.71 0.96 1.17 ;
         RECT 0.8 0.735 1.105 0.945 ;
         RECT 3.795 0.735 4.085 0.945 ;
         RECT 3.86 0.71 4.02 1.17 ;
+      LAYER Via1 ;
+        RECT 0.865 0.745 1.055 0.935 ;
+        RECT 3.845 0.745 4.035 0.935 ;
       LAYER Metal2 ;
         RECT 0.815 0.74 4.085 0.94 ;
     END
@@ -25,6 +30,8 @@ MACRO gadice_1
   PIN DN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3128 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3128 LAYER Metal2 ;
     PORT
       LAYER Metal1 ;
         RECT 3.255 2.795 3.51 3.085 ;
@@ -32,6 +39,9 @@ MACRO gadice_1
         RECT 3.35 0.71 3.51 3.345 ;
         RECT 6.385 3.055 6.595 3.345 ;
         RECT 6.41 0.71 6.57 3.345 ;
+      LAYER Via1 ;
+        RECT 3.335 3.105 3.525 3.295 ;
+        RECT 6.395 3.105 6.585 3.295 ;
       LAYER Metal2 ;
         RECT 3.285 3.1 6.635 3.3 ;
     END
@@ -39,6 +49,8 @@ MACRO gadice_1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2392 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.265 1.575 0.695 1.785 ;
@@ -47,6 +59,7 @@ MACRO gadice_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.442 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.92 1.575 7.08 3.3 ;

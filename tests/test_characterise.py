@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from gadrix.characterise.__main__ import main
-from gadrix.characterise.arcs import ArcError, Capacitance, Results, Table, Timing, merge_tables
+from gadrix.characterise.arcs import ArcError, Capacitance, Power, Results, Table, Timing, complement_arcs
+from gadrix.characterise.arcs import merge_tables
 from gadrix.characterise.cells import CellError, CellSpec, evaluate, load_spec, side_states
 from gadrix.characterise.corners import CornerError, corner, load_corners
 from gadrix.characterise.library import CellView, LibraryError, number, write_library
@@ -321,6 +322,49 @@ def test_main_unknown_corner(tmp_path, monkeypatch, capsys):
     assert code == 1
     assert "no corner named nokit_corner" in capsys.readouterr().err
     assert not output.exists()
+
+
+# complement pins
+
+def latch_spec():
+    return CellSpec("dice", "latch", ["D", "DN", "G"], ["Q"], complements={"DN": "D"}, enable="G", data="D",
+                    output="Q")
+
+
+def grid_table(value):
+    return Table([0.01, 0.1], [0.001, 0.01], [[value, value + 1], [value + 2, value + 3]])
+
+
+def test_complement_takes_the_source_arcs_with_edges_swapped():
+    results = Results(
+        timings=[
+            Timing("Q", "D", "combinational", "positive_unate",
+                   tables={"cell_rise": grid_table(10), "cell_fall": grid_table(20)}),
+            Timing("Q", "G", "rising_edge", "non_unate", tables={"cell_rise": grid_table(30)}),
+            Timing("D", "G", "setup_falling", tables={"rise_constraint": grid_table(1), "fall_constraint": grid_table(5)}),
+            Timing("D", "G", "hold_falling", tables={"rise_constraint": grid_table(-1), "fall_constraint": grid_table(-5)}),
+        ],
+        powers=[Power("Q", "D", rise=1.0, fall=2.0)])
+    complement_arcs(latch_spec(), results)
+
+    added = {(timing.pin, timing.related, timing.timing_type): timing for timing in results.timings[4:]}
+    assert sorted(added) == [("DN", "G", "hold_falling"), ("DN", "G", "setup_falling"), ("Q", "DN", "combinational")]
+    arc = added[("Q", "DN", "combinational")]
+    assert arc.sense == "negative_unate"
+    assert arc.tables["cell_rise"].values[0][0] == 10 and arc.tables["cell_fall"].values[0][0] == 20
+    setup = added[("DN", "G", "setup_falling")]
+    assert setup.tables["rise_constraint"].values[0][0] == 5
+    assert setup.tables["fall_constraint"].values[0][0] == 1
+    hold = added[("DN", "G", "hold_falling")]
+    assert hold.tables["rise_constraint"].values[0][0] == -5
+    assert hold.tables["fall_constraint"].values[0][0] == -1
+    assert len(results.powers) == 1
+
+
+def test_complement_of_a_negative_arc_is_positive():
+    results = Results(timings=[Timing("Q", "D", "combinational", "negative_unate", tables={"cell_rise": grid_table(1)})])
+    complement_arcs(latch_spec(), results)
+    assert [timing.sense for timing in results.timings] == ["negative_unate", "positive_unate"]
 
 
 # Liberty output

@@ -19,8 +19,11 @@ module gadice_1 (D, DN, G, Q);
     // cell_rise and cell_fall at input slew 0.1 ns and load 0.005 pF; constraints at data slew 0.1 ns and enable slew 0.1 ns
     (D => Q) = (0.1710, 0.2165);
     (posedge G => (Q +: D)) = (0.1716, 0.2205);
+    (DN => Q) = (0.1710, 0.2165);
     $setuphold(negedge G, posedge D, 0.1379, -0.1362);
     $setuphold(negedge G, negedge D, 0.1326, -0.1316);
+    $setuphold(negedge G, posedge DN, 0.1326, -0.1316);
+    $setuphold(negedge G, negedge DN, 0.1379, -0.1362);
   endspecify
 
 endmodule

@@ -1,6 +1,7 @@
 """LEF abstract of a cell, read from its GDS."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,29 @@ METAL2 = LAYERS["Metal2"]
 METAL2_PIN = LAYERS["Metal2.pin"]
 METAL2_TEXT = LAYERS["Metal2.text"]
 PR_BOUNDARY = LAYERS["prBoundary"]
+ACTIV = LAYERS["Activ"]
+GATPOLY = LAYERS["GatPoly"]
+CONT = LAYERS["Cont"]
+
+# routing and cut layers of the technology LEF, bottom up, as the kit's GDS numbers them
+STACK = [
+    ("Metal1", METAL1),
+    ("Via1", VIA1),
+    ("Metal2", METAL2),
+    ("Via2", (29, 0)),
+    ("Metal3", (30, 0)),
+    ("Via3", (49, 0)),
+    ("Metal4", (50, 0)),
+    ("Via4", (66, 0)),
+    ("Metal5", (67, 0)),
+    ("TopVia1", (125, 0)),
+    ("TopMetal1", (126, 0)),
+    ("TopVia2", (133, 0)),
+    ("TopMetal2", (134, 0)),
+]
+STACK_NAMES = [name for name, _ in STACK]
+CUTS = set(STACK_NAMES[1::2])
+LINKS = [tuple(STACK_NAMES[index:index + 3]) for index in range(0, len(STACK_NAMES) - 2, 2)]
 
 SITE_WIDTH_NM = SITE
 SITE_HEIGHT_NM = HEIGHT
@@ -83,17 +107,28 @@ def where(point, dbu):
 
 # Connectivity
 
+def connected(seed, regions, links, start="Metal1"):
+    """Shapes of each layer joined to the seed, which lies on the start layer.
+
+    links holds (lower, cut, upper) triples. A cut belongs to the net when it overlaps the net's metal
+    on either side, and a shape joins when it overlaps one of the net's cuts.
+    """
+    net = {name: db.Region() for name in regions}
+    net[start] = regions[start].interacting(seed)
+    while True:
+        sizes = [net[name].count() for name in regions]
+        for lower, cut, upper in links:
+            net[cut] = regions[cut].overlapping(net[lower] + net[upper])
+            net[lower] = regions[lower].overlapping(net[lower] + net[cut])
+            net[upper] = regions[upper].overlapping(net[upper] + net[cut])
+        if [net[name].count() for name in regions] == sizes:
+            return net
+
+
 def grow_net(seed, metal1, via1, metal2):
     """Metal1, Metal2 and Via1 reached from the Metal1 in seed."""
-    net1 = metal1.interacting(seed)
-    net2 = db.Region()
-    while True:
-        vias = via1.interacting(net1) + via1.interacting(net2)
-        grown1 = metal1.interacting(seed + vias)
-        grown2 = metal2.interacting(vias)
-        if grown1.count() == net1.count() and grown2.count() == net2.count():
-            return net1, net2, vias
-        net1, net2 = grown1, grown2
+    net = connected(seed, {"Metal1": metal1, "Via1": via1, "Metal2": metal2}, [("Metal1", "Via1", "Metal2")])
+    return net["Metal1"], net["Metal2"], net["Via1"]
 
 
 # Rectangles
@@ -241,6 +276,57 @@ def find_ports(cell, wanted):
     return ports
 
 
+def stack_regions(cell):
+    return {name: flat_region(cell, layer) for name, layer in STACK}
+
+
+def pin_seeds(cell, metal1, ports):
+    dbu = cell.layout().dbu
+    seeds = {}
+    for name, points in ports.items():
+        seed = db.Region()
+        for point in points:
+            under = polygons_at(metal1, point)
+            if under.is_empty():
+                raise LefError(f"{cell.name}: label {name} at {where(point, dbu)} is not on Metal1")
+            seed += under
+        seeds[name] = seed
+    return seeds
+
+
+# Antenna figures
+
+def antenna_areas(cell, seeds):
+    """Gate area and diffusion area in um2 behind each pin, through metal, poly and contacts."""
+    activ = flat_region(cell, ACTIV)
+    poly = flat_region(cell, GATPOLY)
+    regions = stack_regions(cell)
+    regions |= {"Cont": flat_region(cell, CONT), "GatPoly": poly, "SD": (activ - poly).merged()}
+    links = LINKS + [("GatPoly", "Cont", "Metal1"), ("SD", "Cont", "Metal1")]
+    square = cell.layout().dbu ** 2
+    areas = {}
+    for name, seed in seeds.items():
+        net = connected(seed, regions, links)
+        gate = (net["GatPoly"] & activ).area() * square
+        diffusion = net["SD"].area() * square
+        areas[name] = (round(gate, 4), round(diffusion, 4))
+    return areas
+
+
+def antenna_lines(gate, diffusion, layers):
+    lines = [f"    ANTENNADIFFAREA {area_text(diffusion)} LAYER {layer} ;" for layer in layers if diffusion]
+    if gate:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {area_text(gate)} LAYER {layer} ;" for layer in layers]
+    return lines
+
+
+def area_text(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+# Abstract
+
 def abstract(gds_path, cell_name, pins):
     layout, cell = open_cell(gds_path, cell_name, LefError)
     dbu = layout.dbu
@@ -249,38 +335,24 @@ def abstract(gds_path, cell_name, pins):
     signals = sorted(pins)
     wanted = signals + list(SUPPLIES)
     ports = find_ports(cell, wanted)
-
-    metal1 = flat_region(cell, METAL1)
-    via1 = flat_region(cell, VIA1)
-    metal2 = flat_region(cell, METAL2)
+    regions = stack_regions(cell)
 
     # Pin nets
-    nets, seeds = {}, {}
-    for name in wanted:
-        seed = db.Region()
-        for point in ports[name]:
-            under = polygons_at(metal1, point)
-            if under.is_empty():
-                raise LefError(f"{cell_name}: label {name} at {where(point, dbu)} is not on Metal1")
-            seed += under
-        seeds[name] = seed
-        nets[name] = grow_net(seed, metal1, via1, metal2)
-
+    seeds = pin_seeds(cell, regions["Metal1"], {name: ports[name] for name in wanted})
+    nets = {name: connected(seeds[name], regions, LINKS) for name in wanted}
     for position, first in enumerate(wanted):
         for second in wanted[position + 1:]:
-            if not (nets[first][0] & seeds[second]).is_empty():
+            if not (nets[first]["Metal1"] & seeds[second]).is_empty():
                 raise LefError(f"{cell_name}: pins {first} and {second} are joined in metal")
+    antennas = antenna_areas(cell, {name: seeds[name] for name in signals})
 
-    # Obstructions
-    pin_metal1, pin_metal2 = db.Region(), db.Region()
-    for net1, net2, _ in nets.values():
-        pin_metal1 += net1
-        pin_metal2 += net2
-    obstructions = [
-        ("Metal1", metal1 - pin_metal1),
-        ("Via1", via1.not_interacting(pin_metal1 + pin_metal2)),
-        ("Metal2", metal2 - pin_metal2),
-    ]
+    # Obstructions: whatever no pin holds, on every routing and cut layer
+    obstructions = {}
+    for layer_name in STACK_NAMES:
+        held = db.Region()
+        for net in nets.values():
+            held += net[layer_name]
+        obstructions[layer_name] = regions[layer_name] - held
 
     def rect_lines(region, layer_name, indent):
         return [
@@ -304,6 +376,7 @@ def abstract(gds_path, cell_name, pins):
 
     for name in wanted:
         lines.append(f"  PIN {name}")
+        layers = [layer for layer in STACK_NAMES if layer not in CUTS and not nets[name][layer].is_empty()]
         if name in SUPPLIES:
             lines += [
                 "    DIRECTION INOUT ;",
@@ -312,16 +385,18 @@ def abstract(gds_path, cell_name, pins):
             ]
         else:
             lines += [f"    DIRECTION {DIRECTIONS[pins[name]]} ;", "    USE SIGNAL ;"]
+            lines += antenna_lines(*antennas[name], layers)
         lines.append("    PORT")
-        net1, net2, _ = nets[name]
-        for layer_name, region in (("Metal1", net1), ("Metal2", net2)):
+        for layer_name in STACK_NAMES:
+            region = nets[name][layer_name]
             if not region.is_empty():
                 lines.append(f"      LAYER {layer_name} ;")
                 lines += rect_lines(region, layer_name, "        ")
         lines += ["    END", f"  END {name}"]
 
     obstruction_lines = []
-    for layer_name, region in obstructions:
+    for layer_name in STACK_NAMES:
+        region = obstructions[layer_name]
         if not region.is_empty():
             obstruction_lines.append(f"    LAYER {layer_name} ;")
             obstruction_lines += rect_lines(region, layer_name, "      ")
@@ -329,7 +404,84 @@ def abstract(gds_path, cell_name, pins):
         lines += ["  OBS", *obstruction_lines, "  END"]
 
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+
+    missing = uncovered(cell, text)
+    if missing:
+        raise LefError(f"{cell_name}: the abstract leaves out " + describe(missing, dbu))
+    return text
+
+
+# Reading an abstract back
+
+def read_shapes(text, cell_name):
+    """RECTs of the macro by section (a pin's name, or OBS) and layer, in um."""
+    body = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}\s*$",
+                     text, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise LefError(f"LEF has no MACRO {cell_name}")
+    shapes, section, layer = {}, None, None
+    for number, line in enumerate(body.group(1).splitlines(), 1):
+        words = line.replace(";", " ; ").split()
+        if not words:
+            continue
+        if words[0] == "PIN" and len(words) == 2:
+            section, layer = words[1], None
+        elif words[0] == "OBS":
+            section, layer = "OBS", None
+        elif words[0] == "END" and len(words) == 2 and words[1] == section:
+            section, layer = None, None
+        elif words[0] == "LAYER":
+            if section is None or len(words) != 3 or words[2] != ";":
+                raise LefError(f"MACRO {cell_name}, line {number}: cannot read {line.strip()!r}")
+            layer = words[1]
+        elif words[0] == "RECT":
+            try:
+                values = [float(word) for word in words[1:5]]
+            except ValueError:
+                raise LefError(f"MACRO {cell_name}, line {number}: cannot read {line.strip()!r}") from None
+            if section is None or layer is None or len(words) != 6 or words[5] != ";":
+                raise LefError(f"MACRO {cell_name}, line {number}: cannot read {line.strip()!r}")
+            shapes.setdefault(section, {}).setdefault(layer, []).append(values)
+        elif words[0] in ("POLYGON", "PATH", "VIA"):
+            raise LefError(f"MACRO {cell_name}, line {number}: {words[0]} shapes are not read")
+    return shapes
+
+
+def uncovered(cell, text):
+    """GDS shapes on a routing or cut layer that no pin port or obstruction of the LEF text covers."""
+    dbu = cell.layout().dbu
+    shapes = read_shapes(text, cell.name)
+    regions = stack_regions(cell)
+    missing = {}
+    for layer_name in STACK_NAMES:
+        covered = db.Region()
+        for section in shapes.values():
+            for left, bottom, right, top in section.get(layer_name, []):
+                covered.insert(db.Box(*(round(value / dbu) for value in (left, bottom, right, top))))
+        left_out = regions[layer_name] - covered
+        if not left_out.is_empty():
+            missing[layer_name] = left_out
+    return missing
+
+
+def describe(missing, dbu):
+    parts = []
+    for layer_name, region in missing.items():
+        places = [where(polygon.bbox().center(), dbu) for polygon in region.each()]
+        parts.append(f"{region.count()} {layer_name} shape(s) at {', '.join(places[:6])}")
+    return "; ".join(parts)
+
+
+def check_abstract(gds_path, cell_name, lef_path):
+    lef_path = Path(lef_path)
+    if not lef_path.is_file():
+        raise LefError(f"{lef_path}: no such LEF file")
+    _, cell = open_cell(gds_path, cell_name, LefError)
+    missing = uncovered(cell, lef_path.read_text())
+    if missing:
+        raise LefError(f"{lef_path}: {cell_name} leaves out " + describe(missing, cell.layout().dbu))
+    return cell
 
 
 def main(argv=None):
@@ -346,9 +498,14 @@ def main(argv=None):
         help="signal pins, DIRECTION one of " + ", ".join(DIRECTIONS) + "; VDD and VSS are implied",
     )
     parser.add_argument("-o", "--output", help="LEF file to write (default: standard output)")
+    parser.add_argument("--check", metavar="LEF", help="check that an existing LEF covers every shape, and write nothing")
     args = parser.parse_args(argv)
 
     try:
+        if args.check:
+            check_abstract(args.gds, args.cell, args.check)
+            print(f"{args.check}: every routing and cut shape of {args.cell} is in a pin or OBS")
+            return 0
         text = abstract(args.gds, args.cell, parse_pins(args.pins))
     except LefError as exc:
         print(f"gadrix.lef: error: {exc}", file=sys.stderr)

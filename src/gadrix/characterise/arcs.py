@@ -543,6 +543,32 @@ def quiet_condition(spec: CellSpec, pin: str) -> str:
     return ""
 
 
+# complement pins, such as DN beside D
+
+FLIPPED_SENSE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+
+
+def complement_arcs(spec: CellSpec, results: Results) -> None:
+    """Arcs and constraints of each complement pin, from the runs that moved it with its source.
+
+    Every run drives the complement as the mirror of its source on the same ramp, so the source's rising
+    edge is the complement's falling one: an arc keeps its tables and flips its sense, and a constraint
+    swaps its rise and fall tables. No internal power is given, because the source's already holds the
+    energy of both pins.
+    """
+    added = []
+    for pin, source in spec.complements.items():
+        for timing in results.timings:
+            if timing.related == source and timing.timing_type == "combinational":
+                added.append(Timing(timing.pin, pin, timing.timing_type, FLIPPED_SENSE[timing.sense],
+                                    timing.when, dict(timing.tables)))
+            elif timing.pin == source and timing.timing_type.startswith(("setup_", "hold_")):
+                swapped = {"rise_constraint" if key == "fall_constraint" else "fall_constraint": table
+                           for key, table in timing.tables.items()}
+                added.append(Timing(pin, timing.related, timing.timing_type, timing.sense, timing.when, swapped))
+    results.timings += added
+
+
 def characterise(bench: Bench, spec: CellSpec) -> Results:
     results = Results()
     if spec.kind == "combinational":
@@ -552,5 +578,6 @@ def characterise(bench: Bench, spec: CellSpec) -> Results:
             latch_data_arc(bench, spec, results)
         edge_arc(bench, spec, results)
         constraints(bench, spec, results)
+    complement_arcs(spec, results)
     inputs_and_leakage(bench, spec, results)
     return results
