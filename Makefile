@@ -39,12 +39,13 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
-.PHONY: all cells views liberty reports strike-tables block block-bench block-cells block-extract block-cost \
+.PHONY: all cells views liberty reports strike-tables block block-pin-grid routed-pin-grid block-bench block-cells \
+    block-extract block-cost \
     baseline baseline-sweep baseline-closure baseline-extract rates-search rates-check check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells views reports block baseline
+all: cells views reports block block-pin-grid baseline
 
 cells: $(SPICE) $(GDS)
 
@@ -113,16 +114,35 @@ BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_be
     $(wildcard block/garf16x8/*))
 BLOCK_NETLIST := $(BLOCK_RESULTS)/6_final.v
 
+BLOCK_CELLS := build/lef/gadice_1.lef build/gds/gadice_1.gds lib/gadrix_$(TYPICAL).lib
+
+# one run of the flow: run folder, configuration, threads, then any settings of its own
+define route
+rm -rf $(1)
+@mkdir -p $(1)
+@start=$$(date +%s); \
+$(MAKE) -j1 -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/$(2) \
+    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(1) NUM_CORES=$(3) $(4) finish > $(1)/flow.log 2>&1; \
+status=$$?; echo "flow in $(1) took $$(( $$(date +%s) - start )) s, exit $$status"; \
+if [ $$status -ne 0 ]; then tail -40 $(1)/flow.log; exit 1; fi
+endef
+
 block: $(BLOCK_RESULTS)/6_final.gds
 
-$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) build/lef/gadice_1.lef build/gds/gadice_1.gds lib/gadrix_$(TYPICAL).lib
-	rm -rf $(BLOCK_RUN)
-	@mkdir -p $(BLOCK_RUN)
-	@start=$$(date +%s); \
-	$(MAKE) -j1 -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/garf16x8/config.mk \
-	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(JOBS) finish > $(BLOCK_RUN)/flow.log 2>&1; \
-	status=$$?; echo "flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
-	if [ $$status -ne 0 ]; then tail -40 $(BLOCK_RUN)/flow.log; exit 1; fi
+$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK_CELLS)
+	$(call route,$(BLOCK_RUN),block/garf16x8/config.mk,$(JOBS))
+
+# the same slice routed on the cells' pin grid, judged by signoff's routed check alone
+PIN_GRID_RUN := build/block/garf16x8-pin_grid
+PIN_GRID_RESULTS := $(PIN_GRID_RUN)/results/ihp-sg13g2/garf16x8/base
+
+block-pin-grid: $(PIN_GRID_RESULTS)/6_final.gds
+
+$(PIN_GRID_RESULTS)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK_CELLS)
+	$(call route,$(PIN_GRID_RUN),block/garf16x8/config.mk,$(JOBS),TRACKS=pin_grid)
+
+routed-pin-grid: $(PIN_GRID_RESULTS)/6_final.gds
+	$(SIGNOFF) run signoff/gadrix.toml -D tracks=-pin_grid --only routed
 
 # the flow writes the routed netlist beside the GDS
 $(BLOCK_NETLIST): $(BLOCK_RESULTS)/6_final.gds
@@ -165,13 +185,7 @@ BASELINE_THREADS := 2
 baseline: $(BASELINE_RESULTS)/6_final.gds
 
 $(BASELINE_RESULTS)/6_final.gds: $(BASELINE_SOURCES)
-	rm -rf $(BASELINE_RUN)
-	@mkdir -p $(BASELINE_RUN)
-	@start=$$(date +%s); \
-	$(MAKE) -j1 -C $(FLOW_HOME) --no-print-directory DESIGN_CONFIG=$(CURDIR)/block/$(BASELINE)/config.mk \
-	    GADRIX=$(CURDIR) WORK_HOME=$(CURDIR)/$(BASELINE_RUN) NUM_CORES=$(BASELINE_THREADS) finish > $(BASELINE_RUN)/flow.log 2>&1; \
-	status=$$?; echo "baseline flow took $$(( $$(date +%s) - start )) s, exit $$status"; \
-	if [ $$status -ne 0 ]; then tail -40 $(BASELINE_RUN)/flow.log; exit 1; fi
+	$(call route,$(BASELINE_RUN),block/$(BASELINE)/config.mk,$(BASELINE_THREADS))
 
 # the clock sweep behind the committed target; not run in CI
 baseline-sweep: | $(VENV_READY)
@@ -231,10 +245,10 @@ STRIKE_RUN := build/signoff/gadrix/spec/seu_gadice_1
 strike-tables: | $(VENV_READY)
 	$(PYTHON) -m gadrix.striketable $(CORNERS:%=$(STRIKE_RUN)/%/strike_cases.csv) -o doc/study/strike_cases.rst
 
-check: cells views block baseline
+check: cells views block block-pin-grid baseline
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
 	    echo "pytest took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-extract || exit 1; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-extract routed-pin-grid || exit 1; \
 	    echo "block checks took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory baseline-closure baseline-extract || exit 1; \
 	    echo "baseline checks took $$(( $$(date +%s) - start )) s"

@@ -191,6 +191,45 @@ its row in signoff/pending.
        non-clock-tree nets before the tree is built), and the routed netlist must show no buffer between gawlg_1
        and its bitcells.
      - ``garf16x8:block``; the routed netlist of the slice shows it (``make block``)
+   * - G4
+     - gadice_1 placed by the flow in a user's block on the ihp-sg13g2 platform's own tracks (64 bitcells among
+       kit cells) routed with no router violation and passed LVS, but the kit's DRC found 51 markers (V1.a 25,
+       M2.c1 21, V1.b 5) inside 23 of the 64 bitcells. The GDS holds 15 Via1 cuts and the LEF listed 11, all in
+       OBS. The four cuts under the D and DN straps were in neither a pin nor OBS, so the router dropped its own
+       Via1 on or beside them.
+     - high
+     - The LEF writer puts every shape on a routing or cut layer, Metal1 to TopMetal2, into the port of its pin
+       or into OBS, and reads its output back, failing when a shape is left out. The four cuts are now in the
+       ports of D and DN, as the kit's LEF holds Via1 in a pin's port.
+     - tests/test_lef.py (a cut under a pin's Metal2 strap, an OBS cut, a missing and a garbled GDS or LEF);
+       signoff's rebuilt check on lef/gadice_1.lef; signoff's routed check on the slice, now on the platform's
+       tracks (G7)
+   * - G5
+     - The LEF had no antenna figures, so an antenna check of a block skipped every gadice_1 pin.
+     - medium
+     - The LEF writer gives ANTENNAGATEAREA for the gates and ANTENNADIFFAREA for the source and drain
+       diffusion reached from each signal pin. D and DN reach only the access devices' drains and get a
+       diffusion area. G gets 0.2392 um2, four access gates of 0.46 by 0.13 um.
+     - tests/test_lef.py (a drawn device against its hand figures, five kit cells against the kit's own LEF, G
+       of gadice_1 against the widths and lengths in its schematic); the flow's antenna check on the slice
+   * - G6
+     - The Liberty had no arc and no timing check on DN, so STA left DN unconstrained, although a late DN writes
+       the wrong value as surely as a late D (the side pulled low does most of the write).
+     - medium
+     - DN gets a DN to Q arc, negative unate, and setup and hold against G falling at both corners, taken from
+       the runs that move D and DN together, with rise and fall swapped. The Verilog view quotes them.
+     - signoff's arcs and liberty checks (delay/DN-Q, setup/G-DN, hold/G-DN at both corners);
+       tests/test_characterise.py (the swap of edges and sense)
+   * - G7
+     - The slice was routed on tracks moved to the cells' pin grid, where the router's vias never land near a
+       hidden cut, so signoff's routed check passed with the LEF of G4. Routed on the platform's tracks with
+       that LEF, the same slice failed the kit's DRC with 19 V1.a, 19 M2.c1 and 5 V1.b markers.
+     - medium
+     - The slice routes on the platform's own tracks, as a user's block does, and signoff's whole run judges
+       that route. Because the pin grid takes less than half the flow time, the slice is routed a second time
+       on it and that route gets signoff's routed check too.
+     - ``make block`` and signoff's routed check; ``make routed-pin-grid``; doc/register_file.rst gives the
+       figures of both
    * - H1
      - The baseline swept with the flow's own hold repair closed at 0.81 ns with 11 ps of hold slack at typical,
        but in the extracted block at that period word 7 took bits 3 to 5 of the next cycle's WD and RD took bits

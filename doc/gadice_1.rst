@@ -74,10 +74,15 @@ current than one, so Q is slower than the inverter's was, by about 45 ps into 5 
 Timing and power
 ----------------
 
-The Liberty files in lib/ hold gadice_1 as a latch (enable G, data_in D) with DN as a plain input, because D and
-DN are always driven as a pair. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
-lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd, which signoff's arcs check
-re-simulated within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
+The Liberty files in lib/ hold gadice_1 as a latch (enable G, data_in D). DN has arcs of its own: a DN to Q arc,
+negative unate, and setup and hold against the falling edge of G, so that STA constrains a late DN as it does a
+late D. D and DN are always driven as a pair, so the characteriser and signoff move them together, and each run
+gives D's figure for one edge and DN's for the other. DN rising is D falling, so DN's rise constraint is D's fall
+constraint and the other way round, and the DN arc has D's delay tables. Moving the pair together is the
+conservative case for each pin alone. The side that is pulled low does the write, and the joint figure is set by
+that side. DN's arcs carry no internal power, because D's already holds the energy of both pins. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
+lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd (the DN rows at commit ad3a66a),
+which signoff's arcs check re-simulated within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
 the point that the Verilog delays quote. The kit's sg13g2_dlhq_1 is interpolated from its own Liberty at the
 same point.
 
@@ -109,6 +114,16 @@ same point.
      - -109, -36
      - -159, -152
      - -165, -60
+   * - setup of DN rising and falling (ps)
+     - 133, 138
+     - none
+     - 153, 161
+     - none
+   * - hold of DN rising and falling (ps)
+     - -132, -136
+     - none
+     - -152, -159
+     - none
    * - capacitance of D, DN, G (fF)
      - 1.57, 2.76, 3.33
      - 2.28 (D), 2.28 (GATE)
@@ -222,3 +237,98 @@ cross-reference, comes with the strike bench.
 
 The area equals the goal to the last digit shown, so the cell has no spare site. It is also above the 26 um2
 that the plan's area budget assumed for the bitcell; the review table records the effect on the block.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - What it holds
+   * - schematic
+     - cells/gadice_1/gadice_1.sch, netlisted by xschem to build/spice/gadice_1.spice
+     - the 16 devices above; LVS and the extraction are checked against it
+   * - layout
+     - build/gds/gadice_1.gds, drawn by cells/gadice_1/gadice_1_layout.py
+     - the cell on the row template, with pin shapes and labels on Metal1
+   * - abstract
+     - lef/gadice_1.lef, written by ``python -m gadrix.lef``
+     - size and site, pins D and DN on Metal1, Via1 and Metal2, pins G and Q on Metal1, VDD and VSS on the
+       rails, antenna figures, and every other Metal1, Via1 and Metal2 shape in OBS
+   * - timing
+     - lib/gadrix_typ_1p20V_25C.lib and lib/gadrix_slow_1p08V_125C.lib
+     - a latch with arcs from D, DN and G to Q, setup and hold of D and DN against G falling, pin capacitance,
+       internal power and leakage per state
+   * - simulation model
+     - verilog/gadice_1.v
+     - the function, with a specify block quoting the middle entries of the typical tables
+
+The LEF writer takes every shape of the cell on a routing or cut layer (Metal1 to TopMetal2 and Via1 to TopVia2)
+into the port of the pin whose net it is on, or into OBS, and reads its own output back to check that nothing
+was left out. The cell has shapes on Metal1, Via1 and Metal2 only. Cont is left to the cell, as in the kit's LEF,
+because the router never places one.
+
+.. list-table:: Via1 and Metal2 in the abstract
+   :header-rows: 1
+
+   * - Layer
+     - In the GDS
+     - In pin ports
+     - In OBS
+   * - Via1 cuts
+     - 15
+     - 4 (two under D's strap at x = 0.96 and 3.94 um, two under DN's at x = 3.43 and 6.49 um)
+     - 11
+   * - Metal2 polygons
+     - 7
+     - 2 (the D and DN straps)
+     - 5, as six rectangles
+
+An abstract written before commit ad3a66a held the 11 cuts in OBS and left out the four under the D and DN
+straps. A router that could not see them dropped its own Via1 on or next to them (see Placement among kit cells).
+
+The antenna figures are read from the layout. A pin's gate area is the GatPoly over Activ reached from the pin
+through metal, contacts and poly, and its diffusion area is the source and drain Activ that it contacts. The same
+code gives the figures of the kit's LEF for every pin of sg13g2_inv_1, sg13g2_dlhq_1, sg13g2_ebufn_2,
+sg13g2_mux2_1 and sg13g2_dfrbpq_1 (tests/test_lef.py). D and DN reach only the drains of the access devices, so
+they carry a diffusion area and no gate area, as the kit's sg13g2_sighold does on its pin.
+
+.. list-table:: Antenna figures (um2)
+   :header-rows: 1
+
+   * - Pin
+     - LEF statement
+     - Devices
+     - Hand sum
+   * - D
+     - ANTENNADIFFAREA 0.3128 (Metal1 and Metal2)
+     - drains of A1 and A3
+     - 2 x 0.46 x 0.34 = 0.3128
+   * - DN
+     - ANTENNADIFFAREA 0.3128 (Metal1 and Metal2)
+     - drains of A2 and A4
+     - 2 x 0.46 x 0.34 = 0.3128
+   * - G
+     - ANTENNAGATEAREA 0.2392 (Metal1)
+     - gates of A1 to A4
+     - 4 x 0.46 x 0.13 = 0.2392
+   * - Q
+     - ANTENNADIFFAREA 0.442 (Metal1)
+     - drains of NQ2 and PQ4
+     - 0.50 x 0.34 + 0.80 x 0.34 = 0.442
+
+The 0.34 um is the length of a contacted source or drain of the kit's PCell. tests/test_lef.py checks G's figure
+in lef/gadice_1.lef against the widths and lengths of A1 to A4 in the schematic.
+
+Placement among kit cells
+-------------------------
+
+The routed slice of garf16x8 (doc/register_file.rst) is placed and routed on the ihp-sg13g2 platform's own
+tracks, as a user's block is. On those tracks the router reaches D and DN through Via1 away from the cell's pin
+grid. With the abstract that left out the four cuts, the slice failed the kit's DRC inside gadice_1 with 19 V1.a,
+19 M2.c1 and 5 V1.b markers (``signoff run --only routed`` on a run of the slice with that LEF), while the same
+slice on tracks moved to the cells' pin grid had passed, because there the router's vias never land near a hidden
+cut.
+

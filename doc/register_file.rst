@@ -77,8 +77,8 @@ twice, names one that is not in the design or does not fit its row. The decode a
 beside the words, and the flow places the rest in the seven rows below. The block has its own grid, Metal1
 rails and two pairs of 2.2 um TopMetal1 straps that carry its supply pins, because the platform's ring needs a core
 of about 100 um. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break M1.b beside some kit cells.
-Routing tracks are put on the cells' pin grid (0.48 um by 0.42 um) with a layer adjustment of 0.3, and clock-tree
-clusters are kept to 8 sinks because of the kit's fanout limit.
+The block routes on the platform's own tracks and global-routing adjustment, as a user's block does, and
+clock-tree clusters are kept to 8 sinks because of the kit's fanout limit.
 
 The SDC has the baseline's form: CLK at 2.0 ns for the slice, zero input delay from sg13g2_buf_4 drivers and 10 fF
 on every output. The clock tree builder treats the gadice_1 G pins as clock sinks and puts sg13g2_buf_4 buffers
@@ -99,32 +99,70 @@ none is high, and reads every word back through RD. Because the gadice_1 model g
 G is high, a bitcell with its DN on the wrong column also fails the bench. ``make block-cells`` checks that every
 cell listed in signoff/gadrix.toml is instantiated in the routed netlist.
 
-The figures below are from ``make block`` at commit 828e377 on 8 cores.
+Routing tracks
+~~~~~~~~~~~~~~
+
+The platform's tracks miss the cells' pin grid. gadice_1's pins and the kit cells' pins have a Via1 point on the
+grid of x = 0.48 k and y = 0.42 k (doc/template.rst), while the ihp-sg13g2 platform of ORFS lays vertical Metal2
+tracks every 0.42 um and horizontal Metal3 tracks every 0.48 um. The router then reaches many pins off its tracks,
+and it needs the cell's abstract to hold every cut. The slice first routed on tracks moved to the pin grid, where
+the router's vias never landed near the four Via1 cuts that gadice_1's LEF left out. A block placed by a user on
+the platform's tracks failed the kit's DRC inside gadice_1 for that reason (review row G4), and so did this slice
+once it was moved to the platform's tracks with the old LEF.
+
+The slice is therefore routed twice. ``make block`` routes it on the platform's tracks, and this is the route
+that the gate-level bench, the extraction and signoff's whole run take. ``make block-pin-grid`` routes it again
+with TRACKS=pin_grid, which puts every routing layer's tracks on the pin grid (block/garf16x8/tracks.tcl) with a
+layer adjustment of 0.3 (block/garf16x8/fastroute.tcl), in build/block/garf16x8-pin_grid/. ``make
+routed-pin-grid`` runs signoff's routed check on that second route (``signoff run signoff/gadrix.toml -D
+tracks=-pin_grid --only routed``). The pin grid is kept because the flow takes less than half the time there, with
+fewer violations in the first passes of detailed routing, so it is the setting we suggest for large arrays, and a
+user who takes it gets a route that CI has checked.
+
+The figures below are from one run of each at commit ad3a66a with the tracks set as block/garf16x8/config.mk now
+sets them, each under taskset on two cores of its own. Both routes pass signoff's routed check (DRC and LVS).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Platform tracks
+     - Pin grid
    * - cells, fill excluded
-     - 173, of which 32 gadice_1
+     - 171, of which 32 gadice_1
+     - 171, of which 32 gadice_1
    * - cell area
-     - 3,246 um2
+     - 3,222 um2
+     - 3,222 um2
    * - core
      - 84.0 um by 41.58 um, 3,493 um2
+     - as the other
    * - utilisation
-     - 93%
+     - 92%
+     - 92%
    * - worst setup and hold slack at typical
-     - 0.54 ns and 0.19 ns
-   * - detailed routing
-     - 67, 15, 16, 6 and 6 violations after the first five passes, none after the sixth
+     - 0.28 ns and 0.19 ns
+     - 0.25 ns and 0.20 ns
+   * - detailed routing, violations after each pass
+     - 107, 37, 15, 0
+     - 69, 9, 4, 0
    * - signal wire
-     - Metal2 1,381 um, Metal3 1,748 um, Metal4 528 um, Metal5 none
-   * - flow time
-     - 134 s
+     - 3,886 um: Metal2 1,489 um, Metal3 1,875 um, Metal4 522 um
+     - 3,994 um: Metal2 1,390 um, Metal3 1,917 um, Metal4 686 um
+   * - vias
+     - 948
+     - 948
+   * - flow time, two cores
+     - 311 s (global route 101 s, detailed route 131 s)
+     - 154 s (global route 21 s, detailed route 50 s)
 
-The flow's steps take 80 s of the 134 s, detailed routing most of it. The rest is make and the flow's start-up of
-each step. gadice_1's Metal2 straps leave the columns over the array to Metal4, and the router still finished
+On the platform's tracks most of the time goes to pin access, which the global router runs first (100 s) and the
+detailed router again (88 s). A cell on the 0.48 um sites meets the 0.42 um Metal2 tracks at seven different
+offsets, and pin access is worked out for each, which is the likely reason.
+The wire is 3% shorter there. With the antenna figures now in gadice_1's LEF, the flow's antenna check counts its
+pins, and it found no violation in either route.
+
+gadice_1's Metal2 straps leave the columns over the array to Metal4, and the router still finished
 clean, so the slice gives no reason yet to move the cross-coupling to Metal1. The array here is four rows, against
 sixteen in garf16x8, so the question comes back with the whole block.
 
@@ -171,7 +209,8 @@ sg13g2_mux2_1 per storage flop for the write enable and a tree of AND-OR gates f
 
 ``make baseline`` runs ORFS on it in build/block/garf16x8_flops/ with the constraints of garf16x8 (one clock at
 the CLK port, zero input delay from sg13g2_buf_4 drivers, 10 fF on every output) at the committed clock target.
-It shares the slice's routing tracks, fill cells, 8-sink clock clusters and 100 ps hold margin, and otherwise
+It shares the slice's pin-grid routing tracks (unchanged since its sweep), fill cells, 8-sink clock clusters and
+100 ps hold margin, and otherwise
 takes the platform's defaults at 60% utilisation. The flow runs on two threads on every machine, as it did in the
 sweep, so that CI rebuilds the swept result.
 

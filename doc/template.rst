@@ -48,6 +48,10 @@ The origin is the lower left corner of the prBoundary (189/4). All cells are 3.7
        other
      - Via1 enclosure rules V1.c and V1.c1
 
+ORFS's ihp-sg13g2 platform lays its own tracks, vertical Metal2 every 0.42 um and horizontal Metal3 every 0.48 um,
+which miss this grid. The router reaches pins off its tracks there, and the slice of doc/register_file.rst is
+routed on both.
+
 The kit notches NWell and pSD around some devices between y = 1.66 and 2.23 um (sg13g2_dfrbpq_1 does). The
 template keeps straight edges there, and the test compares the wells above that band only for such cells.
 

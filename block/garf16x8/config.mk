@@ -27,9 +27,12 @@ export PLACE_DENSITY = 0.60
 # decap cells break M1.b next to some kit cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# the platform's tracks miss the cells' grid
+# The block routes on the platform's tracks, as a user's block does. TRACKS=pin_grid routes it again on the
+# cells' pin grid, where the flow takes less than half the time (doc/register_file.rst).
+ifeq ($(TRACKS),pin_grid)
 export MAKE_TRACKS = $(BLOCK_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(BLOCK_DIR)/fastroute.tcl
+endif
 
 # Liberty's fanout limit of 8 binds the tree as well
 export CTS_CLUSTER_SIZE = 8

@@ -23,6 +23,9 @@ On a machine with the tools listed below:
     make            # netlists, GDS, extraction, LEF, Liberty, Verilog and reports of every cell, the routed block and the baseline, under build/
     make check      # pytest, the block's and the baseline's checks, signoff run signoff/gadrix.toml, then the rate bench's cross-checks
 
+`make block-pin-grid` routes the slice of garf16x8 a second time, on the cells' pin grid instead of the
+platform's tracks, and `make routed-pin-grid` runs signoff's routed check on that route; `make check` runs both.
+
 Two targets are run by hand and their results committed: `make baseline-sweep` (the baseline's clock sweep,
 doc/baseline_sweep.rst) and `make rates-search` (the baseline's read and write periods at both corners,
 block/garf16x8_flops/periods.toml).
