@@ -280,18 +280,19 @@ def stack_regions(cell):
     return {name: flat_region(cell, layer) for name, layer in STACK}
 
 
+def label_seed(cell, metal1, name, points, error):
+    """The Metal1 polygons under a net's labels."""
+    seed = db.Region()
+    for point in points:
+        under = polygons_at(metal1, point)
+        if under.is_empty():
+            raise error(f"{cell.name}: label {name} at {where(point, cell.layout().dbu)} is not on Metal1")
+        seed += under
+    return seed
+
+
 def pin_seeds(cell, metal1, ports):
-    dbu = cell.layout().dbu
-    seeds = {}
-    for name, points in ports.items():
-        seed = db.Region()
-        for point in points:
-            under = polygons_at(metal1, point)
-            if under.is_empty():
-                raise LefError(f"{cell.name}: label {name} at {where(point, dbu)} is not on Metal1")
-            seed += under
-        seeds[name] = seed
-    return seeds
+    return {name: label_seed(cell, metal1, name, points, LefError) for name, points in ports.items()}
 
 
 # Antenna figures

@@ -13,10 +13,9 @@ from gadrix.lef import (
     VIA1,
     flat_region,
     grow_net,
+    label_seed,
     open_cell,
-    polygons_at,
     top_labels,
-    where,
 )
 
 from gadrix.template import LAYERS
@@ -61,18 +60,12 @@ def polygon_distance(first, second):
 # Nets and diffusion
 
 def net_metal1(cell, name, labels, layers):
-    dbu = cell.layout().dbu
     points = [point for label, point in labels if label == name]
     if not points:
         raise SpacingError(f"{cell.name}: net {name} has no Metal1.text (8/25) label")
 
     metal1, via1, metal2 = layers
-    seed = db.Region()
-    for point in points:
-        under = polygons_at(metal1, point)
-        if under.is_empty():
-            raise SpacingError(f"{cell.name}: label {name} at {where(point, dbu)} is not on Metal1")
-        seed += under
+    seed = label_seed(cell, metal1, name, points, SpacingError)
     return grow_net(seed, metal1, via1, metal2)[0]
 
 
