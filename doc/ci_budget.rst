@@ -92,6 +92,11 @@ check (DRC and LVS of the block) ends last of its checks at 50 s. The plan gives
 baseline through the flow, and the four-word slice already takes 4.1 of them, so the whole garf16x8 and
 garf16x8_flops must be timed against that line as they land.
 
+From commit 13ef155 the slice routes on the platform's tracks and again on the cells' pin grid (doc/register_file.rst).
+Each flow was timed alone under ``taskset`` on two cores at ad3a66a: 311 s on the platform's tracks, where pin
+access takes about 190 s of global and detailed routing, and 154 s on the pin grid. The second route adds about
+2.6 minutes of two-core work to the build stage and signoff's routed check on it about 25 s to the check stage.
+
 Cost of one extracted nanosecond
 --------------------------------
 

@@ -78,9 +78,12 @@ The Liberty files in lib/ hold gadice_1 as a latch (enable G, data_in D). DN has
 negative unate, and setup and hold against the falling edge of G, so that STA constrains a late DN as it does a
 late D. D and DN are always driven as a pair, so the characteriser and signoff move them together, and each run
 gives D's figure for one edge and DN's for the other. DN rising is D falling, so DN's rise constraint is D's fall
-constraint and the other way round, and the DN arc has D's delay tables. Moving the pair together is the
-conservative case for each pin alone. The side that is pulled low does the write, and the joint figure is set by
-that side. DN's arcs carry no internal power, because D's already holds the energy of both pins. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
+constraint and the other way round, and the DN arc has D's delay tables. STA times each pin on its own, so
+tests/test_characterise_checks.py moves each pin alone at the pair's setup and hold, with the other settled 1 ns
+away, and the cell stores what the pair would at both corners. 30% short of the setup the pin that is pulled low
+fails alone (DN when D rises, D when D falls), because the NMOS access devices pass a strong low and a weak high,
+so that pin does the write and sets the pair's figure. DN's arcs carry no internal power, because D's already
+holds the energy of both pins. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
 lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd (the DN rows at commit ad3a66a),
 which signoff's arcs check re-simulated within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
 the point that the Verilog delays quote. The kit's sg13g2_dlhq_1 is interpolated from its own Liberty at the

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gadrix.characterise.arcs import characterise
+from gadrix.characterise.arcs import SEARCH_SETTINGS, characterise
 from gadrix.characterise.bench import Bench
 from gadrix.characterise.cells import load_spec
 from gadrix.characterise.corners import corner
@@ -136,3 +136,99 @@ def test_committed_verilog_delays_are_the_table_entries_they_quote():
 
     checked = check_specify(ROOT / "verilog" / "gadice_1.v", ROOT / "lib" / f"gadrix_{TYPICAL}.lib", "gadice_1")
     assert checked >= 8
+
+
+# D and DN one at a time, against the constraints taken with both moving
+
+CORNERS = [TYPICAL, "slow_1p08V_125C"]
+NS = 1e-9
+RAMP = 0.1 / 0.6 * NS
+CLOSE = 3 * NS
+
+
+def joint_constraint(corner_name: str, kind: str, rising: bool) -> float:
+    """Middle entry, data and enable slew 0.1 ns, of D's setup or hold against G falling, in ns."""
+    library = read_liberty(ROOT / "lib" / f"gadrix_{corner_name}.lib")
+    timing = [timing for timing in library.cell("gadice_1").pin("D").timings()
+              if timing.get("timing_type") == f"{kind}_falling"][0]
+    return timing.table("rise_constraint" if rising else "fall_constraint").values[1][1]
+
+
+def one_pin_stored(corner_name: str, work: Path, cases: list[tuple[str, bool, str, float]]) -> list[int]:
+    """Q after each case: D rising or falling, one pin at the given time from G falling, the other 1 ns away."""
+    from gadrix.characterise.bench import Stimulus, ramp
+    from gadrix.characterise.ngspice import Point
+    from gadrix.characterise.waves import level_at
+
+    where = corner(corner_name, ROOT / "signoff" / "gadrix.limits.toml")
+    bench = Bench("gadice_1", where, ROOT / "build" / "extracted" / "gadice_1.spice", work, ["D", "DN", "G"], {},
+                  workers=2)
+    levels = []
+    for number, (kind, rising, moving, value) in enumerate(cases):
+        new = 1 if rising else 0
+        stimulus = Stimulus({"D": 1 - new, "DN": new, "G": 1})
+        stimulus.add("G", 0, "t_close")
+        stimulus.add("D", new, "t_d")
+        stimulus.add("DN", 1 - new, "t_dn")
+        moved = CLOSE + (-value if kind == "setup" else value) * NS
+        other = CLOSE - NS if kind == "setup" else CLOSE + NS
+        times = {"t_close": CLOSE, "t_d": moved if moving == "D" else other, "t_dn": moved if moving == "DN" else other}
+        params = {ramp("D"): RAMP, ramp("DN"): RAMP, ramp("G"): RAMP, "cl": 5e-15, **times}
+        circuit = bench.circuit(stimulus, {"Q": "cl"}, params)
+        job = (f"one_pin_{number}", circuit, [Point(params, 5 * NS)], ["v(q)"])
+        waves = bench.simulate_many([job], **SEARCH_SETTINGS)[0][0]
+        level = level_at(waves.time, waves["v(q)"], 5 * NS) / where.vdd
+        assert level < 0.1 or level > 0.9, (kind, rising, moving, level)
+        levels.append(round(level))
+    return levels
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_each_pin_alone_meets_the_joint_constraints(corner_name, tmp_path):
+    """STA times D and DN on their own, with the constraints measured with both moving together.
+
+    Each pin moved alone at those figures, the other settled, must still store what the pair would.
+    """
+    cases = [(kind, rising, moving, joint_constraint(corner_name, kind, rising))
+             for kind in ("setup", "hold") for rising in (True, False) for moving in ("D", "DN")]
+    stored = one_pin_stored(corner_name, tmp_path, cases)
+    expected = [int(rising) if kind == "setup" else int(not rising) for kind, rising, _, _ in cases]
+    assert stored == expected, list(zip(cases, stored))
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_the_pin_pulled_low_fails_past_the_joint_constraints(corner_name, tmp_path):
+    """The same bench tells a late write apart: the pin that is pulled low does the write, so it fails alone
+    30% short of the setup, and a DN rising 100 ps earlier than D's hold allows writes the new value."""
+    cases = [("setup", True, "DN", 0.7 * joint_constraint(corner_name, "setup", True)),
+             ("setup", False, "D", 0.7 * joint_constraint(corner_name, "setup", False)),
+             ("hold", True, "DN", joint_constraint(corner_name, "hold", True) - 0.1)]
+    stored = one_pin_stored(corner_name, tmp_path, cases)
+    assert stored == [0, 1, 1], list(zip(cases, stored))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the constraint searches take a 40 ps step, and with ngspice's "
+                   "10 ps step the pair needs 0.7 to 2.2 ps more setup than the Liberty gives (doc/design_review.rst, G8)")
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_joint_setup_holds_at_a_finer_step(corner_name, tmp_path):
+    from gadrix.characterise.bench import Stimulus, ramp
+    from gadrix.characterise.ngspice import Point
+    from gadrix.characterise.waves import level_at
+
+    where = corner(corner_name, ROOT / "signoff" / "gadrix.limits.toml")
+    bench = Bench("gadice_1", where, ROOT / "build" / "extracted" / "gadice_1.spice", tmp_path, ["D", "DN", "G"],
+                  {}, workers=2)
+    stored = []
+    for rising in (True, False):
+        new = int(rising)
+        stimulus = Stimulus({"D": 1 - new, "DN": new, "G": 1})
+        stimulus.add("G", 0, "t_close")
+        stimulus.add("D", new, "t_d")
+        stimulus.add("DN", 1 - new, "t_dn")
+        moved = CLOSE - joint_constraint(corner_name, "setup", rising) * NS
+        params = {ramp("D"): RAMP, ramp("DN"): RAMP, ramp("G"): RAMP, "cl": 5e-15, "t_close": CLOSE, "t_d": moved,
+                  "t_dn": moved}
+        circuit = bench.circuit(stimulus, {"Q": "cl"}, params)
+        waves = bench.simulate(f"finer_{new}", circuit, [Point(params, 5 * NS)], ["v(q)"])[0]
+        stored.append(round(level_at(waves.time, waves["v(q)"], 5 * NS) / where.vdd))
+    assert stored == [1, 0]
