@@ -51,9 +51,13 @@ points of a batch are split over a pool of workers, each with its own folder und
 
 The constraint searches judge a run by the level of the output at its end, within 10% of the rail. Setup is the
 least time from D at 50% to the closing edge at 50% for which the new value is stored, and hold the least time
-after that edge for which the old value is kept. These runs take a 40 ps step and ``abstol=1e-10``, which avoids a
-'timestep too small' that the default tolerance gave at slow_1p08V_125C where a fast D edge meets the closing
-edge. Delay, energy and leakage runs keep ngspice's defaults with a 10 ps step.
+after that edge for which the old value is kept. These runs take ``abstol=1e-10``, which avoids a 'timestep too
+small' that the default tolerance gave at slow_1p08V_125C where a fast D edge meets the closing edge. Every run
+takes a 10 ps step. The searches once took 40 ps, which left each setup of gadice_1 0.7 to 2.2 ps short of a
+search at 10 ps (review row G8); searches at 5 and 2 ps agree with 10 ps within 0.3 ps.
+
+A complement pin (DN of gadice_1) gets the arcs and constraints of its source from the same runs, with its rise
+and fall swapped and its arc's sense flipped, and no internal power of its own.
 
 Checks of the characteriser
 ---------------------------

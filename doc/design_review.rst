@@ -231,16 +231,17 @@ its row in signoff/pending.
      - ``make block`` and signoff's routed check; ``make routed-pin-grid``; doc/register_file.rst gives the
        figures of both
    * - G8
-     - The constraint searches take a 40 ps step. Searched again with ngspice's 10 ps step (and at 5 and 2 ps,
-       which agree within 0.3 ps), the pair needs 139.1 and 133.3 ps of setup at typical where the Liberty gives
+     - The constraint searches took a 40 ps step. Searched again with ngspice's 10 ps step (and at 5 and 2 ps,
+       which agree within 0.3 ps), the pair needed 139.1 and 133.3 ps of setup at typical where the Liberty gave
        137.9 and 132.6 ps, and 162.8 and 154.6 ps at slow against 160.6 and 152.6 ps (D rising and falling,
-       slews 0.1 ns). The setups are 0.7 to 2.2 ps short, inside signoff's tolerance for the arc. These
-       bisections were a probe and are not in the repository; the test below shows the pair failing to store at
-       the Liberty's setup with a 10 ps step at both corners.
+       slews 0.1 ns), so every setup was 0.7 to 2.2 ps short. These bisections were a probe and are not in the
+       repository.
      - low
-     - None yet. A finer step in every constraint search changes every latch's setup and hold and the
-       characterisation time, which the CI budget of the next issue must take.
-     - listed miss in tests/test_characterise_checks.py (the pair at the Liberty's setup with a 10 ps step)
+     - The searches take a 10 ps step, as the delay runs do. gadice_1's setups became 139.2 and 133.9 ps at
+       typical and 163.2 and 155.2 ps at slow. Characterisation of one corner took 82 s instead of 59 s on two
+       workers.
+     - tests/test_characterise_checks.py (the pair at the Liberty's setup with ngspice's default tolerance, which
+       failed with the 40 ps figures); signoff's arcs check
    * - H1
      - The baseline swept with the flow's own hold repair closed at 0.81 ns with 11 ps of hold slack at typical,
        but in the extracted block at that period word 7 took bits 3 to 5 of the next cycle's WD and RD took bits

@@ -84,8 +84,9 @@ away, and the cell stores what the pair would at both corners. 30% short of the 
 fails alone (DN when D rises, D when D falls), because the NMOS access devices pass a strong low and a weak high,
 so that pin does the write and sets the pair's figure. DN's arcs carry no internal power, because D's already
 holds the energy of both pins. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
-lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd (the DN rows at commit ad3a66a),
-which signoff's arcs check re-simulated within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
+lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd, and the setup and hold rows as
+written after the searches moved to a 10 ps step (review row G8, the commit after f52dd72). signoff's arcs check
+re-simulated them within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
 the point that the Verilog delays quote. The kit's sg13g2_dlhq_1 is interpolated from its own Liberty at the
 same point.
 
@@ -108,24 +109,24 @@ same point.
      - 247, 332
      - 293, 310
    * - setup of D rising and falling against G falling, slews 0.1 ns (ps)
-     - 138, 133
+     - 139, 134
      - 118, 45
-     - 161, 153
+     - 163, 155
      - 180, 74
    * - hold of D rising and falling (ps)
-     - -136, -132
+     - -138, -133
      - -109, -36
-     - -159, -152
+     - -162, -153
      - -165, -60
    * - setup of DN rising and falling (ps)
-     - 133, 138
+     - 134, 139
      - none
-     - 153, 161
+     - 155, 163
      - none
    * - hold of DN rising and falling (ps)
-     - -132, -136
+     - -133, -138
      - none
-     - -152, -159
+     - -153, -162
      - none
    * - capacitance of D, DN, G (fF)
      - 1.57, 2.76, 3.33
@@ -322,7 +323,8 @@ they carry a diffusion area and no gate area, as the kit's sg13g2_sighold does o
      - drains of NQ2 and PQ4
      - 0.50 x 0.34 + 0.80 x 0.34 = 0.442
 
-The 0.34 um is the length of a contacted source or drain of the kit's PCell. tests/test_lef.py checks G's figure
+The 0.34 um is the length of a contacted source or drain of the kit's PCell, which the C-element's stacks
+keep at their ends. tests/test_lef.py checks G's figure
 in lef/gadice_1.lef against the widths and lengths of A1 to A4 in the schematic.
 
 Placement among kit cells
@@ -331,7 +333,8 @@ Placement among kit cells
 The routed slice of garf16x8 (doc/register_file.rst) is placed and routed on the ihp-sg13g2 platform's own
 tracks, as a user's block is. On those tracks the router reaches D and DN through Via1 away from the cell's pin
 grid. With the abstract that left out the four cuts, the slice failed the kit's DRC inside gadice_1 with 19 V1.a,
-19 M2.c1 and 5 V1.b markers (``signoff run --only routed`` on a run of the slice with that LEF), while the same
+19 M2.c1 and 5 V1.b markers (``signoff run --only routed`` on the slice routed with the LEF of commit 1ae7fa6),
+while the same
 slice on tracks moved to the cells' pin grid had passed, because there the router's vias never land near a hidden
 cut.
 

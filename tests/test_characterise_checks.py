@@ -207,10 +207,9 @@ def test_the_pin_pulled_low_fails_past_the_joint_constraints(corner_name, tmp_pa
     assert stored == [0, 1, 1], list(zip(cases, stored))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the constraint searches take a 40 ps step, and with ngspice's "
-                   "10 ps step the pair needs 0.7 to 2.2 ps more setup than the Liberty gives (doc/design_review.rst, G8)")
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_joint_setup_holds_at_a_finer_step(corner_name, tmp_path):
+def test_joint_setup_holds_with_the_default_tolerance(corner_name, tmp_path):
+    # a 40 ps step in the searches once left these setups short (doc/design_review.rst, G8)
     from gadrix.characterise.bench import Stimulus, ramp
     from gadrix.characterise.ngspice import Point
     from gadrix.characterise.waves import level_at

@@ -20,10 +20,10 @@ module gadice_1 (D, DN, G, Q);
     (D => Q) = (0.1710, 0.2165);
     (posedge G => (Q +: D)) = (0.1716, 0.2205);
     (DN => Q) = (0.1710, 0.2165);
-    $setuphold(negedge G, posedge D, 0.1379, -0.1362);
-    $setuphold(negedge G, negedge D, 0.1326, -0.1316);
-    $setuphold(negedge G, posedge DN, 0.1326, -0.1316);
-    $setuphold(negedge G, negedge DN, 0.1379, -0.1362);
+    $setuphold(negedge G, posedge D, 0.1392, -0.1378);
+    $setuphold(negedge G, negedge D, 0.1339, -0.1332);
+    $setuphold(negedge G, posedge DN, 0.1339, -0.1332);
+    $setuphold(negedge G, negedge DN, 0.1392, -0.1378);
   endspecify
 
 endmodule

@@ -82,9 +82,9 @@ def settle_time(load_pf: float, vdd: float) -> float:
     return (0.6 + 20.0 * load_pf) * NS * (1.2 / vdd) ** 2
 
 
-# Pass or fail runs take a longer step. A looser current tolerance avoids 'timestep too small' where a
-# fast data edge meets the closing gate; delays, energies and leakage keep the defaults.
-SEARCH_SETTINGS = {"step": 40e-12, "options": ["abstol=1e-10"]}
+# A looser current tolerance avoids 'timestep too small' where a fast data edge meets the closing gate. The step
+# stays at 10 ps, because a 40 ps step left every setup 1 to 2 ps short.
+SEARCH_SETTINGS = {"step": 10e-12, "options": ["abstol=1e-10"]}
 
 
 def vector(pin: str) -> str:
