@@ -72,6 +72,9 @@ runs in 68 s (57d027f), so gadice_1 costs about 68 s of wall time and 135 core-s
    * - leakage, one operating point of six states
      - 1
 
+From commit 636ac96 the constraint searches take a 10 ps step instead of 40 ps (review row G8). One corner of
+gadice_1 on two workers under ``taskset`` then took 82 s against 59 s, with CI running on the other cores.
+
 The constraint searches are four fifths of the runs, and they are what a latch or flip-flop costs. At 68 s for
 each storage cell and a small fraction of that for a gate without constraints, the six storage cells of the plan
 (gadice_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1) and three gates take about 7.5 minutes, just inside

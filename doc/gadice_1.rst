@@ -85,7 +85,7 @@ fails alone (DN when D rises, D when D falls), because the NMOS access devices p
 so that pin does the write and sets the pair's figure. DN's arcs carry no internal power, because D's already
 holds the energy of both pins. The figures below are read from lib/gadrix_typ_1p20V_25C.lib and
 lib/gadrix_slow_1p08V_125C.lib as written by ``make views`` at commit 570e0fd, and the setup and hold rows as
-written after the searches moved to a 10 ps step (review row G8, the commit after f52dd72). signoff's arcs check
+written at commit 636ac96, where the searches moved to a 10 ps step (review row G8). signoff's arcs check
 re-simulated them within its tolerance. Delays are at an input slew of 0.1 ns into 5 fF, the middle of the tables and
 the point that the Verilog delays quote. The kit's sg13g2_dlhq_1 is interpolated from its own Liberty at the
 same point.
