@@ -154,8 +154,10 @@ def joint_constraint(corner_name: str, kind: str, rising: bool) -> float:
     return timing.table("rise_constraint" if rising else "fall_constraint").values[1][1]
 
 
-def one_pin_stored(corner_name: str, work: Path, cases: list[tuple[str, bool, str, float]]) -> list[int]:
-    """Q after each case: D rising or falling, one pin at the given time from G falling, the other 1 ns away."""
+def stored_levels(corner_name: str, work: Path, cases: list[tuple[str, bool, str, float]],
+                  settings: dict | None = None) -> list[int]:
+    """Q after each case: D rising or falling, D, DN or both at the given time from G falling, a pin that
+    does not move there 1 ns away. The runs take the searches' settings unless others are given."""
     from gadrix.characterise.bench import Stimulus, ramp
     from gadrix.characterise.ngspice import Point
     from gadrix.characterise.waves import level_at
@@ -172,11 +174,12 @@ def one_pin_stored(corner_name: str, work: Path, cases: list[tuple[str, bool, st
         stimulus.add("DN", 1 - new, "t_dn")
         moved = CLOSE + (-value if kind == "setup" else value) * NS
         other = CLOSE - NS if kind == "setup" else CLOSE + NS
-        times = {"t_close": CLOSE, "t_d": moved if moving == "D" else other, "t_dn": moved if moving == "DN" else other}
+        times = {"t_close": CLOSE, "t_d": moved if moving in ("D", "both") else other,
+                 "t_dn": moved if moving in ("DN", "both") else other}
         params = {ramp("D"): RAMP, ramp("DN"): RAMP, ramp("G"): RAMP, "cl": 5e-15, **times}
         circuit = bench.circuit(stimulus, {"Q": "cl"}, params)
-        job = (f"one_pin_{number}", circuit, [Point(params, 5 * NS)], ["v(q)"])
-        waves = bench.simulate_many([job], **SEARCH_SETTINGS)[0][0]
+        job = (f"case_{number}", circuit, [Point(params, 5 * NS)], ["v(q)"])
+        waves = bench.simulate_many([job], **(SEARCH_SETTINGS if settings is None else settings))[0][0]
         level = level_at(waves.time, waves["v(q)"], 5 * NS) / where.vdd
         assert level < 0.1 or level > 0.9, (kind, rising, moving, level)
         levels.append(round(level))
@@ -191,7 +194,7 @@ def test_each_pin_alone_meets_the_joint_constraints(corner_name, tmp_path):
     """
     cases = [(kind, rising, moving, joint_constraint(corner_name, kind, rising))
              for kind in ("setup", "hold") for rising in (True, False) for moving in ("D", "DN")]
-    stored = one_pin_stored(corner_name, tmp_path, cases)
+    stored = stored_levels(corner_name, tmp_path, cases)
     expected = [int(rising) if kind == "setup" else int(not rising) for kind, rising, _, _ in cases]
     assert stored == expected, list(zip(cases, stored))
 
@@ -199,35 +202,17 @@ def test_each_pin_alone_meets_the_joint_constraints(corner_name, tmp_path):
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_the_pin_pulled_low_fails_past_the_joint_constraints(corner_name, tmp_path):
     """The same bench tells a late write apart: the pin that is pulled low does the write, so it fails alone
-    30% short of the setup, and a DN rising 100 ps earlier than D's hold allows writes the new value."""
+    30% short of the setup, and DN falling alone 100 ps earlier than the hold of D rising allows writes the new
+    value."""
     cases = [("setup", True, "DN", 0.7 * joint_constraint(corner_name, "setup", True)),
              ("setup", False, "D", 0.7 * joint_constraint(corner_name, "setup", False)),
              ("hold", True, "DN", joint_constraint(corner_name, "hold", True) - 0.1)]
-    stored = one_pin_stored(corner_name, tmp_path, cases)
+    stored = stored_levels(corner_name, tmp_path, cases)
     assert stored == [0, 1, 1], list(zip(cases, stored))
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_joint_setup_holds_with_the_default_tolerance(corner_name, tmp_path):
     # a 40 ps step in the searches once left these setups short (doc/design_review.rst, G8)
-    from gadrix.characterise.bench import Stimulus, ramp
-    from gadrix.characterise.ngspice import Point
-    from gadrix.characterise.waves import level_at
-
-    where = corner(corner_name, ROOT / "signoff" / "gadrix.limits.toml")
-    bench = Bench("gadice_1", where, ROOT / "build" / "extracted" / "gadice_1.spice", tmp_path, ["D", "DN", "G"],
-                  {}, workers=2)
-    stored = []
-    for rising in (True, False):
-        new = int(rising)
-        stimulus = Stimulus({"D": 1 - new, "DN": new, "G": 1})
-        stimulus.add("G", 0, "t_close")
-        stimulus.add("D", new, "t_d")
-        stimulus.add("DN", 1 - new, "t_dn")
-        moved = CLOSE - joint_constraint(corner_name, "setup", rising) * NS
-        params = {ramp("D"): RAMP, ramp("DN"): RAMP, ramp("G"): RAMP, "cl": 5e-15, "t_close": CLOSE, "t_d": moved,
-                  "t_dn": moved}
-        circuit = bench.circuit(stimulus, {"Q": "cl"}, params)
-        waves = bench.simulate(f"finer_{new}", circuit, [Point(params, 5 * NS)], ["v(q)"])[0]
-        stored.append(round(level_at(waves.time, waves["v(q)"], 5 * NS) / where.vdd))
-    assert stored == [1, 0]
+    cases = [("setup", rising, "both", joint_constraint(corner_name, "setup", rising)) for rising in (True, False)]
+    assert stored_levels(corner_name, tmp_path, cases, settings={}) == [1, 0]
