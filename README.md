@@ -11,7 +11,7 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 
 | Cell | Function | State |
 |---|---|---|
-| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF, Liberty at both corners, Verilog with delays, strike and pair-spacing benches ([doc/study/strike.rst](doc/study/strike.rst)) |
+| gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF with every cut and antenna figures, Liberty at both corners with arcs and constraints on D and DN, Verilog with delays, strike and pair-spacing benches ([doc/study/strike.rst](doc/study/strike.rst)) |
 | garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
 | garf16x8 | 16x8 register file from the cells above | a routed slice of four words of gadice_1 with kit cells in place of the others ([doc/register_file.rst](doc/register_file.rst)) |
 | garf16x8_flops | flop-and-mux baseline of garf16x8 from kit cells | swept to 0.81 ns ([doc/baseline_sweep.rst](doc/baseline_sweep.rst)), routed, extracted and measured by the rate bench at both corners ([doc/register_file.rst](doc/register_file.rst)) |
