@@ -201,7 +201,7 @@ its row in signoff/pending.
      - The LEF writer puts every shape on a routing or cut layer, Metal1 to TopMetal2, into the port of its pin
        or into OBS, and reads its output back, failing when a shape is left out. The four cuts are now in the
        ports of D and DN, as the kit's LEF holds Via1 in a pin's port.
-     - tests/test_lef.py (a cut under a pin's Metal2 strap, an OBS cut, a missing and a garbled GDS or LEF);
+     - tests/test_lef.py (a cut under a pin's Metal2 strap, an OBS cut, a garbled GDS or LEF);
        signoff's rebuilt check on lef/gadice_1.lef; signoff's routed check on the slice, now on the platform's
        tracks (G7)
    * - G5

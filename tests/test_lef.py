@@ -1,14 +1,14 @@
 """LEF writer on a small drawn cell."""
 
-import pytest
-
 import os
 import re
 from pathlib import Path
 
+import pytest
+
 from drawing import ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL2, PR_BOUNDARY, VIA1, Sketch
-from gadrix.lef import LefError, abstract, antenna_areas, check_abstract, main, open_cell, pin_seeds, stack_regions
-from gadrix.lef import top_labels, METAL1_TEXT
+from gadrix.lef import (METAL1_TEXT, LefError, abstract, antenna_areas, describe, main, open_cell, pin_seeds,
+                        stack_regions, top_labels, uncovered)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -164,24 +164,23 @@ def without_lines(text, section, layer):
     return "\n".join(kept) + "\n"
 
 
+def left_out(gds, text):
+    """What the LEF text leaves out of the drawn cell, as the writer reports it."""
+    _, cell = open_cell(gds, "tcell", LefError)
+    return describe(uncovered(cell, text, stack_regions(cell)), cell.layout().dbu)
+
+
 def test_cut_under_a_pin_strap_is_in_the_port(tmp_path):
     gds = draw(tmp_path / "tcell.gds")
     text = abstract(gds, "tcell", PINS)
-    lef = tmp_path / "tcell.lef"
-    lef.write_text(text)
-    check_abstract(gds, "tcell", lef)
-
-    lef.write_text(without_lines(text, "A", "Via1"))
-    with pytest.raises(LefError, match=r"leaves out 1 Via1 shape\(s\) at \(0.450, 1.600\)"):
-        check_abstract(gds, "tcell", lef)
+    assert left_out(gds, text) == ""
+    assert left_out(gds, without_lines(text, "A", "Via1")) == "1 Via1 shape(s) at (0.450, 1.600)"
 
 
 def test_obstruction_cut_left_out_fails(tmp_path):
     gds = draw(tmp_path / "tcell.gds")
-    lef = tmp_path / "tcell.lef"
-    lef.write_text(without_lines(abstract(gds, "tcell", PINS), "OBS", "Via1"))
-    with pytest.raises(LefError, match=r"leaves out 1 Via1 shape\(s\) at \(1.355, 2.655\)"):
-        check_abstract(gds, "tcell", lef)
+    text = without_lines(abstract(gds, "tcell", PINS), "OBS", "Via1")
+    assert left_out(gds, text) == "1 Via1 shape(s) at (1.355, 2.655)"
 
 
 def upper_stack(sketch):
@@ -198,31 +197,21 @@ def test_upper_layers_follow_the_pin(tmp_path):
     assert "0.9 0.6 1.1 0.9" in found["OBS"]["Metal1"]
 
 
-def test_check_of_a_missing_or_garbled_input_fails(tmp_path, capsys):
+def test_missing_or_garbled_input_fails(tmp_path, capsys):
     gds = draw(tmp_path / "tcell.gds")
-    lef = tmp_path / "tcell.lef"
-    lef.write_text(abstract(gds, "tcell", PINS))
-
-    assert main([str(gds), "--cell", "tcell", "--check", str(lef)]) == 0
-    assert main([str(gds), "--cell", "tcell", "--check", str(tmp_path / "none.lef")]) != 0
-    assert "no such LEF file" in capsys.readouterr().err
-    assert main([str(gds), "--cell", "other", "--check", str(lef)]) != 0
-    assert "no cell named other" in capsys.readouterr().err
+    text = abstract(gds, "tcell", PINS)
 
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream file at all")
-    assert main([str(garbled), "--cell", "tcell", "--check", str(lef)]) != 0
+    assert main([str(garbled), "--cell", "tcell", "--pins", "A:input"]) != 0
     assert "cannot read" in capsys.readouterr().err
     with pytest.raises(LefError, match="cannot read"):
         abstract(garbled, "tcell", PINS)
 
-    broken = tmp_path / "broken.lef"
-    broken.write_text(lef.read_text().replace("RECT 0.3 1.2 0.6 2 ;", "RECT 0.3 1.2 zero 2 ;"))
     with pytest.raises(LefError, match="cannot read 'RECT 0.3 1.2 zero 2 ;'"):
-        check_abstract(gds, "tcell", broken)
-    broken.write_text(lef.read_text().replace("MACRO tcell", "MACRO other"))
+        left_out(gds, text.replace("RECT 0.3 1.2 0.6 2 ;", "RECT 0.3 1.2 zero 2 ;"))
     with pytest.raises(LefError, match="no MACRO tcell"):
-        check_abstract(gds, "tcell", broken)
+        left_out(gds, text.replace("MACRO tcell", "MACRO other"))
 
 
 # Antenna figures
@@ -277,8 +266,9 @@ def test_antenna_figures_match_the_kit_lef(cell_name):
     ports = {}
     for label, point in top_labels(cell, METAL1_TEXT):
         ports.setdefault(label, []).append(point)
-    seeds = pin_seeds(cell, stack_regions(cell)["Metal1"], {pin: ports[pin] for pin in expected})
-    found = antenna_areas(cell, seeds)
+    regions = stack_regions(cell)
+    seeds = pin_seeds(cell, regions["Metal1"], {pin: ports[pin] for pin in expected})
+    found = antenna_areas(cell, seeds, regions)
     assert sorted(found) == sorted(expected)
     for pin, figures in expected.items():
         assert found[pin] == pytest.approx(figures, abs=1e-4), pin

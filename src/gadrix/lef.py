@@ -297,12 +297,11 @@ def pin_seeds(cell, metal1, ports):
 
 # Antenna figures
 
-def antenna_areas(cell, seeds):
+def antenna_areas(cell, seeds, regions):
     """Gate area and diffusion area in um2 behind each pin, through metal, poly and contacts."""
     activ = flat_region(cell, ACTIV)
     poly = flat_region(cell, GATPOLY)
-    regions = stack_regions(cell)
-    regions |= {"Cont": flat_region(cell, CONT), "GatPoly": poly, "SD": (activ - poly).merged()}
+    regions = regions | {"Cont": flat_region(cell, CONT), "GatPoly": poly, "SD": (activ - poly).merged()}
     links = LINKS + [("GatPoly", "Cont", "Metal1"), ("SD", "Cont", "Metal1")]
     square = cell.layout().dbu ** 2
     areas = {}
@@ -345,7 +344,7 @@ def abstract(gds_path, cell_name, pins):
         for second in wanted[position + 1:]:
             if not (nets[first]["Metal1"] & seeds[second]).is_empty():
                 raise LefError(f"{cell_name}: pins {first} and {second} are joined in metal")
-    antennas = antenna_areas(cell, {name: seeds[name] for name in signals})
+    antennas = antenna_areas(cell, {name: seeds[name] for name in signals}, regions)
 
     # Obstructions: whatever no pin holds, on every routing and cut layer
     obstructions = {}
@@ -407,7 +406,7 @@ def abstract(gds_path, cell_name, pins):
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
     text = "\n".join(lines)
 
-    missing = uncovered(cell, text)
+    missing = uncovered(cell, text, regions)
     if missing:
         raise LefError(f"{cell_name}: the abstract leaves out " + describe(missing, dbu))
     return text
@@ -449,11 +448,10 @@ def read_shapes(text, cell_name):
     return shapes
 
 
-def uncovered(cell, text):
-    """GDS shapes on a routing or cut layer that no pin port or obstruction of the LEF text covers."""
+def uncovered(cell, text, regions):
+    """Shapes of the cell's stack_regions that no pin port or obstruction of the LEF text covers."""
     dbu = cell.layout().dbu
     shapes = read_shapes(text, cell.name)
-    regions = stack_regions(cell)
     missing = {}
     for layer_name in STACK_NAMES:
         covered = db.Region()
@@ -474,17 +472,6 @@ def describe(missing, dbu):
     return "; ".join(parts)
 
 
-def check_abstract(gds_path, cell_name, lef_path):
-    lef_path = Path(lef_path)
-    if not lef_path.is_file():
-        raise LefError(f"{lef_path}: no such LEF file")
-    _, cell = open_cell(gds_path, cell_name, LefError)
-    missing = uncovered(cell, lef_path.read_text())
-    if missing:
-        raise LefError(f"{lef_path}: {cell_name} leaves out " + describe(missing, cell.layout().dbu))
-    return cell
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m gadrix.lef", description="Write the LEF abstract of one GDS cell."
@@ -499,14 +486,9 @@ def main(argv=None):
         help="signal pins, DIRECTION one of " + ", ".join(DIRECTIONS) + "; VDD and VSS are implied",
     )
     parser.add_argument("-o", "--output", help="LEF file to write (default: standard output)")
-    parser.add_argument("--check", metavar="LEF", help="check that an existing LEF covers every shape, and write nothing")
     args = parser.parse_args(argv)
 
     try:
-        if args.check:
-            check_abstract(args.gds, args.cell, args.check)
-            print(f"{args.check}: every routing and cut shape of {args.cell} is in a pin or OBS")
-            return 0
         text = abstract(args.gds, args.cell, parse_pins(args.pins))
     except LefError as exc:
         print(f"gadrix.lef: error: {exc}", file=sys.stderr)

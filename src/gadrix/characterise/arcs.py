@@ -83,7 +83,7 @@ def settle_time(load_pf: float, vdd: float) -> float:
 
 
 # A looser current tolerance avoids 'timestep too small' where a fast data edge meets the closing gate. The step
-# stays at 10 ps, because a 40 ps step left every setup 1 to 2 ps short.
+# stays at 10 ps, because a 40 ps step left every setup 0.7 to 2.2 ps short.
 SEARCH_SETTINGS = {"step": 10e-12, "options": ["abstol=1e-10"]}
 
 
