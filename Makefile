@@ -41,7 +41,8 @@ TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
 .PHONY: all cells views liberty reports strike-tables block block-pin-grid routed-pin-grid block-bench block-cells \
     block-extract block-cost \
-    baseline baseline-sweep baseline-closure baseline-extract rates-search rates-check check test signoff update-views clean
+    baseline baseline-sweep baseline-closure baseline-extract baseline-rates rates-search rates-check \
+    strike-reference release check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -178,7 +179,6 @@ BASELINE_EXTRACTED := build/block/extracted/$(BASELINE).spice
 BASELINE_PATHS := $(BASELINE_RUN)/paths.txt
 BASELINE_PERIODS := block/$(BASELINE)/periods.toml
 KIT_LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-RATES := build/rates/$(BASELINE)
 # the sweep ran each flow on two threads, and the committed target is that result
 BASELINE_THREADS := 2
 
@@ -187,10 +187,12 @@ baseline: $(BASELINE_RESULTS)/6_final.gds
 $(BASELINE_RESULTS)/6_final.gds: $(BASELINE_SOURCES)
 	$(call route,$(BASELINE_RUN),block/$(BASELINE)/config.mk,$(BASELINE_THREADS))
 
-# the clock sweep behind the committed target; not run in CI
+# the clock sweep behind the committed target; not run in CI. SWEEP_OPTIONS=--resume keeps the committed page's
+# runs and runs only the targets that it lacks
+SWEEP_OPTIONS ?=
 baseline-sweep: | $(VENV_READY)
 	$(PYTHON) -m gadrix.sweep --parallel $$(( $(JOBS) / $(BASELINE_THREADS) > 0 ? $(JOBS) / $(BASELINE_THREADS) : 1 )) \
-	    --cores $$(( $(JOBS) / $(BASELINE_THREADS) > 0 ? $(JOBS) : $(BASELINE_THREADS) ))
+	    --cores $$(( $(JOBS) / $(BASELINE_THREADS) > 0 ? $(JOBS) : $(BASELINE_THREADS) )) $(SWEEP_OPTIONS)
 
 # the committed target still closes, is not loose, and the flow and kit are those of the sweep
 baseline-closure: $(BASELINE_RESULTS)/6_final.gds | $(VENV_READY)
@@ -219,10 +221,33 @@ rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.s
 	        --work build/rates/search/$$corner --search $$bounds || exit 1; \
 	done
 
-# the rate bench's verdicts and its two cross-checks, after signoff has run it
-rates-check: | $(VENV_READY)
-	$(PYTHON) -m gadrix.ratecheck $(RATES) --verilog $(BASELINE_RESULTS)/6_final.v --liberty $(KIT_LIBERTY) \
-	    --netlist $(BASELINE_EXTRACTED) --report $(BASELINE_RUN)/logs/ihp-sg13g2/$(BASELINE)/base/6_report.json
+# The baseline's whole rate measurement at both corners, each corner with half the cores, written with the hash
+# of the extraction it ran on; not run in CI, where the rate bench compares the hash and prints these figures
+BASELINE_RATES := block/$(BASELINE)/rates.toml
+RATES_REFERENCE ?= $(BASELINE_RATES)
+MEASURED := build/rates/measured
+baseline-rates: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.spice | $(VENV_READY)
+	rm -rf $(MEASURED)
+	@mkdir -p $(MEASURED)
+	pids=""; for corner in $(CORNERS); do \
+	    $(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) --routed $(BASELINE_RESULTS)/6_final.v \
+	        --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --periods $(BASELINE_PERIODS) \
+	        --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$corner --workers $(WORKERS) \
+	        --work $(MEASURED)/$$corner --summary $(MEASURED) > $(MEASURED)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do tail -25 $(MEASURED)/$$corner.log; done; exit $$status
+	$(PYTHON) -m gadrix.reference write $(RATES_REFERENCE) --netlist $(BASELINE_EXTRACTED) \
+	    $(foreach corner,$(CORNERS),--corner $(corner) $(MEASURED)/$(corner).toml) --drop problems \
+	    --cost flops_simulated_ns --cost flops_seconds_per_ns --command "make baseline-rates" \
+	    --note "The rate bench's read and write sequences at the periods of block/$(BASELINE)/periods.toml and a window" \
+	    --note "of each one step below, at each corner on the Magic extraction of the routed baseline."
+
+# OpenSTA on the freshly routed baseline, the flow's area and a hand sum of the clock charge against the committed
+# figures, after signoff's rate bench has compared the hash
+rates-check: $(BASELINE_PATHS) | $(VENV_READY)
+	$(PYTHON) -m gadrix.ratecheck $(BASELINE_RATES) --paths $(BASELINE_PATHS) --verilog $(BASELINE_RESULTS)/6_final.v \
+	    --liberty $(KIT_LIBERTY) --netlist $(BASELINE_EXTRACTED) \
+	    --report $(BASELINE_RUN)/logs/ihp-sg13g2/$(BASELINE)/base/6_report.json
 
 update-views: views
 	cp $(LEF) lef/
@@ -232,18 +257,50 @@ update-views: views
 test: | $(VENV_READY)
 	$(PYTHON) -m pytest -q
 
-# kit latch that the strike bench takes for its reference
+# kit latch that the strike bench takes for its reference, extracted afresh for the hash of its committed figures
 build/extracted/sg13g2_dlhq_1.spice: signoff/gadrix.toml
 	$(SIGNOFF) extract signoff/gadrix.toml sg13g2_dlhq_1
 
 signoff: cells views block build/extracted/sg13g2_dlhq_1.spice baseline-extract
-	rm -rf $(RATES)
 	$(SIGNOFF) run signoff/gadrix.toml
 
-# per-case strike tables of doc/study/strike.rst, from the last signoff run
+# The kit latch's strike figures at both corners, written with the hash of its extraction; not run in CI, where
+# the strike bench compares the hash and prints these figures
+DLHQ := build/extracted/sg13g2_dlhq_1.spice
+STRIKE_FIGURES := reference/sg13g2_dlhq_1_strike.toml
+STRIKE_REFERENCE ?= $(STRIKE_FIGURES)
+STRUCK := build/strike/reference
+strike-reference: $(DLHQ) | $(VENV_READY)
+	rm -rf $(STRUCK)
+	pids=""; for corner in $(CORNERS); do \
+	    $(PYTHON) -m gadrix.strike --reference $(DLHQ) --reference-only --own-header --corner $$corner \
+	        --workers $(WORKERS) --work $(STRUCK)/$$corner --summary $(STRUCK)/$$corner.toml \
+	        > $(STRUCK)-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do cat $(STRUCK)-$$corner.log; done; exit $$status
+	$(PYTHON) -m gadrix.reference write $(STRIKE_REFERENCE) --netlist $(DLHQ) \
+	    $(foreach corner,$(CORNERS),--corner $(corner) $(STRUCK)/$(corner).toml) --require-zero undecided_runs \
+	    --command "make strike-reference" \
+	    --note "Qcrit of sg13g2_dlhq_1's storage nodes qint and qint_b, from the strike bench's search at each corner" \
+	    --note "on the netlist that signoff extracts from the kit's layout."
+
+# per-case strike tables of doc/study/strike.rst: gadice_1 from the last signoff run, sg13g2_dlhq_1 from the last
+# strike-reference run
 STRIKE_RUN := build/signoff/gadrix/spec/seu_gadice_1
 strike-tables: | $(VENV_READY)
-	$(PYTHON) -m gadrix.striketable $(CORNERS:%=$(STRIKE_RUN)/%/strike_cases.csv) -o doc/study/strike_cases.rst
+	$(PYTHON) -m gadrix.striketable $(CORNERS:%=$(STRIKE_RUN)/%/strike_cases.csv) \
+	    $(CORNERS:%=$(STRUCK)/%/strike_cases.csv) -o doc/study/strike_cases.rst
+
+# A release measures every reference again and fails unless each figure is reproduced exactly, then asks signoff
+# for its release bars
+RELEASE := build/release
+release: cells views block $(DLHQ) baseline-extract | $(VENV_READY)
+	@mkdir -p $(RELEASE)
+	$(MAKE) --no-print-directory baseline-rates RATES_REFERENCE=$(RELEASE)/rates.toml
+	$(PYTHON) -m gadrix.reference compare $(BASELINE_RATES) $(RELEASE)/rates.toml
+	$(MAKE) --no-print-directory strike-reference STRIKE_REFERENCE=$(RELEASE)/sg13g2_dlhq_1_strike.toml
+	$(PYTHON) -m gadrix.reference compare $(STRIKE_FIGURES) $(RELEASE)/sg13g2_dlhq_1_strike.toml
+	$(SIGNOFF) run signoff/gadrix.toml --release
 
 check: cells views block block-pin-grid baseline
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \

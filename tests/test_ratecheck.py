@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from gadrix import clockhand, ratecheck
+from gadrix import clockhand, ratecheck, reference
 from gadrix.ratecheck import CheckError
 
 CASES = Path(__file__).parent / "cases" / "rates"
@@ -76,7 +76,21 @@ def test_flow_area_missing_key_fails(tmp_path):
         ratecheck.flow_area(report)
 
 
-def run_main(monkeypatch, summaries, tmp_path):
+def test_sta_figures_come_from_the_path_report():
+    found = ratecheck.sta_figures(CASES / "paths.txt")
+    # the report's worst access is RA[3] to RD[7] rising; the read period is the greater of read and read after write
+    assert found == {"flops_sta_typ_read_access_ns": 0.744, "flops_sta_typ_read_period_ns": 0.8025,
+                     "flops_sta_typ_write_period_ns": 0.6951}
+
+
+def test_sta_figures_garbled_report_fails(tmp_path):
+    report = tmp_path / "paths.txt"
+    report.write_text((CASES / "paths.txt").read_text().replace("access RA[0] RD[0] rise 0.7000", "access RA[0] RD[0] rise x"))
+    with pytest.raises(CheckError, match="unreadable line"):
+        ratecheck.sta_figures(report)
+
+
+def run_main(monkeypatch, summaries, tmp_path, netlist=CASES / "block.spice"):
     calls = []
 
     def hand_sum(verilog, liberty, netlist, top, value, slew_ns):
@@ -84,11 +98,39 @@ def run_main(monkeypatch, summaries, tmp_path):
         return SimpleNamespace(total_ff=[400.0, 420.0][value])
 
     monkeypatch.setattr(clockhand, "hand_sum", hand_sum)
-    code = ratecheck.main([str(summaries), "--verilog", str(CASES / "cells.v"), "--liberty", str(tmp_path / "typ.lib"),
-                           "--netlist", str(CASES / "block.spice"), "--report", str(CASES / "report.json"),
-                           "--limits", str(CASES / "limits.toml")])
-    assert calls == [("garf16x8_flops", 0, 0.1), ("garf16x8_flops", 1, 0.1)]
+    code = ratecheck.main([str(summaries), "--paths", str(CASES / "paths.txt"), "--verilog", str(CASES / "cells.v"),
+                           "--liberty", str(tmp_path / "typ.lib"), "--netlist", str(netlist),
+                           "--report", str(CASES / "report.json"), "--limits", str(CASES / "limits.toml")])
+    if code == 0 or calls:
+        assert calls == [("garf16x8_flops", 0, 0.1), ("garf16x8_flops", 1, 0.1)]
     return code
+
+
+def committed(tmp_path, slow_problems=False):
+    """A committed reference made of the case summaries, on the case netlist."""
+    figures = {}
+    for corner in (TYPICAL, SLOW):
+        table = reference.read_summary(SUMMARY / f"{corner}.toml")
+        table.pop("problems")
+        figures[corner] = table
+    path = tmp_path / "rates.toml"
+    path.write_text(reference.reference_text(reference.netlist_sha256(CASES / "block.spice"), "0123abc",
+                                             "make baseline-rates", figures, {}, []))
+    return path
+
+
+def test_main_on_a_committed_reference_passes(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, committed(tmp_path), tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "committed figures of" in out and "measured at 0123abc" in out
+    assert out.splitlines()[-1] == "ratecheck: pass"
+
+
+def test_main_on_a_committed_reference_with_another_netlist_fails(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text((CASES / "block.spice").read_text().replace("C0 CLK VSS 4.487f", "C0 CLK VSS 4.488f"))
+    assert run_main(monkeypatch, committed(tmp_path), tmp_path, netlist) == 1
+    assert "measure again with `make baseline-rates`" in capsys.readouterr().err
 
 
 def test_main_fails_on_a_corner_with_problems(monkeypatch, tmp_path, capsys):
@@ -113,8 +155,8 @@ def test_main_missing_summary_fails(monkeypatch, tmp_path, capsys):
     summaries.mkdir()
     shutil.copy(SUMMARY / f"{TYPICAL}.toml", summaries)
     monkeypatch.setattr(clockhand, "hand_sum", lambda *args: SimpleNamespace(total_ff=400.0))
-    code = ratecheck.main([str(summaries), "--verilog", str(CASES / "cells.v"), "--liberty", str(tmp_path / "typ.lib"),
-                           "--netlist", str(CASES / "block.spice"), "--report", str(CASES / "report.json"),
-                           "--limits", str(CASES / "limits.toml")])
+    code = ratecheck.main([str(summaries), "--paths", str(CASES / "paths.txt"), "--verilog", str(CASES / "cells.v"),
+                           "--liberty", str(tmp_path / "typ.lib"), "--netlist", str(CASES / "block.spice"),
+                           "--report", str(CASES / "report.json"), "--limits", str(CASES / "limits.toml")])
     assert code == 1
     assert f"left no summary at {SLOW}" in capsys.readouterr().err

@@ -709,3 +709,52 @@ def test_window_one_step_below_starts_two_cycles_ahead():
     assert rates.failing_window("write", 0, bench) == (0, 2)
     with pytest.raises(RateError, match="no cycle 12"):
         rates.failing_window("read", 12, bench)
+
+
+# committed figures in CI
+
+def committed_reference(tmp_path, corners=("typ_1p20V_25C", "slow_1p08V_125C")):
+    from gadrix import reference
+
+    figures = {}
+    for corner in corners:
+        table = reference.read_summary(CASES / "summary" / f"{corner}.toml")
+        table.pop("problems")
+        figures[corner] = table
+    path = tmp_path / "rates.toml"
+    path.write_text(reference.reference_text(reference.netlist_sha256(CASES / "block.spice"), "0123456789ab",
+                                             "make baseline-rates", figures, {}, []))
+    return path
+
+
+def test_committed_figures_print_when_the_hash_matches(tmp_path, capsys):
+    path = committed_reference(tmp_path)
+    assert rates.main([str(CASES / "block.spice"), "--reference", str(path), "--corner", "slow_1p08V_125C",
+                       "--limits", str(CASES / "limits.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "measured at 0123456789ab by `make baseline-rates` and are not simulated here" in out
+    assert "flops_read_access_ns = 1.62\n" in out and "flops_write_period_ns = 1.182\n" in out
+
+
+def test_committed_figures_fail_on_another_netlist(tmp_path, capsys):
+    path = committed_reference(tmp_path)
+    netlist = tmp_path / "block.spice"
+    netlist.write_text((CASES / "block.spice").read_text().replace("C3 _235_ words[0].data[0] 0.43951f",
+                                                                   "C3 _235_ words[0].data[0] 0.43952f"))
+    assert rates.main([str(netlist), "--reference", str(path), "--corner", "typ_1p20V_25C",
+                       "--limits", str(CASES / "limits.toml")]) == 1
+    assert "measure again with `make baseline-rates`" in capsys.readouterr().err
+
+
+def test_committed_figures_fail_without_the_corner(tmp_path, capsys):
+    path = committed_reference(tmp_path, corners=("typ_1p20V_25C",))
+    # the corner that signoff runs is there, but the reference must hold every locked corner
+    assert rates.main([str(CASES / "block.spice"), "--reference", str(path), "--corner", "typ_1p20V_25C",
+                       "--limits", str(CASES / "limits.toml")]) == 1
+    assert "no figures for slow_1p08V_125C" in capsys.readouterr().err
+
+
+def test_simulated_run_needs_its_inputs(capsys):
+    with pytest.raises(SystemExit):
+        rates.main([str(CASES / "block.spice"), "--corner", "typ_1p20V_25C"])
+    assert "needs --paths, --routed, --lef, --periods" in capsys.readouterr().err

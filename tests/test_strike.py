@@ -348,3 +348,64 @@ def test_garbled_ngspice_output_fails(tmp_path, point, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert "_qcrit_fc =" not in result.stdout
+
+
+# Committed figures of the kit latch
+
+def kit_figures(tmp_path, netlist=REFERENCE, drop=None):
+    from gadrix import reference
+
+    names = strike.reference_names(strike.dlhq(REFERENCE))
+    figures = {corner: {name: 15.8691 for name in names if name != drop}
+               for corner in ("typ_1p20V_25C", "slow_1p08V_125C")}
+    path = tmp_path / "kit.toml"
+    path.write_text(reference.reference_text(reference.netlist_sha256(netlist), "0123456789ab",
+                                             "make strike-reference", figures, {}, []))
+    return path
+
+
+def test_reference_names_are_the_printed_figures():
+    flips = by_node(dict(NEVER, qint=15.0, qint_b=60.0))
+    reference = strike.dlhq(REFERENCE)
+    found = strike.reference_figures(strike.search(flips, strike.singles(reference)))
+    assert list(found) == strike.reference_names(reference)
+
+
+def committed_run(tmp_path, figures, path=None):
+    return run_bench(tmp_path, "--netlist", str(DICE), "--reference", str(REFERENCE), "--reference-figures",
+                     str(figures), "--limits", str(CASES / "rates" / "limits.toml"), path=path)
+
+
+def test_kit_figures_of_another_netlist_fail(tmp_path):
+    other = tmp_path / "dlhq.spice"
+    other.write_text(REFERENCE.read_text().replace("w=0.42u", "w=0.43u", 1))
+    result = committed_run(tmp_path, kit_figures(tmp_path, netlist=other))
+    assert result.returncode != 0
+    assert "measure again with `make strike-reference`" in result.stderr
+    assert "_qcrit_fc =" not in result.stdout
+
+
+def test_kit_figures_without_a_figure_fail(tmp_path):
+    result = committed_run(tmp_path, kit_figures(tmp_path, drop="dlhq_1_qint_b_state1_qcrit_fc"))
+    assert result.returncode != 0
+    assert "has no dlhq_1_qint_b_state1_qcrit_fc" in result.stderr
+
+
+def test_kit_figures_that_match_leave_the_kit_latch_unstruck(tmp_path):
+    # past the hash, the bench strikes gadice_1 alone: the fake simulator's output then fails on gadice_1's nodes
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nfor index in $(seq 0 200); do cp {POINT_WITHOUT_Q} point$index.txt; done\n")
+    fake.chmod(0o755)
+    result = committed_run(tmp_path, kit_figures(tmp_path), path=tools)
+    assert result.returncode != 0
+    assert "are not ['time', 'v(xdut.x1)'" in result.stderr
+    assert not any("sg13g2_dlhq_1" in folder.name for folder in (tmp_path / "run" / "strike").rglob("*"))
+
+
+def test_reference_only_and_committed_figures_exclude_each_other(tmp_path):
+    result = run_bench(tmp_path, "--reference", str(REFERENCE), "--reference-only", "--reference-figures",
+                       str(kit_figures(tmp_path)))
+    assert result.returncode != 0
+    assert "--reference-only strikes the kit latch" in result.stderr

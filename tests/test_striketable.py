@@ -72,7 +72,20 @@ def test_undecided_runs_fail(tmp_path, capsys):
     assert "undecided runs" in capsys.readouterr().err
 
 
-def test_same_corner_twice_fails(tmp_path, capsys):
+def test_same_case_twice_fails(tmp_path, capsys):
     status, text = run(tmp_path, "strike_cases_q_typ.csv", "strike_cases_q_typ.csv")
     assert status == 1 and text is None
-    assert "two files of the same corner" in capsys.readouterr().err
+    assert "is also in another file of typ_1p20V_25C" in capsys.readouterr().err
+
+
+def test_kit_latch_from_files_of_its_own(tmp_path):
+    # the kit latch's cases come from its reference run, apart from gadice_1's
+    for name in ("typ", "slow"):
+        lines = (CASES / f"strike_cases_q_{name}.csv").read_text().splitlines(keepends=True)
+        (tmp_path / f"dice_{name}.csv").write_text("".join(line for line in lines if "sg13g2_dlhq_1" not in line))
+        (tmp_path / f"kit_{name}.csv").write_text(lines[0] + "".join(line for line in lines if "sg13g2_dlhq_1" in line))
+    joined = tmp_path / "joined.rst"
+    assert main([str(tmp_path / name) for name in ("dice_typ.csv", "dice_slow.csv", "kit_typ.csv", "kit_slow.csv")]
+                + ["-o", str(joined)]) == 0
+    status, text = run(tmp_path, "strike_cases_q_typ.csv", "strike_cases_q_slow.csv")
+    assert status == 0 and joined.read_text() == text

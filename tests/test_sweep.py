@@ -85,8 +85,29 @@ def test_completion_order_gives_the_same_sweep(order):
         done = order(running)[0]
         running.discard(done)
         known[done] = results[done]
-    assert sweep.counted(1000, known) == [1000, 950, 900, 850, 800, 840, 830, 820, 810]
-    assert sweep.shortest({target: known[target] for target in sweep.counted(1000, known)}) == 820
+    assert sweep.counted(1000, known) == [1000, 950, 900, 850, 800, 840, 830, 820, 810, 818, 816, 814, 812]
+    assert sweep.shortest({target: known[target] for target in sweep.counted(1000, known)}) == 816
+
+
+def test_finest_phase_waits_for_the_fine_outcomes():
+    known = {1000: True, 950: False, 900: False, 990: True, 980: True, 970: False}
+    assert sweep.next_targets(1000, known, set(), 8) == [960]
+    known[960] = True
+    # 2 ps below the shortest that closed, 960, and not below the 970 that failed
+    assert sweep.next_targets(1000, known, set(), 8) == [958, 956, 954, 952]
+    known[960] = False
+    assert sweep.next_targets(1000, known, set(), 8) == [978, 976, 974, 972]
+    assert sweep.finest_targets(1000, {1000: False, 950: False}) == []
+
+
+def test_resumed_sweep_keeps_the_page_rows():
+    table = sweep.read_table((CASES / "table.rst").read_text())
+    kept = sweep.kept_runs(table, table.flow, table.kit)
+    assert {target: run.closed for target, run in kept.items()} == table.outcomes
+    page = sweep.page(list(kept.values()), 1000, table.flow, table.kit)
+    assert sweep.read_table(page).rows == table.rows
+    with pytest.raises(SweepError, match="sweep again from the start"):
+        sweep.kept_runs(table, FLOW.replace("26Q2", "26Q3"), table.kit)
 
 
 @pytest.mark.parametrize("runs", [[(980, True), (970, True)], [(970, True), (980, True)]])

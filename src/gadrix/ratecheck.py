@@ -1,4 +1,8 @@
-"""Verdicts of the rate bench at every corner, and its read access and clock charge against second figures."""
+"""Verdicts of the rate bench at every corner, and its read access and clock charge against second figures.
+
+The figures come from the bench's summaries of one signoff run, or from a committed reference whose netlist hash
+must match the fresh extraction. OpenSTA's figures always come from the report on the freshly routed block.
+"""
 
 from __future__ import annotations
 
@@ -9,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 from gadrix.characterise.corners import CornerError, load_corners
+from gadrix.reference import ReferenceError, check_hash, read_reference
 
 PREFIX = "flops"
 TYPICAL = "typ_1p20V_25C"
@@ -59,6 +64,19 @@ def compare(label: str, measured: tuple[str, float], reference: tuple[str, float
                                      f"{reference[1]:.{digits}f} {unit}, {difference:.1%} apart (at most {bound})")
 
 
+def sta_figures(paths: Path, prefix: str = PREFIX) -> dict[str, float]:
+    """OpenSTA's access and periods at the typical corner, from paths.tcl's report on the routed block."""
+    from gadrix.rates import RateError, read_paths
+
+    try:
+        found = read_paths(paths)
+    except RateError as error:
+        raise CheckError(str(error)) from None
+    return {f"{prefix}_sta_typ_read_access_ns": found.worst_access(1)[0].arrival_ns,
+            f"{prefix}_sta_typ_read_period_ns": max(found.periods["read"], found.periods["read_after_write"]),
+            f"{prefix}_sta_typ_write_period_ns": found.periods["write"]}
+
+
 def check_access(summary: dict[str, float], prefix: str = PREFIX) -> tuple[bool, str]:
     return compare(f"read access at {TYPICAL}", ("ngspice", figure(summary, f"{prefix}_read_access_ns", TYPICAL)),
                    ("OpenSTA", figure(summary, f"{prefix}_sta_typ_read_access_ns", TYPICAL)), ACCESS_TOLERANCE, "ns", 4)
@@ -90,9 +108,32 @@ def check_area(summary: dict[str, float], flow: float, prefix: str = PREFIX) -> 
                    AREA_TOLERANCE, "um2", 1)
 
 
+def measured(source: Path, corners: list[str], netlist: Path, prefix: str) -> tuple[dict[str, dict], list[str]]:
+    """Each corner's figures and a line on where they come from: a committed reference or the bench's summaries."""
+    from gadrix.rates import MEASURE, REFERENCE_FIGURES
+
+    if source.is_dir():
+        summaries, lines = {}, []
+        for corner in corners:
+            summaries[corner] = read_summary(source, corner)
+            problems = figure(summaries[corner], "problems", corner)
+            lines.append(f"rate bench at {corner}: {problems:g} problems (see its log)" if problems else
+                         f"rate bench at {corner}: committed periods hold, one step below fails")
+        return summaries, lines
+    try:
+        reference = read_reference(source, corners, [f"{prefix}_{name}" for name in REFERENCE_FIGURES])
+        digest = check_hash(reference, netlist, MEASURE)
+    except ReferenceError as error:
+        raise CheckError(str(error)) from None
+    return reference.figures, [f"committed figures of {source}, measured at {reference.commit} on the netlist that "
+                               f"hashes to {digest}, against OpenSTA on the fresh route"]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.ratecheck", description=__doc__)
-    parser.add_argument("summaries", type=Path, help="folder of the bench's summaries, one per corner")
+    parser.add_argument("figures", type=Path,
+                        help="the block's committed reference, or the folder of the bench's summaries, one per corner")
+    parser.add_argument("--paths", type=Path, required=True, help="report of paths.tcl on the freshly routed block")
     parser.add_argument("--verilog", type=Path, required=True, help="routed netlist of the block")
     parser.add_argument("--liberty", type=Path, required=True, help="the kit's typical Liberty")
     parser.add_argument("--netlist", type=Path, required=True, help="flat extraction of the block")
@@ -107,24 +148,20 @@ def main(argv: list[str] | None = None) -> int:
     lines, failed = [], False
     try:
         corners = load_corners(args.limits)
-        for corner in corners:
-            summary = read_summary(args.summaries, corner)
-            problems = figure(summary, "problems", corner)
-            if problems != 0:
-                failed = True
-                lines.append(f"rate bench at {corner}: {problems:g} problems (see its log)")
-            else:
-                lines.append(f"rate bench at {corner}: committed periods hold, one step below fails")
-        typical = read_summary(args.summaries, TYPICAL)
+        if TYPICAL not in corners:
+            raise CheckError(f"{args.limits} has no corner {TYPICAL}")
+        figures, lines = measured(args.figures, list(corners), args.netlist, args.prefix)
+        failed = any("problems (see its log)" in line for line in lines)
+        typical = dict(figures[TYPICAL]) | sta_figures(args.paths, args.prefix)
         checks = [check_access(typical, args.prefix), check_period(typical, "read", args.prefix),
                   check_period(typical, "write", args.prefix), check_area(typical, flow_area(args.report), args.prefix)]
         for ok, text in checks:
             failed |= not ok
             lines.append(text)
         for value, name in ((0, "zeros"), (1, "ones")):
-            measured = figure(typical, f"{args.prefix}_clock_cap_{name}_fF", TYPICAL)
+            measured_ff = figure(typical, f"{args.prefix}_clock_cap_{name}_fF", TYPICAL)
             hand = clockhand.hand_sum(args.verilog, args.liberty, args.netlist, args.top, value, SLEW_NS)
-            ok, text = check_clock(measured, hand.total_ff, value)
+            ok, text = check_clock(measured_ff, hand.total_ff, value)
             failed |= not ok
             lines.append(text)
     except (CheckError, CornerError, clockhand.HandError, OSError) as error:

@@ -20,6 +20,7 @@ from gadrix.characterise.bench import subckt_ports
 from gadrix.characterise import corners, ngspice
 from gadrix.characterise.corners import CornerError
 from gadrix.characterise.ngspice import NgspiceError, kit_root, read_point, run_deck
+from gadrix.reference import ReferenceError, check_hash, read_reference
 
 TOP = "garf16x8_flops"
 PREFIX = "flops"
@@ -927,10 +928,15 @@ def header_lines(path: Path) -> list[str]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.rates", description=__doc__)
     parser.add_argument("netlist", type=Path, help="flat extraction of the routed block")
-    parser.add_argument("--paths", type=Path, required=True, help="report of paths.tcl on the routed block")
-    parser.add_argument("--routed", type=Path, required=True, help="the flow's routed Verilog, for the cell area")
-    parser.add_argument("--lef", type=Path, action="append", required=True, help="LEF with the cells' sizes")
-    parser.add_argument("--periods", type=Path, required=True, help="committed periods")
+    parser.add_argument("--reference", type=Path,
+                        help="committed figures of a block that is not simulated here: the netlist's hash must match "
+                             "theirs, and they are printed as they stand")
+    parser.add_argument("--limits", type=Path, default=Path("signoff/gadrix.limits.toml"),
+                        help="locked limits, whose corners a committed reference must all hold")
+    parser.add_argument("--paths", type=Path, help="report of paths.tcl on the routed block")
+    parser.add_argument("--routed", type=Path, help="the flow's routed Verilog, for the cell area")
+    parser.add_argument("--lef", type=Path, action="append", help="LEF with the cells' sizes")
+    parser.add_argument("--periods", type=Path, help="committed periods")
     parser.add_argument("--summary", type=Path, help="folder for a copy of the figures, named by corner")
     parser.add_argument("--top", default=TOP)
     parser.add_argument("--prefix", default=PREFIX)
@@ -952,6 +958,11 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     started = time.monotonic()
+    if args.reference:
+        return committed(args)
+    missing = [option for option in ("paths", "routed", "lef", "periods") if not getattr(args, option)]
+    if missing:
+        parser.error(f"a simulated run needs --{', --'.join(missing)}")
     try:
         work = args.work or Path(environment("SIGNOFF_DIR"))
         corner = args.corner or environment("SIGNOFF_CORNER")
@@ -1011,12 +1022,15 @@ def main(argv: list[str] | None = None) -> int:
     figures[f"{prefix}_sta_typ_read_period_ns"] = max(paths.periods["read"], paths.periods["read_after_write"])
     figures[f"{prefix}_sta_typ_write_period_ns"] = paths.periods["write"]
     figures[f"{prefix}_period_step_ns"] = step / 1000
+    figures[f"{prefix}_read_fails_by_cycle"] = read_bad
+    figures[f"{prefix}_write_fails_by_cycle"] = write_bad
     figures[f"{prefix}_area_um2"] = area
     zeros, ones = write_at.clock_ff
     figures[f"{prefix}_clock_cap_zeros_fF"] = zeros
     figures[f"{prefix}_clock_cap_ones_fF"] = ones
     figures[f"{prefix}_clock_cap_fF"] = min(zeros, ones)
     simulated = sum(result.simulated_ns for result in results)
+    figures[f"{prefix}_simulated_ns"] = simulated
     figures[f"{prefix}_seconds_per_ns"] = sum(result.seconds for result in results) / simulated
     figures[f"{prefix}_transistors"] = block.transistors
     text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()) + f"problems = {len(problems)}\n"
@@ -1030,6 +1044,34 @@ def main(argv: list[str] | None = None) -> int:
     for problem in problems:
         print(f"rates: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+# figures of a committed measurement that the bench prints in CI; the costs stand apart and are not compared
+REFERENCE_FIGURES = ["read_access_ns", "sta_typ_path_access_ns", "sta_typ_read_access_ns", "read_period_ns",
+                     "write_period_ns", "sta_typ_read_period_ns", "sta_typ_write_period_ns", "period_step_ns",
+                     "read_fails_by_cycle", "write_fails_by_cycle", "area_um2", "clock_cap_zeros_fF",
+                     "clock_cap_ones_fF", "clock_cap_fF", "transistors"]
+REFERENCE_COSTS = ["simulated_ns", "seconds_per_ns"]
+MEASURE = "make baseline-rates"
+
+
+def committed(args) -> int:
+    """The committed figures at this corner, once the netlist is shown to be the one they were measured on."""
+    try:
+        corner = args.corner or environment("SIGNOFF_CORNER")
+        locked = list(corners.load_corners(args.limits))
+        if corner not in locked:
+            raise RateError(f"{corner} is not a corner of {args.limits}")
+        reference = read_reference(args.reference, locked, [f"{args.prefix}_{name}" for name in REFERENCE_FIGURES])
+        digest = check_hash(reference, args.netlist, MEASURE)
+    except (RateError, ReferenceError, CornerError, OSError) as error:
+        print(f"rates: {error}", file=sys.stderr)
+        return 1
+    print(f"rates: {args.netlist} hashes to {digest}, as in {args.reference}; its figures at {corner} were measured "
+          f"at {reference.commit} by `{reference.command}` and are not simulated here")
+    for name, value in reference.corner(corner).items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def period_search(bench: Bench, args, corner: str) -> int:

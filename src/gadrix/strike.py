@@ -12,9 +12,12 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
+from .characterise import corners, ngspice
 from .characterise.bench import internal_nets, numbers, subckt_ports
+from .characterise.corners import CornerError
 from .characterise.ngspice import NgspiceError, Point, Waves, control, read_point, run_deck
 from .characterise.search import SearchError, bisect
+from .reference import ReferenceError, check_hash, read_reference
 
 CEILING = 1000.0
 STEPS = 12
@@ -22,6 +25,8 @@ RISES = (10e-12, 20e-12, 50e-12)
 FALLS = (200e-12, 250e-12, 300e-12)
 SETTLED = 7
 REFERENCE = Path("build/extracted/sg13g2_dlhq_1.spice")
+# the kit latch never changes: its figures are measured by this target and committed with its netlist's hash
+MEASURE = "make strike-reference"
 
 # write with a G pulse, then hold G low while D and DN carry the opposite values
 RAMP = 20e-12
@@ -399,8 +404,8 @@ def least_of(findings: list[Finding], nodes: tuple[str, ...] | None = None, stat
     return least(chosen).figure
 
 
-def figures(dice_singles: list[Finding], dice_pairs: list[Finding], reference: list[Finding],
-            dice_disturbs: list[Finding]) -> dict[str, float]:
+def dice_figures(dice_singles: list[Finding], dice_pairs: list[Finding],
+                 dice_disturbs: list[Finding]) -> dict[str, float]:
     found = {"single_qcrit_fc": least_of(dice_singles)}
     for (node,) in sorted({finding.case.nodes for finding in dice_singles}):
         for state in (0, 1):
@@ -416,14 +421,30 @@ def figures(dice_singles: list[Finding], dice_pairs: list[Finding], reference: l
         found[f"{name}_qcrit_fc"] = least_of(dice_pairs, nodes)
         for state in (0, 1):
             found[f"{name}_state{state}_qcrit_fc"] = least_of(dice_pairs, nodes, state)
+    return found
 
+
+def reference_figures(reference: list[Finding]) -> dict[str, float]:
     label = least(reference).case.latch.label
-    found[f"{label}_qcrit_fc"] = least_of(reference)
+    found = {f"{label}_qcrit_fc": least_of(reference)}
     for (node,) in sorted({finding.case.nodes for finding in reference}):
         found[f"{label}_{node}_qcrit_fc"] = least_of(reference, (node,))
         for state in (0, 1):
             found[f"{label}_{node}_state{state}_qcrit_fc"] = least_of(reference, (node,), state)
     return found
+
+
+def figures(dice_singles: list[Finding], dice_pairs: list[Finding], reference: list[Finding],
+            dice_disturbs: list[Finding]) -> dict[str, float]:
+    return dice_figures(dice_singles, dice_pairs, dice_disturbs) | reference_figures(reference)
+
+
+def reference_names(latch: Latch) -> list[str]:
+    """Every figure that reference_figures gives for the latch."""
+    names = [f"{latch.label}_qcrit_fc"]
+    for node in sorted(latch.storage):
+        names += [f"{latch.label}_{node}_qcrit_fc", *(f"{latch.label}_{node}_state{state}_qcrit_fc" for state in (0, 1))]
+    return names
 
 
 def regroup(findings: list[Finding], groups: list[list[Case]]) -> list[list[Finding]]:
@@ -467,6 +488,15 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.strike", description=__doc__)
     parser.add_argument("--netlist", type=Path, help="gadice_1 netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--reference", type=Path, default=REFERENCE, help="netlist of sg13g2_dlhq_1")
+    parser.add_argument("--reference-figures", type=Path,
+                        help="committed figures of sg13g2_dlhq_1: its netlist's hash must match theirs, and they are "
+                             "printed in place of striking it")
+    parser.add_argument("--reference-only", action="store_true",
+                        help="strike sg13g2_dlhq_1 alone, for its committed figures")
+    parser.add_argument("--own-header", action="store_true",
+                        help="models and supply of --corner from the locked limits, for a run outside signoff")
+    parser.add_argument("--limits", type=Path, default=Path("signoff/gadrix.limits.toml"))
+    parser.add_argument("--summary", type=Path, help="a copy of the figures as name = value lines")
     parser.add_argument("--header", type=Path, help="models, corner and supply (default $SIGNOFF_HEADER)")
     parser.add_argument("--work", type=Path, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
@@ -475,32 +505,67 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--steps", type=int, default=STEPS)
     parser.add_argument("--table", default="strike_cases.csv", help="per-case table, in the run folder")
     args = parser.parse_args(argv)
+    if args.reference_only and args.reference_figures:
+        parser.error("--reference-only strikes the kit latch, and --reference-figures takes its committed figures")
 
     started = time.monotonic()
     try:
-        netlist = args.netlist or Path(environment("SIGNOFF_NETLIST"))
-        for path in (netlist, args.reference):
-            if not path.is_file():
-                raise StrikeError(f"{path}: no such netlist")
-        header = args.header or Path(environment("SIGNOFF_HEADER"))
         work = args.work or Path(environment("SIGNOFF_DIR"))
-        vdd = args.vdd if args.vdd is not None else float(environment("SIGNOFF_VDD"))
         corner = args.corner or environment("SIGNOFF_CORNER")
+        if not args.reference.is_file():
+            raise StrikeError(f"{args.reference}: no such netlist")
+        committed = {}
+        if args.reference_figures:
+            locked = list(corners.load_corners(args.limits))
+            if corner not in locked:
+                raise StrikeError(f"{corner} is not a corner of {args.limits}")
+            kit = read_reference(args.reference_figures, locked, reference_names(dlhq(args.reference)))
+            digest = check_hash(kit, args.reference, MEASURE)
+            committed = kit.corner(corner)
+        if args.own_header:
+            where = corners.corner(corner)
+            work.mkdir(parents=True, exist_ok=True)
+            header, vdd = work / "header.spice", where.vdd
+            header.write_text("\n".join(ngspice.header(where, [])) + "\n")
+        else:
+            header = args.header or Path(environment("SIGNOFF_HEADER"))
+            vdd = args.vdd if args.vdd is not None else float(environment("SIGNOFF_VDD"))
 
-        latch, reference = dice(netlist), dlhq(args.reference)
-        striker = Striker([latch, reference], header, vdd, work / "strike", args.workers)
-        groups = [singles(latch), pairs(latch), singles(reference), disturbs(latch)]
+        reference = dlhq(args.reference)
+        if args.reference_only:
+            latches, groups = [reference], [singles(reference)]
+        else:
+            netlist = args.netlist or Path(environment("SIGNOFF_NETLIST"))
+            if not netlist.is_file():
+                raise StrikeError(f"{netlist}: no such netlist")
+            latch = dice(netlist)
+            if committed:
+                latches, groups = [latch], [singles(latch), pairs(latch), disturbs(latch)]
+            else:
+                latches, groups = [latch, reference], [singles(latch), pairs(latch), singles(reference), disturbs(latch)]
+        striker = Striker(latches, header, vdd, work / "strike", args.workers)
         findings = search(striker.flips, [case for group in groups for case in group], args.steps)
-    except (StrikeError, NgspiceError, SearchError, ValueError) as error:
+    except (StrikeError, NgspiceError, SearchError, ReferenceError, CornerError, ValueError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1
 
     table = work / args.table
     write_table(table, corner, findings, striker.undecided)
-    found = figures(*regroup(findings, groups))
+    grouped = regroup(findings, groups)
+    if args.reference_only:
+        found = reference_figures(grouped[0])
+    elif committed:
+        found = dice_figures(*grouped) | committed
+        print(f"strike: {args.reference} hashes to {digest}, as in {args.reference_figures}; the dlhq_1 figures at "
+              f"{corner} were measured at {kit.commit} by `{kit.command}` and are not simulated here")
+    else:
+        found = figures(*grouped)
     found["undecided_runs"] = sum(striker.undecided.values())
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    text = "".join(f"{name} = {value:.6g}\n" for name, value in found.items())
+    print(text, end="")
+    if args.summary:
+        args.summary.parent.mkdir(parents=True, exist_ok=True)
+        args.summary.write_text(text)
     print(f"strike at {corner}: {striker.runs} ngspice runs ({striker.output_runs} for Q alone) in {striker.batches} "
           f"batches over {striker.rounds} rounds on {args.workers} workers, {time.monotonic() - started:.0f} s; "
           f"cases in {table}")

@@ -76,11 +76,18 @@ def table(title: str, keys: list[tuple], figures: dict[tuple, str]) -> list[str]
 
 
 def write(paths: list[Path]) -> str:
-    per_corner = [read_cases(path) for path in paths]
-    corners = [rows[0]["corner"] for rows in per_corner]
-    if len(set(corners)) != len(corners):
-        raise TableError("two files of the same corner")
-    cases = [{(row["cell"],) + key(row): row for row in rows} for rows in per_corner]
+    # a corner may come in several files, such as gadice_1's from signoff and the kit latch's from its reference run
+    merged: dict[str, dict[tuple, dict[str, str]]] = {}
+    for path in paths:
+        rows = read_cases(path)
+        found = merged.setdefault(rows[0]["corner"], {})
+        for row in rows:
+            case = (row["cell"],) + key(row)
+            if case in found:
+                raise TableError(f"{path}: {row['cell']} {row['nodes']} state {row['state']} at "
+                                 f"{row['tr_ps']}/{row['tf_ps']} ps is also in another file of {row['corner']}")
+            found[case] = row
+    corners, cases = list(merged), list(merged.values())
     if any(found.keys() != cases[0].keys() for found in cases[1:]):
         raise TableError("the corners hold different cases")
 
@@ -96,7 +103,8 @@ def write(paths: list[Path]) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.striketable", description=__doc__)
-    parser.add_argument("cases", type=Path, nargs="+", help="strike_cases.csv of each corner, in column order")
+    parser.add_argument("cases", type=Path, nargs="+",
+                        help="strike_cases.csv files, the corners in order of first appearance")
     parser.add_argument("-o", "--output", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
