@@ -272,12 +272,13 @@ STRIKE_REFERENCE ?= $(STRIKE_FIGURES)
 STRUCK := build/strike/reference
 strike-reference: $(DLHQ) | $(VENV_READY)
 	rm -rf $(STRUCK)
+	@mkdir -p $(STRUCK)
 	pids=""; for corner in $(CORNERS); do \
 	    $(PYTHON) -m gadrix.strike --reference $(DLHQ) --reference-only --own-header --corner $$corner \
 	        --workers $(WORKERS) --work $(STRUCK)/$$corner --summary $(STRUCK)/$$corner.toml \
-	        > $(STRUCK)-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	        > $(STRUCK)/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(CORNERS); do cat $(STRUCK)-$$corner.log; done; exit $$status
+	for corner in $(CORNERS); do cat $(STRUCK)/$$corner.log; done; exit $$status
 	$(PYTHON) -m gadrix.reference write $(STRIKE_REFERENCE) --netlist $(DLHQ) \
 	    $(foreach corner,$(CORNERS),--corner $(corner) $(STRUCK)/$(corner).toml) --require-zero undecided_runs \
 	    --command "make strike-reference" \
