@@ -3,8 +3,8 @@ Design review
 
 This is the project's review table. Each row is a fault that a review showed with a failing case, the fix or the
 reason for none, and the test or run that covers it. Rows R1 to R7 come from the first review of the plan, C1 to
-C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, G rows from our own work on the cells and
-H rows from the baseline and its rate bench. Where the covering part is not built yet, the row names that part and
+C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, F1 to F4 from the fifth, G rows from our
+own work on the cells and H rows from the baseline and its rate bench. Where the covering part is not built yet, the row names that part and
 its row in signoff/pending.
 
 .. list-table::
@@ -163,6 +163,55 @@ its row in signoff/pending.
        with RA, and selected into gadicef_1 by a kit mux2. The read sequence of the rate bench reads each word in
        the cycle after it was written, in both blocks.
      - locked row read_period_ratio (``garf16x8:write_through``, ``gadrix:spec:read_period_ratio``)
+   * - F1
+     - The write-through select sits on the read path. With the held enable gating a fifth driver onto the output
+       line, the held address leaves its flop about 0.30 ns after the port edge, and the compare, a five-input
+       AND, a buffer into eight enables and garbuf_2's enable bring the output line to gadicef_1's D at about
+       0.93 ns in the read that follows a write: a read period near 0.95 ns against the 0.79 ns limit. A read of
+       another word right after a hit read waits for the inverse hit as well, about 0.88 ns of access against
+       0.74 ns. The rate bench's RA walk runs with the held enable low and would not see either case.
+     - high
+     - The write-through is registered: hit and a copy of the held data are captured at the edge that captures
+       the output line, and a kit mux2 after each output register gives RD the copy when hit is set. The compare
+       gets a whole cycle, the array's read path is left as it is, and RD's clock to output grows by about
+       0.12 ns. The read sequence gains a read of another word right after a hit read, in both blocks.
+     - rate bench read sequence and locked row read_period_ratio, when the 16-word block lands
+       (``garf16x8:write_through``, ``gadrix:spec:read_period_ratio``)
+   * - F2
+     - CI does not fit even the 120 minutes that one run may take on two cores. The baseline's rate runs alone
+       were 34.3 simulated ns at 90.9 s each at typical and 51.5 ns at 55.3 s at slow, about 100 core-minutes;
+       garf16x8 holds about 65% of the baseline's devices, so its own rate bench adds 50 to 65, and the strike
+       benches of the later hardened cells 20 to 30 more: 230 to 250 core-minutes, 115 to 125 minutes on two
+       cores packed perfectly.
+     - high
+     - The baseline's rates and sg13g2_dlhq_1's strike figures are measured offline (``make baseline-rates``,
+       ``make strike-reference``) and committed with the sha256 of the extracted netlist they were measured on.
+       CI extracts both afresh, and the benches fail on another hash, naming both hashes and the target that
+       measures again, and otherwise print the committed figures. OpenSTA on the freshly routed baseline stays
+       in CI as the second measurement (``make rates-check``), and ``make release`` measures both references
+       again and fails unless every figure is reproduced exactly. gadice_1 and garf16x8 are simulated on every
+       run.
+     - tests/test_reference.py, tests/test_rates.py and tests/test_strike.py (the same netlist passes, one
+       changed capacitor or device fails, a reference without a figure, a corner or the hash fails, a garbled
+       one fails); the 2-core and 8-core runs in doc/ci_budget.rst (``ci:two_core_time``)
+   * - F3
+     - The 22 write-through flops are kit flops. A strike on the held-enable flop after an idle cycle with WA = 5
+       sets hit for the next read of word 5, and RD then gives WD instead of the word; a held-address or
+       held-data bit fails the same way. A kit storage node flips at 11 to 16 fC (sg13g2_dlhq_1 in
+       doc/study/strike.rst), while every other node on RD's path holds 1000 fC.
+     - medium
+     - The write-through flops become gadicef_1 once it exists (order of work, step 10), and are kit flops until
+       then, named in signoff/pending as stand-ins.
+     - strike study and the block's strike case, with gadicef_1 (``gadicef_1:cell``, ``garf16x8:block``)
+   * - F4
+     - Four limits of the plan's budget table were rounded up. A block committed at 0.794 ns of read period gives
+       0.794 / 0.802 = 0.99002 and fails its row; so do 0.717 ns of write period, 1.301 ns of slow read period
+       and 2,455 fF of clock capacitance.
+     - low
+     - Every limit is rounded down, so that a block committed at the figure in the table passes its row.
+       doc/register_file.rst gives the limits from the baseline's committed figures, each rounded down.
+     - budget table in doc/register_file.rst; signoff's spec rows, once garf16x8's rate bench prints its ratios
+       (``gadrix:spec:read_access_ratio``, ``gadrix:spec:read_period_ratio``, ``gadrix:spec:write_period_ratio``)
    * - G1
      - gadice_1 came out at 17 sites, 30.845 um2, against the 26 um2 that the area budget assumed. 128 bitcells
        then take about 3,950 um2 instead of 3,330, and the block budget rises from 6,920 to about 7,540 um2, an

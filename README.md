@@ -14,7 +14,7 @@ template is described in [doc/template.rst](doc/template.rst) and the cell in [d
 | gadice_1 | DICE latch bitcell, Q = D while G is high, D and DN written through four NMOS access devices | schematic, layout, LVS, LEF with every cut and antenna figures, Liberty at both corners with arcs and constraints on D and DN, Verilog with delays, strike and pair-spacing benches ([doc/study/strike.rst](doc/study/strike.rst)) |
 | garbuf_1, garbuf_2, gavote_1, gawlg_1, gadicef_1, gacam_1, gadfdice_1, gatgl_1, gatmr8 | see signoff/pending | not built yet |
 | garf16x8 | 16x8 register file from the cells above | a routed slice of four words of gadice_1 with kit cells in place of the others ([doc/register_file.rst](doc/register_file.rst)) |
-| garf16x8_flops | flop-and-mux baseline of garf16x8 from kit cells | swept to 0.81 ns ([doc/baseline_sweep.rst](doc/baseline_sweep.rst)), routed, extracted and measured by the rate bench at both corners ([doc/register_file.rst](doc/register_file.rst)) |
+| garf16x8_flops | flop-and-mux baseline of garf16x8 from kit cells | swept to 0.806 ns ([doc/baseline_sweep.rst](doc/baseline_sweep.rst)), routed, extracted and measured by the rate bench at both corners, its figures committed with the hash of its extraction ([doc/register_file.rst](doc/register_file.rst)) |
 
 ## Setting up and running
 
@@ -26,9 +26,14 @@ On a machine with the tools listed below:
 `make block-pin-grid` routes the slice of garf16x8 a second time, on the cells' pin grid instead of the
 platform's tracks, and `make routed-pin-grid` runs signoff's routed check on that route; `make check` runs both.
 
-Two targets are run by hand and their results committed: `make baseline-sweep` (the baseline's clock sweep,
-doc/baseline_sweep.rst) and `make rates-search` (the baseline's read and write periods at both corners,
-block/garf16x8_flops/periods.toml).
+Four targets are run by hand and their results committed: `make baseline-sweep` (the baseline's clock sweep,
+doc/baseline_sweep.rst), `make rates-search` (the baseline's read and write periods at both corners,
+block/garf16x8_flops/periods.toml), `make baseline-rates` (the baseline's whole rate measurement at both corners,
+block/garf16x8_flops/rates.toml) and `make strike-reference` (sg13g2_dlhq_1's strike figures,
+reference/sg13g2_dlhq_1_strike.toml). The last two are designs the project never changes, so their figures are
+committed with the sha256 of the extracted netlist they were measured on: CI extracts both afresh, the rate and
+strike benches fail on another hash, and otherwise print the committed figures. `make release` measures both
+again, fails unless every figure is reproduced exactly, and then runs `signoff run signoff/gadrix.toml --release`.
 
 `make` creates a Python environment in build/venv with KLayout's Python module, NumPy and pytest.
 `make update-views` copies the LEF, Liberty and Verilog just written into lef/, lib/ and verilog/, where the
@@ -68,9 +73,10 @@ from PyPI.
 |---|---|
 | cells/CELL/ | schematic, symbol, layout script and Verilog model of each cell |
 | block/garf16x8/ | structural Verilog, SDC, ORFS configuration, power grid, array placement and bench of the register file |
-| block/garf16x8_flops/ | behavioural Verilog, SDC at the swept target, ORFS configuration, OpenSTA path script and committed periods of the baseline |
+| block/garf16x8_flops/ | behavioural Verilog, SDC at the swept target, ORFS configuration, OpenSTA path script, committed periods and committed rate figures of the baseline |
+| reference/ | committed strike figures of the kit latch sg13g2_dlhq_1, with the hash of its extraction |
 | block/extract.tcl | Magic extraction of a routed block, shared by both blocks |
-| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script and bench, characteriser, Liberty reader, specify writer, strike bench, block checks, clock sweep and closure check, rate bench and its cross-checks |
+| src/gadrix/ | template, layout helpers, netlisting, LEF writer, pair-spacing script and bench, characteriser, Liberty reader, specify writer, strike bench, block checks, clock sweep and closure check, rate bench and its cross-checks, committed references and their hash |
 | lef/, lib/, verilog/ | committed LEF, Liberty (typ_1p20V_25C, slow_1p08V_125C) and Verilog views, written by `make update-views` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | template, cells, register file, design review table and CI budget; doc/study/ holds the study's figures |
