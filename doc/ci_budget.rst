@@ -4,7 +4,7 @@ CI budget
 One run of .ci/run may take at most 120 minutes on a 2-core machine. The plan (Verification and CI) keeps CI within
 90 minutes there and within 35 minutes on 8 cores, so that a busy machine still lands; earlier versions of the plan
 gave 60 minutes on 2 cores, and the older sections below are measured against that. Each stage is timed by .ci/run
-when it lands, and the figures are kept here next to the plan's budget for the stage. From commit TWOCORECOMMIT
+when it lands, and the figures are kept here next to the plan's budget for the stage. From commit 27dc730
 .ci/run prints each stage's wall time and its core-minutes, the processor time of every process that the stage ran.
 
 The table gives four runs, each on a clean clone of main run as ``HOME=$(mktemp -d) bash .ci/run``. The 8-core
