@@ -195,9 +195,10 @@ the read drivers are designed, and the read and write budgets of garf16x8 are se
 typ_1p20V_25C and slow_1p08V_125C.
 
 The sweep steps the clock target down from 1.0 ns in 50 ps until two targets fail, then in 10 ps from the last
-one that closed, and records the flow and kit versions beside its table. The shortest target that closes with no
-violation is committed and CI builds only that one. CI fails when it no longer closes, when its worst setup slack
-is 10 ps or more (the target is loose), or when the installed flow or kit differs from the table.
+one that closed, then in 2 ps below the shortest of those that closed, and records the flow and kit versions
+beside its table. The shortest target that closes with no violation is committed and CI builds only that one. CI
+fails when it no longer closes, when its worst setup slack is 10 ps or more (the target is loose), or when the
+installed flow or kit differs from the table.
 
 Baseline
 --------
@@ -220,6 +221,14 @@ that it still closes with less than 10 ps of setup slack on the flow and kit of 
 flow's own hold repair, closed at 0.81 ns, but the extracted block then took the next cycle's WD into a word and the
 next word into RD, because the inputs move at the CLK port edge and the flops are clocked about 0.4 ns later. The
 hold margin of 100 ps fixed that, and the sweep was run again.
+
+That sweep ended at 10 ps steps: 0.81 ns closed with 11.1 ps of setup slack, loose by the CI rule, and 0.80 ns
+failed by 9.8 ps. The 2 ps steps below 0.81 ns (``make baseline-sweep SWEEP_OPTIONS=--resume`` at commit
+a408a56, four flows of two threads at once) gave 0.808 ns failing by 31.1 ps, 0.806 ns closing with 4.9 ps,
+0.804 ns failing by 69.4 ps and 0.802 ns by 69.8 ps. The flow's slack jumps by tens of ps between neighbouring
+targets, so the sweep keeps every 2 ps target down to the 10 ps target that failed, not only those down to the first
+failure. 0.806 ns is committed; its route is the same DEF as the sweep's run at that target, and its setup slack is
+under the 10 ps of the CI rule. Its cell area is 15,903 um2, against 15,968 um2 at 0.81 ns.
 
 Extraction of the baseline
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -237,10 +237,24 @@ def test_search_finds_least_passing_period(first, second, workers):
     assert all(len(periods) <= max(2, workers) for periods in tried)
 
 
+def test_search_first_round_fills_the_workers():
+    tried = []
+
+    def judge(periods):
+        tried.append(periods)
+        return threshold(643)(periods)
+
+    rates.search(judge, 500, 900, 2, 4)
+    # the bounds and two periods between them, then rounds of four inside what is left
+    assert tried[0] == [500, 634, 766, 900]
+    assert tried[1][0] > 500 and tried[1][-1] < 766 and len(tried[1]) == 4
+
+
+@pytest.mark.parametrize("workers", [1, 4])
 @pytest.mark.parametrize("least, message", [(400, "passes already at 500 ps"), (1000, "fails even at 900 ps")])
-def test_search_needs_a_boundary_in_the_bracket(least, message):
+def test_search_needs_a_boundary_in_the_bracket(least, message, workers):
     with pytest.raises(RateError, match=message):
-        rates.search(threshold(least), 500, 900, 2)
+        rates.search(threshold(least), 500, 900, 2, workers)
 
 
 def test_search_step_below_one_raises():

@@ -31,8 +31,18 @@ moves Q, is bisected over (0, 1000] fC for 12 steps and prints the greatest char
 on both nodes, with the charge counted per node. sg13g2_dlhq_1 is struck on qint and qint_b of the netlist that
 ``signoff extract`` writes for it.
 
-At each corner that is 1,012 ngspice runs: 144 strikes at the ceiling, four unstruck runs and 72 searches of
-12 steps. The Q search shares the single-node runs and adds 12 runs for each case that moves Q, none on the cell as
+The kit latch never changes, so from commit b702fd8 it is struck offline by ``make strike-reference``, the same
+search at both corners on the same extraction, and its figures are committed in
+reference/sg13g2_dlhq_1_strike.toml with the sha256 of that netlist. In CI, seu_gadice_1 strikes gadice_1 in full,
+hashes the kit latch's fresh extraction, fails when the hash differs (naming both hashes and the target), and
+otherwise prints the committed figures. The committed figures are those of the signoff run at 9078167, where the
+bench struck both cells together: all 14 agree to the printed digits. The offline run takes 470 ngspice runs at
+each corner, about 30 s on four workers. ``make release`` strikes it again and fails unless every figure is
+reproduced exactly.
+
+With both cells that was 1,012 ngspice runs at each corner: 144 strikes at the ceiling, four unstruck runs and
+72 searches of 12 steps. gadice_1 alone takes 542 of them (108 strikes at the ceiling, two unstruck runs and the
+36 pair searches), and the kit latch the other 470. The Q search shares the single-node runs and adds 12 runs for each case that moves Q, none on the cell as
 it is now. The bench puts many runs in one ngspice process and runs the batches in parallel, one thread each.
 
 Results

@@ -838,30 +838,41 @@ def in_pool(jobs: list, workers: int, work) -> list:
 
 # period search
 
+def spread(low: int, spaces: int, step: int, count: int) -> list[int]:
+    """Up to count grid periods spread evenly inside the open bracket of spaces steps above low."""
+    return sorted({low + min(spaces - 1, max(1, round(spaces * (index + 1) / (count + 1)))) * step
+                   for index in range(count)})
+
+
 def search(judge, first: int, second: int, step: int, workers: int = 1, trusted: bool = False) -> tuple[int, int, int]:
     """Least passing period on a grid of step ps, between two bounds in either order.
 
-    judge takes a list of periods in ps and returns a verdict for each. The bounds are tried first: one
-    must pass and the other fail. Each round tries up to workers periods spread over the open bracket.
-    Returns the least passing period, the greatest failing one below it and the number of trials.
+    judge takes a list of periods in ps and returns a verdict for each. The bounds are tried first, with as many
+    periods spread between them as the workers leave room for: the upper bound must pass and the lower fail.
+    Each later round tries up to workers periods spread over the open bracket. Returns the least passing period,
+    the greatest failing one below it and the number of trials.
     """
     if step < 1:
         raise RateError("the search step must be at least 1 ps")
     low, high = sorted((first, second))
     if (high - low) % step:
         raise RateError(f"the bounds {low} and {high} ps are not a whole number of {step} ps steps apart")
-    # trusted bounds come from runs already made: the lower failed and the upper passed
-    low_pass, high_pass = (False, True) if trusted else judge([low, high])
-    trials = 0 if trusted else 2
-    if not high_pass:
-        raise RateError(f"fails even at {high} ps")
-    if low_pass:
-        raise RateError(f"passes already at {low} ps, so the bracket holds no boundary")
+    trials = 0
+    if not trusted:
+        # trusted bounds come from runs already made: the lower failed and the upper passed
+        spaces = (high - low) // step
+        tries = [low, *spread(low, spaces, step, max(0, min(workers - 2, spaces - 1))), high]
+        verdicts = judge(tries)
+        trials = len(tries)
+        if not verdicts[-1]:
+            raise RateError(f"fails even at {high} ps")
+        if verdicts[0]:
+            raise RateError(f"passes already at {low} ps, so the bracket holds no boundary")
+        high = min(period for period, verdict in zip(tries, verdicts) if verdict)
+        low = max(period for period, verdict in zip(tries, verdicts) if not verdict and period < high)
     while high - low > step:
         spaces = (high - low) // step
-        count = max(1, min(workers, spaces - 1))
-        tries = sorted({low + min(spaces - 1, max(1, round(spaces * (index + 1) / (count + 1)))) * step
-                        for index in range(count)})
+        tries = spread(low, spaces, step, max(1, min(workers, spaces - 1)))
         verdicts = judge(tries)
         trials += len(tries)
         for period, verdict in zip(tries, verdicts):
