@@ -356,17 +356,33 @@ Read access is taken from the read run at the committed period. For each of the 
 block/garf16x8_flops/paths.tcl names, it is the time from RA at half the supply to the RD register's D at half the
 supply, over every step of the walk that moves that RA bit with that edge at D, and the worst of all is printed.
 
-The periods are searched by ``make rates-search``, two runs at a time on each sequence at each corner, from a
-bracket that must pass at its top and fail at its bottom, to a step of 2 ps. block/garf16x8_flops/periods.toml
-holds the result with the first cycle that failed one step below. In CI the bench runs the read sequence and the
-write sequence with its quiet tail at the committed periods. One step below it runs only a window of each
-sequence, from two cycles before that first failing cycle to the cycle after it, with the words preloaded as
-the earlier cycles leave them. The failing cycle keeps the input history of the two cycles that lead into it, and
-the window costs a third of the whole sequence or less. One cycle ahead is not enough: at slow_1p08V_125C the
-window then passed at 1314 ps, because RA had not moved into the cycle before and the read path had settled. The bench fails when a committed period no longer passes or the window one step below
-passes, and ``make rates-check`` reads its summary after signoff.
+The periods are searched by ``make rates-search`` on each sequence at each corner, from a bracket that must pass
+at its top and fail at its bottom, to a step of 2 ps. The first round tries both ends of the bracket and as many
+periods between them as the workers allow; each later round tries the open bracket left. block/garf16x8_flops/
+periods.toml holds the result with the first cycle that failed one step below. The whole measurement then runs
+the read sequence and the write sequence with its quiet tail at the committed periods. One step below it runs
+only a window of each sequence, from two cycles before that first failing cycle to the cycle after it, with the
+words preloaded as the earlier cycles leave them. The failing cycle keeps the input history of the two cycles
+that lead into it, and the window costs a third of the whole sequence or less. One cycle ahead is not enough: at
+slow_1p08V_125C the window then passed at 1314 ps, because RA had not moved into the cycle before and the read
+path had settled. The measurement fails when a committed period no longer passes or the window one step below
+passes.
 
-``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical:
+The baseline never changes, so its whole measurement is not run in CI (fifth review, F2). ``make baseline-rates``
+runs it offline at both corners, each on half the cores, and writes block/garf16x8_flops/rates.toml: every figure
+that the bench prints at each corner (the step and first failing cycles included), the sha256 of the extracted
+netlist without any comment line that holds a path or a date, the commit and the command, and apart from these
+the simulated nanoseconds and seconds per nanosecond, which no comparison reads. In CI signoff's bench ``rates``
+extracts nothing itself: ``make baseline-extract`` has extracted the freshly routed baseline, the bench hashes
+that netlist, fails when the hash differs from rates.toml (naming both hashes and ``make baseline-rates``), and
+otherwise prints the committed figures at the corner it runs. ``make rates-check`` then compares the committed
+figures with OpenSTA's report on the freshly routed baseline, the flow's area and the hand sum of the clock charge
+on the fresh extraction, after checking the hash once more. ``make release`` runs ``make baseline-rates`` into
+build/release/ and fails unless every figure is reproduced exactly. garf16x8 itself will be simulated in CI on
+every run.
+
+``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical, OpenSTA's
+from the report on the freshly routed block:
 
 .. list-table::
    :header-rows: 1

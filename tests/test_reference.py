@@ -153,3 +153,15 @@ def test_write_requires_a_zero_count(tmp_path, monkeypatch, count, code):
     assert output.exists() is (code == 0)
     if code == 0:
         assert reference.read_reference(output, CORNERS, REQUIRED).figures == FIGURES
+
+
+def test_guarded_needs_a_locked_corner_and_every_one(tmp_path):
+    limits = Path(__file__).parent / "cases" / "rates" / "limits.toml"
+    path = written(tmp_path, text())
+    found, digest = reference.guarded(path, CASES / "netlist.spice", limits, SLOW, REQUIRED, "make baseline-rates")
+    assert digest == found.sha256
+    with pytest.raises(ReferenceError, match="nokit is not a corner"):
+        reference.guarded(path, CASES / "netlist.spice", limits, "nokit", REQUIRED, "make baseline-rates")
+    typical_only = written(tmp_path, text({TYPICAL: FIGURES[TYPICAL]}), "typical.toml")
+    with pytest.raises(ReferenceError, match=f"no figures for {SLOW}"):
+        reference.guarded(typical_only, CASES / "netlist.spice", limits, TYPICAL, REQUIRED, "make baseline-rates")

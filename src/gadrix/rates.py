@@ -20,7 +20,7 @@ from gadrix.characterise.bench import subckt_ports
 from gadrix.characterise import corners, ngspice
 from gadrix.characterise.corners import CornerError
 from gadrix.characterise.ngspice import NgspiceError, kit_root, read_point, run_deck
-from gadrix.reference import ReferenceError, check_hash, read_reference
+from gadrix.reference import ReferenceError, guarded
 
 TOP = "garf16x8_flops"
 PREFIX = "flops"
@@ -1070,12 +1070,9 @@ def committed(args) -> int:
     """The committed figures at this corner, once the netlist is shown to be the one they were measured on."""
     try:
         corner = args.corner or environment("SIGNOFF_CORNER")
-        locked = list(corners.load_corners(args.limits))
-        if corner not in locked:
-            raise RateError(f"{corner} is not a corner of {args.limits}")
-        reference = read_reference(args.reference, locked, [f"{args.prefix}_{name}" for name in REFERENCE_FIGURES])
-        digest = check_hash(reference, args.netlist, MEASURE)
-    except (RateError, ReferenceError, CornerError, OSError) as error:
+        reference, digest = guarded(args.reference, args.netlist, args.limits, corner,
+                                    [f"{args.prefix}_{name}" for name in REFERENCE_FIGURES], MEASURE)
+    except (RateError, ReferenceError, OSError) as error:
         print(f"rates: {error}", file=sys.stderr)
         return 1
     print(f"rates: {args.netlist} hashes to {digest}, as in {args.reference}; its figures at {corner} were measured "

@@ -128,6 +128,21 @@ def check_hash(reference: Reference, netlist: Path, target: str) -> str:
     return found
 
 
+def guarded(path: Path, netlist: Path, limits: Path, corner: str, required: list[str],
+            target: str) -> tuple[Reference, str]:
+    """A committed reference holding every locked corner, and the hash of the netlist that matches it."""
+    from gadrix.characterise.corners import CornerError, load_corners
+
+    try:
+        locked = list(load_corners(limits))
+    except CornerError as error:
+        raise ReferenceError(str(error)) from None
+    if corner not in locked:
+        raise ReferenceError(f"{corner} is not a corner of {limits}")
+    reference = read_reference(path, locked, required)
+    return reference, check_hash(reference, netlist, target)
+
+
 def value_text(value: float) -> str:
     return repr(int(value)) if float(value).is_integer() and abs(value) < 1e15 else repr(float(value))
 

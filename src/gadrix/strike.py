@@ -17,7 +17,7 @@ from .characterise.bench import internal_nets, numbers, subckt_ports
 from .characterise.corners import CornerError
 from .characterise.ngspice import NgspiceError, Point, Waves, control, read_point, run_deck
 from .characterise.search import SearchError, bisect
-from .reference import ReferenceError, check_hash, read_reference
+from .reference import ReferenceError, guarded
 
 CEILING = 1000.0
 STEPS = 12
@@ -516,11 +516,8 @@ def main(argv: list[str] | None = None) -> int:
             raise StrikeError(f"{args.reference}: no such netlist")
         committed = {}
         if args.reference_figures:
-            locked = list(corners.load_corners(args.limits))
-            if corner not in locked:
-                raise StrikeError(f"{corner} is not a corner of {args.limits}")
-            kit = read_reference(args.reference_figures, locked, reference_names(dlhq(args.reference)))
-            digest = check_hash(kit, args.reference, MEASURE)
+            kit, digest = guarded(args.reference_figures, args.reference, args.limits, corner,
+                                  reference_names(dlhq(args.reference)), MEASURE)
             committed = kit.corner(corner)
         if args.own_header:
             where = corners.corner(corner)
