@@ -772,3 +772,15 @@ def test_simulated_run_needs_its_inputs(capsys):
     with pytest.raises(SystemExit):
         rates.main([str(CASES / "block.spice"), "--corner", "typ_1p20V_25C"])
     assert "needs --paths, --routed, --lef, --periods" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_searches_merge_into_the_committed_periods_in_either_order(tmp_path, order):
+    path = tmp_path / "periods.toml"
+    rates.write_periods(path, {"slow_1p08V_125C": {"read_period_ps": 1300, "write_period_ps": 1200,
+                                                   "read_fails_by_cycle": 11, "write_fails_by_cycle": 7}}, 2, [])
+    searches = [{"read_period_ps": 786, "read_fails_by_cycle": 11}, {"write_period_ps": 760, "write_fails_by_cycle": 4}]
+    for found in (searches if order == 0 else searches[::-1]):
+        rates.merge_periods(path, "typ_1p20V_25C", found)
+    assert rates.read_periods(path, "typ_1p20V_25C") == (786, 760, 11, 4, 2)
+    assert rates.read_periods(path, "slow_1p08V_125C") == (1300, 1200, 11, 7, 2)
