@@ -66,15 +66,12 @@ def compare(label: str, measured: tuple[str, float], reference: tuple[str, float
 
 def sta_figures(paths: Path, prefix: str = PREFIX) -> dict[str, float]:
     """OpenSTA's access and periods at the typical corner, from paths.tcl's report on the routed block."""
-    from gadrix.rates import RateError, read_paths
+    from gadrix import rates
 
     try:
-        found = read_paths(paths)
-    except RateError as error:
+        return rates.sta_figures(rates.read_paths(paths), prefix)
+    except rates.RateError as error:
         raise CheckError(str(error)) from None
-    return {f"{prefix}_sta_typ_read_access_ns": found.worst_access(1)[0].arrival_ns,
-            f"{prefix}_sta_typ_read_period_ns": max(found.periods["read"], found.periods["read_after_write"]),
-            f"{prefix}_sta_typ_write_period_ns": found.periods["write"]}
 
 
 def check_access(summary: dict[str, float], prefix: str = PREFIX) -> tuple[bool, str]:

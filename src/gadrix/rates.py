@@ -475,6 +475,13 @@ def read_paths(path: Path) -> Paths:
 
 # area
 
+def sta_figures(paths: Paths, prefix: str = PREFIX) -> dict[str, float]:
+    """OpenSTA's worst RA arrival and shortest read and write periods at typical, from paths.tcl's report."""
+    return {f"{prefix}_sta_typ_read_access_ns": paths.worst_access(1)[0].arrival_ns,
+            f"{prefix}_sta_typ_read_period_ns": max(paths.periods["read"], paths.periods["read_after_write"]),
+            f"{prefix}_sta_typ_write_period_ns": paths.periods["write"]}
+
+
 def cell_area(verilog: Path, lefs: list[Path]) -> float:
     """Cell area of the routed netlist from the cells' LEF sizes, fill left out."""
     sizes = {}
@@ -1027,11 +1034,9 @@ def main(argv: list[str] | None = None) -> int:
         worst = max(read_at.access, key=lambda item: item[1])
         figures[f"{prefix}_read_access_ns"] = worst[1] * 1e9
         figures[f"{prefix}_sta_typ_path_access_ns"] = worst[0].arrival_ns
-        figures[f"{prefix}_sta_typ_read_access_ns"] = paths.worst_access(1)[0].arrival_ns
     figures[f"{prefix}_read_period_ns"] = read_ps / 1000
     figures[f"{prefix}_write_period_ns"] = write_ps / 1000
-    figures[f"{prefix}_sta_typ_read_period_ns"] = max(paths.periods["read"], paths.periods["read_after_write"])
-    figures[f"{prefix}_sta_typ_write_period_ns"] = paths.periods["write"]
+    figures.update(sta_figures(paths, prefix))
     figures[f"{prefix}_period_step_ns"] = step / 1000
     figures[f"{prefix}_read_fails_by_cycle"] = read_bad
     figures[f"{prefix}_write_fails_by_cycle"] = write_bad
