@@ -203,3 +203,72 @@ choose before garf16x8's bench lands.
    * - total
      - 57 min
      - 52 min (3144 s), failed when the typical write run was stopped at 30 minutes
+
+Committed references
+--------------------
+
+From commit a408a56 the baseline's rate measurement and the kit latch's strike search are no longer simulated in
+CI (fifth review, F2; the plan's Verification and CI). ``make baseline-rates`` and ``make strike-reference`` run
+them offline and commit their figures with the sha256 of the netlist that they were measured on
+(block/garf16x8_flops/rates.toml and reference/sg13g2_dlhq_1_strike.toml). In CI both netlists are extracted
+afresh: the bench ``rates`` hashes the baseline's and prints its committed figures in about a second at each
+corner, and seu_gadice_1 hashes the kit latch's, strikes gadice_1 alone (542 ngspice runs at each corner instead
+of 1,012) and prints the kit latch's committed figures beside gadice_1's. A different hash fails the bench. Every
+spec row that reads the bench ``rates`` is still open until garf16x8's own rate bench lands, and signoff takes no
+figure from a bench that reads no library cell's netlist, so for the baseline the guard fails CI through
+``make rates-check``, which hashes the fresh extraction again before it compares the committed figures with
+OpenSTA, the flow's area and the hand sum of the clock charge.
+
+The offline runs cost what CI used to pay. ``make baseline-rates`` at be07376 simulated 36.1 ns at 75.1 s per ns
+at typical and 54.3 ns at 49.8 s per ns at slow, 90 core-minutes, in 18 minutes on the 8-core machine.
+``make strike-reference`` at 7cf480e made 470 ngspice runs at each corner in about 30 s on four workers.
+
+Whole runs at 508f920
+---------------------
+
+Each run is a clean clone of main with ../shared beside it, run as ``HOME=$(mktemp -d) bash .ci/run``. The
+2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with nothing else on the machine. .ci/run prints
+each stage's wall time and core-minutes (the processor time of every process the stage ran); the stages inside
+``make check`` are its own timings and signoff's time for each check, whose checks run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 8 cores, wall
+     - 2 cores, wall
+   * - install
+     - 22 s (0.3 core-min)
+     - TWOINSTALL
+   * - build: netlist, layout, LEF, extraction and characterisation of gadice_1 at both corners, Verilog, and the
+       three flows (slice on the platform's tracks, slice on the pin grid, baseline on two threads)
+     - 327 s (27.8 core-min); characterisation about 80 s a corner, flows 270, 223 and 327 s side by side
+     - TWOBUILD
+   * - check, of which
+     - 220 s (14.7 core-min)
+     - TWOCHECK
+   * - pytest
+     - 55 s
+     - TWOPYTEST
+   * - block checks: row cells, gate-level bench, extraction, routed check of the pin-grid route
+     - 30 s
+     - TWOBLOCK
+   * - baseline checks: closure, extraction, OpenSTA paths
+     - 23 s
+     - TWOBASE
+   * - signoff (spec 50 s with strike, spacing and the hash of the rates bench; routed 51 s; faults 54 s)
+     - 108 s
+     - TWOSIGNOFF
+   * - rates-check
+     - a few s
+     - a few s
+   * - total
+     - 569 s (42.8 core-min)
+     - TWOTOTAL
+
+Against the plan's table, which budgets 143 core-minutes and 75 minutes on 2 cores once garf16x8's rate bench and
+the later cells are in: install and the cells' build took 0.3 and a part of 27.8 core-minutes against 4 and 16
+(characterisation of one cell, two corners, about 5 core-minutes); the three flows, closure, extraction, hashes
+and OpenSTA most of the 27.8 core-minutes against 17; garf16x8's rate bench is not built yet (60 budgeted); the
+strike and spacing benches of gadice_1, one hardened cell of the four, a few core-minutes against 30; and the
+rest of signoff with the fault and pytest the rest of the check stage against 16.

@@ -341,9 +341,12 @@ its row in signoff/pending.
        setup slack, and 0.80 ns fails at -9.8 ps. The flow's slack does not fall steadily as the target is cut by
        10 ps.
      - low
-     - None; the closure check prints the loose slack as a listed miss while the row is in signoff/pending, and
-       fails on every other problem and once the slack is under 10 ps with the row still there.
-     - ``make baseline-closure`` (``garf16x8_flops:closure:loose``)
+     - The sweep goes on in 2 ps steps below the shortest 10 ps target that closed (fifth review). At commit
+       a408a56 0.808 ns failed by 31.1 ps, 0.806 ns closed with 4.9 ps, and 0.804 and 0.802 ns failed by 69.4
+       and 69.8 ps. 0.806 ns is committed and the row left signoff/pending; the closure check would fail if it
+       were still there.
+     - ``make baseline-closure``; tests/test_sweep.py (the 2 ps phase waits for the 10 ps outcomes, a resumed
+       sweep keeps the page's rows)
    * - H7
      - block/extract.tcl wrote the block's devices without pre_layout=0, so the kit's models added their own
        allowance for overlap capacitance (a longer overlap and charge length) on top of the extracted wiring and
@@ -361,7 +364,18 @@ its row in signoff/pending.
        core-minutes at 26d6428.
      - high
      - The bench takes half the cores at each corner and allows a run two hours, and signoff two hours a corner,
-       so it no longer stops on a busy machine. CI on two cores still runs over 60 minutes; the plan must cut the
-       rate runs in CI or move CI to a larger machine.
-     - ``ci:two_core_time`` in signoff/pending; doc/ci_budget.rst
-
+       so it no longer stops on a busy machine. The baseline's rates then left CI for a committed measurement
+       guarded by the hash of its extraction (F2).
+     - row F2; doc/ci_budget.rst
+   * - H9
+     - The baseline at 0.806 ns writes bit 5 of words 1, 4 and 8 wrong at 726 ps, the write period of the
+       0.81 ns baseline, at both corners, and its write period is 758 ps at typical, 9.8% over OpenSTA's
+       0.690 ns, where the 0.81 ns baseline was 4.2% over. The new route is not the old one with a tighter
+       clock, and a 4 ps change of target moved the committed write period by 32 ps and the read period by
+       -24 ps.
+     - low
+     - None to the baseline: its periods were searched again to 2 ps at both corners and committed with the
+       rest of its figures, and the limits of garf16x8 follow them (doc/register_file.rst, Budgets). A change of
+       target, flow or kit must be followed by a new search and ``make baseline-rates``, which the hash guard
+       enforces for any change of the extraction.
+     - ``make rates-check`` (write period within 25% of OpenSTA's); the rate bench's hash guard

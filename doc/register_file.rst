@@ -238,9 +238,10 @@ blocks carry the same parasitics: the routed DEF labels every net, the kit cells
 and capacitance to substrate and between nets is extracted without wire resistance. The worst net of the flow's
 own parasitics on the baseline is a few hundred ohms and tens of fF, a few ps against a period of 0.8 ns, while
 resistance would multiply the nodes of a transient that already costs about 50 s per simulated ns. Every
-transistor carries pre_layout=0, as in the slice. At the committed target the netlist holds 835 labelled nets,
-10,998 transistors and 60,218 capacitors, and takes about 20 s. Magic writes each finger as a transistor of its
-own, and the rate bench joins fingers with the same nets and size into 8,742 devices with m before it simulates.
+transistor carries pre_layout=0, as in the slice. At the committed target of 0.806 ns the netlist holds 830
+labelled nets, 10,946 transistors and 60,149 capacitors, and takes about 20 s. Magic writes each finger as a
+transistor of its own, and the rate bench joins fingers with the same nets and size into 8,763 devices with m
+before it simulates.
 The same target runs block/garf16x8_flops/paths.tcl in OpenSTA on the routed netlist with the kit's typical Liberty and the
 flow's SPEF. It lists the worst arrival from each RA bit to each RD register's D for each edge, the worst path from
 each word's flops to the RD register, and the shortest period that the read, read-after-write and write paths
@@ -277,9 +278,11 @@ Read sequence
 The words are preloaded and read in one transient. Besides the worst address changes, the sequence writes each
 word and reads it in the very next cycle, and that read must return the new value. The baseline does this because
 its flops update at the edge that ends the write cycle. garf16x8 writes the word during the high phase after that
-edge, so it needs a write-through path (the last write's address and data held in kit flops, compared with RA and
-selected into gadicef_1 by a kit mux2). A block without it fails the read sequence at any period that beats the
-baseline.
+edge, so it needs a write-through path. Since the fifth review (F1) it is registered: the last write's address and
+data are held in flops, compared with RA during the next cycle, and hit and a copy of the held data are captured
+at the edge that captures the output line; a kit mux2 after each output register gives RD the copy when hit is
+set. A block without it fails the read sequence at any period that beats the baseline. The read sequence will
+gain a read of another word right after such a read, in both blocks, when garf16x8's rate bench lands.
 
 Write sequence
 ~~~~~~~~~~~~~~
@@ -411,9 +414,11 @@ from the report on the freshly routed block:
 Baseline figures
 ~~~~~~~~~~~~~~~~
 
-The baseline's figures at both corners are below. The periods are those of the search behind
-block/garf16x8_flops/periods.toml, which the rate bench holds in CI. The read access, area and clock
-capacitance are from the rate bench in CI at commit d02a35c (``make check``, signoff spec).
+The baseline's figures at both corners are below, from ``make baseline-rates`` at commit be07376 on the
+extraction of the 0.806 ns baseline, as committed in block/garf16x8_flops/rates.toml; in CI the bench ``rates``
+prints them once the hash of the fresh extraction matches. The periods are those of the search behind
+block/garf16x8_flops/periods.toml. The figures of the 0.81 ns baseline, from the rate bench in CI at commit d02a35c,
+are beside them.
 
 .. list-table::
    :header-rows: 1
@@ -421,39 +426,81 @@ capacitance are from the rate bench in CI at commit d02a35c (``make check``, sig
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - 0.81 ns baseline, typical and slow
    * - read access (flops_read_access_ns)
-     - 0.929 ns
-     - 1.510 ns
+     - 0.897 ns
+     - 1.457 ns
+     - 0.929 and 1.510 ns
    * - read period (flops_read_period_ns), passes; one step below fails first at cycle
-     - 0.804 ns; 11
-     - 1.316 ns; 11
+     - 0.780 ns; 11
+     - 1.276 ns; 11
+     - 0.804 ns and 1.316 ns; 11
    * - write period (flops_write_period_ns), passes; one step below fails first at cycle
-     - 0.726 ns; 7
-     - 1.186 ns; 7
+     - 0.758 ns; 8
+     - 1.234 ns; 8
+     - 0.726 ns and 1.186 ns; 7
    * - read and write rate
-     - 1,244 MHz and 1,377 MHz
-     - 760 MHz and 843 MHz
+     - 1,282 MHz and 1,319 MHz
+     - 784 MHz and 810 MHz
+     - 1,244 and 1,377 MHz; 760 and 843 MHz
    * - clock capacitance, words all zeros and all ones (flops_clock_cap_zeros_fF, flops_clock_cap_ones_fF)
-     - 7,014 fF and 7,017 fF
-     - 6,841 fF and 6,862 fF
+     - 6,868 fF and 6,842 fF
+     - 6,856 fF and 6,856 fF
+     - 7,014 and 7,017 fF; 6,841 and 6,862 fF
    * - cell area (flops_area_um2)
-     - 15,969 um2
+     - 15,903 um2
+     - 15,903 um2
      - 15,969 um2
 
-The step of every period is 2 ps. OpenSTA on the routed block at typical gives a worst RA arrival of 0.902 ns, a
-read period of 0.799 ns (the read-after-write paths from the storage flops bind, against 0.751 ns for RA) and a
-write period of 0.697 ns. The hand sum of the clock capacitance is 7,496 fF with the words all zeros and 8,496 fF
-all ones, so the bench reads 6% and 17% under it. The bench sees almost no difference between the held values,
-where the kit's Liberty gives each sg13g2_dfrbpq_1 7.3 fF more of clock energy holding one. The baseline's area
-is 15,969 um2 of cells, not the 11,336 um2 of the planning run, because the flow
-now repairs hold to 100 ps (164 buffers) and builds its clock tree of 8-sink clusters from 37 buffers, most of them
-sg13g2_buf_16.
+The step of every period is 2 ps. Every figure changed with the target. The read period is 24 ps shorter at
+typical and 40 ps shorter at slow, the write period 32 ps and 48 ps longer, the access 32 ps and 53 ps shorter,
+the clock capacitance 145 and 175 fF lower at typical (words all zeros and all ones) and 15 fF higher and 6 fF
+lower at slow, and the area 65 um2 smaller. The
+flow's route at 0.806 ns is not the route at 0.81 ns with a tighter clock: its hold buffers, clock tree and wires
+all moved. At the write period of the 0.81 ns baseline (726 ps) the new block writes bit 5 of words 1, 4 and 8
+wrong, the first writes of the groups with all three WE copies and with copy 0 and copy 1 held, at both corners.
+
+The searches ran on the new extraction from commit b55c657, each corner and sequence as its own search with its
+own bracket, two to six runs at a time, 56 runs in all. Each period below passes and the one 2 ps under it fails,
+and every run above a passing one passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Failed at (ps)
+     - Passed at (ps)
+   * - read, typ_1p20V_25C
+     - 740, 750, 758, 768, 776, 778
+     - 780, 782, 784, 786, 794, 802, 804
+   * - write, typ_1p20V_25C
+     - 724, 726, 728, 752, 756
+     - 758, 760, 762, 766, 772, 776, 800
+   * - read, slow_1p08V_125C
+     - 1230, 1244, 1256, 1270, 1272, 1274
+     - 1276, 1278, 1280, 1282, 1296, 1304, 1314, 1316
+   * - write, slow_1p08V_125C
+     - 1184, 1186, 1188, 1226, 1228, 1230, 1232
+     - 1234, 1240, 1248, 1254, 1262, 1300
+
+OpenSTA on the routed block at typical gives a worst RA arrival of 0.873 ns, a read period of 0.801 ns (the
+read-after-write paths from the storage flops bind, against 0.730 ns for RA) and a write period of 0.690 ns.
+``make rates-check`` at commit 508f920 put the committed figures 2.7% (access), 2.6% (read period) and 9.8%
+(write period) from OpenSTA's, the area equal to the flow's, and the clock capacitance 8.1% and 19.3% under the
+hand sum of 7,476 fF with the words all zeros and 8,476 fF all ones. As before, the bench sees almost no
+difference between the held values, where the kit's Liberty gives each sg13g2_dfrbpq_1 7.3 fF more of clock
+energy holding one. The baseline's area is 15,903 um2 of cells, not the 11,336 um2 of the planning run, because
+the flow repairs hold to 100 ps and builds its clock tree of 8-sink clusters, most of its buffers sg13g2_buf_16.
+
+The whole measurement is 36.1 simulated ns at 75.1 s per ns at typical and 54.3 ns at 49.8 s per ns at slow,
+90 core-minutes, and took 18 minutes on the 8-core machine with the two corners side by side.
 
 Budgets of garf16x8
 ~~~~~~~~~~~~~~~~~~~
 
-The locked rows give garf16x8 these limits against the figures above. A ratio of periods takes the baseline's
-period less one step.
+The locked rows give garf16x8 these limits against the committed figures above. A ratio of periods takes the
+baseline's period less one step. Each limit is rounded down, so that a block committed at the figure in the table
+passes its row (fifth review, F4).
 
 .. list-table::
    :header-rows: 1
@@ -461,52 +508,36 @@ period less one step.
    * - Row
      - typ_1p20V_25C
      - slow_1p08V_125C
+     - Plan's table, from the 0.81 ns baseline
    * - read access, at most 0.80 of the baseline's
-     - 0.743 ns
-     - 1.208 ns
+     - 0.717 ns
+     - 1.165 ns
+     - 0.743 and 1.208 ns
    * - read period, at most 0.99 of the baseline's less 2 ps
-     - 0.794 ns
-     - 1.301 ns
+     - 0.770 ns
+     - 1.261 ns
+     - 0.793 and 1.300 ns
    * - write period, at most 0.99 of the baseline's less 2 ps
-     - 0.717 ns
-     - 1.172 ns
+     - 0.748 ns
+     - 1.219 ns
+     - 0.716 and 1.172 ns
    * - cell area (stretch), at most 0.80
-     - 12,775 um2
-     - 12,775 um2
+     - 12,722 um2
+     - 12,722 um2
+     - 12,774 um2
+   * - switched clock capacitance (stretch), at most 0.35 of the baseline's smaller figure
+     - 2,394 fF
+     - 2,399 fF
+     - 2,454 and 2,394 fF
 
-The plan splits these into its budget lines at typical. The write lines fit: the plan's 0.60 ns write period is
-0.12 ns under 0.717 ns. The read lines do not fit on the plan's own estimates. Its read path adds up to 0.71 ns
-(input buffer 0.15, RA[1:0] decode 0.12, enable buffer 0.15, garbuf_1 0.14 and garbuf_2 0.15), and the
-write-through path that the read-after-write case needs puts an sg13g2_mux2_1 in front of gadicef_1, about
-0.12 ns more by the kit's typical Liberty. That is 0.83 ns against 0.743 ns of access, and with the 0.02 ns that
-insertion and setup add, 0.85 ns against a read period of 0.794 ns. The baseline's access is shorter than the
-planning run's (0.929 ns against 0.99 ns), so the ratio leaves less room than the plan assumed, and the
-write-through mux was not in the plan's sum. The read path must lose about 0.09 ns before the garbuf step, and
-the row ``garf16x8:read_budget`` in signoff/pending holds this. The plan gives no slow-corner lines. The baseline
-slows by 1.63 times in access and 1.64 times in read period from typical to slow, so a garf16x8 read path that
-slows alike misses there by the same fraction.
+Every limit moved. The read limits are tighter than the plan's table, by 26 ps of access and 23 ps of read period
+at typical and 43 and 39 ps at slow; the write limits are looser by 32 and 47 ps; the area limit is 52 um2
+tighter; the clock limit is 60 fF tighter at typical and 5 fF looser at slow.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Line of the plan, typical
-     - Plan
-     - Allowed by the baseline
-   * - read path from RA to the output line
-     - 0.71 ns
-     - 0.743 ns less the write-through mux
-   * - write-through sg13g2_mux2_1, data to output
-     - about 0.12 ns
-     -
-   * - read access in all
-     - 0.83 ns
-     - 0.743 ns
-   * - read period (access, insertion 0.10 ns, setup 0.12 ns)
-     - 0.85 ns
-     - 0.794 ns
-   * - write period at 50% duty
-     - 0.60 ns
-     - 0.717 ns
-   * - cell area
-     - 7,540 um2
-     - 12,775 um2
+The plan's lines, with the registered write-through of the fifth review, still fit at typical: read access 0.61 ns
+against 0.717 ns, the read period 0.63 ns against 0.770 ns, the write-through compare 0.73 ns against 0.770 ns
+(0.04 ns to spare, the tightest line), and the write period 0.60 ns against 0.748 ns. At slow: access 1.00 ns
+against 1.165 ns, read period 1.04 ns and write-through compare 1.19 ns against 1.261 ns, and write period 0.98 ns
+against 1.219 ns. The lines are estimates until
+the 16-word block is extracted and measured at both corners, which is what ``garf16x8:read_budget`` in
+signoff/pending waits for.
