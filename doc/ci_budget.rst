@@ -223,8 +223,8 @@ The offline runs cost what CI used to pay. ``make baseline-rates`` at be07376 si
 at typical and 54.3 ns at 49.8 s per ns at slow, 90 core-minutes, in 18 minutes on the 8-core machine.
 ``make strike-reference`` at 7cf480e made 470 ngspice runs at each corner in about 30 s on four workers.
 
-Whole runs at 508f920
----------------------
+Whole runs with the committed references
+----------------------------------------
 
 Each run is a clean clone of main with ../shared beside it, run as ``HOME=$(mktemp -d) bash .ci/run``. The
 2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with nothing else on the machine. .ci/run prints
@@ -235,8 +235,8 @@ each stage's wall time and core-minutes (the processor time of every process the
    :header-rows: 1
 
    * - Stage
-     - 8 cores, wall
-     - 2 cores, wall
+     - 8 cores, 508f920
+     - 2 cores, TWOCOMMIT
    * - install
      - 22 s (0.3 core-min)
      - TWOINSTALL
