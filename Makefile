@@ -250,7 +250,7 @@ baseline-rates: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1
 	    --periods $(BASELINE_PERIODS) --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$corner \
 	    --workers $(WORKERS) --work $(MEASURED)/$$corner --summary $(MEASURED))
 	$(PYTHON) -m gadrix.reference write $(RATES_REFERENCE) --netlist $(BASELINE_EXTRACTED) \
-	    $(foreach corner,$(CORNERS),--corner $(corner) $(MEASURED)/$(corner).toml) --drop problems \
+	    $(foreach corner,$(CORNERS),--corner $(corner) $(MEASURED)/$(corner).toml) --require-zero problems \
 	    --cost flops_simulated_ns --cost flops_seconds_per_ns --command "make baseline-rates" \
 	    --note "The rate bench's read and write sequences at the periods of block/$(BASELINE)/periods.toml and a window" \
 	    --note "of each one step below, at each corner on the Magic extraction of the routed baseline."

@@ -128,7 +128,7 @@ def test_write_and_compare_commands(tmp_path, monkeypatch, capsys):
     first, second = tmp_path / "first.toml", tmp_path / "second.toml"
     for output in (first, second):
         assert reference.main(["write", str(output), "--netlist", str(CASES / "netlist.spice"), *summaries,
-                               "--drop", "problems", "--cost", "flops_seconds_per_ns",
+                               "--require-zero", "problems", "--cost", "flops_seconds_per_ns",
                                "--command", "make baseline-rates"]) == 0
     found = reference.read_reference(first, CORNERS, REQUIRED)
     assert found.figures == FIGURES and found.cost[SLOW] == {"flops_seconds_per_ns": 80.0}

@@ -110,6 +110,16 @@ def test_resumed_sweep_keeps_the_page_rows():
         sweep.kept_runs(table, FLOW.replace("26Q2", "26Q3"), table.kit)
 
 
+def test_resumed_sweep_with_a_garbled_flow_time_fails():
+    table = sweep.read_table((CASES / "table.rst").read_text())
+    target = max(table.rows)
+    rows = dict(table.rows)
+    rows[target] = rows[target][:5] + ("five minutes",)
+    garbled = sweep.Table(table.outcomes, table.flow, table.kit, rows)
+    with pytest.raises(SweepError, match="has flow time 'five minutes'"):
+        sweep.kept_runs(garbled, table.flow, table.kit)
+
+
 @pytest.mark.parametrize("runs", [[(980, True), (970, True)], [(970, True), (980, True)]])
 def test_shortest_closing_target(runs):
     assert sweep.shortest(dict(runs + [(960, False)])) == 970

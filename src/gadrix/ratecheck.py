@@ -105,25 +105,28 @@ def check_area(summary: dict[str, float], flow: float, prefix: str = PREFIX) -> 
                    AREA_TOLERANCE, "um2", 1)
 
 
-def measured(source: Path, corners: list[str], netlist: Path, prefix: str) -> tuple[dict[str, dict], list[str]]:
-    """Each corner's figures and a line on where they come from: a committed reference or the bench's summaries."""
+def measured(source: Path, corners: list[str], netlist: Path,
+             prefix: str) -> tuple[dict[str, dict], list[str], bool]:
+    """Each corner's figures, lines on where they come from, and whether the bench reported problems: the figures
+    come from a committed reference or from the bench's summaries."""
     from gadrix.rates import MEASURE, REFERENCE_FIGURES
 
     if source.is_dir():
-        summaries, lines = {}, []
+        summaries, lines, failed = {}, [], False
         for corner in corners:
             summaries[corner] = read_summary(source, corner)
             problems = figure(summaries[corner], "problems", corner)
+            failed |= problems != 0
             lines.append(f"rate bench at {corner}: {problems:g} problems (see its log)" if problems else
                          f"rate bench at {corner}: committed periods hold, one step below fails")
-        return summaries, lines
+        return summaries, lines, failed
     try:
         reference = read_reference(source, corners, [f"{prefix}_{name}" for name in REFERENCE_FIGURES])
         digest = check_hash(reference, netlist, MEASURE)
     except ReferenceError as error:
         raise CheckError(str(error)) from None
     return reference.figures, [f"committed figures of {source}, measured at {reference.commit} on the netlist that "
-                               f"hashes to {digest}, against OpenSTA on the fresh route"]
+                               f"hashes to {digest}, against OpenSTA on the fresh route"], False
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -147,8 +150,7 @@ def main(argv: list[str] | None = None) -> int:
         corners = load_corners(args.limits)
         if TYPICAL not in corners:
             raise CheckError(f"{args.limits} has no corner {TYPICAL}")
-        figures, lines = measured(args.figures, list(corners), args.netlist, args.prefix)
-        failed = any("problems (see its log)" in line for line in lines)
+        figures, lines, failed = measured(args.figures, list(corners), args.netlist, args.prefix)
         typical = dict(figures[TYPICAL]) | sta_figures(args.paths, args.prefix)
         checks = [check_access(typical, args.prefix), check_period(typical, "read", args.prefix),
                   check_period(typical, "write", args.prefix), check_area(typical, flow_area(args.report), args.prefix)]

@@ -209,9 +209,9 @@ def main(argv: list[str] | None = None) -> int:
     write.add_argument("--netlist", type=Path, required=True, help="extracted netlist the figures were measured on")
     write.add_argument("--corner", nargs=2, action="append", required=True, metavar=("NAME", "SUMMARY"))
     write.add_argument("--cost", action="append", default=[], help="figures moved into the cost tables")
-    write.add_argument("--drop", action="append", default=[], help="figures left out, such as a problem count")
     write.add_argument("--require-zero", action="append", default=[],
-                       help="a count that must be zero at every corner, such as undecided runs; it is left out")
+                       help="a count that must be zero at every corner, such as problems or undecided runs; it is "
+                            "left out")
     write.add_argument("--command", required=True, help="the make command that measures the figures")
     write.add_argument("--note", action="append", default=[], help="a comment line under the first")
     compare = commands.add_parser("compare", help="a fresh reference against the committed one, figure by figure")
@@ -228,8 +228,6 @@ def main(argv: list[str] | None = None) -> int:
                     if table.get(name) != 0:
                         raise ReferenceError(f"{summary}: {name} is {table.get(name)!r}, and must be 0")
                     del table[name]
-                for name in args.drop:
-                    table.pop(name, None)
                 cost[corner] = {name: table.pop(name) for name in args.cost if name in table}
                 figures[corner] = table
             text = reference_text(netlist_sha256(args.netlist), head_commit(), args.command, figures,

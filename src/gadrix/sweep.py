@@ -210,8 +210,8 @@ def fine_targets(start: int, outcomes: dict[int, bool]) -> list[int]:
 
 def finest_targets(start: int, outcomes: dict[int, bool]) -> list[int]:
     """2 ps targets below the shortest target of the first two phases that closed, once every one has its outcome."""
-    targets = coarse_targets(start, outcomes)[0] + fine_targets(start, outcomes)
     fine = fine_targets(start, outcomes)
+    targets = coarse_targets(start, outcomes)[0] + fine
     if not fine or not all(target in outcomes for target in targets):
         return []
     last = min(target for target in targets if outcomes[target])
