@@ -227,10 +227,11 @@ at typical and 54.3 ns at 49.8 s per ns at slow, 90 core-minutes, in 18 minutes 
 Whole runs with the committed references
 ----------------------------------------
 
-Each run is a clean clone of main with ../shared beside it, run as ``HOME=$(mktemp -d) bash .ci/run``. The
-2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with nothing else on the machine. .ci/run prints
-each stage's wall time and core-minutes (the processor time of every process the stage ran); the stages inside
-``make check`` are its own timings and signoff's time for each check, whose checks run side by side.
+Each run is a clean clone of main with the shared specification folder beside it, as CI has it, run as
+``HOME=$(mktemp -d) bash .ci/run``. The 2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with nothing
+else on the machine. .ci/run prints each stage's wall time and core-minutes (the processor time of every process
+the stage ran); the stages inside ``make check`` are its own timings and signoff's time for each check, whose
+checks run side by side.
 
 .. list-table::
    :header-rows: 1

@@ -6,8 +6,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from gadrix import clockhand, ratecheck, reference
+from gadrix import clockhand, ratecheck
 from gadrix.ratecheck import CheckError
+from references import committed_rates
 
 CASES = Path(__file__).parent / "cases" / "rates"
 SUMMARY = CASES / "summary"
@@ -106,21 +107,8 @@ def run_main(monkeypatch, summaries, tmp_path, netlist=CASES / "block.spice"):
     return code
 
 
-def committed(tmp_path, slow_problems=False):
-    """A committed reference made of the case summaries, on the case netlist."""
-    figures = {}
-    for corner in (TYPICAL, SLOW):
-        table = reference.read_summary(SUMMARY / f"{corner}.toml")
-        table.pop("problems")
-        figures[corner] = table
-    path = tmp_path / "rates.toml"
-    path.write_text(reference.reference_text(reference.netlist_sha256(CASES / "block.spice"), "0123abc",
-                                             "make baseline-rates", figures, {}, []))
-    return path
-
-
 def test_main_on_a_committed_reference_passes(monkeypatch, tmp_path, capsys):
-    assert run_main(monkeypatch, committed(tmp_path), tmp_path) == 0
+    assert run_main(monkeypatch, committed_rates(tmp_path, commit="0123abc"), tmp_path) == 0
     out = capsys.readouterr().out
     assert "committed figures of" in out and "measured at 0123abc" in out
     assert out.splitlines()[-1] == "ratecheck: pass"
@@ -129,7 +117,7 @@ def test_main_on_a_committed_reference_passes(monkeypatch, tmp_path, capsys):
 def test_main_on_a_committed_reference_with_another_netlist_fails(monkeypatch, tmp_path, capsys):
     netlist = tmp_path / "block.spice"
     netlist.write_text((CASES / "block.spice").read_text().replace("C0 CLK VSS 4.487f", "C0 CLK VSS 4.488f"))
-    assert run_main(monkeypatch, committed(tmp_path), tmp_path, netlist) == 1
+    assert run_main(monkeypatch, committed_rates(tmp_path, commit="0123abc"), tmp_path, netlist) == 1
     assert "measure again with `make baseline-rates`" in capsys.readouterr().err
 
 

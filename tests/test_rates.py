@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from gadrix import rates
+from references import committed_rates
 from gadrix.characterise.ngspice import NgspiceError, Waves, read_point
 from gadrix.rates import (STORAGE, WALK, Access, Block, Paths, RateError, edge, model,
                           read_plan, write_plan)
@@ -727,22 +728,8 @@ def test_window_one_step_below_starts_two_cycles_ahead():
 
 # committed figures in CI
 
-def committed_reference(tmp_path, corners=("typ_1p20V_25C", "slow_1p08V_125C")):
-    from gadrix import reference
-
-    figures = {}
-    for corner in corners:
-        table = reference.read_summary(CASES / "summary" / f"{corner}.toml")
-        table.pop("problems")
-        figures[corner] = table
-    path = tmp_path / "rates.toml"
-    path.write_text(reference.reference_text(reference.netlist_sha256(CASES / "block.spice"), "0123456789ab",
-                                             "make baseline-rates", figures, {}, []))
-    return path
-
-
 def test_committed_figures_print_when_the_hash_matches(tmp_path, capsys):
-    path = committed_reference(tmp_path)
+    path = committed_rates(tmp_path)
     assert rates.main([str(CASES / "block.spice"), "--reference", str(path), "--corner", "slow_1p08V_125C",
                        "--limits", str(CASES / "limits.toml")]) == 0
     out = capsys.readouterr().out
@@ -751,7 +738,7 @@ def test_committed_figures_print_when_the_hash_matches(tmp_path, capsys):
 
 
 def test_committed_figures_fail_on_another_netlist(tmp_path, capsys):
-    path = committed_reference(tmp_path)
+    path = committed_rates(tmp_path)
     netlist = tmp_path / "block.spice"
     netlist.write_text((CASES / "block.spice").read_text().replace("C3 _235_ words[0].data[0] 0.43951f",
                                                                    "C3 _235_ words[0].data[0] 0.43952f"))
@@ -761,7 +748,7 @@ def test_committed_figures_fail_on_another_netlist(tmp_path, capsys):
 
 
 def test_committed_figures_fail_without_the_corner(tmp_path, capsys):
-    path = committed_reference(tmp_path, corners=("typ_1p20V_25C",))
+    path = committed_rates(tmp_path, corners=("typ_1p20V_25C",))
     # the corner that signoff runs is there, but the reference must hold every locked corner
     assert rates.main([str(CASES / "block.spice"), "--reference", str(path), "--corner", "typ_1p20V_25C",
                        "--limits", str(CASES / "limits.toml")]) == 1

@@ -9,11 +9,10 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 from gadrix.characterise.corners import CornerError, load_corners
-from gadrix.reference import ReferenceError, check_hash, read_reference
+from gadrix.reference import ReferenceError, check_hash, load_toml, read_reference
 
 PREFIX = "flops"
 TYPICAL = "typ_1p20V_25C"
@@ -32,12 +31,10 @@ class CheckError(Exception):
 
 def read_summary(folder: Path, corner: str) -> dict[str, float]:
     path = folder / f"{corner}.toml"
-    if not path.is_file():
-        raise CheckError(f"{path}: the rate bench left no summary at {corner}")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
+        data = load_toml(path, f"the rate bench left no summary at {corner}")
+    except ReferenceError as error:
+        raise CheckError(str(error)) from None
     if not all(type(value) in (int, float) for value in data.values()):
         raise CheckError(f"{path}: every entry must be a number")
     return data

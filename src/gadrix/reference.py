@@ -74,14 +74,18 @@ def read_reference(path: Path, corners: list[str], required: list[str]) -> Refer
     return parse_reference(path.read_text(), path, corners, required)
 
 
-def corners_of(path: Path) -> list[str]:
-    """The corners that a reference holds, for a comparison that takes them as they come."""
+def load_toml(path: Path, missing: str) -> dict:
     if not path.is_file():
-        raise ReferenceError(f"{path}: no reference")
+        raise ReferenceError(f"{path}: {missing}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ReferenceError(f"{path}: {error}") from None
+
+
+def corners_of(path: Path) -> list[str]:
+    """The corners that a reference holds, for a comparison that takes them as they come."""
+    data = load_toml(path, "no reference")
     return [key for key, value in data.items() if key not in (*KEYS, COST) and isinstance(value, dict)]
 
 
@@ -182,12 +186,7 @@ def differences(committed: Reference, fresh: Reference) -> list[str]:
 
 def read_summary(path: Path) -> dict[str, float]:
     """name = value lines that a bench wrote for one corner."""
-    if not path.is_file():
-        raise ReferenceError(f"{path}: no summary")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ReferenceError(f"{path}: {error}") from None
+    data = load_toml(path, "no summary")
     return {name: number(value, f"{path}: {name}") for name, value in data.items()}
 
 
