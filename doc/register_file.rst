@@ -460,8 +460,9 @@ flow's route at 0.806 ns is not the route at 0.81 ns with a tighter clock: its h
 all moved. At the write period of the 0.81 ns baseline (726 ps) the new block writes bit 5 of words 1, 4 and 8
 wrong, the first writes of the groups with all three WE copies and with copy 0 and copy 1 held, at both corners.
 
-The searches ran on the new extraction from commit b55c657, each corner and sequence as its own search with its
-own bracket, two to six runs at a time, 56 runs in all. Each period below passes and the one 2 ps under it fails,
+The searches ran on the new extraction in three goes, at commits b702fd8, b55c657 and 24370e6 (from b55c657 the
+first round of a search fills its workers), each corner and sequence as its own search with its own bracket, two
+to six runs at a time, 56 runs in all. Each period below passes and the one 2 ps under it fails,
 and every run above a passing one passed:
 
 .. list-table::
