@@ -38,7 +38,9 @@ hashes the kit latch's fresh extraction, fails when the hash differs (naming bot
 otherwise prints the committed figures. The committed figures are those of the signoff run at 9078167, where the
 bench struck both cells together: all 14 agree to the printed digits. The offline run takes 470 ngspice runs at
 each corner, about 30 s on four workers. ``make release`` strikes it again and fails unless every figure is
-reproduced exactly.
+reproduced exactly; a second run of ``make strike-reference`` at e4c361d reproduced all 14. ``make strike-tables``
+now reads gadice_1's cases from the last signoff run and the kit latch's from the last ``make strike-reference``;
+from the 2-core CI run at 5cc80ee and that second run it gives doc/study/strike_cases.rst unchanged.
 
 With both cells that was 1,012 ngspice runs at each corner: 144 strikes at the ceiling, four unstruck runs and
 72 searches of 12 steps. gadice_1 alone takes 542 of them (108 strikes at the ceiling, two unstruck runs and the
