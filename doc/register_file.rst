@@ -494,7 +494,11 @@ energy holding one. The baseline's area is 15,903 um2 of cells, not the 11,336 u
 the flow repairs hold to 100 ps and builds its clock tree of 8-sink clusters, most of its buffers sg13g2_buf_16.
 
 The whole measurement is 36.1 simulated ns at 75.1 s per ns at typical and 54.3 ns at 49.8 s per ns at slow,
-90 core-minutes, and took 18 minutes on the 8-core machine with the two corners side by side.
+90 core-minutes, and took 18 minutes on the 8-core machine with the two corners side by side. A second run of
+``make baseline-rates``, started at 43a4f23 and written into build/release/ as ``make release`` does, reproduced
+all 30 figures exactly (``python -m gadrix.reference compare``); only its costs differed, 72.7 and 48.9 s per ns.
+``make release`` as a whole was not run: its last step, ``signoff run --release``, fails while signoff/pending
+holds rows, as it must.
 
 Budgets of garf16x8
 ~~~~~~~~~~~~~~~~~~~
