@@ -228,8 +228,8 @@ Whole runs with the committed references
 ----------------------------------------
 
 Each run is a clean clone of main with the shared specification folder beside it, as CI has it, run as
-``HOME=$(mktemp -d) bash .ci/run``. The 2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with nothing
-else on the machine. .ci/run prints each stage's wall time and core-minutes (the processor time of every process
+``HOME=$(mktemp -d) bash .ci/run``. The 2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with no
+other job on the machine but a few seconds of pytest on another core. .ci/run prints each stage's wall time and core-minutes (the processor time of every process
 the stage ran); the stages inside ``make check`` are its own timings and signoff's time for each check, whose
 checks run side by side.
 
@@ -278,5 +278,5 @@ took 5.3 minutes in all, the spec check with the strike and spacing benches of g
 cells) ending at 179 s against 15 minutes for all of them, and the faults check at 132 s; pytest and the block's
 checks took 1.6 minutes, against 8 for the rest of signoff and the tests together. So the run fits the
 plan's 90 minutes on 2 cores with 71 minutes to spare, and ``ci:two_core_time`` has left signoff/pending. The
-8-core run took 9.5 minutes against the plan's 35. The 8-core run used more core-minutes (42.8 against 33.0)
-because the two slice flows ran on eight threads each there and on two here.
+8-core run took 9.5 minutes against the plan's 35. It used more core-minutes (42.8 against 33.0), most likely
+because the two slice flows ran on eight threads each there and on two here; that split was not measured.
