@@ -179,8 +179,8 @@ at once with two workers each, beside the strike bench, so each ngspice run had 
 run at typical then passed the characteriser's 30-minute limit for one ngspice run and was stopped, and the run
 failed. The bench now takes half the cores at each corner and allows a run two hours, and signoff allows the
 bench two hours at a corner, but the whole still needs well over an hour on two cores. The row
-``ci:two_core_time`` in signoff/pending holds this. With garf16x8's rate runs still to come (about half the
-baseline's transistors, on the same sequences), the plan's 15 minutes for block extraction and rate benches would
+``ci:two_core_time`` in signoff/pending held this until the references below. With garf16x8's rate runs still to
+come (about half the baseline's transistors, on the same sequences), the plan's 15 minutes for block extraction and rate benches would
 have to become about 60, which two cores cannot give in a 60-minute run. The choices are fewer or shorter runs in
 CI (for example the windows alone, with the whole sequences run offline) or a larger CI machine, and the plan must
 choose before garf16x8's bench lands. The plan chose to commit the baseline's figures with the hash of its

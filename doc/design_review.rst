@@ -193,7 +193,8 @@ its row in signoff/pending.
        run.
      - tests/test_reference.py, tests/test_rates.py and tests/test_strike.py (the same netlist passes, one
        changed capacitor or device fails, a reference without a figure, a corner or the hash fails, a garbled
-       one fails); the 2-core and 8-core runs in doc/ci_budget.rst (``ci:two_core_time``)
+       one fails); the 2-core and 8-core runs in doc/ci_budget.rst (19 and 9.5 minutes; ``ci:two_core_time``
+       has left signoff/pending)
    * - F3
      - The 22 write-through flops are kit flops. A strike on the held-enable flop after an idle cycle with WA = 5
        sets hit for the next read of word 5, and RD then gives WD instead of the word; a held-address or
