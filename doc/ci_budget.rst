@@ -177,10 +177,10 @@ That does not fit on two cores. In the 2-core run at 9c6f006 (the committed code
 signoff's spec check, which holds the strike, spacing and rate benches, ran for 2516 s. Both corners' benches ran
 at once with two workers each, beside the strike bench, so each ngspice run had about a third of a core. The write
 run at typical then passed the characteriser's 30-minute limit for one ngspice run and was stopped, and the run
-failed. The bench now takes half the cores at each corner and allows a run two hours, and signoff allows the
-bench two hours at a corner, but the whole still needs well over an hour on two cores. The row
-``ci:two_core_time`` in signoff/pending held this until the references below. With garf16x8's rate runs still to
-come (about half the baseline's transistors, on the same sequences), the plan's 15 minutes for block extraction and rate benches would
+failed. The bench now takes half the cores at each corner and allows a run two hours, and signoff allows the bench
+two hours at a corner, but the whole still needs well over an hour on two cores. The row ``ci:two_core_time`` in
+signoff/pending held this until the references below. With garf16x8's rate runs still to come (about half the
+baseline's transistors, on the same sequences), the plan's 15 minutes for block extraction and rate benches would
 have to become about 60, which two cores cannot give in a 60-minute run. The choices are fewer or shorter runs in
 CI (for example the windows alone, with the whole sequences run offline) or a larger CI machine, and the plan must
 choose before garf16x8's bench lands. The plan chose to commit the baseline's figures with the hash of its
@@ -229,9 +229,9 @@ Whole runs with the committed references
 
 Each run is a clean clone of main with the shared specification folder beside it, as CI has it, run as
 ``HOME=$(mktemp -d) bash .ci/run``. The 2-core run is under ``taskset -c 0,1``, so that nproc gives 2, with no
-other job on the machine but a few seconds of pytest on another core. .ci/run prints each stage's wall time and core-minutes (the processor time of every process
-the stage ran); the stages inside ``make check`` are its own timings and signoff's time for each check, whose
-checks run side by side.
+other job on the machine but a few seconds of pytest on another core. .ci/run prints each stage's wall time and
+core-minutes (the processor time of every process the stage ran); the stages inside ``make check`` are its own
+timings and signoff's time for each check, whose checks run side by side.
 
 .. list-table::
    :header-rows: 1

@@ -42,10 +42,11 @@ reproduced exactly; a second run of ``make strike-reference`` at e4c361d reprodu
 now reads gadice_1's cases from the last signoff run and the kit latch's from the last ``make strike-reference``;
 from the 2-core CI run at 5cc80ee and that second run it gives doc/study/strike_cases.rst unchanged.
 
-With both cells that was 1,012 ngspice runs at each corner: 144 strikes at the ceiling, four unstruck runs and
-72 searches of 12 steps. gadice_1 alone takes 542 of them (108 strikes at the ceiling, two unstruck runs and the
-36 pair searches), and the kit latch the other 470. The Q search shares the single-node runs and adds 12 runs for each case that moves Q, none on the cell as
-it is now. The bench puts many runs in one ngspice process and runs the batches in parallel, one thread each.
+With both cells that was 1,012 ngspice runs at each corner: 144 strikes at the ceiling, four unstruck runs and 72
+searches of 12 steps. gadice_1 alone takes 542 of them (108 strikes at the ceiling, two unstruck runs and the 36
+pair searches), and the kit latch the other 470. The Q search shares the single-node runs and adds 12 runs for each
+case that moves Q, none on the cell as it is now. The bench puts many runs in one ngspice process and runs the
+batches in parallel, one thread each.
 
 Results
 -------
