@@ -34,8 +34,6 @@ REPORTS := build/reports/gadice_1_spacing.txt
 
 # both corners are characterised at once under make -j, so each takes half the cores
 JOBS := $(shell nproc)
-empty :=
-space := $(empty) $(empty)
 WORKERS := $(shell echo $$(( $(JOBS) / 2 > 0 ? $(JOBS) / 2 : 1 )))
 CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 
@@ -210,32 +208,29 @@ $(BASELINE_PATHS): $(BASELINE_RESULTS)/6_final.gds block/$(BASELINE)/paths.tcl
 
 baseline-extract: $(BASELINE_EXTRACTED) $(BASELINE_PATHS)
 
-# a command at each corner at once, with $$corner in it, each writing its log into folder $(1)
-define at_corners
-pids=""; for corner in $(CORNERS); do $(2) > $(1)/$$corner.log 2>&1 & pids="$$pids $$!"; done; \
+# a command for each item at once, with $$item in it, each writing its log into folder $(1); fails if any one does
+define at_once
+pids=""; for item in $(2); do $(3) > $(1)/$$item.log 2>&1 & pids="$$pids $$!"; done; \
 status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-for corner in $(CORNERS); do tail -25 $(1)/$$corner.log; done; exit $$status
+for item in $(2); do tail -25 $(1)/$$item.log; done; exit $$status
 endef
 
 # Offline search of the read and write periods at each corner, all four at once on a quarter of the cores each,
 # merged into the committed periods; each bracket must fail at its lower end and pass at its upper one
-RATES_BOUNDS_read_typ_1p20V_25C ?= 600 1000
-RATES_BOUNDS_write_typ_1p20V_25C ?= 600 1000
-RATES_BOUNDS_read_slow_1p08V_125C ?= 1000 1800
-RATES_BOUNDS_write_slow_1p08V_125C ?= 1000 1800
+export RATES_BOUNDS_read_typ_1p20V_25C ?= 600 1000
+export RATES_BOUNDS_write_typ_1p20V_25C ?= 600 1000
+export RATES_BOUNDS_read_slow_1p08V_125C ?= 1000 1800
+export RATES_BOUNDS_write_slow_1p08V_125C ?= 1000 1800
 SEARCHED := build/rates/search
 rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.spice | $(VENV_READY)
 	rm -rf $(SEARCHED)
 	@mkdir -p $(SEARCHED)
-	pids=""; for run in $(foreach corner,$(CORNERS),$(foreach kind,read write,$(kind):$(corner):$(subst $(space),:,$(RATES_BOUNDS_$(kind)_$(corner))))); do \
-	    kind=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; bounds=$$(echo $${rest#*:} | tr : ' '); \
-	    $(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) --routed $(BASELINE_RESULTS)/6_final.v \
-	        --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --periods $(BASELINE_PERIODS) \
-	        --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$corner --kinds $$kind \
-	        --workers $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )) --work $(SEARCHED)/$$corner-$$kind --search $$bounds \
-	        > $(SEARCHED)/$$corner-$$kind.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	tail -3 $(SEARCHED)/*.log; exit $$status
+	$(call at_once,$(SEARCHED),$(foreach corner,$(CORNERS),read-$(corner) write-$(corner)),\
+	    $(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) \
+	        --routed $(BASELINE_RESULTS)/6_final.v --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef \
+	        --periods $(BASELINE_PERIODS) --cell-netlist build/extracted/gadice_1.spice --own-header \
+	        --corner $${item#*-} --kinds $${item%%-*} --workers $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )) \
+	        --work $(SEARCHED)/$$item --search $$(printenv RATES_BOUNDS_$${item%%-*}_$${item#*-}))
 
 # The baseline's whole rate measurement at both corners, each corner with half the cores, written with the hash
 # of the extraction it ran on; not run in CI, where the rate bench compares the hash and prints these figures
@@ -245,10 +240,10 @@ MEASURED := build/rates/measured
 baseline-rates: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.spice | $(VENV_READY)
 	rm -rf $(MEASURED)
 	@mkdir -p $(MEASURED)
-	$(call at_corners,$(MEASURED),$(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) \
+	$(call at_once,$(MEASURED),$(CORNERS),$(PYTHON) -m gadrix.rates $(BASELINE_EXTRACTED) --paths $(BASELINE_PATHS) \
 	    --routed $(BASELINE_RESULTS)/6_final.v --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef \
-	    --periods $(BASELINE_PERIODS) --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$corner \
-	    --workers $(WORKERS) --work $(MEASURED)/$$corner --summary $(MEASURED))
+	    --periods $(BASELINE_PERIODS) --cell-netlist build/extracted/gadice_1.spice --own-header --corner $$item \
+	    --workers $(WORKERS) --work $(MEASURED)/$$item --summary $(MEASURED))
 	$(PYTHON) -m gadrix.reference write $(RATES_REFERENCE) --netlist $(BASELINE_EXTRACTED) \
 	    $(foreach corner,$(CORNERS),--corner $(corner) $(MEASURED)/$(corner).toml) --require-zero problems \
 	    --cost flops_simulated_ns --cost flops_seconds_per_ns --command "make baseline-rates" \
@@ -286,8 +281,8 @@ STRUCK := build/strike/reference
 strike-reference: $(DLHQ) | $(VENV_READY)
 	rm -rf $(STRUCK)
 	@mkdir -p $(STRUCK)
-	$(call at_corners,$(STRUCK),$(PYTHON) -m gadrix.strike --reference $(DLHQ) --reference-only --own-header \
-	    --corner $$corner --workers $(WORKERS) --work $(STRUCK)/$$corner --summary $(STRUCK)/$$corner.toml)
+	$(call at_once,$(STRUCK),$(CORNERS),$(PYTHON) -m gadrix.strike --reference $(DLHQ) --reference-only --own-header \
+	    --corner $$item --workers $(WORKERS) --work $(STRUCK)/$$item --summary $(STRUCK)/$$item.toml)
 	$(PYTHON) -m gadrix.reference write $(STRIKE_REFERENCE) --netlist $(DLHQ) \
 	    $(foreach corner,$(CORNERS),--corner $(corner) $(STRUCK)/$(corner).toml) --require-zero undecided_runs \
 	    --command "make strike-reference" \

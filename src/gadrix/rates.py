@@ -1062,12 +1062,12 @@ def main(argv: list[str] | None = None) -> int:
     return 1 if problems else 0
 
 
-# figures of a committed measurement that the bench prints in CI; the costs stand apart and are not compared
+# figures of a committed measurement that the bench prints in CI; its costs (simulated ns and seconds per ns)
+# stand apart in the reference and are not compared
 REFERENCE_FIGURES = ["read_access_ns", "sta_typ_path_access_ns", "sta_typ_read_access_ns", "read_period_ns",
                      "write_period_ns", "sta_typ_read_period_ns", "sta_typ_write_period_ns", "period_step_ns",
                      "read_fails_by_cycle", "write_fails_by_cycle", "area_um2", "clock_cap_zeros_fF",
                      "clock_cap_ones_fF", "clock_cap_fF", "transistors"]
-REFERENCE_COSTS = ["simulated_ns", "seconds_per_ns"]
 MEASURE = "make baseline-rates"
 
 
