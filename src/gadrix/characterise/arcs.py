@@ -5,16 +5,19 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from .bench import Bench, Edge, Stimulus, internal_nets, ramp
-from .cells import CellSpec, evaluate, side_states, with_complements
+from .cells import CellSpec, enable_pin, enable_states, enabled, evaluate, expression_names, side_states
+from .cells import with_complements
 from .ngspice import Point, run_op
 from .search import bisect
-from .waves import MeasureError, delay, integral, level_at, slew
+from .waves import MeasureError, crossing, delay, fallen, integral, level_at, slew
 
 NS = 1e-9
 PF = 1e-12
 SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
 QUIET = 0.5 * NS
 SUPPLY = "i(vsupply)"
+# a disabled driver is off once its current into a line held at half the supply stays below this share
+DISABLE_FRACTION = 0.1
 
 
 class ArcError(Exception):
@@ -69,6 +72,7 @@ class Results:
     timings: list[Timing] = field(default_factory=list)
     powers: list[Power] = field(default_factory=list)
     capacitances: dict[str, Capacitance] = field(default_factory=dict)
+    off_capacitances: dict[str, dict[str, Capacitance]] = field(default_factory=dict)
     leakages: list[tuple[str, float]] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
 
@@ -91,9 +95,9 @@ def vector(pin: str) -> str:
     return f"v({pin.lower()})"
 
 
-def check_level(waves, pin: str, at: float, level: int, vdd: float, what: str) -> None:
+def check_level(waves, pin: str, at: float, level: int, vdd: float, what: str, margin: float = 0.1) -> None:
     value = level_at(waves.time, waves[vector(pin)], at)
-    if abs(value - level * vdd) > 0.1 * vdd:
+    if abs(value - level * vdd) > margin * vdd:
         raise ArcError(f"{what}: {pin} is {value:.3f} V at {at / NS:.3f} ns, not {level}")
 
 
@@ -459,7 +463,9 @@ def inputs_and_leakage(bench: Bench, spec: CellSpec, results: Results) -> None:
     width = ramp_time(slew_ns)
     hold = 2 * NS
     params = {ramp(pin): width for pin in spec.driven}
-    params["cl"] = spec.loads[0] * PF
+    # The enable's own edges kick a floating output past the rail, by 0.2 V on the lightest load, so a
+    # three-state output gets the middle load (a short line) and a floating level may be 25% off its rail.
+    params["cl"] = spec.loads[len(spec.loads) // 2 if spec.three_state else 0] * PF
     params |= {f"t_{number}": hold * number for number in range(1, len(sequence))}
     circuit = bench.circuit(stimulus, {output: "cl" for output in spec.outputs}, params)
     sources = [f"i(vin_{pin.lower()})" for pin in spec.inputs if pin not in spec.ties]
@@ -479,11 +485,13 @@ def inputs_and_leakage(bench: Bench, spec: CellSpec, results: Results) -> None:
         end = start + hold
         inputs |= values
         for output, level in state.items():
-            check_level(waves, output, end - width, level, vdd, f"{spec.name} quiet state {number}")
+            margin = 0.1 if enabled(spec, output, inputs) else 0.25
+            check_level(waves, output, end - width, level, vdd, f"{spec.name} quiet state {number}", margin)
         condition = when_of(spec, with_complements(spec, inputs) | state)
         levels = {name: level_at(waves.time, waves[name], end - width) for name in inner}
         levels |= {vector(output): level * vdd for output, level in state.items()}
-        states.setdefault(condition, (with_complements(spec, inputs | spec.ties), levels))
+        held = {output: level for output, level in state.items() if not enabled(spec, output, inputs)}
+        states.setdefault(condition, (with_complements(spec, inputs | spec.ties) | held, levels))
         quiet = number > 0 and state == before
         before = state
         # a gate's input always moves its output, so its charge is taken anyway; a stored cell's only where quiet
@@ -520,6 +528,8 @@ def quiet_sequence(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]
         return [(values, {output: level}) for values, level in steps]
     if spec.kind == "flop":
         raise ArcError("the quiet sequence of a flop is not written yet")
+    if spec.three_state:
+        return three_state_sequence(spec)
     state = {pin: 0 for pin in spec.driven}
     sequence = [(dict(state), outputs_of(spec, state))]
     for pin in spec.driven:
@@ -529,18 +539,204 @@ def quiet_sequence(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]
     return sequence
 
 
+def three_state_sequence(spec: CellSpec) -> list[tuple[dict[str, int], dict[str, int]]]:
+    """Data pins toggled with the output disabled and enabled, the enable toggled with the output floating at
+    the level it is about to drive, so that every edge of the enable leaves the output put."""
+    output = next(iter(spec.three_state))
+    pin, on = enable_pin(spec, output)
+    data = [other for other in spec.driven if other != pin]
+    steps = [{other: 0 for other in data} | {pin: on}]
+    for level in (1, 0):
+        steps.append({pin: 1 - on})
+        steps += [{other: level} for other in data] + [{other: 1 - level} for other in data]
+        steps.append({pin: on})
+        steps += [{other: level} for other in data]
+
+    sequence, values, levels = [], {}, {}
+    for step in steps:
+        values |= step
+        driven = outputs_of(spec, values)
+        levels = {name: driven[name] if enabled(spec, name, values) else levels[name] for name in spec.outputs}
+        sequence.append((step, dict(levels)))
+    return sequence
+
+
 def outputs_of(spec: CellSpec, state: dict[str, int]) -> dict[str, int]:
     values = with_complements(spec, state | spec.ties)
     return {output: evaluate(spec.functions[output], values) for output in spec.outputs}
 
 
 def quiet_condition(spec: CellSpec, pin: str) -> str:
+    for output, condition in spec.three_state.items():
+        if pin == enable_pin(spec, output)[0]:
+            return equal_condition(output, spec.functions[output])
+        return condition
     if spec.kind == "latch":
         if pin == spec.data:
             return f"!{spec.enable}"
         if pin == spec.enable:
             return f"({spec.data}&{spec.output})|(!{spec.data}&!{spec.output})"
     return ""
+
+
+def equal_condition(output: str, function: str) -> str:
+    """Liberty condition that the output already holds the level of its function."""
+    text = function.strip()
+    names = expression_names(text)
+    if text in names:
+        return f"({output}&{text})|(!{output}&!{text})"
+    if len(names) == 1 and text == f"!{names[0]}":
+        return f"({output}&!{names[0]})|(!{output}&{names[0]})"
+    return f"({output}&({text}))|(!{output}&!({text}))"
+
+
+# three-state outputs: enable and disable arcs, and the capacitance that an idle driver adds to its line
+
+
+def enable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, held: dict[str, int], level: int,
+               name: str) -> tuple[dict[str, Table], Table]:
+    """Delay, slew and energy of the output leaving high impedance for `level`, from the other rail."""
+    vdd = bench.corner.vdd
+    stimulus = Stimulus({**held, **spec.ties, pin: 1 - on})
+    stimulus.add(pin, on, "t_on")
+    defaults = {ramp(pin): 1e-10, "cl": 1e-15, "t_on": 1e-9}
+    circuit = bench.circuit(stimulus, {output: "cl"}, defaults)
+    circuit.append(f".ic v({output.lower()})={(1 - level) * vdd:g}")
+
+    grid = [(slew_ns, load_pf) for slew_ns in spec.slews for load_pf in spec.loads]
+    points = []
+    for slew_ns, load_pf in grid:
+        width = ramp_time(slew_ns)
+        on_time = QUIET + width
+        points.append(Point({ramp(pin): width, "cl": load_pf * PF, "t_on": on_time},
+                            on_time + width + settle_time(load_pf, vdd)))
+    runs = bench.simulate(name, circuit, points, [vector(pin), vector(output), SUPPLY])
+
+    delays, slews, energies = [], [], []
+    for (slew_ns, load_pf), point, waves in zip(grid, points, runs):
+        start = point.params["t_on"] - point.params[ramp(pin)]
+        what = f"{spec.name} {pin} enabling {output} to {level} at {slew_ns} ns, {load_pf} pF"
+        check_level(waves, output, start, 1 - level, vdd, what)
+        check_level(waves, output, point.stop, level, vdd, what)
+        # a slow enable can take a light output across 50% before its own 50% point, so both crossings are
+        # looked for from the start of the ramp and the delay may come out negative
+        try:
+            middle = crossing(waves.time, waves[vector(pin)], 0.5 * vdd, bool(on), start)
+            delays.append((crossing(waves.time, waves[vector(output)], 0.5 * vdd, bool(level), start) - middle) / NS)
+            slews.append(slew(waves.time, waves[vector(output)], vdd, bool(level), start) / NS)
+        except MeasureError as error:
+            raise ArcError(f"{what}: {error}") from None
+        energy = supply_energy(waves, vdd, start, point.stop)
+        energy -= static_power(waves, vdd, start) * (point.stop - start)
+        if level:
+            energy -= load_pf * PF * vdd ** 2
+        energies.append(energy / PF)
+
+    edge = "rise" if level else "fall"
+    return {f"cell_{edge}": table(spec, delays), f"{edge}_transition": table(spec, slews)}, table(spec, energies)
+
+
+def disable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, held: dict[str, int], level: int,
+                name: str) -> dict[str, Table]:
+    """Time from the enable at 50% until the driver lets go of a line held at half the supply.
+
+    The line is an ideal source, so the load does not enter and every column of a row is the same. A driver
+    that was pulling low gives the rising (0 to Z) table, one that was pulling high the falling one.
+    """
+    vdd = bench.corner.vdd
+    stimulus = Stimulus({**held, **spec.ties, pin: on})
+    stimulus.add(pin, 1 - on, "t_off")
+    defaults = {ramp(pin): 1e-10, "t_off": 1e-9}
+    circuit = bench.circuit(stimulus, {}, defaults)
+    holder = f"vhold_{output.lower()}"
+    circuit.append(f"{holder} {output.lower()} 0 'vdd/2'")
+
+    points = []
+    for slew_ns in spec.slews:
+        width = ramp_time(slew_ns)
+        off_time = QUIET + width
+        points.append(Point({ramp(pin): width, "t_off": off_time}, off_time + width + QUIET))
+    current = f"i({holder})"
+    runs = bench.simulate(name, circuit, points, [vector(pin), current])
+
+    row = []
+    for slew_ns, point, waves in zip(spec.slews, points, runs):
+        start = point.params["t_off"] - point.params[ramp(pin)]
+        what = f"{spec.name} {pin} disabling {output} from {level} at {slew_ns} ns"
+        driving = level_at(waves.time, waves[current], start)
+        # the source takes in what a driver pulling high gives out
+        if abs(driving) < 1e-6 or (driving > 0) != bool(level):
+            raise ArcError(f"{what}: the enabled driver gives {driving * 1e6:.3g} uA into the line, "
+                           f"which it should pull {'high' if level else 'low'}")
+        try:
+            middle = crossing(waves.time, waves[vector(pin)], 0.5 * vdd, not on, start)
+            released = fallen(waves.time, waves[current], DISABLE_FRACTION, start)
+        except MeasureError as error:
+            raise ArcError(f"{what}: {error}") from None
+        row.append((released - middle) / NS)
+
+    edge = "fall" if level else "rise"
+    return {f"cell_{edge}": table(spec, [value for value in row for _ in spec.loads])}
+
+
+def three_state_arcs(bench: Bench, spec: CellSpec, results: Results) -> None:
+    for output in spec.three_state:
+        pin, on = enable_pin(spec, output)
+        enables: dict[str, Table] = {}
+        disables: dict[str, Table] = {}
+        energies: dict[str, Table] = {}
+        for number, (held, level) in enumerate(enable_states(spec, output)):
+            label = f"{pin.lower()}_{output.lower()}_{number}"
+            tables, energy = enable_arc(bench, spec, pin, on, output, held, level, f"enable_{label}")
+            enables = worst_of(enables, tables)
+            energies = worst_of(energies, {"rise" if level else "fall": energy})
+            disables = worst_of(disables, disable_arc(bench, spec, pin, on, output, held, level, f"disable_{label}"))
+        if set(energies) != {"rise", "fall"}:
+            raise ArcError(f"{spec.name}: {output} is not driven both ways by its enabled states")
+
+        sense = "positive_unate" if on else "negative_unate"
+        results.timings.append(Timing(output, pin, "three_state_enable", sense, tables=enables))
+        results.timings.append(Timing(output, pin, "three_state_disable", FLIPPED_SENSE[sense], tables=disables))
+        results.powers.append(Power(output, pin, rise=energies["rise"], fall=energies["fall"]))
+
+
+def worst_of(kept: dict[str, Table], new: dict[str, Table]) -> dict[str, Table]:
+    merged = dict(kept)
+    for key, value in new.items():
+        merged[key] = value if key not in merged else merged[key].worst(value)
+    return merged
+
+
+def off_capacitance(bench: Bench, spec: CellSpec, results: Results) -> None:
+    """Charge into the disabled output while a source ramps it up and down, over the swing, at each state of
+    the other inputs; the output's capacitance is the largest of these."""
+    vdd = bench.corner.vdd
+    width = ramp_time(spec.slews[len(spec.slews) // 2])
+    hold = 2 * NS
+    for output in spec.three_state:
+        pin, on = enable_pin(spec, output)
+        source = f"i(vin_{output.lower()})"
+        found = {}
+        for number, (held, _) in enumerate(enable_states(spec, output)):
+            stimulus = Stimulus({**held, **spec.ties, pin: 1 - on, output: 0})
+            stimulus.add(output, 1, "t_up")
+            stimulus.add(output, 0, "t_down")
+            params = {ramp(output): width, "t_up": hold, "t_down": 2 * hold}
+            circuit = bench.circuit(stimulus, {}, params)
+            waves = bench.simulate(f"off_{output.lower()}_{number}", circuit, [Point(params, 3 * hold)],
+                                   [vector(output), source])[0]
+            what = f"{spec.name} {output} disabled at {when_of(spec, held) or 'its only state'}"
+            try:
+                rise = integral(waves.time, waves[source], hold - width, 2 * hold - width)
+                fall = integral(waves.time, waves[source], 2 * hold - width, 3 * hold - width)
+            except MeasureError as error:
+                raise ArcError(f"{what}: {error}") from None
+            if rise > 0 or fall < 0:
+                raise ArcError(f"{what}: the ramp source gives {-rise:.3g} C up and takes {fall:.3g} C down")
+            found[when_of(spec, held)] = Capacitance(-rise / vdd / PF, fall / vdd / PF)
+        results.off_capacitances[output] = found
+        results.capacitances[output] = Capacitance(max(value.rise for value in found.values()),
+                                                   max(value.fall for value in found.values()))
 
 
 # complement pins, such as DN beside D
@@ -573,6 +769,7 @@ def characterise(bench: Bench, spec: CellSpec) -> Results:
     results = Results()
     if spec.kind == "combinational":
         combinational(bench, spec, results)
+        three_state_arcs(bench, spec, results)
     else:
         if spec.kind == "latch":
             latch_data_arc(bench, spec, results)
@@ -580,4 +777,5 @@ def characterise(bench: Bench, spec: CellSpec) -> Results:
         constraints(bench, spec, results)
     complement_arcs(spec, results)
     inputs_and_leakage(bench, spec, results)
+    off_capacitance(bench, spec, results)
     return results

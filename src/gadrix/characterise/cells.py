@@ -29,6 +29,7 @@ class CellSpec:
     complements: dict[str, str] = field(default_factory=dict)
     ties: dict[str, int] = field(default_factory=dict)
     functions: dict[str, str] = field(default_factory=dict)
+    three_state: dict[str, str] = field(default_factory=dict)
     enable: str = ""
     clock: str = ""
     data: str = ""
@@ -65,6 +66,7 @@ def load_spec(path: Path, name: str | None = None) -> CellSpec:
             complements=dict(data.get("complements", {})),
             ties={pin: int(level) for pin, level in data.get("ties", {}).items()},
             functions=dict(data.get("functions", {})),
+            three_state=dict(data.get("three_state", {})),
             enable=data.get("enable", ""),
             clock=data.get("clock", ""),
             data=data.get("data", ""),
@@ -103,11 +105,48 @@ def check_spec(spec: CellSpec, path: Path) -> None:
                 if name not in pins:
                     raise CellError(f"{path}: function of {output} names {name}, which is not an input")
             evaluate(spec.functions[output], {pin: 0 for pin in pins})
+    check_three_state(spec, path)
     for key, pin in needed.items():
         if not pin:
             raise CellError(f"{path}: a {spec.kind} needs {key}")
         if pin not in pins and pin not in spec.outputs:
             raise CellError(f"{path}: {key} {pin} is not a pin")
+
+
+def check_three_state(spec: CellSpec, path: Path) -> None:
+    if spec.three_state and spec.kind != "combinational":
+        raise CellError(f"{path}: three_state is only read for combinational cells")
+    for output, condition in spec.three_state.items():
+        if output not in spec.outputs:
+            raise CellError(f"{path}: three_state names {output}, which is not an output")
+        names = set(expression_names(condition))
+        evaluate(condition, {pin: 0 for pin in spec.inputs})
+        for name in names:
+            if name not in spec.driven:
+                raise CellError(f"{path}: three_state of {output} names {name}, which is not a driven input")
+        if len(names) != 1:
+            raise CellError(f"{path}: three_state of {output} must name exactly one enable pin, not {len(names)}")
+        shared = names & set(expression_names(spec.functions[output]))
+        if shared:
+            raise CellError(f"{path}: {', '.join(sorted(shared))} both enables {output} and enters its function")
+    if len(spec.three_state) > 1:
+        raise CellError(f"{path}: only one three-state output is characterised")
+
+
+def enable_pin(spec: CellSpec, output: str) -> tuple[str, int]:
+    """The pin that enables a three-state output, and the level at which it does."""
+    pin = expression_names(spec.three_state[output])[0]
+    values = {name: 0 for name in spec.inputs}
+    for level in (0, 1):
+        if not evaluate(spec.three_state[output], values | {pin: level}):
+            return pin, level
+    raise CellError(f"{spec.name}: {output} is never enabled")
+
+
+def enabled(spec: CellSpec, output: str, values: dict[str, int]) -> bool:
+    if output not in spec.three_state:
+        return True
+    return not evaluate(spec.three_state[output], with_complements(spec, values | spec.ties))
 
 
 def expression_names(expression: str) -> list[str]:
@@ -196,6 +235,8 @@ def side_states(spec: CellSpec, output: str, pin: str) -> list[tuple[dict[str, i
     states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         values = dict(zip(others, levels)) | spec.ties
+        if not (enabled(spec, output, values | {pin: 0}) and enabled(spec, output, values | {pin: 1})):
+            continue
         low = evaluate(spec.functions[output], with_complements(spec, values | {pin: 0}))
         high = evaluate(spec.functions[output], with_complements(spec, values | {pin: 1}))
         if low != high:
@@ -205,3 +246,14 @@ def side_states(spec: CellSpec, output: str, pin: str) -> list[tuple[dict[str, i
 
 def with_complements(spec: CellSpec, values: dict[str, int]) -> dict[str, int]:
     return values | {pin: 1 - values[source] for pin, source in spec.complements.items() if source in values}
+
+
+def enable_states(spec: CellSpec, output: str) -> list[tuple[dict[str, int], int]]:
+    """Every assignment of the other driven inputs, with the level that the output takes once enabled."""
+    pin, _ = enable_pin(spec, output)
+    others = [other for other in spec.driven if other != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, levels))
+        states.append((values, evaluate(spec.functions[output], with_complements(spec, values | spec.ties))))
+    return states

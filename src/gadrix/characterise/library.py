@@ -153,8 +153,16 @@ def cell_lines(view: CellView, names: dict) -> list[str]:
 
     for pin in spec.outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f"      function : \"{output_function(spec, pin)}\";",
-                  f"      max_capacitance : {number(spec.loads[-1])};"]
+                  f"      function : \"{output_function(spec, pin)}\";"]
+        if pin in spec.three_state:
+            capacitance = results.capacitances.get(pin)
+            if capacitance is None:
+                raise LibraryError(f"{spec.name}: no off-state capacitance for {pin}")
+            lines += [f"      three_state : \"{spec.three_state[pin]}\";",
+                      f"      capacitance : {number(capacitance.value)};",
+                      f"      rise_capacitance : {number(capacitance.rise)};",
+                      f"      fall_capacitance : {number(capacitance.fall)};"]
+        lines.append(f"      max_capacitance : {number(spec.loads[-1])};")
         lines += pin_arcs(results, pin, delay_template, power_template)
 
     if spec.kind == "latch":
