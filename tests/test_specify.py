@@ -159,11 +159,11 @@ def test_three_state_and_condition(tmp_path):
         "// every value at the middle entry of its table",
         "// at input slew 0.4 ns and load 0.032 pF",
         "if (E && !B || E && !(A ^ B)) (A => Y) = (0.1102, 0.0997);",
-        "// at the single entry of a scalar table",
-        "(E => Y) = (0.0525, 0.0477);",
-        "// three-state disable from E not modelled",
+        "// at the single entry of a scalar table for the enable and input slew 0.4 ns and load 0.032 pF for the "
+        "disable",
+        "(E => Y) = (0.0525, 0.0477, 0.0448, 0.0525, 0.0427, 0.0477);",
     ]
-    assert check_specify(output, CASES / "tbuf_small.lib", "tbuf_1") == 4
+    assert check_specify(output, CASES / "tbuf_small.lib", "tbuf_1") == 8
 
 
 def test_kit_latch(tmp_path):
@@ -288,3 +288,84 @@ def test_verilog_expression(liberty, verilog):
 def test_bad_expression(liberty):
     with pytest.raises(SpecifyError, match="cannot convert Liberty expression"):
         verilog_expression(liberty)
+
+
+# three-state paths
+
+def tbuf_view(tmp_path, liberty=CASES / "tbuf_small.lib"):
+    output = tmp_path / "tbuf_1.v"
+    write_specify(liberty, "tbuf_1", CASES / "tbuf_1.v", output)
+    return output
+
+
+def test_three_state_values_come_from_their_tables(tmp_path):
+    # The middle entries of the disable tables differ (44.8 and 42.7 ps), so a swap of 0z and 1z shows
+    path = collect_arcs(read_liberty(CASES / "tbuf_small.lib"), "tbuf_1").paths[1]
+    assert path.head == "(E => Y)"
+    assert path.values == pytest.approx((0.05246, 0.04774, 0.0448, 0.05246, 0.0427, 0.04774), abs=1e-12)
+    assert path.labels[2] == "0z (three_state_disable cell_rise)"
+    assert path.labels[4] == "1z (three_state_disable cell_fall)"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("0.0448, 0.0525, 0.0427", "0.0427, 0.0525, 0.0448",
+     r"0z \(three_state_disable cell_rise\) of \(E => Y\) is 0.0427 ns, but the middle entry in tbuf_small.lib "
+     r"is 0.044800 ns"),
+    ("0.0525, 0.0477, 0.0448", "0.0477, 0.0525, 0.0448", r"01 \(three_state_enable cell_rise\) of \(E => Y\)"),
+    ("(0.0525, 0.0477, 0.0448, 0.0525, 0.0427, 0.0477)", "(0.0525, 0.0477)", r"\(E => Y\) has 2 delays, not 6"),
+    ("0.0427, 0.0477);", "0.0427, z0);", r"z0 \(three_state_enable cell_fall\) of \(E => Y\) is 'z0', not a number"),
+])
+def test_check_catches_three_state_edit(tmp_path, old, new, message):
+    view = tbuf_view(tmp_path)
+    text = view.read_text()
+    assert old in text
+    view.write_text(text.replace(old, new))
+
+    with pytest.raises(SpecifyError, match=message):
+        check_specify(view, CASES / "tbuf_small.lib", "tbuf_1")
+
+
+def test_enable_without_disable_keeps_two_values(tmp_path):
+    text = (CASES / "tbuf_small.lib").read_text()
+    liberty = tmp_path / "tbuf_small.lib"
+    liberty.write_text(drop_group(text, text.rfind("timing () {", 0, text.index("three_state_disable"))))
+
+    specify = collect_arcs(read_liberty(liberty), "tbuf_1")
+    assert [arc.statement() for arc in specify.paths][1] == "(E => Y) = (0.0525, 0.0477);"
+
+
+def test_disable_without_enable_is_noted(tmp_path):
+    text = (CASES / "tbuf_small.lib").read_text()
+    liberty = tmp_path / "tbuf_small.lib"
+    liberty.write_text(drop_group(text, text.rfind("timing () {", 0, text.index("three_state_enable"))))
+
+    specify = collect_arcs(read_liberty(liberty), "tbuf_1")
+    assert [arc.head for arc in specify.paths] == ["if (E && !B || E && !(A ^ B)) (A => Y)"]
+    assert specify.notes == ["three-state disable from E with no enable not modelled"]
+
+
+def test_second_enable_is_refused(tmp_path):
+    text = (CASES / "tbuf_small.lib").read_text()
+    start = text.rfind("timing () {", 0, text.index("three_state_enable"))
+    end = text.index("timing () {", text.index("three_state_enable"))
+    liberty = tmp_path / "tbuf_small.lib"
+    liberty.write_text(text[:end] + text[start:end] + text[end:])
+
+    with pytest.raises(SpecifyError, match="second three_state_enable on Y from E"):
+        collect_arcs(read_liberty(liberty), "tbuf_1")
+
+
+def test_kit_three_state_buffer(tmp_path):
+    """The kit's sg13g2_ebufn_2 (active-low TE_B): each of the six delays is the middle entry of its table."""
+    library = read_liberty(KIT_LIBERTY)
+    timings = {timing.get("timing_type"): timing for timing in library.cell("sg13g2_ebufn_2").pin("Z").timings()
+               if timing.get("related_pin") == "TE_B"}
+
+    def entry(kind, table):
+        return timings[kind].table(table).values[3][3]
+
+    enable_rise, enable_fall = entry("three_state_enable", "cell_rise"), entry("three_state_enable", "cell_fall")
+    disable_rise, disable_fall = entry("three_state_disable", "cell_rise"), entry("three_state_disable", "cell_fall")
+    path = [arc for arc in collect_arcs(library, "sg13g2_ebufn_2").paths if arc.head == "(TE_B => Z)"][0]
+    assert path.values == (enable_rise, enable_fall, disable_rise, enable_rise, disable_fall, enable_fall)
+    assert disable_rise != disable_fall

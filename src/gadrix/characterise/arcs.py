@@ -18,6 +18,8 @@ QUIET = 0.5 * NS
 SUPPLY = "i(vsupply)"
 # a disabled driver is off once its current into a line held at half the supply stays below this share
 DISABLE_FRACTION = 0.1
+# and the transition of a disable is the time its current takes from 80% to 20% of the enabled value
+RELEASE_SHARES = (0.8, 0.2)
 
 
 class ArcError(Exception):
@@ -641,7 +643,7 @@ def disable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, he
     """Time from the enable at 50% until the driver lets go of a line held at half the supply.
 
     The line is an ideal source, so the load does not enter and every column of a row is the same. A driver
-    that was pulling low gives the rising (0 to Z) table, one that was pulling high the falling one.
+    that was pulling low gives the rising (0 to Z) tables, one that was pulling high the falling ones.
     """
     vdd = bench.corner.vdd
     stimulus = Stimulus({**held, **spec.ties, pin: on})
@@ -659,7 +661,7 @@ def disable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, he
     current = f"i({holder})"
     runs = bench.simulate(name, circuit, points, [vector(pin), current])
 
-    row = []
+    row, transitions = [], []
     for slew_ns, point, waves in zip(spec.slews, points, runs):
         start = point.params["t_off"] - point.params[ramp(pin)]
         what = f"{spec.name} {pin} disabling {output} from {level} at {slew_ns} ns"
@@ -671,12 +673,15 @@ def disable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, he
         try:
             middle = crossing(waves.time, waves[vector(pin)], 0.5 * vdd, not on, start)
             released = fallen(waves.time, waves[current], DISABLE_FRACTION, start)
+            upper, lower = (fallen(waves.time, waves[current], share, start) for share in RELEASE_SHARES)
         except MeasureError as error:
             raise ArcError(f"{what}: {error}") from None
         row.append((released - middle) / NS)
+        transitions.append((lower - upper) / NS)
 
     edge = "fall" if level else "rise"
-    return {f"cell_{edge}": table(spec, [value for value in row for _ in spec.loads])}
+    return {f"cell_{edge}": table(spec, [value for value in row for _ in spec.loads]),
+            f"{edge}_transition": table(spec, [value for value in transitions for _ in spec.loads])}
 
 
 def three_state_arcs(bench: Bench, spec: CellSpec, results: Results) -> None:
