@@ -16,7 +16,8 @@ PF = 1e-12
 SLEW_SPAN = 0.6  # 20% to 80% of a straight ramp
 QUIET = 0.5 * NS
 SUPPLY = "i(vsupply)"
-# a disabled driver is off once its current into a line held at half the supply stays below this share
+# A disabled driver is off once its current into a line held at half the supply, counted in the sense it
+# was driving, stays below this share of its enabled value.
 DISABLE_FRACTION = 0.1
 # and the transition of a disable is the time its current takes from 80% to 20% of the enabled value
 RELEASE_SHARES = (0.8, 0.2)

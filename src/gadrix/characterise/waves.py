@@ -42,20 +42,23 @@ def slew(time, value, vdd: float, rising: bool, after: float, lower: float = 0.2
 
 
 def fallen(time: np.ndarray, value: np.ndarray, fraction: float, after: float) -> float:
-    """Time after which |value| stays below `fraction` of its level at `after`."""
+    """Time after which the wave, counted in the sense it has at `after`, stays below `fraction` of that level.
+
+    A swing to the other sense counts as fallen, so that charge coupled back through the device does not hold
+    the wave up.
+    """
     start = level_at(time, value, after)
     if start == 0:
         raise MeasureError(f"the wave is zero at {after:.4g} s, so it cannot fall to a fraction of it")
-    limit = abs(fraction * start)
     inside = time >= after
-    t, v = time[inside], np.abs(value[inside])
-    if v[-1] >= limit:
-        raise MeasureError(f"the wave is still {v[-1] / abs(start):.3g} of its level at the end of the run")
-    above = np.nonzero(v >= limit)[0]
+    t, share = time[inside], value[inside] / start
+    if share[-1] >= fraction:
+        raise MeasureError(f"the wave is still {share[-1]:.3g} of its level at the end of the run")
+    above = np.nonzero(share >= fraction)[0]
     if above.size == 0:
         return after
     k = above[-1]
-    return float(t[k] + (v[k] - limit) * (t[k + 1] - t[k]) / (v[k] - v[k + 1]))
+    return float(t[k] + (share[k] - fraction) * (t[k + 1] - t[k]) / (share[k] - share[k + 1]))
 
 
 def integral(time: np.ndarray, value: np.ndarray, start: float, stop: float) -> float:
