@@ -21,6 +21,8 @@ SUPPLY = "i(vsupply)"
 DISABLE_FRACTION = 0.1
 # and the transition of a disable is the time its current takes from 80% to 20% of the enabled value
 RELEASE_SHARES = (0.8, 0.2)
+# an enabled driver into a line at half the supply gives hundreds of uA, a missing one leakage
+DRIVING_CURRENT = 1e-6
 
 
 class ArcError(Exception):
@@ -666,11 +668,7 @@ def disable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, he
     for slew_ns, point, waves in zip(spec.slews, points, runs):
         start = point.params["t_off"] - point.params[ramp(pin)]
         what = f"{spec.name} {pin} disabling {output} from {level} at {slew_ns} ns"
-        driving = level_at(waves.time, waves[current], start)
-        # the source takes in what a driver pulling high gives out
-        if abs(driving) < 1e-6 or (driving > 0) != bool(level):
-            raise ArcError(f"{what}: the enabled driver gives {driving * 1e6:.3g} uA into the line, "
-                           f"which it should pull {'high' if level else 'low'}")
+        check_driving(level_at(waves.time, waves[current], start), level, what)
         try:
             middle = crossing(waves.time, waves[vector(pin)], 0.5 * vdd, not on, start)
             released = fallen(waves.time, waves[current], DISABLE_FRACTION, start)
@@ -683,6 +681,13 @@ def disable_arc(bench: Bench, spec: CellSpec, pin: str, on: int, output: str, he
     edge = "fall" if level else "rise"
     return {f"cell_{edge}": table(spec, [value for value in row for _ in spec.loads]),
             f"{edge}_transition": table(spec, [value for value in transitions for _ in spec.loads])}
+
+
+def check_driving(current: float, level: int, what: str) -> None:
+    """The holding source takes in what a driver pulling high gives out, and gives what one pulling low takes."""
+    if abs(current) < DRIVING_CURRENT or (current > 0) != bool(level):
+        raise ArcError(f"{what}: the enabled driver gives {current * 1e6:.3g} uA into the line, "
+                       f"which it should pull {'high' if level else 'low'}")
 
 
 def three_state_arcs(bench: Bench, spec: CellSpec, results: Results) -> None:
@@ -741,8 +746,12 @@ def off_capacitance(bench: Bench, spec: CellSpec, results: Results) -> None:
                 raise ArcError(f"{what}: the ramp source gives {-rise:.3g} C up and takes {fall:.3g} C down")
             found[when_of(spec, held)] = Capacitance(-rise / vdd / PF, fall / vdd / PF)
         results.off_capacitances[output] = found
-        results.capacitances[output] = Capacitance(max(value.rise for value in found.values()),
-                                                   max(value.fall for value in found.values()))
+        results.capacitances[output] = largest(found.values())
+
+
+def largest(capacitances) -> Capacitance:
+    capacitances = list(capacitances)
+    return Capacitance(max(value.rise for value in capacitances), max(value.fall for value in capacitances))
 
 
 # complement pins, such as DN beside D

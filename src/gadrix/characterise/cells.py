@@ -120,10 +120,10 @@ def check_three_state(spec: CellSpec, path: Path) -> None:
         if output not in spec.outputs:
             raise CellError(f"{path}: three_state names {output}, which is not an output")
         names = set(expression_names(condition))
-        evaluate(condition, {pin: 0 for pin in spec.inputs})
         for name in names:
             if name not in spec.driven:
                 raise CellError(f"{path}: three_state of {output} names {name}, which is not a driven input")
+        evaluate(condition, {pin: 0 for pin in spec.inputs})
         if len(names) != 1:
             raise CellError(f"{path}: three_state of {output} must name exactly one enable pin, not {len(names)}")
         shared = names & set(expression_names(spec.functions[output]))
