@@ -73,6 +73,84 @@ def test_inverter_sense(inverter):
     assert inverter.timings[0].sense == "negative_unate"
 
 
+# the kit's three-state buffer against the kit's tables
+
+EBUFN_SLEWS = [0.0186, 0.0966, 0.3294]
+# The kit's load index adds Z's own capacitance (its rise_ or fall_capacitance) to the line; these are the
+# lines, which index the rising and the falling tables alike.
+EBUFN_LOADS = [0.001, 0.0468, 0.1296]
+
+
+@pytest.fixture(scope="module")
+def ebufn(tmp_path_factory):
+    work = tmp_path_factory.mktemp("ebufn")
+    netlist = ROOT / "build" / "extracted" / "sg13g2_ebufn_2.spice"
+    if not netlist.is_file():
+        subprocess.run(["signoff", "extract", "signoff/gadrix.toml", "sg13g2_ebufn_2"], cwd=ROOT, check=True,
+                       capture_output=True)
+    spec = load_spec(ROOT / "tests" / "cases" / "characterise_ebufn.toml", "sg13g2_ebufn_2")
+    spec.slews, spec.loads = list(EBUFN_SLEWS), list(EBUFN_LOADS)
+    bench = Bench("sg13g2_ebufn_2", corner(TYPICAL, ROOT / "signoff" / "gadrix.limits.toml"), netlist, work,
+                  spec.inputs, {}, workers=2)
+    return characterise(bench, spec)
+
+
+def kit_ebufn_table(related: str, timing_type: str, kind: str) -> list[list[float]]:
+    pin = read_liberty(KIT_LIBERTY / f"sg13g2_stdcell_{TYPICAL}.lib").cell("sg13g2_ebufn_2").pin("Z")
+    timing = [timing for timing in pin.timings() if timing.get("related_pin") == related
+              and timing.get("timing_type", "combinational") == timing_type][0]
+    own = float(pin.get("rise_capacitance" if "rise" in kind else "fall_capacitance"))
+    table = timing.table(kind)
+    rows = [table.index_1.index(slew) for slew in EBUFN_SLEWS]
+    columns = [[round(index - own, 6) for index in table.index_2].index(load) for load in EBUFN_LOADS]
+    return [[table.values[row][column] for column in columns] for row in rows]
+
+
+def our_ebufn_table(results, related: str, timing_type: str, kind: str) -> list[list[float]]:
+    timing = [timing for timing in results.timings if timing.related == related and timing.timing_type == timing_type]
+    return timing[0].tables[kind].values
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_kit_buffer_data_arc_near_the_kit(ebufn, kind):
+    ours, theirs = our_ebufn_table(ebufn, "A", "combinational", kind), kit_ebufn_table("A", "combinational", kind)
+    for our_row, their_row in zip(ours, theirs):
+        for value, reference in zip(our_row, their_row):
+            assert value == pytest.approx(reference, rel=0.12, abs=0.003), (kind, our_row, their_row)
+
+
+# Our delays run 5 to 11 ps ahead of the kit's on light lines, on A to Z as well, so the enable and disable
+# tables are held to 20% or 6 ps, which still catches a factor of 2. The kit's own enable fall table is left
+# out: signoff's arcs check finds it 46% to 73% above ngspice.
+@pytest.mark.parametrize("timing_type, kind", [
+    ("three_state_enable", "cell_rise"), ("three_state_enable", "rise_transition"),
+    ("three_state_disable", "cell_rise"), ("three_state_disable", "cell_fall"),
+])
+def test_kit_buffer_three_state_arcs_near_the_kit(ebufn, timing_type, kind):
+    ours, theirs = our_ebufn_table(ebufn, "TE_B", timing_type, kind), kit_ebufn_table("TE_B", timing_type, kind)
+    for our_row, their_row in zip(ours, theirs):
+        for value, reference in zip(our_row, their_row):
+            assert value == pytest.approx(reference, rel=0.20, abs=0.006), (timing_type, kind, our_row, their_row)
+
+
+def test_kit_buffer_disable_edges_not_swapped(ebufn):
+    # at the slowest enable the kit's 0 to Z disable is 3.4 times its 1 to Z one
+    rise = our_ebufn_table(ebufn, "TE_B", "three_state_disable", "cell_rise")[-1][0]
+    fall = our_ebufn_table(ebufn, "TE_B", "three_state_disable", "cell_fall")[-1][0]
+    kit_rise = kit_ebufn_table("TE_B", "three_state_disable", "cell_rise")[-1][0]
+    kit_fall = kit_ebufn_table("TE_B", "three_state_disable", "cell_fall")[-1][0]
+    assert abs(rise - kit_rise) < abs(rise - kit_fall)
+    assert abs(fall - kit_fall) < abs(fall - kit_rise)
+
+
+def test_kit_buffer_senses_and_off_capacitance(ebufn):
+    senses = {(timing.related, timing.timing_type): timing.sense for timing in ebufn.timings}
+    assert senses == {("A", "combinational"): "positive_unate", ("TE_B", "three_state_enable"): "negative_unate",
+                      ("TE_B", "three_state_disable"): "positive_unate"}
+    kit = read_liberty(KIT_LIBERTY / f"sg13g2_stdcell_{TYPICAL}.lib").cell("sg13g2_ebufn_2").pin("Z")
+    assert ebufn.capacitances["Z"].value == pytest.approx(float(kit.get("capacitance")), rel=0.10)
+
+
 # energy of a D toggle against the charge that the supply must put on the switched nodes
 
 TOXO = 2.2404e-9          # sg13g2_lv_nmos toxo in the kit's parameter file
