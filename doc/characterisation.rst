@@ -10,7 +10,8 @@ read from signoff/gadrix.limits.toml.
 
 Each cell has a short description beside its schematic (cells/CELL/characterise.toml) that says whether it is a
 latch, a flip-flop or a gate, which pins are the enable or clock, the data and the output, which pins are driven as
-complements (DN of gadice_1) and which are tied. The arcs follow from that.
+complements (DN of gadice_1) and which are tied. A gate whose output can float also gives the Liberty condition
+under which it does (``three_state = { Z = "!E" }`` for garbuf_1 and garbuf_2). The arcs follow from that.
 
 Method
 ------
@@ -59,6 +60,61 @@ search at 10 ps (review row G8); searches at 5 and 2 ps agree with 10 ps within 
 A complement pin (DN of gadice_1) gets the arcs and constraints of its source from the same runs, with its rise
 and fall swapped and its arc's sense flipped, and no internal power of its own.
 
+Three-state outputs
+-------------------
+
+A three-state output has exactly one enable pin, which must not enter the output's function. We measure the arcs
+from the data pins only in side states where the output is enabled, so garbuf_1 gets a negative_unate A to Z arc
+with E high. From the enable pin come two more arcs on the same grid, and their timing_sense follows from the
+enable's polarity (positive_unate enable and negative_unate disable for E, the reverse for the kit's TE_B).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - three_state_enable
+     - the output starts at the other rail (an ``.ic`` on Z holds it there in the operating point, and it floats
+       until the enable moves), then the enable ramps. Delay from 50% to 50% and slew from 20% to 80% as for any
+       arc. Both crossings are looked for from the start of the ramp, because a slow E takes a light output past
+       50% before its own 50% point, which gives a negative entry.
+   * - three_state_disable
+     - Z is held at half the supply by an ideal source and the enable ramps off. The delay runs from the enable at
+       50% until the driver's current into the line, counted in the sense in which it was driving, stays below
+       10% of its enabled value. The transition is the time that current takes from 80% to 20%. The load does
+       not enter, so every column of a row is the same. cell_rise is 0 to Z (a driver that was pulling low) and
+       cell_fall is 1 to Z.
+   * - off-state capacitance of Z
+     - with the enable off and A at each level, a source ramps Z up and down at the middle slew (0.1 ns), and
+       the charge it gives over each edge is divided by the supply. Liberty's ``capacitance`` of Z is the largest
+       of the four figures, ``rise_capacitance`` and ``fall_capacitance`` the largest per edge. All four are kept
+       in build/characterise/CORNER/summary.json.
+   * - leakage
+     - six states. With E high Z follows A. With E low Z is held at each level by a source, as the enabled
+       driver on the line would hold it, and that source's power is counted with the others.
+   * - pin capacitance and input energy
+     - one run that toggles A with E low and with E high, and toggles E only when Z already floats at the level
+       it is about to drive. A gets its energy where E is low (``when : "!E"``), E where Z already holds its
+       function (``when : "(Z&!A)|(!Z&A)"``). Z carries internal power from A and from E, the latter from the
+       enable runs.
+
+We count the disable current in its driving sense because the enable's own edge couples charge back through
+the enable device. On garbuf_1's pull-down this swings the line current 20% the other way after the driver has let
+go, and counting magnitudes made the sharpest entries of the 0 to Z table follow the end of the ramp instead of
+the driver. The criterion gives a negative 0 to Z entry at slow enables, because the NMOS enable device of
+garbuf_1 is below 10% of its current before E reaches 50%. The 1 to Z side waits for the enable inverter and
+stays positive. signoff does not simulate disable arcs, so the tests below check them.
+
+A floating output on the lightest load is kicked 0.2 V past the rail by the enable's edges. The input run
+therefore loads a three-state output with the middle load (5 fF, a short line) and accepts a floating level
+within 25% of its rail.
+
+The Verilog view gives the enable pin one six-value path, (01, 10, 0z, z1, 1z, z0) in Verilog's order. An enable
+never moves the output between the rails, so 01 and 10 repeat z1 and z0::
+
+    (E => Z) = (enable cell_rise, enable cell_fall, disable cell_rise, enable cell_rise, disable cell_fall,
+                enable cell_fall);
+
 Checks of the characteriser
 ---------------------------
 
@@ -69,7 +125,20 @@ and checks that rise and fall are not swapped where the kit's differ by 25%. The
 one D toggle of gadice_1 with a hand sum of C V\ :sup:`2` over X1 to X4 and Q (wiring from the extracted netlist,
 gate oxide from the kit's toxo, junctions from its area and perimeter), which it must match within 50%.
 
+tests/test_characterise_three_state_checks.py simulates garbuf_1 at typ_1p20V_25C with plain ngspice decks that
+do not use the characteriser's code. The enable deck holds Z at the other rail through a switch that opens before
+E ramps, and its ``.meas`` delay and slew must match the Liberty entry at input slew 0.1 ns and 5 fF within 3% or
+1 ps for both output edges. The rising edge goes through the enable inverter and is about 50% slower, so a swap
+fails. The disable deck holds Z at half the supply and finds the last crossing of 10% of the enabled current, which
+must match within 3% or 2 ps. The off-state capacitance at each level of A must agree within 10% with the
+imaginary part of Z's current in an AC run at 100 MHz, with Z biased at half the supply. The kit's sg13g2_ebufn_2 is
+characterised in tests/test_characterise_checks.py at the kit's own index points. Its A to Z tables agree with the
+kit's within 12% or 3 ps, and its enable and disable tables within 20% or 6 ps, since our delays on light lines
+run 5 to 11 ps ahead of the kit's on every arc. The kit's enable fall table is not compared, because signoff finds
+it 46% to 73% above ngspice. The kit's load index includes Z's own capacitance, so the lines we simulate are the
+index less that figure.
+
 The Verilog views in verilog/ are written by ``python -m gadrix.specify`` from the function-only model beside the
 schematic and the typical Liberty. Every delay, setup and hold is the middle entry of its table (input slew
 0.1 ns, load 5 fF, constraint slews 0.1 ns), and tests/test_specify.py reads the numbers back against the table
-entries they quote.
+entries they quote. A three-state path takes its six delays from the same middle entries.
