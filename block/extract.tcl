@@ -1,8 +1,9 @@
-# Flat extraction of a routed block for ngspice
+# Flat extraction of a routed block, or of one drawn cell, for ngspice
 #
 # magic -dnull -noconsole -rcfile <kit>/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl
 # with GDS, DEF and TECH_LEF naming the flow's results and NETLIST the SPICE file to write;
-# the .ext file goes beside NETLIST. Any problem exits with status 1.
+# the .ext file goes beside NETLIST. For a cell, DEF and TECH_LEF are left unset. Any problem
+# exits with status 1.
 
 proc setting {name} {
     global env
@@ -55,8 +56,11 @@ proc count_lines {path pattern} {
 
 if {[catch {
     set gds [readable GDS]
-    set def [readable DEF]
-    set tech_lef [readable TECH_LEF]
+    set block [expr {[info exists env(DEF)] && $env(DEF) ne ""}]
+    if {$block} {
+        set def [readable DEF]
+        set tech_lef [readable TECH_LEF]
+    }
     set netlist [setting NETLIST]
     set top [file rootname [file tail $netlist]]
     set folder [file dirname $netlist]
@@ -74,14 +78,18 @@ if {[catch {
 
     # The GDS labels only the ports. The DEF's routes label every other net with its name, so that
     # internal nets can be probed by name and a short between two nets shows as a lost name.
-    lef read $tech_lef
-    def read $def -annotate
+    if {$block} {
+        lef read $tech_lef
+        def read $def -annotate
+    }
     set labels [top_labels]
 
     # flat copy, kit cells and gadice_1 included, with only the top cell's labels
-    cellname rename $top ${top}_routed
-    flatten -dotoplabels $top
-    load $top
+    if {$block} {
+        cellname rename $top ${top}_routed
+        flatten -dotoplabels $top
+        load $top
+    }
 
     # capacitance to substrate and between nets; no wire resistance
     cd $folder
