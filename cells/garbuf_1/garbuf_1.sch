@@ -22,7 +22,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -320 0 0 {name=PA
 l=0.13u
-w=1.3u
+w=1.24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -30,7 +30,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=PE
 l=0.13u
-w=1.3u
+w=1.24u
 ng=1
 m=1
 model=sg13_lv_pmos
