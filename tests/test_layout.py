@@ -46,3 +46,13 @@ def test_stack_region_is_one_active_area():
     active = kdb.Region(drawing.cell.shapes(drawing.layout.layer(*LAYERS["Activ"]))).merged()
     assert active.count() == 1
     assert active.bbox().width() == 2 * 340 + 3 * 130 + 2 * 180
+
+
+def test_poly_contact_landing_along_either_axis():
+    drawing = CellDrawing("probe", 4)
+    drawing.poly_contact(500, 1000)
+    drawing.poly_contact(1500, 1000, metal1_along_y=True)
+
+    assert boxes(drawing, "Cont") == [(420, 920, 580, 1080), (1420, 920, 1580, 1080)]
+    assert boxes(drawing, "GatPoly") == [(350, 850, 650, 1150), (1350, 850, 1650, 1150)]
+    assert boxes(drawing, "Metal1") == [(370, 920, 630, 1080), (1420, 870, 1580, 1130)]

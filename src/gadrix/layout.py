@@ -106,12 +106,15 @@ class CellDrawing:
         else:
             self.metal1(x - short_half, y - long_half, x + short_half, y + long_half)
 
-    def poly_contact(self, x: int, y: int) -> None:
+    def poly_contact(self, x: int, y: int, metal1_along_y: bool = False) -> None:
         half = CONTACT // 2
         pad = POLY_PAD // 2
         self.box("Cont", x - half, y - half, x + half, y + half)
         self.poly(x - pad, y - pad, x + pad, y + pad)
-        self.metal1(x - half - 50, y - half, x + half + 50, y + half)
+        if metal1_along_y:
+            self.metal1(x - half, y - half - 50, x + half, y + half + 50)
+        else:
+            self.metal1(x - half - 50, y - half, x + half + 50, y + half)
 
     def metal2_wire(self, x1: int, x2: int, y: int) -> None:
         """Horizontal Metal2 between two via centres."""
