@@ -18,9 +18,10 @@ VENV_READY := $(VENV)/installed
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/src
 
-CELLS := gadice_1 garbuf_1
+CELLS := gadice_1 garbuf_1 garbuf_2
 PINS_gadice_1 := D:input DN:input G:input Q:output
 PINS_garbuf_1 := A:input E:input Z:tristate
+PINS_garbuf_2 := A:input E:input Z:tristate
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C

@@ -56,3 +56,34 @@ def test_poly_contact_landing_along_either_axis():
     assert boxes(drawing, "Cont") == [(420, 920, 580, 1080), (1420, 920, 1580, 1080)]
     assert boxes(drawing, "GatPoly") == [(350, 850, 650, 1150), (1350, 850, 1650, 1150)]
     assert boxes(drawing, "Metal1") == [(370, 920, 630, 1080), (1420, 870, 1580, 1130)]
+
+
+def test_mirrored_stacks_about_a_shared_supply():
+    drawing = CellDrawing("probe", 9)
+    centres = drawing.stack(0, 480, 740, gates=4, shared=2)
+
+    assert centres == [405, 715, 1225, 1535]
+    assert boxes(drawing, "Activ") == [(0, 480, 1940, 1220)]
+    supply = [c for c in boxes(drawing, "Cont") if c[0] == 890]
+    assert supply == [(890, 550, 1050, 710), (890, 990, 1050, 1150)]
+    assert (890, 480, 1050, 1220) in boxes(drawing, "Metal1")
+
+
+def test_shared_supply_keeps_its_lowest_contact():
+    drawing = CellDrawing("probe", 9)
+    drawing.stack(0, 480, 740, gates=4, shared=2, shared_contacts=1)
+
+    assert [c for c in boxes(drawing, "Cont") if c[0] == 890] == [(890, 550, 1050, 710)]
+    assert (890, 480, 1050, 760) in boxes(drawing, "Metal1")
+    assert (70, 480, 230, 1220) in boxes(drawing, "Metal1")
+
+
+@pytest.mark.parametrize("shared", [0, 4])
+def test_shared_diffusion_must_lie_between_gates(shared):
+    with pytest.raises(TemplateError, match="no inner diffusion"):
+        CellDrawing("probe", 9).stack(0, 480, 740, gates=4, shared=shared)
+
+
+def test_shared_column_with_no_contact():
+    with pytest.raises(TemplateError, match="keeps no contact"):
+        CellDrawing("probe", 9).stack(0, 480, 740, gates=4, shared=2, shared_contacts=0)

@@ -51,18 +51,26 @@ class CellDrawing:
                                 "KLAYOUT_PATH at the kit's klayout folder")
         self.cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(x, y)))
 
-    def stack(self, x: int, y: int, width_nm: int, gates: int, length_nm: int = 130) -> list[int]:
+    def stack(self, x: int, y: int, width_nm: int, gates: int, length_nm: int = 130, shared: int | None = None,
+              shared_contacts: int | None = None) -> list[int]:
         """Series devices on one active area, contacted only at its two ends; returns the gate centres.
 
         The inner diffusions carry no contact, so the gates sit at the poly spacing (Gat.b) and the
         stack is narrower than PCells that share a contacted edge. The implant comes from the template.
+        An inner diffusion given as shared (1 to gates - 1) is contacted too, as the supply of two
+        stacks mirrored about it. shared_contacts keeps only that many of its contacts, counted from
+        the bottom, and its Metal1 then stops 0.05 um above the last one to leave room for a wire above.
         """
-        length = 2 * STACK_END + gates * length_nm + (gates - 1) * GATE_SPACE
+        if shared is not None and not 0 < shared < gates:
+            raise TemplateError(f"stack in {self.name} has no inner diffusion {shared} between {gates} gates")
+        contacted_gap = 2 * (STACK_END - STACK_CONTACT)
+        extra = 0 if shared is None else contacted_gap - GATE_SPACE
+        length = 2 * STACK_END + gates * length_nm + (gates - 1) * GATE_SPACE + extra
         self.box("Activ", x, y, x + length, y + width_nm)
 
         centres = []
         for k in range(gates):
-            left = x + STACK_END + k * (length_nm + GATE_SPACE)
+            left = x + STACK_END + k * (length_nm + GATE_SPACE) + (extra if shared is not None and k >= shared else 0)
             self.poly(left, y - GATE_EXTENSION, left + length_nm, y + width_nm + GATE_EXTENSION)
             centres.append(left + length_nm // 2)
 
@@ -73,10 +81,18 @@ class CellDrawing:
         bottoms = ([y + (width_nm - CONTACT) // 2] if count == 1 else
                    [y + ACTIV_OVER_CONTACT + k * span // (count - 1) for k in range(count)])
         half = CONTACT // 2
-        for column in (x + STACK_CONTACT, x + length - STACK_CONTACT):
-            for bottom in bottoms:
+        columns = [(x + STACK_CONTACT, bottoms, y + width_nm), (x + length - STACK_CONTACT, bottoms, y + width_nm)]
+        if shared is not None:
+            kept = bottoms if shared_contacts is None else bottoms[:shared_contacts]
+            if not kept:
+                raise TemplateError(f"shared column of a stack in {self.name} keeps no contact")
+            top = y + width_nm if len(kept) == len(bottoms) else kept[-1] + CONTACT + 50
+            centre = (centres[shared - 1] + centres[shared]) // 2
+            columns.append((centre, kept, top))
+        for column, rows, top in columns:
+            for bottom in rows:
                 self.box("Cont", column - half, bottom, column + half, bottom + CONTACT)
-            self.metal1(column - half, y, column + half, y + width_nm)
+            self.metal1(column - half, y, column + half, top)
         return centres
 
     # wiring
