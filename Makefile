@@ -82,6 +82,13 @@ build/lef/%.lef: build/gds/%.gds src/gadrix/lef.py | $(VENV_READY)
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/gadrix.toml
 	$(SIGNOFF) extract signoff/gadrix.toml $*
 
+# A drawn cell extracted by Magic alone, with no match against its schematic, so that a cell that fails LVS
+# can still be simulated
+build/unmatched/%.spice: build/gds/%.gds block/extract.tcl
+	@mkdir -p $(@D)
+	GDS=$< NETLIST=$@ $(MAGIC) -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl \
+	    > $(basename $@).log 2>&1 || { tail -5 $(basename $@).log; exit 1; }
+
 # Liberty from our own ngspice runs on the extracted netlists
 build/lib/gadrix_%.lib: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/characterise.toml) $(CHARACTERISER) | $(VENV_READY)
 	$(PYTHON) -m gadrix.characterise $(CELLS) --corner $* --library gadrix_$* --lef build/lef --workers $(WORKERS) -o $@
