@@ -18,8 +18,10 @@ VENV_READY := $(VENV)/installed
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)/src
 
-CELLS := gadice_1
+CELLS := gadice_1 garbuf_1 garbuf_2
 PINS_gadice_1 := D:input DN:input G:input Q:output
+PINS_garbuf_1 := A:input E:input Z:tristate
+PINS_garbuf_2 := A:input E:input Z:tristate
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
@@ -79,6 +81,13 @@ build/lef/%.lef: build/gds/%.gds src/gadrix/lef.py | $(VENV_READY)
 # netlists with parasitics, the ones that signoff simulates
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/gadrix.toml
 	$(SIGNOFF) extract signoff/gadrix.toml $*
+
+# A drawn cell extracted by Magic alone, with no match against its schematic, so that a cell that fails LVS
+# can still be simulated
+build/unmatched/%.spice: build/gds/%.gds block/extract.tcl
+	@mkdir -p $(@D)
+	GDS=$< NETLIST=$@ $(MAGIC) -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl \
+	    > $(basename $@).log 2>&1 || { tail -5 $(basename $@).log; exit 1; }
 
 # Liberty from our own ngspice runs on the extracted netlists
 build/lib/gadrix_%.lib: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/characterise.toml) $(CHARACTERISER) | $(VENV_READY)
