@@ -19,7 +19,7 @@ SUPPLY = "i(vsupply)"
 # A disabled driver is off once its current into a line held at half the supply, counted in the sense it
 # was driving, stays below this share of its enabled value.
 DISABLE_FRACTION = 0.1
-# and the transition of a disable is the time its current takes from 80% to 20% of the enabled value
+# the transition of a disable: its current from 80% to 20% of the enabled value
 RELEASE_SHARES = (0.8, 0.2)
 # an enabled driver into a line at half the supply gives hundreds of uA, a missing one leakage
 DRIVING_CURRENT = 1e-6
