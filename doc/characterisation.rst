@@ -132,11 +132,12 @@ E ramps, and its ``.meas`` delay and slew must match the Liberty entry at input 
 fails. The disable deck holds Z at half the supply and finds the last crossing of 10% of the enabled current, which
 must match within 3% or 2 ps. The off-state capacitance at each level of A must agree within 10% with the
 imaginary part of Z's current in an AC run at 100 MHz, with Z biased at half the supply. The kit's sg13g2_ebufn_2 is
-characterised in tests/test_characterise_checks.py at the kit's own index points. Its A to Z tables agree with the
-kit's within 12% or 3 ps, and its enable and disable tables within 20% or 6 ps, since our delays on light lines
-run 5 to 11 ps ahead of the kit's on every arc. The kit's enable fall table is not compared, because signoff finds
-it 46% to 73% above ngspice. The kit's load index includes Z's own capacitance, so the lines we simulate are the
-index less that figure.
+characterised in tests/test_characterise_checks.py at the kit's own index points. Our delays come out below the
+kit's on every arc, by up to 12% on A to Z and up to 19% on the enable and disable, most on the lightest lines.
+The A to Z tables must agree within 12% or 3 ps, as the inverter's do, and the enable and disable tables within
+20% or 6 ps, which still catches a factor of 2. The kit's enable fall table is not compared, because signoff's arcs
+check, run on the kit's own Liberty of the cell, finds it 46% to 73% above ngspice. The kit's load index includes
+Z's own capacitance, so the lines we simulate are the index less that figure.
 
 The Verilog views in verilog/ are written by ``python -m gadrix.specify`` from the function-only model beside the
 schematic and the typical Liberty. Every delay, setup and hold is the middle entry of its table (input slew

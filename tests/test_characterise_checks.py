@@ -119,9 +119,9 @@ def test_kit_buffer_data_arc_near_the_kit(ebufn, kind):
             assert value == pytest.approx(reference, rel=0.12, abs=0.003), (kind, our_row, their_row)
 
 
-# Our delays run 5 to 11 ps ahead of the kit's on light lines, on A to Z as well, so the enable and disable
-# tables are held to 20% or 6 ps, which still catches a factor of 2. The kit's own enable fall table is left
-# out: signoff's arcs check finds it 46% to 73% above ngspice.
+# Our enable and disable delays come out up to 19% below the kit's on the lightest lines (A to Z up to 12%),
+# so they are held to 20% or 6 ps, which still catches a factor of 2. The kit's enable fall table is left out,
+# because signoff's arcs check, run on the kit's own Liberty of the cell, finds it 46% to 73% above ngspice.
 @pytest.mark.parametrize("timing_type, kind", [
     ("three_state_enable", "cell_rise"), ("three_state_enable", "rise_transition"),
     ("three_state_disable", "cell_rise"), ("three_state_disable", "cell_fall"),
