@@ -1,5 +1,6 @@
 """Second measurements of the characteriser: a kit cell against the kit's tables, energy against C V squared."""
 
+import functools
 import os
 import subprocess
 from pathlib import Path
@@ -95,8 +96,13 @@ def ebufn(tmp_path_factory):
     return characterise(bench, spec)
 
 
+@functools.cache
+def kit_ebufn():
+    return read_liberty(KIT_LIBERTY / f"sg13g2_stdcell_{TYPICAL}.lib").cell("sg13g2_ebufn_2").pin("Z")
+
+
 def kit_ebufn_table(related: str, timing_type: str, kind: str) -> list[list[float]]:
-    pin = read_liberty(KIT_LIBERTY / f"sg13g2_stdcell_{TYPICAL}.lib").cell("sg13g2_ebufn_2").pin("Z")
+    pin = kit_ebufn()
     timing = [timing for timing in pin.timings() if timing.get("related_pin") == related
               and timing.get("timing_type", "combinational") == timing_type][0]
     own = float(pin.get("rise_capacitance" if "rise" in kind else "fall_capacitance"))
@@ -147,8 +153,7 @@ def test_kit_buffer_senses_and_off_capacitance(ebufn):
     senses = {(timing.related, timing.timing_type): timing.sense for timing in ebufn.timings}
     assert senses == {("A", "combinational"): "positive_unate", ("TE_B", "three_state_enable"): "negative_unate",
                       ("TE_B", "three_state_disable"): "positive_unate"}
-    kit = read_liberty(KIT_LIBERTY / f"sg13g2_stdcell_{TYPICAL}.lib").cell("sg13g2_ebufn_2").pin("Z")
-    assert ebufn.capacitances["Z"].value == pytest.approx(float(kit.get("capacitance")), rel=0.10)
+    assert ebufn.capacitances["Z"].value == pytest.approx(float(kit_ebufn().get("capacitance")), rel=0.10)
 
 
 # energy of a D toggle against the charge that the supply must put on the switched nodes
