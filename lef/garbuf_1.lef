@@ -23,7 +23,7 @@ MACRO garbuf_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2093 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.335 1.115 1.655 1.405 ;
@@ -48,7 +48,7 @@ MACRO garbuf_1
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
         RECT 0.18 2.06 0.34 4 ;
-        RECT 1.51 2.66 1.67 4 ;
+        RECT 1.51 2.88 1.67 4 ;
     END
   END VDD
   PIN VSS
@@ -59,7 +59,7 @@ MACRO garbuf_1
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
         RECT 0.175 -0.22 0.335 1.22 ;
-        RECT 1.51 -0.22 1.67 0.9 ;
+        RECT 1.51 -0.22 1.67 0.93 ;
     END
   END VSS
   OBS

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=PI
 l=0.13u
-w=0.64u
+w=0.42u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -14,7 +14,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=NI
 l=0.13u
-w=0.42u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
