@@ -42,7 +42,7 @@ TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 .PHONY: all cells views liberty reports strike-tables block block-pin-grid routed-pin-grid block-bench block-cells \
     block-extract block-cost \
     baseline baseline-sweep baseline-closure baseline-extract baseline-rates rates-search rates-check \
-    strike-reference release check test signoff update-views clean
+    strike-reference lines release check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -295,6 +295,21 @@ STRIKE_RUN := build/signoff/gadrix/spec/seu_gadice_1
 strike-tables: | $(VENV_READY)
 	$(PYTHON) -m gadrix.striketable $(CORNERS:%=$(STRIKE_RUN)/%/strike_cases.csv) \
 	    $(CORNERS:%=$(STRUCK)/%/strike_cases.csv) -o doc/study/strike_cases.rst
+
+# garbuf_1 and garbuf_2 on the read lines against sg13g2_ebufn_2 on the same wires, at both corners
+LINES := build/lines
+LINE_WORKERS := $(shell echo $$(( $(JOBS) < 3 ? $(JOBS) : 3 )))
+LINE_LEF := build/lef/garbuf_1.lef build/lef/garbuf_2.lef
+
+build/extracted/sg13g2_ebufn_2.spice: signoff/gadrix.toml
+	$(SIGNOFF) extract signoff/gadrix.toml sg13g2_ebufn_2
+
+lines: build/extracted/garbuf_1.spice build/extracted/garbuf_2.spice build/extracted/sg13g2_ebufn_2.spice \
+    $(LINE_LEF) | $(VENV_READY)
+	@start=$$(date +%s); \
+	$(PYTHON) -m gadrix.lines --netlists build/extracted $(LINE_LEF:%=--lef %) --workers $(LINE_WORKERS) \
+	    --work $(LINES) || exit 1; \
+	echo "lines took $$(( $$(date +%s) - start )) s"
 
 # A release measures every reference again and fails unless each figure is reproduced exactly, then asks signoff
 # for its release bars
