@@ -213,6 +213,19 @@ def test_off_capacitance_of_the_wrong_sign_fails():
         lines.off_capacitance(lines.GARBUF_1, charge_waves(12e-6, 12e-6), VDD)
 
 
+def test_off_capacitance_of_the_kit_driver_against_its_liberty(tmp_path, kit):
+    # the kit's own netlist of sg13g2_ebufn_2, with its junctions, against the Z capacitance of its typical Liberty
+    cells = Path(os.environ["PDK_ROOT"]) / lines.KIT_CELLS
+    netlist = cells / "spice" / "sg13g2_stdcell.spice"
+    ports = {lines.EBUFN_2.cell: lines.subckt_ports(netlist, lines.EBUFN_2.cell)}
+    points = [Point({"data_level": float(level)}, lines.CHARGE_STOP) for level in lines.LEVELS]
+    waves = run_batch(tmp_path / "off", kit, [netlist], lines.off_circuit([lines.EBUFN_2], ports), points,
+                      lines.off_vectors([lines.EBUFN_2]), lines.STEP)
+    measured = max(value for wave in waves for value in lines.off_capacitance(lines.EBUFN_2, wave, kit.vdd).values())
+    liberty = lines.pin_capacitance_ff(cells / "lib" / f"sg13g2_stdcell_{kit.name}.lib", lines.EBUFN_2.cell, "Z")
+    assert measured == pytest.approx(liberty, rel=0.10)
+
+
 # worst-of picks
 
 @pytest.mark.parametrize("values", [{"idle0": 0.12, "idle1": 0.15}, {"idle1": 0.15, "idle0": 0.12}])
