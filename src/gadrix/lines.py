@@ -7,7 +7,6 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ from gadrix.characterise import corners
 from gadrix.characterise.bench import subckt_ports
 from gadrix.characterise.corners import Corner, CornerError
 from gadrix.characterise.ngspice import NgspiceError, Point, Waves, run_batch
-from gadrix.characterise.waves import MeasureError, crossing, delay, integral, level_at, slew
+from gadrix.characterise.waves import MeasureError, delay, integral, level_at, slew
 from gadrix.liberty import LibertyError, capacitance_unit_pf, read_liberty
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -246,7 +245,8 @@ def circuit(arrangement: Arrangement, ports: dict[str, list[str]], wire: Wire, f
                           {local.data: "a1", local.enable: "e1", local.output: f"local{SEGMENTS}"}))
     for k in range(SEGMENTS):
         lines.append(instance(f"local_idle{k}", idle_local, ports[idle_local.cell],
-                              {idle_local.data: "idle_a", idle_local.enable: "off_local", idle_local.output: f"local{k}"}))
+                              {idle_local.data: "idle_a", idle_local.enable: "off_local",
+                               idle_local.output: f"local{k}"}))
 
     # output line, whose active driver receives the local line
     lines += ladder("output", OUTPUT_UM, wire)
@@ -468,9 +468,10 @@ def plan_rows(summary: dict[str, dict[str, float]]) -> list[str]:
                 names = [f"{arrangement}.{line}_{edge}_ns" for edge in EDGES]
                 if not all(name in figures for name in names):
                     continue
-                edge, value = worst({name: figures[name] for name in names})
-                rows.append(f"{corner_name:16s} {line:13s} {arrangement:8s} {value:6.3f} ns  plan {limits[corner_name]:.2f} ns"
-                            f"  {'within' if value <= limits[corner_name] else 'over'}")
+                _, value = worst({name: figures[name] for name in names})
+                limit = limits[corner_name]
+                rows.append(f"{corner_name:16s} {line:13s} {arrangement:8s} {value:6.3f} ns  plan {limit:.2f} ns  "
+                            f"{'within' if value <= limit else 'over'}")
     return rows
 
 
@@ -480,15 +481,6 @@ def toml_text(summary: dict[str, dict[str, float]], constants: dict[str, float])
         lines += ["", f"[{corner_name}]"]
         lines += [f'"{name}" = {value:.6g}' for name, value in sorted(figures.items())]
     return "\n".join(lines) + "\n"
-
-
-def read_summary(path: Path) -> dict:
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LineError(f"{path}: no such summary") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LineError(f"{path}: {error}") from None
 
 
 def environment_path(name: str, default: str) -> Path:
