@@ -138,7 +138,7 @@ but with sg13g2_ebufn_2 as the idle copies, to show what the kit cell's off-stat
 Results
 -------
 
-The figures below were printed by ``make lines`` at commit c9bc3ef (build/lines/summary.toml), on the layouts
+The figures below were printed by ``make lines`` at commit 7b4cda9 (build/lines/summary.toml), on the layouts
 of garbuf_1 and garbuf_2 as drawn at commit c2a35a1. The areas come from the LEF SIZE that the same run reads.
 Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE_B falling.
 
