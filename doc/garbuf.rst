@@ -3,8 +3,8 @@ garbuf_1 and garbuf_2
 
 garbuf_1 and garbuf_2 are the tri-state read drivers of garf16x8. In each column the four words of a group share
 a local bit line, driven by their garbuf_1, and each local line reaches the column's output line through one
-garbuf_2, whose output the output register captures (Gadrix architecture, Read). Both cells invert: Z = !A while
-E is high, and Z floats while E is low. A read passes exactly two of them, so RD keeps the stored value.
+garbuf_2, whose output the output register captures (Gadrix architecture, Read). Both cells invert. Z is !A while
+E is high and floats while E is low. A read passes two of them, so RD keeps the stored value.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -80,8 +80,8 @@ line. So garbuf is a single inverting stage sized to its line, with a small enab
 The enable devices sit next to the output and the data devices next to the rails. While E is low, Z sees only the
 drains of PE and NE, and PA, NA and their inner nodes are hidden behind the off devices. The off-state capacitance
 is therefore small and does not depend on A (1.97 fF for garbuf_1 at typical, with A at either level). In
-sg13g2_ebufn_2 the data devices are at the output, two fingers of each, and with A high its pull-up joins its inner
-node to Z (4.78 fF with A low, 5.57 fF with A high).
+sg13g2_ebufn_2 the data devices are at the output, two fingers of each, and with A high the output PMOS is on and
+joins the inner node of the pull-up to Z (4.78 fF with A low, 5.57 fF with A high).
 
 A drives the stack directly, so the data edge through garbuf_2 has no input stage. This is the edge that matters
 at the second level, because RA[3:2] enables garbuf_2 early and the local line arrives last. E drives NE directly,
@@ -107,7 +107,7 @@ pi section of wire between neighbouring drivers.
    * - local
      - one garbuf_1 enabled, three idle
      - 15 um, 2.50 fF and 9.5 ohm
-     - A of the group's garbuf_2 (the cell itself)
+     - A of the group's garbuf_2, simulated as the cell
    * - output
      - one garbuf_2 enabled, three idle
      - 60 um, 9.99 fF and 37.9 ohm
