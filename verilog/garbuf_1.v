@@ -11,8 +11,8 @@ module garbuf_1 (A, E, Z);
 
   specify
     // cell_rise and cell_fall at input slew 0.1 ns and load 0.005 pF
-    (A => Z) = (0.0869, 0.0805);
-    (E => Z) = (0.0997, 0.0667, -0.0007, 0.0997, 0.0618, 0.0667);
+    (A => Z) = (0.0868, 0.0804);
+    (E => Z) = (0.0960, 0.0664, 0.0002, 0.0960, 0.0716, 0.0664);
   endspecify
 
 endmodule
