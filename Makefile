@@ -89,6 +89,11 @@ build/unmatched/%.spice: build/gds/%.gds block/extract.tcl
 	GDS=$< NETLIST=$@ $(MAGIC) -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl \
 	    > $(basename $@).log 2>&1 || { tail -5 $(basename $@).log; exit 1; }
 
+# the characteriser at typical on that extraction, which the swapped-pin fault must fail
+build/unmatched/%.lib: build/unmatched/%.spice build/lef/%.lef cells/$$*/characterise.toml $(CHARACTERISER) | $(VENV_READY)
+	$(PYTHON) -m gadrix.characterise $* --corner $(TYPICAL) --library unmatched_$* --netlists build/unmatched \
+	    --lef build/lef --work build/unmatched/characterise --workers $(WORKERS) -o $@
+
 # Liberty from our own ngspice runs on the extracted netlists
 build/lib/gadrix_%.lib: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/characterise.toml) $(CHARACTERISER) | $(VENV_READY)
 	$(PYTHON) -m gadrix.characterise $(CELLS) --corner $* --library gadrix_$* --lef build/lef --workers $(WORKERS) -o $@
