@@ -341,6 +341,7 @@ check: cells views block block-pin-grid baseline
 	    echo "pytest took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-extract routed-pin-grid || exit 1; \
 	    echo "block checks took $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory lines
 	@start=$$(date +%s); $(MAKE) --no-print-directory baseline-closure baseline-extract || exit 1; \
 	    echo "baseline checks took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \

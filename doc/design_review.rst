@@ -4,7 +4,8 @@ Design review
 This is the project's review table. Each row is a fault that a review showed with a failing case, the fix or the
 reason for none, and the test or run that covers it. Rows R1 to R7 come from the first review of the plan, C1 to
 C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, F1 to F4 from the fifth, G rows from our
-own work on the cells and H rows from the baseline and its rate bench. Where the covering part is not built yet, the row names that part and
+own work on the cells, H rows from the baseline and its rate bench, and J rows from the read drivers garbuf_1 and
+garbuf_2. Where the covering part is not built yet, the row names that part and
 its row in signoff/pending.
 
 .. list-table::
@@ -380,3 +381,46 @@ its row in signoff/pending.
        target, flow or kit must be followed by a new search and ``make baseline-rates``, which the hash guard
        enforces for any change of the extraction.
      - ``make rates-check`` (write period within 25% of OpenSTA's); the rate bench's hash guard
+   * - J1
+     - The read drivers were sized with 1.3 um PMOS fingers, which the row template cannot hold. pSD must reach
+       0.30 um past a PMOS gate (pSD.i, in the kit's sg13g2_maximal deck), and NWell must enclose the diffusion
+       by 0.31 um, so a PMOS diffusion fits between 2.06 um and 3.30 um only. A 1.30 um test stack gave two pSD.i
+       errors.
+     - low
+     - PA and PE are 1.24 um in both cells. The delays on the read lines stay inside the plan's lines
+       (doc/garbuf.rst).
+     - signoff drc on garbuf_1 and garbuf_2; ``make lines``
+   * - J2
+     - With its enable inverter at 0.42 um NMOS and 0.64 um PMOS, garbuf_1 took 141 ps from E to a rising local
+       line at typical against the plan's 140 ps, because a rising line waits for the inverter to pull EN low.
+     - low
+     - The inverter is 0.45 um NMOS and 0.42 um PMOS, which loads EN less. The rising edge is now 137 ps at
+       typical and 203 ps at slow against 140 and 230 ps. The slower EN rise lengthens the 1 to Z disable
+       from 62 to 72 ps at 0.1 ns and 5 fF, which is off the read path.
+     - ``make lines`` (doc/garbuf.rst, Results)
+   * - J3
+     - Both drivers are larger than the plan's area budget: garbuf_1 is 9.07 um2 against 7 um2 and garbuf_2
+       16.33 um2 against 11 um2, which adds 436 um2 over 128 and 32 cells to garf16x8.
+     - low
+     - None to the cells, which are half and nine tenths of sg13g2_ebufn_2's area. The plan's total becomes
+       about 9,630 um2 against the area limit of 12,722 um2 (doc/register_file.rst, Budgets).
+     - garf16x8's area in the 16-word block (``garf16x8:block``)
+   * - J4
+     - A disable delay taken as the time until the driver's current stays below 10% of its enabled value, in
+       magnitude, tracked the end of the E ramp on the fast entries of garbuf_1's 0 to Z table and gave a table
+       that was not monotonic. The E edge couples charge back through the enable gate, and the current swings
+       about 20% the other way.
+     - low
+     - The current is counted only in the sense in which the driver was pulling (doc/characterisation.rst,
+       Three-state outputs).
+     - tests/test_characterise_three_state.py; tests/test_characterise_three_state_checks.py against a plain
+       deck
+   * - J5
+     - A comparison of our drivers with sg13g2_ebufn_2 on the kit's own tables is off in two ways. The kit's load
+       index adds Z's own capacitance (4.50 fF rising, 7.40 fF falling), and signoff's arcs check, run on the
+       kit's Liberty, finds its enable-fall table 46% to 73% too slow.
+     - low
+     - Comparisons are made by simulation on the same lines (``make lines``). The kit cell's enable-fall table is
+       left out of the characteriser's comparison with the kit, and its load index is corrected by Z's
+       capacitance.
+     - tests/test_characterise_checks.py (kit sg13g2_ebufn_2 against its tables); ``make lines``

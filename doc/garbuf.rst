@@ -58,15 +58,25 @@ the off-state capacitance.
      - NS to VSS, gate A
    * - PI
      - sg13_lv_pmos
-     - 0.64
+     - 0.42
      - VDD to EN, gate E
    * - NI
      - sg13_lv_nmos
-     - 0.42
+     - 0.45
      - EN to VSS, gate E
 
-The PMOS pair is 1.24 um, the widest single finger that the row template leaves room for. The layouts are 5 sites
-wide for garbuf_1 and 9 for garbuf_2.
+The PMOS pair is 1.24 um, the widest single finger that the row template leaves room for (pSD must reach 0.30 um
+past a PMOS gate, and the template's pSD ends 0.03 um short of the n-tap). garbuf_1's enable inverter has a
+stronger NMOS than PMOS because only its falling EN is on a critical edge, and the small PMOS loads EN less. With
+NI at 0.42 um and PI at 0.64 um the rising enable edge was 1 ps over the plan's line. garbuf_2 keeps 0.42 um and
+0.64 um, since its enable settles early.
+
+The layouts are 5 sites (2.40 um) wide for garbuf_1 and 9 sites (4.32 um) for garbuf_2, against 10 sites for
+sg13g2_ebufn_2. In garbuf_1 the inverter is a separate diffusion beside the stack. E reaches the lower enable gate
+and EN the upper one by two poly bridges under the Z strap. garbuf_2 is two garbuf_1 halves mirrored about one
+supply column, with one poly bridge and pad for both A gates, a Metal1 bar joining the two Z straps and a 2.7 um
+Metal2 jumper joining E. That jumper is the only horizontal Metal2 in either cell, and column wires routed over
+garbuf_2 must go round it.
 
 Why this topology
 -----------------
@@ -79,7 +89,7 @@ line. So garbuf is a single inverting stage sized to its line, with a small enab
 
 The enable devices sit next to the output and the data devices next to the rails. While E is low, Z sees only the
 drains of PE and NE, and PA, NA and their inner nodes are hidden behind the off devices. The off-state capacitance
-is therefore small and does not depend on A (1.97 fF for garbuf_1 at typical, with A at either level). In
+is therefore small and does not depend on A (1.96 fF for garbuf_1 at typical, with A at either level). In
 sg13g2_ebufn_2 the data devices are at the output, two fingers of each, and with A high the output PMOS is on and
 joins the inner node of the pull-up to Z (4.78 fF with A low, 5.57 fF with A high).
 
@@ -138,8 +148,8 @@ but with sg13g2_ebufn_2 as the idle copies, to show what the kit cell's off-stat
 Results
 -------
 
-The figures below were printed by ``make lines`` at commit 7b4cda9 (build/lines/summary.toml), on the layouts
-of garbuf_1 and garbuf_2 as drawn at commit c2a35a1. The areas come from the LEF SIZE that the same run reads.
+The figures below were printed by ``make lines`` at commit 303e9e1 (build/lines/summary.toml), on the layouts
+of garbuf_1 as drawn at commit 5cac7b0 and garbuf_2 as drawn at commit c2a35a1. The areas come from the LEF SIZE that the same run reads.
 Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE_B falling.
 
 .. list-table::
@@ -153,10 +163,10 @@ Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE
      - ebufn_2, slow
      - plan, slow
    * - garbuf_1 E to local line
-     - 141, 101
+     - 137, 101
      - 116, 129
      - 140
-     - 208, 143
+     - 203, 143
      - 168, 191
      - 230
    * - garbuf_1 A to local line
@@ -181,7 +191,7 @@ Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE
      - 200, 216
      -
    * - off-state capacitance of garbuf_1 (fF)
-     - 1.97
+     - 1.96
      - 5.57
      -
      - 2.05
@@ -209,8 +219,8 @@ Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE
      - typ
      - slow
    * - garbuf_1 E to local line
-     - 202, 151
-     - 302, 226
+     - 198, 151
+     - 297, 226
    * - garbuf_2 local line to output line
      - 180, 198
      - 297, 329
@@ -218,13 +228,57 @@ Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE
 On the output line, garbuf_2 is 44 ps faster than sg13g2_ebufn_2 at typical and 61 ps faster at slow, in 10% less
 area, and stays inside the plan's line at both corners. sg13g2_ebufn_2 misses that line at both corners.
 
-On the local line, sg13g2_ebufn_2 is 12 ps faster than garbuf_1 on the worse enable edge at typical, but it takes
-twice the area. garbuf_1's rising edge is 1 ps over the plan's 0.14 ns at typical and 22 ps inside the line at
+On the local line, sg13g2_ebufn_2 is 8 ps faster than garbuf_1 on the worse enable edge at typical, but it takes
+twice the area. garbuf_1's rising edge is 3 ps inside the plan's 0.14 ns at typical and 27 ps inside the line at
 slow. The kit cell is fast here because of its drive, not its topology. With its idle copies on the line,
 garbuf_1 needs 61 ps more, and a wider driver would add off-state capacitance to every line it idles on.
 
 Both cells are larger than the plan's area budget (Gadrix architecture, Budgets), by 2.07 um2 and 5.33 um2, which
 is 265 um2 over 128 garbuf_1 and 171 um2 over 32 garbuf_2.
+
+Views and checks
+----------------
+
+Both cells have every view that gadice_1 has: the xschem schematic, the layout script on the row template, LEF with
+Z as a three-state output, Liberty at both corners from our characteriser and Verilog with a ``notif1`` and a
+specify block (doc/characterisation.rst, Three-state outputs). signoff's drawn checks (DRC, LVS, LEF, abutment,
+originality, extraction) and its model checks (logic, Liberty, arcs) pass on both cells, except that signoff does
+not simulate the disable arcs, which tests/test_characterise_three_state_checks.py compares with plain ngspice decks.
+
+.. list-table:: Pin capacitance from the Liberty files (fF; Z is the off-state capacitance)
+   :header-rows: 1
+
+   * - Cell
+     - A, typ
+     - E, typ
+     - Z, typ
+     - A, slow
+     - E, slow
+     - Z, slow
+   * - garbuf_1
+     - 2.98
+     - 3.06
+     - 1.96
+     - 2.85
+     - 2.94
+     - 2.04
+   * - garbuf_2
+     - 5.96
+     - 6.83
+     - 4.07
+     - 5.71
+     - 6.58
+     - 4.24
+
+The off-state capacitance in Liberty is measured by charge integration on a ramp of Z, with E low and A at each
+level. An AC run on the same netlist gives 1.946 fF for garbuf_1 and 4.048 fF for garbuf_2 at typical, within 1%
+of the charge figures.
+
+The planted fault tests/faults/garbuf_swapped_pins.patch draws garbuf_1 with A and E swapped. signoff's LVS
+refuses it, and so does a simulation of the cell as drawn: ``make build/unmatched/garbuf_1.lib`` extracts the
+layout with Magic alone (block/extract.tcl), since ``signoff extract`` writes no netlist for a layout that does not
+match, and runs the characteriser at typical on it, which stops at the first A to Z run because Z floats. Both are
+[[fault]] entries in signoff/gadrix.toml.
 
 Checks of the bench
 -------------------
