@@ -1,5 +1,6 @@
 """Gate-level bench of garf16x8 on the structural netlist and on broken copies of it."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -36,15 +37,39 @@ def test_structural_netlist_passes(tmp_path):
         (".GATE(enable[1])", ".GATE(enable[2])"),
         (".DN(dn[3]), .G(word_line[2])", ".DN(d[3]), .G(word_line[2])"),
         (".A(we_01), .B(we_12), .C(we_02)", ".A(we_01), .B(we_12), .C(we_12)"),
-        (".A1(q1[5])", ".A1(q2[5])"),
+        (".A(q1[5]), .E(read_enable[1])", ".A(q2[5]), .E(read_enable[1])"),
+        (".E(read_enable[2]), .Z(local_line[6])", ".E(read_enable[2]), .Z(local_line[7])"),
+        (".A(ra_n[1]), .B(RA[0])", ".A(RA[1]), .B(RA[0])"),
     ],
-    ids=["word enables", "DN of one bitcell", "vote without one pair", "read mux input"],
+    ids=["word enables", "DN of one bitcell", "vote without one pair", "read driver input", "read driver line",
+         "read decode"],
 )
 def test_broken_netlist_fails(tmp_path, old, new):
     status, lines = run_bench(tmp_path, broken(tmp_path, old, new))
     assert status == 1
     assert lines[-1] == "BENCH FAIL"
     assert any(line.startswith("mismatch:") for line in lines)
+
+
+# Word 1's driver of column 3 joins word 0's on its enable line, or stays enabled for good. Either way two drivers
+# fight on local line 3 while another word is read, and the bench must see x there.
+@pytest.mark.parametrize(
+    "enable, words",
+    [("read_enable[0]", {0}), ("group_enable", {0, 2, 3})],
+    ids=["shared enable line", "always enabled"],
+)
+def test_two_drivers_on_a_line_fail(tmp_path, enable, words):
+    path = broken(tmp_path, ".A(q1[3]), .E(read_enable[1])", f".A(q1[3]), .E({enable})")
+    status, lines = run_bench(tmp_path, path)
+    assert status == 1
+    assert lines[-1] == "BENCH FAIL"
+    fights = set()
+    for line in lines:
+        match = re.match(r"mismatch: word (\d) read ([01xz]{8}),", line)
+        if match and match.group(1) != "1":
+            assert "x" in match.group(2), line
+            fights.add(int(match.group(1)))
+    assert fights == words, lines
 
 
 def test_missing_netlist_fails(tmp_path):

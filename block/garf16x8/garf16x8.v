@@ -1,4 +1,5 @@
-// First slice of garf16x8: four words of gadice_1 with kit clock gates, write decode, column drivers and read path
+// First slice of garf16x8: four words of gadice_1 with kit clock gates, write decode, column drivers and a
+// two-level tri-state read path
 module garf16x8 (CLK, WE, WA, WD, RA, RD);
   input CLK;
   input [2:0] WE;
@@ -10,7 +11,11 @@ module garf16x8 (CLK, WE, WA, WD, RA, RD);
   wire we_01, we_12, we_02, we_voted;
   wire [1:0] wa_n;
   wire [3:0] enable, word_line;
-  wire [7:0] column, d, dn, read;
+  wire [7:0] column, d, dn;
+  wire [1:0] ra_n;
+  wire [3:0] read_enable;
+  wire [7:0] local_line, output_line;
+  wire group_enable;
   wire [7:0] q0;
   wire [7:0] q1;
   wire [7:0] q2;
@@ -101,22 +106,71 @@ module garf16x8 (CLK, WE, WA, WD, RA, RD);
   gadice_1 word3_bit6 (.D(d[6]), .DN(dn[6]), .G(word_line[3]), .Q(q3[6]));
   gadice_1 word3_bit7 (.D(d[7]), .DN(dn[7]), .G(word_line[3]), .Q(q3[7]));
 
-  // read path: a kit mux per column into the RD register
-  sg13g2_mux4_1 column0_read (.A0(q0[0]), .A1(q1[0]), .A2(q2[0]), .A3(q3[0]), .S0(RA[0]), .S1(RA[1]), .X(read[0]));
-  sg13g2_dfrbpq_1 column0_rd (.D(read[0]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[0]));
-  sg13g2_mux4_1 column1_read (.A0(q0[1]), .A1(q1[1]), .A2(q2[1]), .A3(q3[1]), .S0(RA[0]), .S1(RA[1]), .X(read[1]));
-  sg13g2_dfrbpq_1 column1_rd (.D(read[1]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[1]));
-  sg13g2_mux4_1 column2_read (.A0(q0[2]), .A1(q1[2]), .A2(q2[2]), .A3(q3[2]), .S0(RA[0]), .S1(RA[1]), .X(read[2]));
-  sg13g2_dfrbpq_1 column2_rd (.D(read[2]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[2]));
-  sg13g2_mux4_1 column3_read (.A0(q0[3]), .A1(q1[3]), .A2(q2[3]), .A3(q3[3]), .S0(RA[0]), .S1(RA[1]), .X(read[3]));
-  sg13g2_dfrbpq_1 column3_rd (.D(read[3]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[3]));
-  sg13g2_mux4_1 column4_read (.A0(q0[4]), .A1(q1[4]), .A2(q2[4]), .A3(q3[4]), .S0(RA[0]), .S1(RA[1]), .X(read[4]));
-  sg13g2_dfrbpq_1 column4_rd (.D(read[4]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[4]));
-  sg13g2_mux4_1 column5_read (.A0(q0[5]), .A1(q1[5]), .A2(q2[5]), .A3(q3[5]), .S0(RA[0]), .S1(RA[1]), .X(read[5]));
-  sg13g2_dfrbpq_1 column5_rd (.D(read[5]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[5]));
-  sg13g2_mux4_1 column6_read (.A0(q0[6]), .A1(q1[6]), .A2(q2[6]), .A3(q3[6]), .S0(RA[0]), .S1(RA[1]), .X(read[6]));
-  sg13g2_dfrbpq_1 column6_rd (.D(read[6]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[6]));
-  sg13g2_mux4_1 column7_read (.A0(q0[7]), .A1(q1[7]), .A2(q2[7]), .A3(q3[7]), .S0(RA[0]), .S1(RA[1]), .X(read[7]));
-  sg13g2_dfrbpq_1 column7_rd (.D(read[7]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[7]));
+  // read decode
+  // The complements come straight off the RA ports, so each word's enable is a single NOR stage.
+  sg13g2_inv_1 ra0_inv (.A(RA[0]), .Y(ra_n[0]));
+  sg13g2_inv_1 ra1_inv (.A(RA[1]), .Y(ra_n[1]));
+  sg13g2_nor2_2 word0_read (.A(RA[1]), .B(RA[0]), .Y(read_enable[0]));
+  sg13g2_nor2_2 word1_read (.A(RA[1]), .B(ra_n[0]), .Y(read_enable[1]));
+  sg13g2_nor2_2 word2_read (.A(ra_n[1]), .B(RA[0]), .Y(read_enable[2]));
+  sg13g2_nor2_2 word3_read (.A(ra_n[1]), .B(ra_n[0]), .Y(read_enable[3]));
+
+  // local line drivers, inverting
+  garbuf_1 word0_driver0 (.A(q0[0]), .E(read_enable[0]), .Z(local_line[0]));
+  garbuf_1 word0_driver1 (.A(q0[1]), .E(read_enable[0]), .Z(local_line[1]));
+  garbuf_1 word0_driver2 (.A(q0[2]), .E(read_enable[0]), .Z(local_line[2]));
+  garbuf_1 word0_driver3 (.A(q0[3]), .E(read_enable[0]), .Z(local_line[3]));
+  garbuf_1 word0_driver4 (.A(q0[4]), .E(read_enable[0]), .Z(local_line[4]));
+  garbuf_1 word0_driver5 (.A(q0[5]), .E(read_enable[0]), .Z(local_line[5]));
+  garbuf_1 word0_driver6 (.A(q0[6]), .E(read_enable[0]), .Z(local_line[6]));
+  garbuf_1 word0_driver7 (.A(q0[7]), .E(read_enable[0]), .Z(local_line[7]));
+
+  garbuf_1 word1_driver0 (.A(q1[0]), .E(read_enable[1]), .Z(local_line[0]));
+  garbuf_1 word1_driver1 (.A(q1[1]), .E(read_enable[1]), .Z(local_line[1]));
+  garbuf_1 word1_driver2 (.A(q1[2]), .E(read_enable[1]), .Z(local_line[2]));
+  garbuf_1 word1_driver3 (.A(q1[3]), .E(read_enable[1]), .Z(local_line[3]));
+  garbuf_1 word1_driver4 (.A(q1[4]), .E(read_enable[1]), .Z(local_line[4]));
+  garbuf_1 word1_driver5 (.A(q1[5]), .E(read_enable[1]), .Z(local_line[5]));
+  garbuf_1 word1_driver6 (.A(q1[6]), .E(read_enable[1]), .Z(local_line[6]));
+  garbuf_1 word1_driver7 (.A(q1[7]), .E(read_enable[1]), .Z(local_line[7]));
+
+  garbuf_1 word2_driver0 (.A(q2[0]), .E(read_enable[2]), .Z(local_line[0]));
+  garbuf_1 word2_driver1 (.A(q2[1]), .E(read_enable[2]), .Z(local_line[1]));
+  garbuf_1 word2_driver2 (.A(q2[2]), .E(read_enable[2]), .Z(local_line[2]));
+  garbuf_1 word2_driver3 (.A(q2[3]), .E(read_enable[2]), .Z(local_line[3]));
+  garbuf_1 word2_driver4 (.A(q2[4]), .E(read_enable[2]), .Z(local_line[4]));
+  garbuf_1 word2_driver5 (.A(q2[5]), .E(read_enable[2]), .Z(local_line[5]));
+  garbuf_1 word2_driver6 (.A(q2[6]), .E(read_enable[2]), .Z(local_line[6]));
+  garbuf_1 word2_driver7 (.A(q2[7]), .E(read_enable[2]), .Z(local_line[7]));
+
+  garbuf_1 word3_driver0 (.A(q3[0]), .E(read_enable[3]), .Z(local_line[0]));
+  garbuf_1 word3_driver1 (.A(q3[1]), .E(read_enable[3]), .Z(local_line[1]));
+  garbuf_1 word3_driver2 (.A(q3[2]), .E(read_enable[3]), .Z(local_line[2]));
+  garbuf_1 word3_driver3 (.A(q3[3]), .E(read_enable[3]), .Z(local_line[3]));
+  garbuf_1 word3_driver4 (.A(q3[4]), .E(read_enable[3]), .Z(local_line[4]));
+  garbuf_1 word3_driver5 (.A(q3[5]), .E(read_enable[3]), .Z(local_line[5]));
+  garbuf_1 word3_driver6 (.A(q3[6]), .E(read_enable[3]), .Z(local_line[6]));
+  garbuf_1 word3_driver7 (.A(q3[7]), .E(read_enable[3]), .Z(local_line[7]));
+
+  // output line drivers, inverting again, and the RD register
+  // The slice is a single group of four words, so the group drivers are always enabled. In garf16x8 their
+  // enables come from the RA[3:2] decode.
+  sg13g2_tiehi group_tie (.L_HI(group_enable));
+  garbuf_2 column0_group (.A(local_line[0]), .E(group_enable), .Z(output_line[0]));
+  sg13g2_dfrbpq_1 column0_rd (.D(output_line[0]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[0]));
+  garbuf_2 column1_group (.A(local_line[1]), .E(group_enable), .Z(output_line[1]));
+  sg13g2_dfrbpq_1 column1_rd (.D(output_line[1]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[1]));
+  garbuf_2 column2_group (.A(local_line[2]), .E(group_enable), .Z(output_line[2]));
+  sg13g2_dfrbpq_1 column2_rd (.D(output_line[2]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[2]));
+  garbuf_2 column3_group (.A(local_line[3]), .E(group_enable), .Z(output_line[3]));
+  sg13g2_dfrbpq_1 column3_rd (.D(output_line[3]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[3]));
+  garbuf_2 column4_group (.A(local_line[4]), .E(group_enable), .Z(output_line[4]));
+  sg13g2_dfrbpq_1 column4_rd (.D(output_line[4]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[4]));
+  garbuf_2 column5_group (.A(local_line[5]), .E(group_enable), .Z(output_line[5]));
+  sg13g2_dfrbpq_1 column5_rd (.D(output_line[5]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[5]));
+  garbuf_2 column6_group (.A(local_line[6]), .E(group_enable), .Z(output_line[6]));
+  sg13g2_dfrbpq_1 column6_rd (.D(output_line[6]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[6]));
+  garbuf_2 column7_group (.A(local_line[7]), .E(group_enable), .Z(output_line[7]));
+  sg13g2_dfrbpq_1 column7_rd (.D(output_line[7]), .CLK(CLK), .RESET_B(keep_high), .Q(RD[7]));
 
 endmodule

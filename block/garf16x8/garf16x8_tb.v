@@ -92,8 +92,10 @@ module garf16x8_tb;
     run_pass({8'hc3, 8'h96, 8'h69, 8'h3c}, {3'b110, 3'b101, 3'b011, 3'b111}, {3'b000, 3'b100, 3'b010, 3'b001});
     run_pass({8'h3c, 8'h69, 8'h96, 8'hc3}, {3'b101, 3'b011, 3'b111, 3'b110}, {3'b001, 3'b000, 3'b100, 3'b010});
 
-    // Above, two words whose addresses differ in one bit agree on the odd or on the even columns;
-    // this pass swaps those halves, so a wrong mux input shows in some column.
+    // Above, two words whose addresses differ in one bit agree on the odd or on the even columns, and this pass
+    // swaps those halves. Every pair of words then differs in every column in some pass. A driver wired to the
+    // wrong word needs that to show, and so do two drivers enabled on one line, because notif1 drivers in
+    // contention give x only where their words differ.
     run_pass({8'hf0, 8'h5a, 8'ha5, 8'h0f}, {3'b011, 3'b111, 3'b110, 3'b101}, {3'b010, 3'b001, 3'b000, 3'b100});
 
     if (errors == 0)

@@ -15,7 +15,8 @@ run=${2:-$root/build/bench/garf16x8}
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 # inputs
-for file in "$netlist" "$here/garf16x8_tb.v" "$root/verilog/gadice_1.v" \
+models=("$root/verilog/gadice_1.v" "$root/verilog/garbuf_1.v" "$root/verilog/garbuf_2.v")
+for file in "$netlist" "$here/garf16x8_tb.v" "${models[@]}" \
         "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v"; do
     if [ ! -r "$file" ]; then
         echo "run_bench: cannot read $file" >&2
@@ -31,10 +32,10 @@ rm -f bench.vvp compile.log simulation.log
 
 # compile
 # The kit models stay in the kit: iverilog drops their ifnone edge paths with a 'sorry' and carries on,
-# which loses nothing since every kit delay is zero; gadice_1 keeps its specify delays under -gspecify.
+# which loses nothing since every kit delay is zero; our cells keep their specify delays under -gspecify.
 if ! iverilog -g2005 -gspecify -s garf16x8_tb -o bench.vvp \
         "$here/garf16x8_tb.v" "$kit/sg13g2_udp.v" "$kit/sg13g2_stdcell.v" \
-        "$root/verilog/gadice_1.v" "$netlist" > compile.log 2>&1; then
+        "${models[@]}" "$netlist" > compile.log 2>&1; then
     grep -v -e "sorry: ifnone with an edge-sensitive path" -e "Timing checks are not supported" compile.log >&2
     echo "run_bench: iverilog failed, log in $run/compile.log" >&2
     echo "BENCH FAIL"
