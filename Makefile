@@ -115,7 +115,8 @@ BLOCK_SOURCES := $(filter-out block/garf16x8/garf16x8_tb.v block/garf16x8/run_be
     $(wildcard block/garf16x8/*))
 BLOCK_NETLIST := $(BLOCK_RESULTS)/6_final.v
 
-BLOCK_CELLS := build/lef/gadice_1.lef build/gds/gadice_1.gds lib/gadrix_$(TYPICAL).lib
+BLOCK_CELLS := build/lef/gadice_1.lef build/gds/gadice_1.gds build/lef/garbuf_1.lef build/gds/garbuf_1.gds \
+    build/lef/garbuf_2.lef build/gds/garbuf_2.gds lib/gadrix_$(TYPICAL).lib
 
 # one run of the flow: run folder, configuration, threads, then any settings of its own
 define route

@@ -1,5 +1,6 @@
 """Array configuration and word placement of block/garf16x8/place_array.tcl."""
 
+import json
 import os
 import re
 import shutil
@@ -47,6 +48,25 @@ foreach inst [$block getInsts] {{
 if {{$status}} {{
     puts stderr $message
     exit 1
+}}
+"""
+
+# the slice's floorplan from its config.mk, with every cell of its RTL
+SLICE = """\
+foreach lef {{{lefs}}} {{
+    read_lef $lef
+}}
+read_verilog {netlist}
+link_design garf16x8
+initialize_floorplan -site CoreSite -die_area {{{die}}} -core_area {{{core}}}
+source {script}
+
+place_array {config}
+foreach row [[ord::get_db_block] getRows] {{
+    puts "row [$row getOrigin] [$row getOrient] [[$row getSite] getWidth] [$row getSiteCount]"
+}}
+foreach inst [[ord::get_db_block] getInsts] {{
+    puts "inst [$inst getName] [$inst getLocation] [$inst getOrient] [$inst getPlacementStatus] [[$inst getMaster] getWidth]"
 }}
 """
 
@@ -171,3 +191,84 @@ def test_misfit_moves_nothing(tmp_path, case, message):
     assert message in result.stdout + result.stderr, result.stdout + result.stderr
     assert len(insts) == 7
     assert {status for *_, status, _ in insts.values()} == {"NONE"}
+
+
+# The slice's own configuration
+
+BLOCK = ROOT / "block" / "garf16x8"
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);", re.MULTILINE)
+PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+
+
+def slice_instances():
+    """Master and pin connections of every instance in the slice's RTL."""
+    instances = {}
+    for master, name, pins in INSTANCE.findall((BLOCK / "garf16x8.v").read_text()):
+        instances[name] = (master, dict(PIN.findall(pins)))
+    return instances
+
+
+def slice_setting(name):
+    """A setting of the slice's config.mk, with GADRIX as the project's root."""
+    text = (BLOCK / "config.mk").read_text().replace("\\\n", " ")
+    match = re.search(rf"^export {name} = (.+)$", text, re.MULTILINE)
+    assert match, f"config.mk sets no {name}"
+    return match.group(1).replace("$(GADRIX)", str(ROOT)).replace("$(BLOCK_DIR)", str(BLOCK)).split()
+
+
+def test_slice_words_pair_each_bitcell_with_its_driver():
+    words = json.loads((BLOCK / "array.json").read_text())["words"]
+    instances = slice_instances()
+    assert len(words) == 4
+
+    for index, word in enumerate(words):
+        gate, *pairs = word
+        assert instances[gate][0] == "sg13g2_lgcp_1"
+        assert instances[gate][1]["GCLK"] == f"word_line[{index}]"
+        assert len(pairs) == 16
+        for bit in range(8):
+            cell, driver = pairs[2 * bit], pairs[2 * bit + 1]
+            assert instances[cell] == ("gadice_1", {"D": f"d[{bit}]", "DN": f"dn[{bit}]",
+                                                    "G": f"word_line[{index}]", "Q": f"q{index}[{bit}]"}), cell
+            assert instances[driver] == ("garbuf_1", {"A": f"q{index}[{bit}]", "E": f"read_enable[{index}]",
+                                                      "Z": f"local_line[{bit}]"}), driver
+
+    listed = {name for word in words for name in word}
+    for name, (master, _) in instances.items():
+        if master in ("gadice_1", "garbuf_1"):
+            assert name in listed, name
+
+
+def test_slice_fits_its_floorplan(tmp_path):
+    lefs = [KIT_LEF / "sg13g2_tech.lef", KIT_LEF / "sg13g2_stdcell.lef"]
+    lefs += [Path(path) for path in slice_setting("ADDITIONAL_LEFS")]
+    for lef in lefs:
+        assert lef.is_file(), f"no LEF {lef}; run make cells views first"
+    driver = tmp_path / "place.tcl"
+    driver.write_text(SLICE.format(
+        lefs=" ".join(str(lef) for lef in lefs), netlist=BLOCK / "garf16x8.v", script=SCRIPT,
+        die=" ".join(slice_setting("DIE_AREA")), core=" ".join(slice_setting("CORE_AREA")),
+        config=BLOCK / "array.json"))
+    result = subprocess.run([tool("openroad"), "-no_init", "-exit", str(driver)], cwd=tmp_path,
+                            env=environment(), capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "place_array: placed 4 words from row 7" in result.stdout
+
+    rows, insts = [], {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["row"]:
+            rows.append((int(fields[2]), int(fields[1]), fields[3], int(fields[4]), int(fields[5])))
+        elif fields[:1] == ["inst"]:
+            insts[fields[1]] = (int(fields[2]), int(fields[3]), fields[4], fields[5], int(fields[6]))
+    rows.sort()
+    assert len(rows) == 11
+
+    words = json.loads((BLOCK / "array.json").read_text())["words"]
+    for index, word in enumerate(words):
+        row_y, row_x, orient, site_width, sites = rows[7 + index]
+        x = row_x + 24 * site_width
+        for name in word:
+            assert insts[name][:4] == (x, row_y, orient, "FIRM"), name
+            x += insts[name][4]
+        assert x <= row_x + sites * site_width, f"word {index} runs past its row"

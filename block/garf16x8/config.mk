@@ -8,16 +8,18 @@ export VERILOG_FILES = $(BLOCK_DIR)/garf16x8.v
 export SDC_FILE = $(BLOCK_DIR)/garf16x8.sdc
 
 # gadrix cells
-export ADDITIONAL_LEFS = $(GADRIX)/build/lef/gadice_1.lef
-export ADDITIONAL_GDS = $(GADRIX)/build/gds/gadice_1.gds
+export ADDITIONAL_LEFS = $(GADRIX)/build/lef/gadice_1.lef $(GADRIX)/build/lef/garbuf_1.lef \
+    $(GADRIX)/build/lef/garbuf_2.lef
+export ADDITIONAL_GDS = $(GADRIX)/build/gds/gadice_1.gds $(GADRIX)/build/gds/garbuf_1.gds \
+    $(GADRIX)/build/gds/garbuf_2.gds
 export ADDITIONAL_LIBS = $(GADRIX)/lib/gadrix_typ_1p20V_25C.lib
 # the platform reads its corner lists, not ADDITIONAL_LIBS
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 export ADDITIONAL_SLOW_LIBS = $(GADRIX)/lib/gadrix_slow_1p08V_125C.lib
 
-# floorplan: eleven rows of 175 sites, the top four for the words
-export DIE_AREA = 0 0 96.96 56.7
-export CORE_AREA = 6.24 7.56 90.24 49.14
+# floorplan: eleven rows of 215 sites, the top four for the words
+export DIE_AREA = 0 0 116.16 56.7
+export CORE_AREA = 6.24 7.56 109.44 49.14
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/floorplan.tcl
 export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/place.tcl

@@ -7,5 +7,5 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
 
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
-add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -spacing {4.0} -pitch {42.0} -offset {12.0}
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -spacing {4.0} -pitch {56.0} -offset {16.0}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}

@@ -1,0 +1,72 @@
+# Read access of the routed slice: worst RA port to RD register D at typical
+#
+# sta -no_init -exit access.tcl, with RESULTS (the flow's results folder), LIBERTY (the Liberty files, kit's
+# first) and REPORT (the file to write) in the environment. Any problem exits with status 1.
+
+proc setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc readable {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    return $path
+}
+
+if {[catch {
+    set results [setting RESULTS]
+    set report [setting REPORT]
+
+    foreach liberty [setting LIBERTY] {
+        read_liberty [readable $liberty]
+    }
+    read_verilog [readable $results/6_final.v]
+    link_design garf16x8
+    read_sdc [readable $results/6_final.sdc]
+    read_spef [readable $results/6_final.spef]
+
+    set registers [get_cells column*_rd]
+    if {[llength $registers] != 8} {
+        error "expected 8 RD registers, found [llength $registers]"
+    }
+    set ends [get_pins -of_objects $registers -filter "name == D"]
+
+    set out [open $report w]
+    puts $out "# worst arrivals at typical, ns from the RA port edge; written by access.tcl"
+
+    # each RA bit and edge at D
+    set worst 0.0
+    foreach address {0 1} {
+        set port [get_ports "RA\[$address\]"]
+        if {[llength $port] != 1} {
+            error "no port RA\[$address\]"
+        }
+        foreach edge {rise fall} {
+            set paths [find_timing_paths -from $port -${edge}_to $ends -path_delay max]
+            if {[llength $paths] == 0} {
+                error "no path from RA\[$address\] to an RD register ($edge at D)"
+            }
+            set path [lindex $paths 0]
+            set arrival [get_property [lindex [get_property $path points] end] arrival]
+            set pin [get_full_name [get_property $path endpoint]]
+            puts $out [format "access RA\[%d\] %s %s %.4f" $address $pin $edge $arrival]
+            if {$arrival > $worst} {
+                set worst $arrival
+            }
+        }
+    }
+    puts $out [format "worst %.4f" $worst]
+    close $out
+
+    # the worst path in full, for the log
+    report_checks -from [get_ports {RA[*]}] -to $ends -path_delay max -fields {slew cap fanout} -digits 4
+} problem]} {
+    puts stderr "access.tcl: $problem"
+    exit 1
+}
+exit 0
