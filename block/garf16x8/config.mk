@@ -5,6 +5,9 @@ export PLATFORM = ihp-sg13g2
 
 BLOCK_DIR = $(GADRIX)/block/garf16x8
 export VERILOG_FILES = $(BLOCK_DIR)/garf16x8.v
+# Yosys's check counts each tri-state driver on a read line as a conflicting driver and stops. The slice is a
+# netlist of library cells already, so the flow takes it as its synthesis result.
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE = $(BLOCK_DIR)/garf16x8.sdc
 
 # gadrix cells
@@ -21,6 +24,7 @@ export ADDITIONAL_SLOW_LIBS = $(GADRIX)/lib/gadrix_slow_1p08V_125C.lib
 export DIE_AREA = 0 0 116.16 56.7
 export CORE_AREA = 6.24 7.56 109.44 49.14
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/floorplan.tcl
 export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/place.tcl
 export ARRAY_CONFIG = $(BLOCK_DIR)/array.json
