@@ -9,8 +9,9 @@ rules that its benches and order of work must follow, so that they are in place 
 First slice
 -----------
 
-The slice in block/garf16x8/ holds four words of eight gadice_1 with kit cells in the places of the gadrix cells
-that are not drawn yet. It is what signoff's routed check judges: every row cell, as now drawn, placed and routed
+The slice in block/garf16x8/ holds four words of eight gadice_1, each bit with the garbuf_1 that drives it onto
+its column's local line, and a garbuf_2 per column. Kit cells stand in for the gadrix cells that are not drawn
+yet. The slice is what signoff's routed check judges: every row cell, as now drawn, placed and routed
 in a block whose GDS passes the kit's DRC and LVS.
 
 .. list-table::
@@ -63,15 +64,33 @@ in a block whose GDS passes the kit's DRC and LVS.
    * - D and DN drivers
      - sg13g2_buf_2 and sg13g2_inv_2
      - kit buffers and inverters
-   * - read path
-     - sg13g2_mux4_1 into an sg13g2_dfrbpq_1
-     - garbuf_1, garbuf_2 and gadicef_1
+   * - read decode
+     - an sg13g2_inv_1 on each RA bit and an sg13g2_nor2_2 per word
+     - kit gates on RA[1:0], shared by the groups or repeated in each, and on RA[3:2]
+   * - local line driver
+     - garbuf_1
+     - garbuf_1
+   * - output line driver
+     - garbuf_2, enabled by an sg13g2_tiehi
+     - garbuf_2, enabled from the RA[3:2] decode
+   * - output register
+     - sg13g2_dfrbpq_1
+     - gadicef_1
 
 A write presented before a rising edge opens the word's clock gate for the high phase that follows, while the
-column latches hold WD. RA selects a word through the mux, and RD is registered at the next rising edge.
+column latches hold WD.
 
-Each word is one row of eleven rows of 175 sites: the clock gate, then bits 0 to 7 from site 24, in the top four
-rows, word 0 lowest. block/garf16x8/place_array.tcl places them from block/garf16x8/array.json after the
+A read is combinational from RA to the RD register. Each RA bit and its complement, from an inverter straight off
+the port, feed one NOR2 per word, and its output enables that word's eight garbuf_1. In each column the four
+garbuf_1 share a local line, whose garbuf_2 drives the column's output line, and the RD register captures the
+output line at the next rising edge. Both drivers invert, so RD takes the stored value. Once RA has settled one
+garbuf_1 drives each local line. The slice is a single group of four words and has no RA[3:2], so the eight
+garbuf_2 enables are tied high through an sg13g2_tiehi (group_tie). In garf16x8 they come from the RA[3:2]
+decode.
+
+Each word is one row of eleven rows of 215 sites: the clock gate, then bits 0 to 7 from site 24, each bitcell
+followed by its garbuf_1, in the top four rows, word 0 lowest. A word takes 191 sites, 15 for the clock gate and
+22 for each bit (17 for gadice_1 and 5 for garbuf_1). block/garf16x8/place_array.tcl places them from block/garf16x8/array.json after the
 floorplan and fixes them, and refuses a configuration that is missing, is not JSON, lacks a key, lists an instance
 twice, names one that is not in the design or does not fit its row. The decode and voter sit in the 24 sites
 beside the words, and the flow places the rest in the seven rows below. The block has its own grid, Metal1
@@ -92,11 +111,24 @@ run left 20 ps of hold slack there. The extracted slice lost a write to word 3 i
 before the gate had closed, so the flow now repairs hold to a margin of 100 ps. It adds 22 sg13g2_dlygate4sd3_1
 cells on WD, WA, RA and the enables for that.
 
+Two steps of the flow do not take a line with four drivers. Yosys's check counts every tri-state output on a read
+line as a conflicting driver and stops synthesis, so the flow takes garf16x8.v, which is a netlist of library
+cells already, as its synthesis result (SYNTH_NETLIST_FILES in block/garf16x8/config.mk). OpenROAD's dead-logic
+removal before the floorplan follows only the first driver of each net, and would remove the garbuf_1 of words 0
+to 2 with the bitcells and clock gates behind them. block/garf16x8/pre_floorplan.tcl marks the read drivers
+dont_touch before that step, and floorplan.tcl clears the mark once the words are placed, ahead of the grid step.
+The resizer needs the garbuf cells in lib/gadrix_typ_1p20V_25C.lib as three-state cells. Without them it takes one
+garbuf_1 for the only driver of its local line, and global routing stops with RSZ-0074.
+
 ``make block`` runs the flow in build/block/garf16x8/. ``make block-bench`` runs garf16x8_tb.v on the routed
-netlist with the kit's and our Verilog models in Icarus Verilog. It writes every word three times with different
+netlist with the kit's and our Verilog models (verilog/gadice_1.v, verilog/garbuf_1.v and verilog/garbuf_2.v) in
+Icarus Verilog. It writes every word three times with different
 patterns, three of each four writes with one WE copy held low, gives each word a cycle in which one WE copy or
 none is high, and reads every word back through RD. Because the gadice_1 model goes unknown when D equals DN while
-G is high, a bitcell with its DN on the wrong column also fails the bench. ``make block-cells`` checks that every
+G is high, a bitcell with its DN on the wrong column also fails the bench. The garbuf models are notif1
+primitives, so two drivers enabled on one line give x only where their words differ. The bench's third pass makes
+every pair of words differ in every column in some pass, and tests/test_block_bench.py checks that a netlist with
+word 1's driver of column 3 on word 0's enable line, or enabled for good, fails with x on RD. ``make block-cells`` checks that every
 cell listed in signoff/gadrix.toml is instantiated in the routed netlist.
 
 Routing tracks
