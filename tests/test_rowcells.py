@@ -81,7 +81,7 @@ def test_command_line_on_the_slice():
     good = subprocess.run(command + ["block/garf16x8/garf16x8.v"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert good.returncode == 0, good.stderr
-    assert good.stdout == "gadice_1: 32 instances\n"
+    assert good.stdout == "gadice_1: 32 instances\ngarbuf_1: 32 instances\ngarbuf_2: 8 instances\n"
 
     missing = subprocess.run(command + ["tests/cases/rowcells_kit_only.v"], cwd=ROOT, env=environment,
                              capture_output=True, text=True)
