@@ -41,6 +41,26 @@ def slew(time, value, vdd: float, rising: bool, after: float, lower: float = 0.2
     return crossing(time, value, lower * vdd, False, first) - first
 
 
+def fallen(time: np.ndarray, value: np.ndarray, fraction: float, after: float) -> float:
+    """Time after which the wave, counted in the sense it has at `after`, stays below `fraction` of that level.
+
+    A swing to the other sense counts as fallen, so that charge coupled back through the device does not hold
+    the wave up.
+    """
+    start = level_at(time, value, after)
+    if start == 0:
+        raise MeasureError(f"the wave is zero at {after:.4g} s, so it cannot fall to a fraction of it")
+    inside = time >= after
+    t, share = time[inside], value[inside] / start
+    if share[-1] >= fraction:
+        raise MeasureError(f"the wave is still {share[-1]:.3g} of its level at the end of the run")
+    above = np.nonzero(share >= fraction)[0]
+    if above.size == 0:
+        return after
+    k = above[-1]
+    return float(t[k] + (share[k] - fraction) * (t[k + 1] - t[k]) / (share[k] - share[k + 1]))
+
+
 def integral(time: np.ndarray, value: np.ndarray, start: float, stop: float) -> float:
     """Trapezoidal integral of a sampled wave over [start, stop], with the ends interpolated."""
     stop = clamp(time, stop)
