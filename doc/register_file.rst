@@ -108,8 +108,8 @@ the supply pins of a dont_touch instance unconnected, and LVS then fails.
 
 With zero input delay, WA and WE reach the clock gates' GATE pins just after the clock does, and the flow's first
 run left 20 ps of hold slack there. The extracted slice lost a write to word 3 in that run, because the enable fell
-before the gate had closed, so the flow now repairs hold to a margin of 100 ps. It adds 22 sg13g2_dlygate4sd3_1
-cells on WD, WA, RA and the enables for that.
+before the gate had closed, so the flow now repairs hold to a margin of 100 ps. In the garbuf slice it adds 22
+sg13g2_dlygate4sd3_1 cells for that, on WD, WA, RA, one write enable and read_enable[0].
 
 Two steps of the flow do not take a line with four drivers. Yosys's check counts every tri-state output on a read
 line as a conflicting driver and stops synthesis, so the flow takes garf16x8.v, which is a netlist of library
@@ -151,52 +151,134 @@ tracks=-pin_grid --only routed``). The pin grid is kept because the flow takes l
 fewer violations in the first passes of detailed routing, so it is the setting we suggest for large arrays, and a
 user who takes it gets a route that CI has checked.
 
-The figures below are from one run of each at commit ad3a66a with the tracks set as block/garf16x8/config.mk now
-sets them, each under taskset on two cores of its own. Both routes pass signoff's routed check (DRC and LVS).
+The figures below compare the slice with the mux read path, at commit 791332b, and with garbuf_1 and garbuf_2, at
+commit a9f43e7. Each is one run of ``make JOBS=2 block`` and ``make JOBS=2 block-pin-grid`` under taskset on two
+cores of its own, the two routes of a commit side by side. All four routes pass signoff's routed check (DRC and
+LVS), and the flow's antenna check finds no violation in any of them. The flow times depend on what else the
+machine runs (the same mux slice took 311 s and 154 s at ad3a66a), so only the two commits' runs are comparable.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Platform tracks
-     - Pin grid
+     - Mux, platform tracks
+     - Mux, pin grid
+     - garbuf, platform tracks
+     - garbuf, pin grid
    * - cells, fill excluded
-     - 171, of which 32 gadice_1
-     - 171, of which 32 gadice_1
+     - 171: 32 gadice_1, 8 sg13g2_mux4_1
+     - 171
+     - 212: 32 gadice_1, 32 garbuf_1, 8 garbuf_2
+     - 211
    * - cell area
      - 3,222 um2
      - 3,222 um2
+     - 3,424 um2
+     - 3,417 um2
    * - core
      - 84.0 um by 41.58 um, 3,493 um2
-     - as the other
+     - as at left
+     - 103.2 um by 41.58 um, 4,291 um2
+     - as at left
    * - utilisation
      - 92%
      - 92%
+     - 80%
+     - 80%
    * - worst setup and hold slack at typical
      - 0.28 ns and 0.19 ns
      - 0.25 ns and 0.20 ns
+     - 0.30 ns and 0.19 ns
+     - 0.30 ns and 0.19 ns
    * - detailed routing, violations after each pass
      - 107, 37, 15, 0
      - 69, 9, 4, 0
+     - 126, 28, 47, 0
+     - 56, 10, 12, 0
    * - signal wire
-     - 3,886 um: Metal2 1,489 um, Metal3 1,875 um, Metal4 522 um
-     - 3,994 um: Metal2 1,390 um, Metal3 1,917 um, Metal4 686 um
+     - 3,886 um: Metal2 1,489, Metal3 1,875, Metal4 522
+     - 3,994 um: Metal2 1,390, Metal3 1,917, Metal4 686
+     - 3,664 um: Metal2 1,472, Metal3 1,803, Metal4 331, Metal5 58
+     - 3,783 um: Metal2 1,520, Metal3 1,880, Metal4 382
    * - vias
      - 948
      - 948
+     - 969
+     - 936
    * - flow time, two cores
-     - 311 s (global route 101 s, detailed route 131 s)
-     - 154 s (global route 21 s, detailed route 50 s)
+     - 237 s (global route 64 s, detailed route 100 s)
+     - 122 s (14 s and 39 s)
+     - 251 s (67 s and 102 s)
+     - 162 s (20 s and 56 s)
+   * - read access by OpenSTA, worst RA to RD register D at typical
+     - 1.030 ns
+     - 1.031 ns
+     - 1.280 ns
+     - 1.303 ns
 
-On the platform's tracks most of the time goes to pin access, which the global router runs first (100 s) and the
-detailed router again (88 s). A cell on the 0.48 um sites meets the 0.42 um Metal2 tracks at seven different
-offsets, and pin access is worked out for each, which is the likely reason.
-The wire is 3% shorter there. With the antenna figures now in gadice_1's LEF, the flow's antenna check counts its
-pins, and it found no violation in either route.
+On the platform's tracks most of the time goes to pin access, which the global router runs first and the detailed
+router again (62 s and 62 s for the mux slice, 65 s and 55 s with the garbufs). A cell on the 0.48 um sites meets
+the 0.42 um Metal2 tracks at seven different offsets, and pin access is worked out for each, which is the likely
+reason. The wire is 3% shorter there.
 
 gadice_1's Metal2 straps leave the columns over the array to Metal4, and the router still finished
-clean, so the slice gives no reason yet to move the cross-coupling to Metal1. The array here is four rows, against
-sixteen in garf16x8, so the question comes back with the whole block.
+clean, so the slice gives no reason yet to move the cross-coupling to Metal1. The local lines run along the rows
+past the garbuf_1 of their column, and with them the router reaches for Metal5 on the platform's tracks (58 um).
+The array here is four rows, against sixteen in garf16x8, so the question comes back with the whole block.
+
+Read access
+~~~~~~~~~~~
+
+block/garf16x8/access.tcl reports the worst arrival from each RA bit to the RD registers' D pins in OpenSTA, with
+the kit's typical Liberty, lib/gadrix_typ_1p20V_25C.lib and the flow's SPEF:
+
+.. code-block:: sh
+
+   RESULTS=build/block/garf16x8/results/ihp-sg13g2/garf16x8/base \
+   LIBERTY="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib lib/gadrix_typ_1p20V_25C.lib" \
+   REPORT=build/block/garf16x8/access.txt sta -no_init -exit block/garf16x8/access.tcl
+
+The figures in the table above come from the script at a9f43e7, run on each route. The worst paths on the
+platform's tracks are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mux slice (RA[0] rising)
+     - garbuf slice (RA[1] falling)
+   * - port and wires
+     - 0.004 ns
+     - 0.002 ns
+   * - hold delay cell on the RA port
+     - 0.359 ns
+     - 0.367 ns
+   * - input buffer
+     - 0.317 ns, into 8 mux selects
+     - 0.104 ns, into 3 decode inputs
+   * - decode, word0_read
+     -
+     - 0.057 ns
+   * - hold delay cell on read_enable[0], into 8 garbuf_1
+     -
+     - 0.471 ns
+   * - sg13g2_mux4_1, or garbuf_1 onto the local line
+     - 0.350 ns
+     - 0.190 ns
+   * - garbuf_2 onto the output line
+     -
+     - 0.088 ns
+   * - RA to D
+     - 1.030 ns
+     - 1.280 ns
+
+The new read path is faster, and the figure is still worse, because of hold repair. RA moves at the CLK port edge
+and the RD registers are clocked about 0.42 ns later, so every RA path must be at least that long plus the 100 ps
+margin. The shortest one in the garbuf slice passes a disable arc of garbuf_1 (E falling, 7 ps on that path),
+and word 0's NOR takes both RA bits straight from the port buffers, so the flow adds a second delay cell on
+read_enable[0]. Without the delay cells the stages add up to 0.44 ns against 0.67 ns for the mux. With 0.30 ns of setup slack at the slice's
+2.0 ns clock the flow has no reason to place them better. The 16-word block's read path will be measured at its
+own period (garf16x8:read_budget in signoff/pending).
 
 Extraction
 ~~~~~~~~~~
