@@ -89,15 +89,16 @@ garbuf_2 enables are tied high through an sg13g2_tiehi (group_tie). In garf16x8 
 decode.
 
 Each word is one row of eleven rows of 215 sites: the clock gate, then bits 0 to 7 from site 24, each bitcell
-followed by its garbuf_1, in the top four rows, word 0 lowest. A word takes 191 sites, 15 for the clock gate and
-22 for each bit (17 for gadice_1 and 5 for garbuf_1). block/garf16x8/place_array.tcl places them from block/garf16x8/array.json after the
-floorplan and fixes them, and refuses a configuration that is missing, is not JSON, lacks a key, lists an instance
-twice, names one that is not in the design or does not fit its row. The decode and voter sit in the 24 sites
-beside the words, and the flow places the rest in the seven rows below. The block has its own grid, Metal1
-rails and two pairs of 2.2 um TopMetal1 straps that carry its supply pins, because the platform's ring needs a core
-of about 100 um. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break M1.b beside some kit cells.
-The block routes on the platform's own tracks and global-routing adjustment, as a user's block does, and
-clock-tree clusters are kept to 8 sinks because of the kit's fanout limit.
+followed by its garbuf_1, in the top four rows, word 0 lowest. A word takes 191 sites, 15 for the clock gate and 22
+for each bit (17 for gadice_1 and 5 for garbuf_1). block/garf16x8/place_array.tcl places them from
+block/garf16x8/array.json after the floorplan and fixes them, and refuses a configuration that is missing, is not
+JSON, lacks a key, lists an instance twice, names one that is not in the design or does not fit its row. The write
+decode and part of the voter sit in the 24 sites beside the words, and the flow places the rest, the read decode and
+the garbuf_2 among them, in the seven rows below. The block has its own grid, Metal1 rails and two pairs of 2.2 um
+TopMetal1 straps that carry its supply pins, because the platform's ring needs a core of about 100 um. Fill is
+sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break M1.b beside some kit cells. The block routes on the
+platform's own tracks and global-routing adjustment, as a user's block does, and clock-tree clusters are kept to 8
+sinks because of the kit's fanout limit.
 
 The SDC has the baseline's form: CLK at 2.0 ns for the slice, zero input delay from sg13g2_buf_4 drivers and 10 fF
 on every output. The clock tree builder treats the gadice_1 G pins as clock sinks and puts sg13g2_buf_4 buffers
@@ -120,16 +121,16 @@ dont_touch before that step, and floorplan.tcl clears the mark once the words ar
 The resizer needs the garbuf cells in lib/gadrix_typ_1p20V_25C.lib as three-state cells. Without them it takes one
 garbuf_1 for the only driver of its local line, and global routing stops with RSZ-0074.
 
-``make block`` runs the flow in build/block/garf16x8/. ``make block-bench`` runs garf16x8_tb.v on the routed
-netlist with the kit's and our Verilog models (verilog/gadice_1.v, verilog/garbuf_1.v and verilog/garbuf_2.v) in
-Icarus Verilog. It writes every word three times with different
-patterns, three of each four writes with one WE copy held low, gives each word a cycle in which one WE copy or
-none is high, and reads every word back through RD. Because the gadice_1 model goes unknown when D equals DN while
-G is high, a bitcell with its DN on the wrong column also fails the bench. The garbuf models are notif1
-primitives, so two drivers enabled on one line give x only where their words differ. The bench's third pass makes
-every pair of words differ in every column in some pass, and tests/test_block_bench.py checks that a netlist with
-word 1's driver of column 3 on word 0's enable line, or enabled for good, fails with x on RD. ``make block-cells`` checks that every
-cell listed in signoff/gadrix.toml is instantiated in the routed netlist.
+``make block`` runs the flow in build/block/garf16x8/. ``make block-bench`` runs garf16x8_tb.v on the routed netlist
+with the kit's and our Verilog models (verilog/gadice_1.v, verilog/garbuf_1.v and verilog/garbuf_2.v) in Icarus
+Verilog. It writes every word three times with different patterns, three of each four writes with one WE copy held
+low, gives each word a cycle in which one WE copy or none is high, and reads every word back through RD. Because the
+gadice_1 model goes unknown when D equals DN while G is high, a bitcell with its DN on the wrong column also fails
+the bench. The garbuf models are notif1 primitives, so two drivers enabled on one line give x only where their words
+differ. The bench's third pass makes every pair of words differ in every column in some pass, and
+tests/test_block_bench.py checks that a netlist with word 1's driver of column 3 on word 0's enable line, or enabled
+for good, fails with x on RD. ``make block-cells`` checks that every cell listed in signoff/gadrix.toml is
+instantiated in the routed netlist.
 
 Routing tracks
 ~~~~~~~~~~~~~~
@@ -272,35 +273,36 @@ platform's tracks are these:
      - 1.030 ns
      - 1.280 ns
 
-The new read path is faster, and the figure is still worse, because of hold repair. RA moves at the CLK port edge
+The garbuf read path itself is shorter, yet its figure is larger, because of hold repair. RA moves at the CLK port edge
 and the RD registers are clocked about 0.42 ns later, so every RA path must be at least that long plus the 100 ps
-margin. The shortest one in the garbuf slice passes a disable arc of garbuf_1 (E falling, 7 ps on that path),
-and word 0's NOR takes both RA bits straight from the port buffers, so the flow adds a second delay cell on
-read_enable[0]. Without the delay cells the stages add up to 0.44 ns against 0.67 ns for the mux. With 0.30 ns of setup slack at the slice's
-2.0 ns clock the flow has no reason to place them better. The 16-word block's read path will be measured at its
-own period (garf16x8:read_budget in signoff/pending).
+margin. The shortest one in the garbuf slice passes a disable arc of garbuf_1 (E falling, 7 ps on that path), and
+word 0's NOR takes both RA bits straight from the port buffers, so the flow adds a second delay cell on
+read_enable[0]. Without the delay cells the stages add up to 0.44 ns against 0.67 ns for the mux. With 0.30 ns of
+setup slack at the slice's 2.0 ns clock the flow has no reason to place them better. The 16-word block's read path
+will be measured at its own period (garf16x8:read_budget in signoff/pending).
 
 Extraction
 ~~~~~~~~~~
 
-``make block-extract`` reads the routed GDS into Magic with block/extract.tcl, labels every routed net with
-its DEF name, flattens the kit cells and our own into the top cell and extracts it with capacitance to substrate
-and between nets. Wire resistance is not extracted. The worst net in the flow's own parasitics is about 523 ohm
-and 14.6 fF, under 8 ps against a 2 ns period, and resistance would add many nodes to every transient. Couplings
-under 1 aF are left out (about 6,600 of them, 1.6 fF in all, against 1.2 pF). The script fails when two labelled
-nets share a node or a label names no node. Every transistor is written with pre_layout=0, because the kit's
-models otherwise add an allowance for overlap capacitance that the extracted netlist already holds. At 828e377 the netlist holds 1,883 transistors (Magic splits the
-fingers of the 1,550 drawn devices) and 9,612 capacitors, and takes 4 s. The garbuf slice at a9f43e7 gives 2,067
-transistors and 10,844 capacitors on 203 labelled nets, also in 4 s.
+``make block-extract`` reads the routed GDS into Magic with block/extract.tcl, labels every routed net with its DEF
+name, flattens the kit cells and our own into the top cell and extracts it with capacitance to substrate and between
+nets. Wire resistance is not extracted. The worst net in the flow's own parasitics is about 523 ohm and 14.6 fF,
+under 8 ps against a 2 ns period, and resistance would add many nodes to every transient. Couplings under 1 aF are
+left out (about 6,600 of them, 1.6 fF in all, against 1.2 pF). The script fails when two labelled nets share a node
+or a label names no node. Every transistor is written with pre_layout=0, because the kit's models otherwise add an
+allowance for overlap capacitance that the extracted netlist already holds. At 828e377 the netlist holds 1,883
+transistors (Magic splits the fingers of the 1,550 drawn devices) and 9,612 capacitors, and takes 4 s. The garbuf
+slice at a9f43e7 gives 2,067 transistors and 10,844 capacitors on 203 labelled nets, also in 4 s.
 
 The kit's fill cells leave floating pieces that Magic extracts as nodes with only capacitors on them, so the
 transient sets rshunt to 1e12 ohm to give the operating point a DC path.
 
-``make block-cost`` (python -m gadrix.blockcost) drives every input of the extracted slice through an
-sg13g2_buf_4, loads RD with 10 fF and runs 13 cycles at 2 ns: two words written and read back twice with opposite
-data, then all-ones and all-zeros in the other two. RD is checked three quarters of a period after each capturing
-edge, and the command fails on any mismatch. At 828e377 all six reads match with the inputs moving at the CLK port
-edge, and so do they at a9f43e7 through garbuf_1 and garbuf_2, at 9.7 s per simulated ns. Its run time is the cost of one extracted nanosecond in doc/ci_budget.rst.
+``make block-cost`` (python -m gadrix.blockcost) drives every input of the extracted slice through an sg13g2_buf_4,
+loads RD with 10 fF and runs 13 cycles at 2 ns: two words written and read back twice with opposite data, then
+all-ones and all-zeros in the other two. RD is checked three quarters of a period after each capturing edge, and the
+command fails on any mismatch. At 828e377 all six reads match with the inputs moving at the CLK port edge, and so do
+they at a9f43e7 through garbuf_1 and garbuf_2, at 9.7 s per simulated ns. Its run time is the cost of one extracted
+nanosecond in doc/ci_budget.rst.
 
 Order of work
 -------------
