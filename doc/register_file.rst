@@ -9,8 +9,9 @@ rules that its benches and order of work must follow, so that they are in place 
 First slice
 -----------
 
-The slice in block/garf16x8/ holds four words of eight gadice_1 with kit cells in the places of the gadrix cells
-that are not drawn yet. It is what signoff's routed check judges: every row cell, as now drawn, placed and routed
+The slice in block/garf16x8/ holds four words of eight gadice_1, each bit with the garbuf_1 that drives it onto
+its column's local line, and a garbuf_2 per column. Kit cells stand in for the gadrix cells that are not drawn
+yet. The slice is what signoff's routed check judges: every row cell, as now drawn, placed and routed
 in a block whose GDS passes the kit's DRC and LVS.
 
 .. list-table::
@@ -63,22 +64,41 @@ in a block whose GDS passes the kit's DRC and LVS.
    * - D and DN drivers
      - sg13g2_buf_2 and sg13g2_inv_2
      - kit buffers and inverters
-   * - read path
-     - sg13g2_mux4_1 into an sg13g2_dfrbpq_1
-     - garbuf_1, garbuf_2 and gadicef_1
+   * - read decode
+     - an sg13g2_inv_1 on each RA bit and an sg13g2_nor2_2 per word
+     - kit gates on RA[1:0], shared by the groups or repeated in each, and on RA[3:2]
+   * - local line driver
+     - garbuf_1
+     - garbuf_1
+   * - output line driver
+     - garbuf_2, enabled by an sg13g2_tiehi
+     - garbuf_2, enabled from the RA[3:2] decode
+   * - output register
+     - sg13g2_dfrbpq_1
+     - gadicef_1
 
 A write presented before a rising edge opens the word's clock gate for the high phase that follows, while the
-column latches hold WD. RA selects a word through the mux, and RD is registered at the next rising edge.
+column latches hold WD.
 
-Each word is one row of eleven rows of 175 sites: the clock gate, then bits 0 to 7 from site 24, in the top four
-rows, word 0 lowest. block/garf16x8/place_array.tcl places them from block/garf16x8/array.json after the
-floorplan and fixes them, and refuses a configuration that is missing, is not JSON, lacks a key, lists an instance
-twice, names one that is not in the design or does not fit its row. The decode and voter sit in the 24 sites
-beside the words, and the flow places the rest in the seven rows below. The block has its own grid, Metal1
-rails and two pairs of 2.2 um TopMetal1 straps that carry its supply pins, because the platform's ring needs a core
-of about 100 um. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break M1.b beside some kit cells.
-The block routes on the platform's own tracks and global-routing adjustment, as a user's block does, and
-clock-tree clusters are kept to 8 sinks because of the kit's fanout limit.
+A read is combinational from RA to the RD register. Each RA bit and its complement, from an inverter straight off
+the port, feed one NOR2 per word, and its output enables that word's eight garbuf_1. In each column the four
+garbuf_1 share a local line, whose garbuf_2 drives the column's output line, and the RD register captures the
+output line at the next rising edge. Both drivers invert, so RD takes the stored value. Once RA has settled one
+garbuf_1 drives each local line. The slice is a single group of four words and has no RA[3:2], so the eight
+garbuf_2 enables are tied high through an sg13g2_tiehi (group_tie). In garf16x8 they come from the RA[3:2]
+decode.
+
+Each word is one row of eleven rows of 215 sites: the clock gate, then bits 0 to 7 from site 24, each bitcell
+followed by its garbuf_1, in the top four rows, word 0 lowest. A word takes 191 sites, 15 for the clock gate and 22
+for each bit (17 for gadice_1 and 5 for garbuf_1). block/garf16x8/place_array.tcl places them from
+block/garf16x8/array.json after the floorplan and fixes them, and refuses a configuration that is missing, is not
+JSON, lacks a key, lists an instance twice, names one that is not in the design or does not fit its row. The write
+decode and part of the voter sit in the 24 sites beside the words, and the flow places the rest, the read decode and
+the garbuf_2 among them, in the seven rows below. The block has its own grid, Metal1 rails and two pairs of 2.2 um
+TopMetal1 straps that carry its supply pins, because the platform's ring needs a core of about 100 um. Fill is
+sg13g2_fill_1 and sg13g2_fill_2 only, since decap cells break M1.b beside some kit cells. The block routes on the
+platform's own tracks and global-routing adjustment, as a user's block does, and clock-tree clusters are kept to 8
+sinks because of the kit's fanout limit.
 
 The SDC has the baseline's form: CLK at 2.0 ns for the slice, zero input delay from sg13g2_buf_4 drivers and 10 fF
 on every output. The clock tree builder treats the gadice_1 G pins as clock sinks and puts sg13g2_buf_4 buffers
@@ -89,15 +109,28 @@ the supply pins of a dont_touch instance unconnected, and LVS then fails.
 
 With zero input delay, WA and WE reach the clock gates' GATE pins just after the clock does, and the flow's first
 run left 20 ps of hold slack there. The extracted slice lost a write to word 3 in that run, because the enable fell
-before the gate had closed, so the flow now repairs hold to a margin of 100 ps. It adds 22 sg13g2_dlygate4sd3_1
-cells on WD, WA, RA and the enables for that.
+before the gate had closed, so the flow now repairs hold to a margin of 100 ps. In the garbuf slice it adds 22
+sg13g2_dlygate4sd3_1 cells for that, on WD, WA, RA, one write enable and read_enable[0].
 
-``make block`` runs the flow in build/block/garf16x8/. ``make block-bench`` runs garf16x8_tb.v on the routed
-netlist with the kit's and our Verilog models in Icarus Verilog. It writes every word three times with different
-patterns, three of each four writes with one WE copy held low, gives each word a cycle in which one WE copy or
-none is high, and reads every word back through RD. Because the gadice_1 model goes unknown when D equals DN while
-G is high, a bitcell with its DN on the wrong column also fails the bench. ``make block-cells`` checks that every
-cell listed in signoff/gadrix.toml is instantiated in the routed netlist.
+Two steps of the flow do not take a line with four drivers. Yosys's check counts every tri-state output on a read
+line as a conflicting driver and stops synthesis, so the flow takes garf16x8.v, which is a netlist of library
+cells already, as its synthesis result (SYNTH_NETLIST_FILES in block/garf16x8/config.mk). OpenROAD's dead-logic
+removal before the floorplan follows only the first driver of each net, and would remove the garbuf_1 of words 0
+to 2 with the bitcells and clock gates behind them. block/garf16x8/pre_floorplan.tcl marks the read drivers
+dont_touch before that step, and floorplan.tcl clears the mark once the words are placed, ahead of the grid step.
+The resizer needs the garbuf cells in lib/gadrix_typ_1p20V_25C.lib as three-state cells. Without them it takes one
+garbuf_1 for the only driver of its local line, and global routing stops with RSZ-0074.
+
+``make block`` runs the flow in build/block/garf16x8/. ``make block-bench`` runs garf16x8_tb.v on the routed netlist
+with the kit's and our Verilog models (verilog/gadice_1.v, verilog/garbuf_1.v and verilog/garbuf_2.v) in Icarus
+Verilog. It writes every word three times with different patterns, three of each four writes with one WE copy held
+low, gives each word a cycle in which one WE copy or none is high, and reads every word back through RD. Because the
+gadice_1 model goes unknown when D equals DN while G is high, a bitcell with its DN on the wrong column also fails
+the bench. The garbuf models are notif1 primitives, so two drivers enabled on one line give x only where their words
+differ. The bench's third pass makes every pair of words differ in every column in some pass, and
+tests/test_block_bench.py checks that a netlist with word 1's driver of column 3 on word 0's enable line, or enabled
+for good, fails with x on RD. ``make block-cells`` checks that every cell listed in signoff/gadrix.toml is
+instantiated in the routed netlist.
 
 Routing tracks
 ~~~~~~~~~~~~~~
@@ -119,73 +152,157 @@ tracks=-pin_grid --only routed``). The pin grid is kept because the flow takes l
 fewer violations in the first passes of detailed routing, so it is the setting we suggest for large arrays, and a
 user who takes it gets a route that CI has checked.
 
-The figures below are from one run of each at commit ad3a66a with the tracks set as block/garf16x8/config.mk now
-sets them, each under taskset on two cores of its own. Both routes pass signoff's routed check (DRC and LVS).
+The figures below compare the slice with the mux read path, at commit 791332b, and with garbuf_1 and garbuf_2, at
+commit a9f43e7. Each is one run of ``make JOBS=2 block`` and ``make JOBS=2 block-pin-grid`` under taskset on two
+cores of its own, the two routes of a commit side by side. All four routes pass signoff's routed check (DRC and
+LVS), and the flow's antenna check finds no violation in any of them. The flow times depend on what else the
+machine runs (the same mux slice took 311 s and 154 s at ad3a66a), so only the two commits' runs are comparable.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Platform tracks
-     - Pin grid
+     - Mux, platform tracks
+     - Mux, pin grid
+     - garbuf, platform tracks
+     - garbuf, pin grid
    * - cells, fill excluded
-     - 171, of which 32 gadice_1
-     - 171, of which 32 gadice_1
+     - 171: 32 gadice_1, 8 sg13g2_mux4_1
+     - 171
+     - 212: 32 gadice_1, 32 garbuf_1, 8 garbuf_2
+     - 211
    * - cell area
      - 3,222 um2
      - 3,222 um2
+     - 3,424 um2
+     - 3,417 um2
    * - core
      - 84.0 um by 41.58 um, 3,493 um2
-     - as the other
+     - as at left
+     - 103.2 um by 41.58 um, 4,291 um2
+     - as at left
    * - utilisation
      - 92%
      - 92%
+     - 80%
+     - 80%
    * - worst setup and hold slack at typical
      - 0.28 ns and 0.19 ns
      - 0.25 ns and 0.20 ns
+     - 0.30 ns and 0.19 ns
+     - 0.30 ns and 0.19 ns
    * - detailed routing, violations after each pass
      - 107, 37, 15, 0
      - 69, 9, 4, 0
+     - 126, 28, 47, 0
+     - 56, 10, 12, 0
    * - signal wire
-     - 3,886 um: Metal2 1,489 um, Metal3 1,875 um, Metal4 522 um
-     - 3,994 um: Metal2 1,390 um, Metal3 1,917 um, Metal4 686 um
+     - 3,886 um: Metal2 1,489, Metal3 1,875, Metal4 522
+     - 3,994 um: Metal2 1,390, Metal3 1,917, Metal4 686
+     - 3,664 um: Metal2 1,472, Metal3 1,803, Metal4 331, Metal5 58
+     - 3,783 um: Metal2 1,520, Metal3 1,880, Metal4 382
    * - vias
      - 948
      - 948
+     - 969
+     - 936
    * - flow time, two cores
-     - 311 s (global route 101 s, detailed route 131 s)
-     - 154 s (global route 21 s, detailed route 50 s)
+     - 237 s (global route 64 s, detailed route 100 s)
+     - 122 s (14 s and 39 s)
+     - 251 s (67 s and 102 s)
+     - 162 s (20 s and 56 s)
+   * - read access by OpenSTA, worst RA to RD register D at typical
+     - 1.030 ns
+     - 1.031 ns
+     - 1.280 ns
+     - 1.303 ns
 
-On the platform's tracks most of the time goes to pin access, which the global router runs first (100 s) and the
-detailed router again (88 s). A cell on the 0.48 um sites meets the 0.42 um Metal2 tracks at seven different
-offsets, and pin access is worked out for each, which is the likely reason.
-The wire is 3% shorter there. With the antenna figures now in gadice_1's LEF, the flow's antenna check counts its
-pins, and it found no violation in either route.
+On the platform's tracks most of the time goes to pin access, which the global router runs first and the detailed
+router again (62 s and 62 s for the mux slice, 65 s and 55 s with the garbufs). A cell on the 0.48 um sites meets
+the 0.42 um Metal2 tracks at seven different offsets, and pin access is worked out for each, which is the likely
+reason. The wire is 3% shorter there.
 
 gadice_1's Metal2 straps leave the columns over the array to Metal4, and the router still finished
-clean, so the slice gives no reason yet to move the cross-coupling to Metal1. The array here is four rows, against
-sixteen in garf16x8, so the question comes back with the whole block.
+clean, so the slice gives no reason yet to move the cross-coupling to Metal1. The local lines run along the rows
+past the garbuf_1 of their column, and with them the router reaches for Metal5 on the platform's tracks (58 um).
+The array here is four rows, against sixteen in garf16x8, so the question comes back with the whole block.
+
+Read access
+~~~~~~~~~~~
+
+block/garf16x8/access.tcl reports the worst arrival from each RA bit to the RD registers' D pins in OpenSTA, with
+the kit's typical Liberty, lib/gadrix_typ_1p20V_25C.lib and the flow's SPEF:
+
+.. code-block:: sh
+
+   RESULTS=build/block/garf16x8/results/ihp-sg13g2/garf16x8/base \
+   LIBERTY="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib lib/gadrix_typ_1p20V_25C.lib" \
+   REPORT=build/block/garf16x8/access.txt sta -no_init -exit block/garf16x8/access.tcl
+
+The figures in the table above come from the script at a9f43e7, run on each route. The worst paths on the
+platform's tracks are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mux slice (RA[0] rising)
+     - garbuf slice (RA[1] falling)
+   * - port and wires
+     - 0.004 ns
+     - 0.002 ns
+   * - hold delay cell on the RA port
+     - 0.359 ns
+     - 0.367 ns
+   * - input buffer
+     - 0.317 ns, into 8 mux selects
+     - 0.104 ns, into 3 decode inputs
+   * - decode, word0_read
+     -
+     - 0.057 ns
+   * - hold delay cell on read_enable[0], into 8 garbuf_1
+     -
+     - 0.471 ns
+   * - sg13g2_mux4_1, or garbuf_1 onto the local line
+     - 0.350 ns
+     - 0.190 ns
+   * - garbuf_2 onto the output line
+     -
+     - 0.088 ns
+   * - RA to D
+     - 1.030 ns
+     - 1.280 ns
+
+The garbuf read path itself is shorter, yet its figure is larger, because of hold repair. RA moves at the CLK port edge
+and the RD registers are clocked about 0.42 ns later, so every RA path must be at least that long plus the 100 ps
+margin. The shortest one in the garbuf slice passes a disable arc of garbuf_1 (E falling, 7 ps on that path), and
+word 0's NOR takes both RA bits straight from the port buffers, so the flow adds a second delay cell on
+read_enable[0]. Without the delay cells the stages add up to 0.44 ns against 0.67 ns for the mux. With 0.30 ns of
+setup slack at the slice's 2.0 ns clock the flow has no reason to place them better. The 16-word block's read path
+will be measured at its own period (garf16x8:read_budget in signoff/pending).
 
 Extraction
 ~~~~~~~~~~
 
-``make block-extract`` reads the routed GDS into Magic with block/garf16x8/extract.tcl, labels every routed net with
-its DEF name, flattens the kit cells and gadice_1 into the top cell and extracts it with capacitance to substrate
-and between nets. Wire resistance is not extracted. The worst net in the flow's own parasitics is about 523 ohm
-and 14.6 fF, under 8 ps against a 2 ns period, and resistance would add many nodes to every transient. Couplings
-under 1 aF are left out (about 6,600 of them, 1.6 fF in all, against 1.2 pF). The script fails when two labelled
-nets share a node or a label names no node. Every transistor is written with pre_layout=0, because the kit's
-models otherwise add an allowance for overlap capacitance that the extracted netlist already holds. At 828e377 the netlist holds 1,883 transistors (Magic splits the
-fingers of the 1,550 drawn devices) and 9,612 capacitors, and takes 4 s.
+``make block-extract`` reads the routed GDS into Magic with block/extract.tcl, labels every routed net with its DEF
+name, flattens the kit cells and our own into the top cell and extracts it with capacitance to substrate and between
+nets. Wire resistance is not extracted. The worst net in the flow's own parasitics is about 523 ohm and 14.6 fF,
+under 8 ps against a 2 ns period, and resistance would add many nodes to every transient. Couplings under 1 aF are
+left out (about 6,600 of them, 1.6 fF in all, against 1.2 pF). The script fails when two labelled nets share a node
+or a label names no node. Every transistor is written with pre_layout=0, because the kit's models otherwise add an
+allowance for overlap capacitance that the extracted netlist already holds. At 828e377 the netlist holds 1,883
+transistors (Magic splits the fingers of the 1,550 drawn devices) and 9,612 capacitors, and takes 4 s. The garbuf
+slice at a9f43e7 gives 2,067 transistors and 10,844 capacitors on 203 labelled nets, also in 4 s.
 
 The kit's fill cells leave floating pieces that Magic extracts as nodes with only capacitors on them, so the
 transient sets rshunt to 1e12 ohm to give the operating point a DC path.
 
-``make block-cost`` (python -m gadrix.blockcost) drives every input of the extracted slice through an
-sg13g2_buf_4, loads RD with 10 fF and runs 13 cycles at 2 ns: two words written and read back twice with opposite
-data, then all-ones and all-zeros in the other two. RD is checked three quarters of a period after each capturing
-edge, and the command fails on any mismatch. At 828e377 all six reads match with the inputs moving at the CLK port
-edge. Its run time is the cost of one extracted nanosecond in doc/ci_budget.rst.
+``make block-cost`` (python -m gadrix.blockcost) drives every input of the extracted slice through an sg13g2_buf_4,
+loads RD with 10 fF and runs 13 cycles at 2 ns: two words written and read back twice with opposite data, then
+all-ones and all-zeros in the other two. RD is checked three quarters of a period after each capturing edge, and the
+command fails on any mismatch. At 828e377 all six reads match with the inputs moving at the CLK port edge, and so do
+they at a9f43e7 through garbuf_1 and garbuf_2, at 9.7 s per simulated ns. Its run time is the cost of one extracted
+nanosecond in doc/ci_budget.rst.
 
 Order of work
 -------------
