@@ -42,7 +42,7 @@ CHARACTERISER := $(wildcard src/gadrix/characterise/*.py)
 TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
 .PHONY: all cells views liberty reports strike-tables block block-pin-grid routed-pin-grid block-bench block-cells \
-    block-extract block-cost \
+    block-access block-extract block-cost \
     baseline baseline-sweep baseline-closure baseline-extract baseline-rates rates-search rates-check \
     strike-reference lines release check test signoff update-views clean
 .DELETE_ON_ERROR:
@@ -167,6 +167,13 @@ $(BLOCK_NETLIST): $(BLOCK_RESULTS)/6_final.gds
 # gate-level bench of the routed block
 block-bench: $(BLOCK_NETLIST)
 	block/garf16x8/run_bench.sh $(BLOCK_NETLIST) build/bench/garf16x8
+
+# OpenSTA's arrival from each RA bit and edge at the RD registers' D, typical, with the flow's parasitics
+BLOCK_ACCESS := $(BLOCK_RUN)/access.txt
+block-access: $(BLOCK_NETLIST)
+	RESULTS=$(BLOCK_RESULTS) LIBERTY="$(KIT_LIBERTY) lib/gadrix_$(TYPICAL).lib" REPORT=$(BLOCK_ACCESS) \
+	    sta -no_init -exit block/garf16x8/access.tcl > $(BLOCK_RUN)/access.log 2>&1 || { tail -5 $(BLOCK_RUN)/access.log; exit 1; }
+	cat $(BLOCK_ACCESS)
 
 # every library cell placed in the routed block
 block-cells: $(BLOCK_NETLIST) | $(VENV_READY)
@@ -340,7 +347,7 @@ release: cells views block $(DLHQ) baseline-extract | $(VENV_READY)
 check: cells views block block-pin-grid baseline
 	@start=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; \
 	    echo "pytest took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-extract routed-pin-grid || exit 1; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory block-cells block-bench block-access block-extract routed-pin-grid || exit 1; \
 	    echo "block checks took $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory lines
 	@start=$$(date +%s); $(MAKE) --no-print-directory baseline-closure baseline-extract || exit 1; \

@@ -40,7 +40,6 @@ if {[catch {
     puts $out "# worst arrivals at typical, ns from the RA port edge; written by access.tcl"
 
     # each RA bit and edge at D
-    set worst 0.0
     foreach address {0 1} {
         set port [get_ports "RA\[$address\]"]
         if {[llength $port] != 1} {
@@ -55,12 +54,8 @@ if {[catch {
             set arrival [get_property [lindex [get_property $path points] end] arrival]
             set pin [get_full_name [get_property $path endpoint]]
             puts $out [format "access RA\[%d\] %s %s %.4f" $address $pin $edge $arrival]
-            if {$arrival > $worst} {
-                set worst $arrival
-            }
         }
     }
-    puts $out [format "worst %.4f" $worst]
     close $out
 
     # the worst path in full, for the log
