@@ -424,3 +424,27 @@ its row in signoff/pending.
        left out of the characteriser's comparison with the kit, and its load index is corrected by Z's
        capacitance.
      - tests/test_characterise_checks.py (kit sg13g2_ebufn_2 against its tables); ``make lines``
+   * - J6
+     - The flow cannot synthesise the slice once its read lines are tri-state: Yosys's ``check -assert`` stops on a
+       net with several drivers.
+     - medium
+     - block/garf16x8/config.mk gives the structural RTL to the flow as its synthesis result
+       (SYNTH_NETLIST_FILES), since it is already a netlist of library cells.
+     - ``make block``; signoff's routed check
+   * - J7
+     - OpenROAD's dead-logic removal follows only the first driver of a net. It removed the garbuf_1 of words 0 to 2
+       with their bitcells and clock gates.
+     - high
+     - block/garf16x8/pre_floorplan.tcl marks the read drivers dont_touch, and floorplan.tcl clears the mark before
+       the grid step, which would otherwise leave their supply pins unconnected.
+     - ``make block-cells`` (every library cell placed); ``make block-bench`` on the routed netlist
+   * - J8
+     - Hold repair pads the garbuf read path. RA moves at the CLK port edge and the RD registers are clocked about
+       0.42 ns later, and the shortest RA path passes a garbuf_1 disable arc of 7 ps, so the flow adds delay cells
+       on the RA port and on read_enable[0] (0.37 and 0.47 ns). OpenSTA's RA to D is 1.280 ns against 1.030 ns for
+       the mux slice, although the stages alone are 0.44 ns against 0.67 ns. In the 16-word block the same repair
+       would break the read access limit of 0.717 ns.
+     - high
+     - None in the slice, whose 2.0 ns clock leaves 0.30 ns of setup slack. The 16-word block must keep delay cells
+       off the read path, and the choice of its enable drive (issue of the 16-word block) is measured with them.
+     - ``make block-access`` in CI; ``garf16x8:read_budget`` in signoff/pending

@@ -230,14 +230,10 @@ The array here is four rows, against sixteen in garf16x8, so the question comes 
 Read access
 ~~~~~~~~~~~
 
-block/garf16x8/access.tcl reports the worst arrival from each RA bit to the RD registers' D pins in OpenSTA, with
-the kit's typical Liberty, lib/gadrix_typ_1p20V_25C.lib and the flow's SPEF:
-
-.. code-block:: sh
-
-   RESULTS=build/block/garf16x8/results/ihp-sg13g2/garf16x8/base \
-   LIBERTY="$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib lib/gadrix_typ_1p20V_25C.lib" \
-   REPORT=build/block/garf16x8/access.txt sta -no_init -exit block/garf16x8/access.tcl
+block/garf16x8/access.tcl reports the arrival from each RA bit and edge at the RD registers' D pins in OpenSTA, with
+the kit's typical Liberty, lib/gadrix_typ_1p20V_25C.lib and the flow's SPEF, and prints the worst path in full.
+``make block-access`` runs it on the routed slice and writes build/block/garf16x8/access.txt, and ``make check``
+runs it on every CI run.
 
 The figures in the table above come from the script at a9f43e7, run on each route. The worst paths on the
 platform's tracks are these:
