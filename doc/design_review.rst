@@ -446,5 +446,5 @@ its row in signoff/pending.
        would break the read access limit of 0.717 ns.
      - high
      - None in the slice, whose 2.0 ns clock leaves 0.30 ns of setup slack. The 16-word block must keep delay cells
-       off the read path, and the choice of its enable drive (issue of the 16-word block) is measured with them.
+       off its read path, and its two enable drives are to be compared with that in view.
      - ``make block-access`` in CI; ``garf16x8:read_budget`` in signoff/pending
