@@ -17,6 +17,7 @@ LIBERTY = f"{KIT_LIBERTY} {ROOT / 'lib' / 'gadrix_typ_1p20V_25C.lib'}"
 LINE = re.compile(r"^access RA\[([01])\] column(\d)_rd/D (rise|fall) (\d+\.\d{4})$")
 
 
+# sta writes the script's errors to standard output
 def run(tmp_path, **settings):
     environment = {key: value for key, value in os.environ.items() if key not in ("RESULTS", "LIBERTY", "REPORT")}
     environment |= settings
@@ -27,7 +28,7 @@ def run(tmp_path, **settings):
 def test_routed_slice(tmp_path):
     report = tmp_path / "access.txt"
     result = run(tmp_path, RESULTS=str(RESULTS), LIBERTY=LIBERTY, REPORT=str(report))
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 0, result.stdout + result.stderr
     lines = report.read_text().splitlines()
     assert lines[0].startswith("#")
     found = [LINE.match(line) for line in lines[1:]]
@@ -40,13 +41,13 @@ def test_routed_slice(tmp_path):
 def test_unset_results_fail(tmp_path):
     result = run(tmp_path, LIBERTY=LIBERTY, REPORT=str(tmp_path / "access.txt"))
     assert result.returncode == 1
-    assert "RESULTS is not set" in result.stderr
+    assert "access.tcl: RESULTS is not set" in result.stdout + result.stderr
 
 
 def test_missing_results_fail(tmp_path):
     result = run(tmp_path, RESULTS=str(tmp_path / "absent"), LIBERTY=LIBERTY, REPORT=str(tmp_path / "access.txt"))
     assert result.returncode == 1
-    assert "cannot read" in result.stderr
+    assert "access.tcl: cannot read" in result.stdout + result.stderr
 
 
 def test_netlist_without_rd_registers_fails(tmp_path):
@@ -56,7 +57,7 @@ def test_netlist_without_rd_registers_fails(tmp_path):
     netlist.write_text(netlist.read_text().replace("column7_rd", "column7_kept"))
     result = run(tmp_path, RESULTS=str(results), LIBERTY=LIBERTY, REPORT=str(tmp_path / "access.txt"))
     assert result.returncode == 1
-    assert "expected 8 RD registers, found 7" in result.stderr
+    assert "access.tcl: expected 8 RD registers, found 7" in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("damage", ["empty", "truncated"])
