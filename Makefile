@@ -67,12 +67,16 @@ $(VENV_READY): pyproject.toml
 build/spice/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym src/gadrix/netlist.py | $(VENV_READY)
 	$(PYTHON) -m gadrix.netlist $< -o $@
 
-# layouts from the kit's PCells; the temporary folder keeps the .gds suffix that KLayout writes by
+# Layouts from the kit's PCells; the temporary folder keeps the .gds suffix that KLayout writes by. The kit's
+# PCell library writes and then removes a preprocessed module in the temporary directory under a fixed name, so
+# each run gets its own, or two layouts built at once under make -j race for that file.
 build/gds/%.gds: cells/$$*/$$*_layout.py $(TEMPLATE_SOURCES)
+	@rm -rf build/gds/tmp.$*
 	@mkdir -p build/gds/tmp.$*
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=build/gds/tmp.$*/$*.gds
+	TMPDIR=$(CURDIR)/build/gds/tmp.$* KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r $< \
+	    -rd output=build/gds/tmp.$*/$*.gds
 	mv build/gds/tmp.$*/$*.gds $@
-	rmdir build/gds/tmp.$*
+	rm -rf build/gds/tmp.$*
 
 # LEF abstracts
 build/lef/%.lef: build/gds/%.gds src/gadrix/lef.py | $(VENV_READY)
