@@ -448,3 +448,10 @@ its row in signoff/pending.
      - None in the slice, whose 2.0 ns clock leaves 0.30 ns of setup slack. The 16-word block must keep delay cells
        off its read path, and its two enable drives are to be compared with that in view.
      - ``make block-access`` in CI; ``garf16x8:read_budget`` in signoff/pending
+   * - J9
+     - A clean CI run on 2 cores stopped in the build stage: two layouts built at once under ``make -j`` both load
+       the kit's PCell library, which writes a preprocessed module under a fixed name in the temporary directory
+       and removes it after loading, and the second run found it gone.
+     - medium
+     - Each layout run gets its own TMPDIR under build/gds/.
+     - .ci/run, whose build stage builds the three layouts at once
