@@ -280,3 +280,52 @@ checks took 1.6 minutes, against 8 for the rest of signoff and the tests togethe
 plan's 90 minutes on 2 cores with 71 minutes to spare, and ``ci:two_core_time`` has left signoff/pending. The
 8-core run took 9.5 minutes against the plan's 35. It used more core-minutes (42.8 against 33.0), most likely
 because the two slice flows ran on eight threads each there and on two here; that split was not measured.
+
+Read drivers
+------------
+
+garbuf_1 and garbuf_2 add two small cells to every stage. The figures are from one clean run at 91d5bf0 under
+``taskset -c 0,1``, as above, with nothing else running on those two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 2 cores, 5cc80ee
+     - 2 cores, 91d5bf0
+   * - install
+     - 24 s
+     - 20 s (0.3 core-min)
+   * - build
+     - 668 s
+     - 516 s (15.5 core-min); characterisation of gadice_1 93 and 84 s a corner, garbuf_1 8 s and garbuf_2 14 s
+       a corner (165 runs each), flows 276, 133 and 287 s side by side
+   * - check, of which
+     - 440 s
+     - 455 s (13.5 core-min)
+   * - pytest
+     - 63 s
+     - 55 s
+   * - block checks: row cells, gate-level bench, OpenSTA read access, extraction, routed check of the pin-grid
+       route
+     - 35 s
+     - 25 s
+   * - read lines (``make lines``)
+     -
+     - 40 s
+   * - baseline checks
+     - 24 s
+     - 16 s
+   * - signoff, its checks side by side
+     - 315 s
+     - 315 s: spec 140 s, routed 113 s, faults 168 s, arcs 144 s
+   * - total
+     - 1132 s (33.0 core-min)
+     - 991 s, 16.5 minutes (29.3 core-min)
+
+A three-state cell without constraints costs a tenth of a latch's characterisation, so the two drivers fit
+inside the slack that the storage cells leave (Characterisation above). The faults check now builds and checks
+three planted faults, two of them the swapped pins of garbuf_1 (one for signoff's LVS, one for the characteriser on
+Magic's own extraction, about 10 s). The build stage was shorter than at 5cc80ee although it holds more work,
+because the slice now routes in 276 s against 408 s; the flows' times vary by tens of seconds from run to run. The
+run fits the plan's 90 minutes on 2 cores with 73 minutes to spare.
