@@ -327,5 +327,6 @@ A three-state cell without constraints costs a tenth of a latch's characterisati
 inside the slack that the storage cells leave (Characterisation above). The faults check now builds and checks
 three planted faults, two of them the swapped pins of garbuf_1 (one for signoff's LVS, one for the characteriser on
 Magic's own extraction, about 10 s). The build stage was shorter than at 5cc80ee although it holds more work,
-because the slice now routes in 276 s against 408 s; the flows' times vary by tens of seconds from run to run. The
-run fits the plan's 90 minutes on 2 cores with 73 minutes to spare.
+because all three flows were faster (276, 133 and 287 s against 408, 172 and 369 s). That difference was not
+explained, and the baseline's flow did not change between the two runs, so it is taken as the machine's variation.
+The run fits the plan's 90 minutes on 2 cores with 73 minutes to spare.
