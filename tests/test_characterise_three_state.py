@@ -7,7 +7,8 @@ import pytest
 
 from gadrix.characterise.arcs import DISABLE_FRACTION, DRIVING_CURRENT, ArcError, Capacitance, Power, Results
 from gadrix.characterise.arcs import Table, Timing, check_driving, check_level, equal_condition, largest
-from gadrix.characterise.arcs import quiet_condition, quiet_sequence, worst_of
+from gadrix.characterise.arcs import off_capacitance, quiet_condition, quiet_sequence, worst_of
+from gadrix.characterise.bench import Bench
 from gadrix.characterise.cells import CellError, enable_pin, enable_states, load_spec, side_states
 from gadrix.characterise.corners import load_corners
 from gadrix.characterise.library import CellView, LibraryError, write_library
@@ -179,6 +180,33 @@ def test_largest_off_capacitance_in_either_order():
     for order in (levels, levels[::-1]):
         assert largest(order) == Capacitance(0.0018, 0.0019)
         assert largest(order).value == 0.0019
+
+
+def off_bench(tmp_path, monkeypatch, rise_amps, fall_amps):
+    """A bench whose runs return a current pulse of the given size on each ramp of Z."""
+    bench = Bench("garbuf_1", load_corners(LIMITS)["typ_1p20V_25C"], ROOT / "tests" / "cases" / "driver_ports.spice",
+                  tmp_path, ["A", "E"], {}, workers=1)
+    time = np.linspace(0, 6e-9, 6001)
+    current = np.zeros(time.size)
+    for middle, amps in ((2e-9, rise_amps), (4e-9, fall_amps)):
+        current[(time >= middle - 0.05e-9) & (time < middle + 0.05e-9)] = amps
+    waves = Waves(time, {"v(z)": np.zeros(time.size), "i(vin_z)": current})
+    monkeypatch.setattr(bench, "simulate", lambda name, circuit, points, vectors: [waves])
+    return bench
+
+
+def test_off_capacitance_against_hand_arithmetic(tmp_path, monkeypatch):
+    # ngspice gives a source's current as negative while it delivers: 12 uA for 0.1 ns is 1.2 fC, 1.0 fF at 1.2 V
+    results = Results()
+    off_capacitance(off_bench(tmp_path, monkeypatch, -12e-6, 12e-6), garbuf(), results)
+    for condition in ("!A", "A"):
+        assert results.off_capacitances["Z"][condition].rise == pytest.approx(0.001, rel=0.02)
+        assert results.off_capacitances["Z"][condition].fall == pytest.approx(0.001, rel=0.02)
+
+
+def test_off_capacitance_of_the_wrong_sign_fails(tmp_path, monkeypatch):
+    with pytest.raises(ArcError, match="the ramp source gives"):
+        off_capacitance(off_bench(tmp_path, monkeypatch, 12e-6, 12e-6), garbuf(), Results())
 
 
 # Liberty of a three-state cell

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from drawing import ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL2, PR_BOUNDARY, VIA1, Sketch
-from gadrix.lef import (METAL1_TEXT, LefError, abstract, antenna_areas, describe, main, open_cell, pin_seeds,
-                        stack_regions, top_labels, uncovered)
+from gadrix.lef import (METAL1_TEXT, LefError, abstract, antenna_areas, describe, macro_areas, main, open_cell,
+                        pin_seeds, stack_regions, top_labels, uncovered)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -289,3 +289,27 @@ def test_gadice_1_gate_area_of_g_is_the_hand_sum():
     pin_g = lef.split("  PIN G\n")[1].split("  END G\n")[0]
     figure = float(re.search(r"ANTENNAGATEAREA ([0-9.]+) LAYER Metal1 ;", pin_g).group(1))
     assert figure == pytest.approx(hand, abs=1e-4)
+
+
+# areas read back from LEF files
+
+def test_macro_areas(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text("MACRO one\n  SIZE 2.4 BY 3.78 ;\nEND one\nMACRO two\n  CLASS CORE ;\nEND two\nEND LIBRARY\n")
+    areas = macro_areas(path)
+    assert areas["one"] == pytest.approx(9.072)
+    assert areas["two"] is None
+
+
+def test_macro_areas_of_the_kit_lef():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
+    assert macro_areas(kit / "sg13g2_stdcell.lef")["sg13g2_ebufn_2"] == pytest.approx(4.8 * 3.78)
+
+
+def test_macro_areas_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(LefError, match="absent.lef: no such LEF"):
+        macro_areas(tmp_path / "absent.lef")
+    path = tmp_path / "bad.lef"
+    path.write_text("MACRO bad\n  SIZE 2.4 BY three ;\nEND bad\n")
+    with pytest.raises(LefError, match="unreadable SIZE of bad"):
+        macro_areas(path)

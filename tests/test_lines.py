@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 from gadrix import lines
+from gadrix.characterise.arcs import Capacitance
+from gadrix.characterise.cells import enable_pin
 from gadrix.characterise.corners import load_corners
 from gadrix.characterise.ngspice import NgspiceError, Point, Waves, run_batch
 from gadrix.characterise.waves import MeasureError
@@ -78,36 +80,35 @@ def test_pin_capacitance_of_a_missing_pin_fails():
 
 
 def test_area_from_lef():
-    assert lines.lef_area([CASES / "absent.lef", CASES / "cells.lef"], "garbuf_2") == pytest.approx(12.7008)
+    assert lines.lef_area([CASES / "cells.lef"], "garbuf_2") == pytest.approx(12.7008)
 
 
-@pytest.mark.parametrize("cell, message", [
-    ("garbuf_3", "no LEF among .* holds garbuf_3"),
-    ("garbuf_nosize", "garbuf_nosize has no SIZE"),
-    ("garbuf_badsize", "unreadable SIZE of garbuf_badsize"),
+def test_area_from_a_missing_lef_fails():
+    with pytest.raises(lines.LineError, match="absent.lef: no such LEF"):
+        lines.lef_area([CASES / "absent.lef", CASES / "cells.lef"], "garbuf_2")
+
+
+@pytest.mark.parametrize("lef, cell, message", [
+    ("cells.lef", "garbuf_3", "no LEF among .* holds garbuf_3"),
+    ("cells.lef", "garbuf_nosize", "garbuf_nosize has no SIZE"),
+    ("cells_badsize.lef", "garbuf_badsize", "unreadable SIZE of garbuf_badsize"),
 ])
-def test_bad_area_fails(cell, message):
+def test_bad_area_fails(lef, cell, message):
     with pytest.raises(lines.LineError, match=message):
-        lines.lef_area([CASES / "cells.lef"], cell)
+        lines.lef_area([CASES / lef], cell)
 
 
 # netlists
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(lines.LineError, match="absent.spice: no such netlist"):
-        lines.simulated(tmp_path / "absent.spice", tmp_path / "netlists")
-
-
-def test_schematic_devices_become_subcircuits(tmp_path):
-    copy = lines.simulated(CASES / "garbuf_1.spice", tmp_path / "netlists")
-    devices = [line for line in copy.read_text().splitlines() if "sg13_lv_" in line]
-    assert len(devices) == 6 and all(line.startswith("XM") for line in devices)
+    with pytest.raises(NgspiceError, match="absent.spice: no such netlist"):
+        lines.cell_ports({"garbuf_1": tmp_path / "absent.spice"}, [lines.GARBUF_1])
 
 
 def test_driver_without_its_enable_port_fails():
-    ports = {"garbuf_1": lines.subckt_ports(CASES / "wrong_ports.spice", "garbuf_1")}
+    ports = lines.subckt_ports(CASES / "wrong_ports.spice", "garbuf_1")
     with pytest.raises(lines.LineError, match="garbuf_1 has ports A EN Z VDD VSS, the bench drives A E Z"):
-        lines.off_circuit([lines.GARBUF_1], ports)
+        lines.instance("local_on", lines.GARBUF_1, ports, {"A": "a1", "E": "e1", "Z": "local3"})
 
 
 # case levels
@@ -191,37 +192,32 @@ def test_missing_vector_fails():
         lines.measure(GARBUF, lines.Case("output_enable", "rise", 0), waves, VDD)
 
 
-# off-state charge
+# off-state capacitance, measured by the characteriser
 
-def charge_waves(rise_amps, fall_amps):
-    time = np.linspace(0, lines.CHARGE_STOP, 2201)
-    current = np.zeros(time.size)
-    for middle, amps in zip(lines.CHARGE_EDGES, (rise_amps, fall_amps)):
-        current[(time >= middle - 0.05e-9) & (time < middle + 0.05e-9)] = amps
-    return Waves(time, {"i(vz_garbuf_1)": current})
-
-
-def test_off_capacitance_against_hand_arithmetic():
-    # ngspice gives a source's current as negative while it delivers: 12 uA for 0.1 ns is 1.2 fC, 1.0 fF at 1.2 V
-    figures = lines.off_capacitance(lines.GARBUF_1, charge_waves(-12e-6, 12e-6), VDD)
-    assert figures["rise"] == pytest.approx(1.0, rel=0.02)
-    assert figures["fall"] == pytest.approx(1.0, rel=0.02)
+def test_driver_specs():
+    for driver, off, on, function in ((lines.GARBUF_1, "!E", 1, "!A"), (lines.EBUFN_2, "TE_B", 0, "A")):
+        spec = lines.driver_spec(driver)
+        assert spec.three_state == {"Z": off} and spec.functions == {"Z": function}
+        assert enable_pin(spec, "Z") == (driver.enable, on)
 
 
-def test_off_capacitance_of_the_wrong_sign_fails():
-    with pytest.raises(MeasureError, match="rise ramp gave .* not a positive charge"):
-        lines.off_capacitance(lines.GARBUF_1, charge_waves(12e-6, 12e-6), VDD)
+def test_off_capacitance_figures_by_level_and_edge(tmp_path, monkeypatch):
+    def measured(bench, spec, results):
+        results.off_capacitances["Z"] = {"!A": Capacitance(0.0019, 0.0018), "A": Capacitance(0.0017, 0.0021)}
+    monkeypatch.setattr(lines, "off_capacitance", measured)
+    setup = lines.Setup({"garbuf_1": ROOT / "tests" / "cases" / "driver_ports.spice"}, None, {}, tmp_path)
+    figures = lines.run_off(setup, load_corners(LIMITS)["typ_1p20V_25C"], [lines.GARBUF_1])
+    assert figures["garbuf_1_off_a0_rise_ff"] == pytest.approx(1.9)
+    assert figures["garbuf_1_off_a1_fall_ff"] == pytest.approx(2.1)
+    assert figures["garbuf_1_off_ff"] == pytest.approx(2.1)
 
 
 def test_off_capacitance_of_the_kit_driver_against_its_liberty(tmp_path, kit):
     # the kit's own netlist of sg13g2_ebufn_2, with its junctions, against the Z capacitance of its typical Liberty
     cells = Path(os.environ["PDK_ROOT"]) / lines.KIT_CELLS
     netlist = cells / "spice" / "sg13g2_stdcell.spice"
-    ports = {lines.EBUFN_2.cell: lines.subckt_ports(netlist, lines.EBUFN_2.cell)}
-    points = [Point({"data_level": float(level)}, lines.CHARGE_STOP) for level in lines.LEVELS]
-    waves = run_batch(tmp_path / "off", kit, [netlist], lines.off_circuit([lines.EBUFN_2], ports), points,
-                      lines.off_vectors([lines.EBUFN_2]), lines.STEP)
-    measured = max(value for wave in waves for value in lines.off_capacitance(lines.EBUFN_2, wave, kit.vdd).values())
+    setup = lines.Setup({lines.EBUFN_2.cell: netlist}, None, {}, tmp_path)
+    measured = lines.run_off(setup, kit, [lines.EBUFN_2])["sg13g2_ebufn_2_off_ff"]
     liberty = lines.pin_capacitance_ff(cells / "lib" / f"sg13g2_stdcell_{kit.name}.lib", lines.EBUFN_2.cell, "Z")
     assert measured == pytest.approx(liberty, rel=0.10)
 

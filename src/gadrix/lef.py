@@ -472,6 +472,28 @@ def describe(missing, dbu):
     return "; ".join(parts)
 
 
+MACRO = re.compile(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", re.MULTILINE | re.DOTALL)
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+def macro_areas(path):
+    """Area in um2 of each MACRO of a LEF file that has a SIZE; None for one that has none."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such LEF")
+    areas = {}
+    for name, body in MACRO.findall(path.read_text()):
+        size = SIZE.search(body)
+        if not size:
+            areas[name] = None
+            continue
+        try:
+            areas[name] = float(size[1]) * float(size[2])
+        except ValueError:
+            raise LefError(f"{path}: unreadable SIZE of {name}") from None
+    return areas
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m gadrix.lef", description="Write the LEF abstract of one GDS cell."

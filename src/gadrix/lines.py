@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,10 +11,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gadrix.characterise import corners
-from gadrix.characterise.bench import subckt_ports
+from gadrix.characterise.arcs import ArcError, Results, off_capacitance
+from gadrix.characterise.bench import Bench, subckt_ports
+from gadrix.characterise.cells import CellSpec
 from gadrix.characterise.corners import Corner, CornerError
 from gadrix.characterise.ngspice import NgspiceError, Point, Waves, run_batch
-from gadrix.characterise.waves import MeasureError, delay, integral, level_at, slew
+from gadrix.characterise.waves import MeasureError, delay, level_at, slew
+from gadrix.lef import LefError, macro_areas
 from gadrix.liberty import LibertyError, capacitance_unit_pf, read_liberty
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -36,11 +38,6 @@ STOP = 2.5e-9
 STEP = 5e-12
 # a line that is not within this fraction of a rail before the edge, or at the end, fails the case
 RAIL_MARGIN = 0.1
-
-# the off-state runs ramp Z up and back down, and integrate the charge in a window around each ramp
-CHARGE_EDGES = (0.5e-9, 1.5e-9)
-CHARGE_WINDOW = (-0.3e-9, 0.5e-9)
-CHARGE_STOP = 2.2e-9
 
 # the plan's read-path lines, in ns
 PLAN = {
@@ -164,35 +161,19 @@ def pin_capacitance_ff(liberty: Path, cell: str, pin: str) -> float:
 
 def lef_area(lefs: list[Path], cell: str) -> float:
     for lef in lefs:
-        if not lef.is_file():
+        try:
+            areas = macro_areas(lef)
+        except LefError as error:
+            raise LineError(str(error)) from None
+        if cell not in areas:
             continue
-        for name, body in re.findall(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", lef.read_text(), re.MULTILINE | re.DOTALL):
-            if name != cell:
-                continue
-            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
-            if not size:
-                raise LineError(f"{lef}: {cell} has no SIZE")
-            try:
-                return float(size[1]) * float(size[2])
-            except ValueError:
-                raise LineError(f"{lef}: unreadable SIZE of {cell}") from None
+        if areas[cell] is None:
+            raise LineError(f"{lef}: {cell} has no SIZE")
+        return areas[cell]
     raise LineError(f"no LEF among {', '.join(map(str, lefs))} holds {cell}")
 
 
 # netlists
-
-def simulated(netlist: Path, folder: Path) -> Path:
-    """The netlist as ngspice takes it; a schematic netlist's M devices become the kit's X subcircuits."""
-    if not netlist.is_file():
-        raise LineError(f"{netlist}: no such netlist (run `signoff extract signoff/gadrix.toml CELL` first)")
-    text = netlist.read_text()
-    if not re.search(r"^M\S*\s.*\bsg13_(lv|hv)_[np]mos\b", text, re.MULTILINE | re.IGNORECASE):
-        return netlist
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / netlist.name
-    copy.write_text(re.sub(r"^M", "XM", text, flags=re.MULTILINE | re.IGNORECASE))
-    return copy
-
 
 def instance(name: str, driver: Driver, ports: list[str], nodes: dict[str, str]) -> str:
     connections = {"VDD": "vdd_rail", "VSS": "0", **nodes}
@@ -356,34 +337,12 @@ def worst_over_idle(measured: dict[int, dict[str, float]]) -> dict[str, float]:
 
 # off-state capacitance
 
-def off_circuit(drivers: list[Driver], ports: dict[str, list[str]]) -> list[str]:
-    """Each driver disabled with its data at `level`, its output on a ramp up and back down."""
-    rise, fall = CHARGE_EDGES
-    lines = [".param data_level=0", "Vsupply vdd_rail 0 'vdd'", level_source("data", "data", "data_level")]
-    for driver in drivers:
-        name = driver.cell.lower()
-        lines.append(level_source(f"off_{name}", f"off_{name}", driver.enable_level(0)))
-        lines.append(f"Vz_{name} z_{name} 0 pwl(0 0 {rise - RAMP / 2:.6g} 0 {rise + RAMP / 2:.6g} 'vdd' "
-                     f"{fall - RAMP / 2:.6g} 'vdd' {fall + RAMP / 2:.6g} 0)")
-        lines.append(instance(f"off_{name}", driver, ports[driver.cell],
-                              {driver.data: "data", driver.enable: f"off_{name}", driver.output: f"z_{name}"}))
-    return lines
-
-
-def off_vectors(drivers: list[Driver]) -> list[str]:
-    return [f"i(vz_{driver.cell.lower()})" for driver in drivers]
-
-
-def off_capacitance(driver: Driver, waves: Waves, vdd: float) -> dict[str, float]:
-    """Charge that the ramp source gives the output on each edge, over the swing, in fF."""
-    current = waves[f"i(vz_{driver.cell.lower()})"]
-    figures = {}
-    for edge, middle, sign in zip(EDGES, CHARGE_EDGES, (-1, 1)):
-        charge = sign * integral(waves.time, current, middle + CHARGE_WINDOW[0], middle + CHARGE_WINDOW[1])
-        if charge <= 0:
-            raise MeasureError(f"{driver.cell}: the {edge} ramp gave {charge:.3g} C, not a positive charge")
-        figures[edge] = charge / vdd * 1e15
-    return figures
+def driver_spec(driver: Driver) -> CellSpec:
+    """The driver as the characteriser describes a three-state gate."""
+    function = f"!{driver.data}" if driver.inverting else driver.data
+    off = driver.enable if driver.active_low else f"!{driver.enable}"
+    return CellSpec(driver.cell, "combinational", [driver.data, driver.enable], [driver.output],
+                    functions={driver.output: function}, three_state={driver.output: off})
 
 
 # runs
@@ -420,18 +379,23 @@ def run_lines(setup: Setup, corner: Corner, arrangement: Arrangement) -> dict[st
 
 
 def run_off(setup: Setup, corner: Corner, drivers: list[Driver]) -> dict[str, float]:
-    ports = cell_ports(setup.netlists, drivers)
-    points = [Point({"data_level": float(level)}, CHARGE_STOP) for level in LEVELS]
-    waves = run_batch(setup.work / corner.name / "off_state", corner,
-                      [setup.netlists[driver.cell] for driver in drivers], off_circuit(drivers, ports), points,
-                      off_vectors(drivers), STEP, title=f"off-state capacitance at {corner.name}")
+    """The characteriser's off-state capacitance of each driver, in fF, at each data level and edge."""
     figures = {}
     for driver in drivers:
+        spec = driver_spec(driver)
+        bench = Bench(driver.cell, corner, setup.netlists[driver.cell], setup.work / "off_state" / driver.cell,
+                      spec.inputs, {}, workers=1)
+        results = Results()
+        try:
+            off_capacitance(bench, spec, results)
+        except ArcError as error:
+            raise LineError(str(error)) from None
         both = {}
-        for level, wave in zip(LEVELS, waves):
-            for edge, value in off_capacitance(driver, wave, corner.vdd).items():
-                figures[f"{driver.cell}_off_a{level}_{edge}_ff"] = value
-                both[f"a{level}_{edge}"] = value
+        for condition, capacitance in results.off_capacitances[driver.output].items():
+            level = 0 if condition == f"!{driver.data}" else 1
+            for edge, value in (("rise", capacitance.rise), ("fall", capacitance.fall)):
+                figures[f"{driver.cell}_off_a{level}_{edge}_ff"] = value * 1e3
+                both[f"a{level}_{edge}"] = value * 1e3
         figures[f"{driver.cell}_off_ff"] = worst(both)[1]
     return figures
 
@@ -521,7 +485,7 @@ def main(argv: list[str] | None = None) -> int:
         cells = [GARBUF_1.cell, GARBUF_2.cell, EBUFN_2.cell]
         lefs = [*args.lef, kit / "lef" / "sg13g2_stdcell.lef"]
         areas = {cell: lef_area(lefs, cell) for cell in cells}
-        netlists = {cell: simulated(args.netlists / f"{cell}.spice", args.work / "netlists") for cell in cells}
+        netlists = {cell: args.netlists / f"{cell}.spice" for cell in cells}
 
         summary = bench(Setup(netlists, wire, flop_ff, args.work), selected, args.workers)
     except (LineError, CornerError, NgspiceError, MeasureError, LibertyError, OSError) as error:

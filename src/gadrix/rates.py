@@ -20,6 +20,7 @@ from gadrix.characterise.bench import subckt_ports
 from gadrix.characterise import corners, ngspice
 from gadrix.characterise.corners import CornerError
 from gadrix.characterise.ngspice import NgspiceError, kit_root, read_point, run_deck
+from gadrix.lef import LefError, macro_areas
 from gadrix.reference import ReferenceError, guarded
 
 TOP = "garf16x8_flops"
@@ -486,12 +487,11 @@ def cell_area(verilog: Path, lefs: list[Path]) -> float:
     """Cell area of the routed netlist from the cells' LEF sizes, fill left out."""
     sizes = {}
     for lef in lefs:
-        if not lef.is_file():
-            raise RateError(f"{lef}: no such LEF")
-        for name, body in re.findall(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", lef.read_text(), re.MULTILINE | re.DOTALL):
-            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
-            if size:
-                sizes[name] = float(size[1]) * float(size[2])
+        try:
+            areas = macro_areas(lef)
+        except LefError as error:
+            raise RateError(str(error)) from None
+        sizes |= {name: area for name, area in areas.items() if area is not None}
     if not verilog.is_file():
         raise RateError(f"{verilog}: no routed netlist")
     cells = re.findall(r"^\s*(sg13g2_\w+|ga\w+)\s+\S+\s*\(", verilog.read_text(), re.MULTILINE)

@@ -5,11 +5,12 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import sys
 import time
 from dataclasses import asdict
 from pathlib import Path
+
+from gadrix.lef import LefError, macro_areas
 
 from .arcs import ArcError, characterise
 from .bench import Bench
@@ -20,16 +21,15 @@ from .ngspice import NgspiceError
 from .search import SearchError
 from .waves import MeasureError
 
-SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
 
-
-def lef_area(path: Path) -> float:
-    if not path.is_file():
-        raise CellError(f"{path}: no such LEF")
-    match = SIZE.search(path.read_text())
-    if not match:
-        raise CellError(f"{path}: no SIZE statement")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+def lef_area(path: Path, cell: str) -> float:
+    try:
+        area = macro_areas(path).get(cell)
+    except LefError as error:
+        raise CellError(str(error)) from None
+    if area is None:
+        raise CellError(f"{path}: no SIZE of {cell}")
+    return round(area, 6)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -55,7 +55,7 @@ def main(argv: list[str] | None = None) -> int:
             bench = Bench(name, where, args.netlists / f"{name}.spice", args.work, spec.inputs,
                           dict(spec.complements), args.workers)
             results = characterise(bench, spec)
-            views.append(CellView(spec, lef_area(args.lef / f"{name}.lef"), results))
+            views.append(CellView(spec, lef_area(args.lef / f"{name}.lef", name), results))
             summary[name] = {"runs": bench.runs, "seconds": round(time.monotonic() - started, 1),
                              "workers": args.workers, "results": asdict(results)}
             print(f"{name} at {args.corner}: {bench.runs} ngspice runs in {summary[name]['seconds']} s")

@@ -10,8 +10,4 @@ END garbuf_2
 MACRO garbuf_nosize
   CLASS CORE ;
 END garbuf_nosize
-MACRO garbuf_badsize
-  CLASS CORE ;
-  SIZE 2.4 BY three ;
-END garbuf_badsize
 END LIBRARY
