@@ -91,7 +91,7 @@ The enable devices sit next to the output and the data devices next to the rails
 drains of PE and NE, and PA, NA and their inner nodes are hidden behind the off devices. The off-state capacitance
 is therefore small and does not depend on A (1.96 fF for garbuf_1 at typical, with A at either level). In
 sg13g2_ebufn_2 the data devices are at the output, two fingers of each, and with A high the output PMOS is on and
-joins the inner node of the pull-up to Z (4.78 fF with A low, 5.57 fF with A high).
+joins the inner node of the pull-up to Z (4.85 fF with A low, 5.57 fF with A high).
 
 A drives the stack directly, so the data edge through garbuf_2 has no input stage. This is the edge that matters
 at the second level, because RA[3:2] enables garbuf_2 early and the local line arrives last. E drives NE directly,
@@ -137,9 +137,10 @@ run with every idle driver's A low and again with it high, and the larger delay 
 - garbuf_1 A to line: E is high and A switches.
 - garbuf_2 A to line: garbuf_2's A is the local line as garbuf_1 drives it in the same transient. It is measured
   from the local line at 50%. The local line has slews of 127 ps rising and 94 ps falling at typical.
-- Off-state capacitance: the cell alone with E low (TE_B high for the kit cell) and A at each level. Z is ramped
-  up and back down by a source, and the charge from that source over each ramp is divided by the supply. We
-  report the largest of the four.
+- Off-state capacitance: the characteriser's own measurement (Characterisation, Three-state outputs), run on each
+  cell alone with E low (TE_B high for the kit cell) and A at each level. Z is ramped up and back down by a
+  source, and the charge from that source over each ramp is divided by the supply. We report the largest of the
+  four, which for garbuf_1 and garbuf_2 is the capacitance of Z in their Liberty.
 
 The same bench is run with sg13g2_ebufn_2 in every place (drivers, idle copies and the receiver on the local
 line), which is the line a user would build from the kit cell. It is also run with our drivers on the same wires
@@ -148,7 +149,7 @@ but with sg13g2_ebufn_2 as the idle copies, to show what the kit cell's off-stat
 Results
 -------
 
-The figures below were printed by ``make lines`` at commit 303e9e1 (build/lines/summary.toml), on the layouts
+The figures below were printed by ``make lines`` at commit 96f43b7 (build/lines/summary.toml), on the layouts
 of garbuf_1 as drawn at commit 5cac7b0 and garbuf_2 as drawn at commit c2a35a1. The areas come from the LEF SIZE that the same run reads.
 Delays are given as rise, fall of the line in ps. For sg13g2_ebufn_2, E means TE_B falling.
 
@@ -286,10 +287,11 @@ Checks of the bench
 tests/test_lines.py checks the bench without the cells. It reads the wire from a short setRC case and sums the
 ladder against 15 um at 0.16 fF/um, and it drives the 60 um ladder through 10 kohm in ngspice, where the 50%
 delay must be within 3% of 0.693 RC (66.5 ps). It also checks the levels of every case for both kinds of enable,
-delays and slews on made-up waveforms, the off-state charge against a current of known size and sign, and the
-worst of two values in either order. A missing netlist, a garbled or unknown corner, a line that starts or ends
-off its rail, an edge that never crosses and a charge of the wrong sign must each fail.
+delays and slews on made-up waveforms and the worst of two values in either order. A missing netlist or LEF, a
+garbled or unknown corner, a line that starts or ends off its rail and an edge that never crosses must each fail.
+The characteriser's tests check the off-state charge against a current of known size and refuse one of the wrong
+sign.
 
 The off-state charge is compared once with a second source. On the kit's own netlist of sg13g2_ebufn_2
-(libs.ref/sg13g2_stdcell/spice), the bench's largest figure at typical must be within 10% of the 5.95 fF that the
-kit's Liberty gives for Z. It measures 5.72 fF. On the extracted kit cell the bench measures 5.57 fF.
+(libs.ref/sg13g2_stdcell/spice), the largest figure at typical must be within 10% of the 5.95 fF that the kit's
+Liberty gives for Z. It measures 5.73 fF. On the extracted kit cell the bench measures 5.57 fF.
