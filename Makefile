@@ -324,6 +324,26 @@ rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.s
 	        --corner $${item#*-} --kinds $${item%%-*} --workers $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )) \
 	        --work $(SEARCHED)/$$item --search $$(printenv RATES_BOUNDS_$${item%%-*}_$${item#*-}))
 
+# garf16x8's rate bench: what it reads besides its extraction, and its offline period search, the four searches at
+# once on a quarter of the cores each, merged into the committed periods
+GARF_PERIODS := block/garf16x8/periods.toml
+GARF_RATES_INPUTS := --top garf16x8 --prefix garf --routed $(BLOCK_NETLIST) \
+    --access $(TYPICAL)=$(BLOCK_ACCESS) --access $(SLOW)=$(BLOCK_RUN)/access_$(SLOW).txt \
+    --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --lef lef/gadice_1.lef --lef lef/garbuf_1.lef \
+    --lef lef/garbuf_2.lef --periods $(GARF_PERIODS) --clock-cap greatest
+export GARF_BOUNDS_read_typ_1p20V_25C ?= 600 800
+export GARF_BOUNDS_write_typ_1p20V_25C ?= 600 800
+export GARF_BOUNDS_read_slow_1p08V_125C ?= 1000 1300
+export GARF_BOUNDS_write_slow_1p08V_125C ?= 1000 1300
+GARF_SEARCHED := build/rates/garf16x8-search
+garf-rates-search: $(BLOCK_EXTRACTED) | $(VENV_READY)
+	rm -rf $(GARF_SEARCHED)
+	@mkdir -p $(GARF_SEARCHED)
+	$(call at_once,$(GARF_SEARCHED),$(foreach corner,$(CORNERS),read-$(corner) write-$(corner)),\
+	    $(PYTHON) -m gadrix.rates $(BLOCK_EXTRACTED) $(GARF_RATES_INPUTS) --cell-netlist build/spice/gadice_1.spice \
+	        --own-header --corner $${item#*-} --kinds $${item%%-*} --workers $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )) \
+	        --work $(GARF_SEARCHED)/$$item --search $$(printenv GARF_BOUNDS_$${item%%-*}_$${item#*-}))
+
 # The baseline's whole rate measurement at both corners, each corner with half the cores, written with the hash
 # of the extraction it ran on; not run in CI, where the rate bench compares the hash and prints these figures
 BASELINE_RATES := block/$(BASELINE)/rates.toml

@@ -445,7 +445,7 @@ def storage_block(skip=None, nand=None):
 def test_storage_nodes_of_every_bit():
     found = rates.storage_nodes(storage_block())
     assert len(found) == 128
-    assert found[(13, 6)] == ("words[13].data[6]", "middle_13_6", "slave_13_6")
+    assert found[(13, 6)] == rates.Stored("words[13].data[6]", (("slave_13_6", False),))
 
 
 @pytest.mark.parametrize("skip, nand, message", [
@@ -532,15 +532,21 @@ def test_crossings_interpolate_and_keep_the_window():
     assert rates.crossings(time, values, 0.3, 1.0, 3.0) == [(2.75, "fall")]
 
 
-def test_access_delay_of_a_known_edge():
-    # RA[0] rises at edge 1, the walk's only step that takes RD[0] up
-    plan, waves = walk_waves([(edge(1, PERIOD) + 300e-12, 1)])
+def rises_at_one_and_seven(first, second):
+    """D of RD[0] up after edge 1 and edge 7, the walk's two steps of RA[0] that take RD[0] up, and down between."""
+    return [(edge(1, PERIOD) + first, 1), (edge(4, PERIOD), 0), (edge(7, PERIOD) + second, 1)]
+
+
+@pytest.mark.parametrize("first, second", [(300e-12, 250e-12), (250e-12, 300e-12)])
+def test_access_delay_is_the_worst_of_the_steps(first, second):
+    plan, waves = walk_waves(rises_at_one_and_seven(first, second))
     measured = rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
     assert len(measured) == 1 and measured[0][0] == PATH
     assert measured[0][1] == pytest.approx(300e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("moves", [[], [(edge(1, PERIOD) + 300e-12, 1), (edge(1, PERIOD) + 400e-12, 0)]])
+@pytest.mark.parametrize("moves", [[], [(edge(1, PERIOD) + 300e-12, 1), (edge(1, PERIOD) + 400e-12, 0)],
+                                   [(edge(1, PERIOD) + 300e-12, 1)]])
 def test_access_delay_d_that_does_not_settle_raises(moves):
     plan, waves = walk_waves(moves)
     with pytest.raises(RateError, match=r"D of RD\[0\] does not settle with a rise"):
@@ -549,12 +555,12 @@ def test_access_delay_d_that_does_not_settle_raises(moves):
 
 def test_access_window_ends_where_the_register_clock_rises():
     # D may settle after RA has moved for the next step at edge 2, up to the RD register's clock for the capture
-    inside = edge(2, PERIOD) + INSERTION - 10e-12
-    plan, waves = walk_waves([(inside, 1)])
+    late = PERIOD + INSERTION - 10e-12
+    plan, waves = walk_waves(rises_at_one_and_seven(late, 300e-12))
     measured = rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
-    assert measured[0][1] == pytest.approx(PERIOD + INSERTION - 10e-12, abs=2e-15)
+    assert measured[0][1] == pytest.approx(late, abs=2e-15)
 
-    plan, waves = walk_waves([(inside + 20e-12, 1)])
+    plan, waves = walk_waves(rises_at_one_and_seven(late + 20e-12, 300e-12))
     with pytest.raises(RateError, match="does not settle"):
         rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
 
@@ -562,7 +568,7 @@ def test_access_window_ends_where_the_register_clock_rises():
 # missing and garbled simulator output
 
 def test_missing_vector_fails():
-    plan, waves = walk_waves([(edge(1, PERIOD) + 300e-12, 1)], drop=["v(ra0)"])
+    plan, waves = walk_waves(rises_at_one_and_seven(300e-12, 300e-12), drop=["v(ra0)"])
     with pytest.raises(NgspiceError, match=r"no vector v\(ra0\)"):
         rates.access_delays(waves, plan, REPORT, PERIOD, VDD, 1)
 
@@ -580,22 +586,23 @@ def test_prefix_keeps_the_first_cycles_and_their_checks():
     assert part.cycles == plan.cycles[:6]
     assert part.reads == [0, 1, 2, 3, 4, 5] and part.toggles == [1, 2, 3, 4, 5]
     assert part.preload == plan.preload and part.name == "read6"
-    with pytest.raises(RateError, match="must lie in cycles 0 to 12"):
-        plan.prefix(13)
+    with pytest.raises(RateError, match="must lie in cycles 0 to 19"):
+        plan.prefix(20)
 
 
 def test_window_starts_on_the_words_that_earlier_cycles_leave():
     plan = rates.read_plan([5, 10])
-    part = plan.window(8, 12)
-    assert part.cycles == plan.cycles[8:12] and part.name == "read8to12"
+    part = plan.window(14, 18)
+    assert part.cycles == plan.cycles[14:18] and part.name == "read14to18"
     assert part.reads == [0, 1, 2, 3] and part.toggles == []
-    # cycle 9 writes word 5 with the complement of its preload, so the window's read of word 5 returns it
-    _, words = rates.model(plan.prefix(9))
+    # cycle 15 writes word 5 with the complement of its preload, so the window's read of word 5 returns it
+    _, words = rates.model(plan.prefix(14))
     assert part.preload == words
     captured, _ = rates.model(part)
-    assert captured == rates.model(plan)[0][8:12]
-    with pytest.raises(RateError, match="must lie in cycles 0 to 12"):
-        plan.window(10, 13)
+    assert captured == rates.model(plan)[0][14:18]
+    assert part.before == plan.cycles[:14] and part.last_read == rates.model(plan)[0][13]
+    with pytest.raises(RateError, match="must lie in cycles 0 to 19"):
+        plan.window(16, 20)
 
 
 def test_write_window_is_judged_on_the_words_it_leaves():
@@ -646,13 +653,13 @@ def test_tail_reloads_with_the_clock_down_and_measures_the_second_quiet_cycle():
 
 def test_tail_adds_a_zeros_and_a_ones_switch_to_each_slave_node():
     block = rates.read_block(NETLIST, TOP)
-    storage = {(0, 0): ("words[0].data[0]", "a_6762_24312#", "a_6570_24336#")}
+    storage = {(0, 0): rates.Stored("words[0].data[0]", (("a_6570_24336#", False),))}
     preload = [0x01] + [0] * 15
     plain = rates.plain_netlist(block)
     text = rates.preloaded(plain, storage, preload, tail=True)
-    assert "Spreload_0_0 a_6570_24336_ VDD preload_hold 0 gadrix_preload" in text
-    assert "Sreload_zeros_0_0 a_6570_24336_ VSS reload_zeros 0 gadrix_preload" in text
-    assert "Sreload_ones_0_0 a_6570_24336_ VDD reload_ones 0 gadrix_preload" in text
+    assert "Spreload_0_0_0 a_6570_24336_ VDD preload_hold 0 gadrix_preload" in text
+    assert "Sreload_zeros_0_0_0 a_6570_24336_ VSS reload_zeros 0 gadrix_preload" in text
+    assert "Sreload_ones_0_0_0 a_6570_24336_ VDD reload_ones 0 gadrix_preload" in text
     assert "Sreload_" not in rates.preloaded(plain, storage, preload)
 
 
@@ -674,6 +681,7 @@ def ci_run(tmp_path, monkeypatch, verdicts):
         assert access == (cycles is None)
         if plan.name == "read":
             result.access = [(Access(0, 2, "fall", 0.9), 0.85e-9)]
+            result.clock_to_output = 0.4e-9
         if plan.tail:
             result.clock_ff = [8000.0, 8100.0]
         return result
@@ -719,11 +727,11 @@ def test_ci_fails_on_a_stale_or_failing_period(tmp_path, monkeypatch, capsys, ve
 
 def test_window_one_step_below_starts_two_cycles_ahead():
     bench = rates.Bench([], "", Block(TOP, [], "", set(), []), {}, rates.read_paths(PATHS), 1.2, Path("."))
-    assert rates.failing_window("read", 11, bench) == (9, 12)
+    assert rates.failing_window("read", 17, bench) == (15, 19)
     assert rates.failing_window("write", 7, bench) == (5, 9)
     assert rates.failing_window("write", 0, bench) == (0, 2)
-    with pytest.raises(RateError, match="no cycle 12"):
-        rates.failing_window("read", 12, bench)
+    with pytest.raises(RateError, match="no cycle 19"):
+        rates.failing_window("read", 19, bench)
 
 
 # committed figures in CI
@@ -758,7 +766,7 @@ def test_committed_figures_fail_without_the_corner(tmp_path, capsys):
 def test_simulated_run_needs_its_inputs(capsys):
     with pytest.raises(SystemExit):
         rates.main([str(CASES / "block.spice"), "--corner", "typ_1p20V_25C"])
-    assert "needs --paths, --routed, --lef, --periods" in capsys.readouterr().err
+    assert "needs --routed, --lef, --periods, --paths or --access" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -771,3 +779,98 @@ def test_searches_merge_into_the_committed_periods_in_either_order(tmp_path, ord
         rates.merge_periods(path, "typ_1p20V_25C", found)
     assert rates.read_periods(path, "typ_1p20V_25C") == (786, 760, 11, 4, 2)
     assert rates.read_periods(path, "slow_1p08V_125C") == (1300, 1200, 11, 7, 2)
+
+
+# read after a hit read (fifth review, F1)
+
+def test_read_plan_ends_with_another_word_after_the_last_hit_read():
+    plan = read_plan([13, 9])
+    captured, words = model(plan)
+    last, other = plan.cycles[-2], plan.cycles[-1]
+    assert last.ra == 9 and not rates.vote(last.we) and plan.cycles[-3].wa == 9
+    assert other.ra not in (13, 9) and not rates.vote(other.we)
+    assert captured[-1] ^ captured[-2] == 0xFF
+    assert captured[-1] == words[other.ra] == plan.preload[other.ra]
+
+
+def test_other_word_skips_the_written_ones_and_keeps_the_parity():
+    assert rates.other_word(9, [13, 9]) == 12
+    assert rates.other_word(9, [12, 9]) == 3
+    with pytest.raises(RateError, match="no word left to read after word 0"):
+        rates.other_word(0, [5, 10, 3, 12, 6, 9])
+
+
+# clock to output
+
+def output_waves(delays, settle=True):
+    """CLK rising at each edge, the registers' clock INSERTION later, and RD taking the read plan's captured bits
+    the given delays after the registers' clock, 100 ps for a bit not given."""
+    plan = read_plan(WRITTEN)
+    captured, _ = model(plan)
+    time = np.arange(0.0, rates.stop_time(plan, PERIOD), 1e-12)
+    vectors = {}
+    edges = range(rates.clock_edges(plan))
+    points = rates.ramps(0, [(edge(index, PERIOD) + shift, level) for index in edges
+                             for shift, level in ((0, 1), (PERIOD / 2, 0))], VDD)
+    vectors["v(clk)"] = np.interp(time, points[0::2], points[1::2])
+    points = rates.ramps(0, [(edge(index, PERIOD) + INSERTION + shift, level) for index in edges
+                             for shift, level in ((0, 1), (PERIOD / 2, 0))], VDD)
+    vectors["v(xblock.clk_r)"] = np.interp(time, points[0::2], points[1::2])
+    for bit in range(8):
+        moves = [(edge(cycle + 1, PERIOD) + INSERTION + delays.get(bit, 100e-12), (captured[cycle] >> bit) & 1)
+                 for cycle in plan.reads]
+        if not settle and bit == 0:
+            moves = moves[:-1]
+        points = rates.ramps((captured[0] >> bit) & 1, moves, VDD)
+        vectors[f"v(rd{bit})"] = np.interp(time, points[0::2], points[1::2])
+    paths = Paths({}, {bit: "clk_r" for bit in range(8)}, [], {})
+    return plan, Waves(time, vectors), paths
+
+
+@pytest.mark.parametrize("delays", [{0: 150e-12, 1: 120e-12}, {0: 120e-12, 1: 150e-12}])
+def test_clock_to_output_is_the_worst_bit(delays):
+    plan, waves, paths = output_waves(delays)
+    assert rates.clock_to_output(waves, plan, paths, PERIOD, VDD) == pytest.approx(INSERTION + 150e-12, abs=2e-15)
+
+
+def test_clock_to_output_of_an_rd_that_never_settles_fails():
+    plan, waves, paths = output_waves({}, settle=False)
+    with pytest.raises(RateError, match=r"RD\[0\] does not settle"):
+        rates.clock_to_output(waves, plan, paths, PERIOD, VDD)
+
+
+# ratios against the baseline
+
+BASELINE = {"flops_read_access_ns": 0.9, "flops_read_period_ns": 0.78, "flops_write_period_ns": 0.758,
+            "flops_period_step_ns": 0.002, "flops_area_um2": 15903.2, "flops_clock_cap_fF": 6842.0}
+DESIGN = {"garf_read_access_ns": 0.6, "garf_read_period_ns": 0.7, "garf_write_period_ns": 0.65,
+          "garf_area_um2": 9812.0, "garf_clock_cap_fF": 1500.0}
+
+
+def test_ratios_against_hand_arithmetic():
+    found = rates.ratios(DESIGN, BASELINE, "garf")
+    assert found["read_access_ratio"] == pytest.approx(0.6 / 0.9)
+    # the baseline's periods less one step
+    assert found["read_period_ratio"] == pytest.approx(0.7 / 0.778)
+    assert found["write_period_ratio"] == pytest.approx(0.65 / 0.756)
+    assert found["area_ratio"] == pytest.approx(9812.0 / 15903.2)
+    assert found["clock_cap_ratio"] == pytest.approx(1500.0 / 6842.0)
+    assert found["read_rate_mhz"] == pytest.approx(1000 / 0.7)
+    assert found["flops_write_rate_mhz"] == pytest.approx(1000 / 0.758)
+
+
+@pytest.mark.parametrize("table, name", [("design", "garf_read_period_ns"), ("baseline", "flops_period_step_ns"),
+                                         ("baseline", "flops_clock_cap_fF")])
+def test_ratios_without_a_figure_fail(table, name):
+    design, baseline = dict(DESIGN), dict(BASELINE)
+    (design if table == "design" else baseline).pop(name)
+    with pytest.raises(RateError, match=f"no positive {name}"):
+        rates.ratios(design, baseline, "garf")
+
+
+def test_access_reports_by_corner():
+    assert rates.access_reports(["typ_1p20V_25C=a.txt", "slow_1p08V_125C=b.txt"]) == {
+        "typ_1p20V_25C": Path("a.txt"), "slow_1p08V_125C": Path("b.txt")}
+    for entries in (["a.txt"], ["typ_1p20V_25C="], ["typ_1p20V_25C=a.txt", "typ_1p20V_25C=b.txt"]):
+        with pytest.raises(RateError, match="CORNER=REPORT"):
+            rates.access_reports(entries)

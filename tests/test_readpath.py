@@ -110,10 +110,16 @@ def test_walk_covers_every_bit_edge_and_group_change():
                                                           (0, 2), (2, 3), (3, 1), (1, 0)}
 
 
-def test_baseline_walk_misses_group_two():
-    assert readpath.walk_problems(rates.WALK) == ["group 2 is never left", "group 2 is never entered"]
+def test_walk_that_never_visits_group_two_fails():
+    # the rate bench's walk before the sixth review (K2)
+    earlier = [0, 1, 3, 7, 15, 13, 12, 4, 0]
+    assert readpath.walk_problems(earlier) == ["group 2 is never left", "group 2 is never entered"]
     with pytest.raises(ReadPathError, match="group 2 is never left"):
-        readpath.read_plan(rates.WALK)
+        readpath.read_plan(earlier)
+
+
+def test_rate_bench_walks_as_the_read_path_bench():
+    assert readpath.WALK == rates.WALK
 
 
 def test_walk_with_a_two_bit_step_or_one_edge_only_fails():

@@ -28,7 +28,7 @@ if {[catch {
     if {[info exists ::env(CORNER)] && $::env(CORNER) ne ""} {
         set corner $::env(CORNER)
     }
-    puts $out "# worst arrivals at $corner, ns from the RA port edge; written by access.tcl"
+    puts $out "# worst arrivals at $corner, ns from the CLK port edge; written by access.tcl"
 
     # each RA bit and edge at D
     foreach address {0 1 2 3} {
@@ -46,6 +46,20 @@ if {[catch {
             set pin [get_full_name [get_property $path endpoint]]
             puts $out [format "access RA\[%d\] %s %s %.4f" $address $pin $edge $arrival]
         }
+    }
+
+    # each word through its bitcells' Q to the RD registers, for the words that the rate bench writes and reads back
+    for {set word 0} {$word < 16} {incr word} {
+        set outputs [get_pins "word${word}_bit*/Q"]
+        if {[llength $outputs] != 8} {
+            error "word $word has [llength $outputs] bitcell outputs"
+        }
+        set paths [find_timing_paths -through $outputs -to $ends -path_delay max]
+        if {[llength $paths] == 0} {
+            error "no path from word $word to an RD register"
+        }
+        set arrival [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+        puts $out [format "word %d %.4f" $word $arrival]
     }
     close $out
 

@@ -19,7 +19,7 @@ from gadrix.blockcost import RAMP, ramps
 from gadrix.characterise.bench import subckt_ports
 from gadrix.characterise import corners, ngspice
 from gadrix.characterise.corners import CornerError
-from gadrix.characterise.ngspice import NgspiceError, kit_root, read_point, run_deck
+from gadrix.characterise.ngspice import NgspiceError, Waves, kit_root, read_point, run_deck
 from gadrix.lef import LefError, macro_areas
 from gadrix.reference import ReferenceError, guarded
 
@@ -91,6 +91,9 @@ class Plan:
     check_words: bool = False
     # quiet cycles after the check, with the words set all zeros and then all ones
     tail: bool = False
+    # the cycles that ran before a window, latest last, and the word that the last of them read
+    before: list[Cycle] = field(default_factory=list)
+    last_read: int | None = None
 
     def prefix(self, count: int) -> Plan:
         """The first count cycles, judged as a whole sequence."""
@@ -108,7 +111,9 @@ class Plan:
         name = f"{self.name}{end}" if start == 0 else f"{self.name}{start}to{end}"
         return Plan(name, self.cycles[start:end], words,
                     [cycle - start for cycle in self.reads if start <= cycle < end],
-                    [cycle - start for cycle in self.toggles if start < cycle < end], self.check_words)
+                    [cycle - start for cycle in self.toggles if start < cycle < end], self.check_words,
+                    before=self.before + self.cycles[:start],
+                    last_read=model(self)[0][start - 1] if start else self.last_read)
 
 
 def vote(we: int) -> bool:
@@ -130,12 +135,22 @@ def parity(word: int) -> int:
     return 0xFF if bin(word).count("1") % 2 else 0x00
 
 
-# each step of the read walk changes one RA bit, and each bit moves both ways
-WALK = [0, 1, 3, 7, 15, 13, 12, 4, 0]
+# Each step of the read walk changes one RA bit, each bit moves both ways with every D rising and falling, and
+# garf16x8's groups of four words are entered and left along all eight single-bit group changes.
+WALK = [0, 1, 3, 7, 15, 11, 3, 2, 0, 8, 9, 11, 15, 7, 3]
+
+
+def other_word(last: int, written: list[int]) -> int:
+    """A word for the read after the last hit read: not written, and reading it flips every RD bit."""
+    for change in (0b0101, 0b1010, 0b0011, 0b1100, 0b0110, 0b1001):
+        if last ^ change not in written:
+            return last ^ change
+    raise RateError(f"no word left to read after word {last}")
 
 
 def read_plan(written: list[int]) -> Plan:
-    """RA walk over words preloaded so that every step flips all of RD, then writes each read in the next cycle."""
+    """RA walk over words preloaded so that every step flips all of RD, then writes each read in the next cycle,
+    then a read of another word right after the last of those reads."""
     if len(set(written)) != len(written) or not all(0 <= word < WORDS for word in written):
         raise RateError(f"words written in the read sequence must be distinct word numbers, not {written}")
     preload = [parity(word) for word in range(WORDS)]
@@ -146,6 +161,10 @@ def read_plan(written: list[int]) -> Plan:
         cycles.append(Cycle(we=0b111, wa=word, wd=~preload[word] & 0xFF, ra=previous))
         previous = word
     cycles.append(Cycle(we=0, wa=previous, wd=preload[previous], ra=previous))
+
+    # the write-through serves the read above, and this one must come from the array again
+    other = other_word(previous, written)
+    cycles.append(Cycle(we=0, wa=other, wd=~preload[other] & 0xFF, ra=other))
     return Plan("read", cycles, preload, reads=list(range(len(cycles))), toggles=toggles)
 
 
@@ -376,8 +395,17 @@ def inverter_input(block: Block, output: str) -> str:
     return gates.pop()
 
 
-def storage_nodes(block: Block) -> dict[tuple[int, int], tuple[str, str, str]]:
-    """Q, its inverter's input and that inverter's input (the slave latch node) of each storage flop."""
+@dataclass(frozen=True)
+class Stored:
+    """One stored bit: the net judged for its value and the nodes that switches set, each with whether it holds
+    the complement."""
+
+    judged: str
+    nodes: tuple[tuple[str, bool], ...]
+
+
+def storage_nodes(block: Block) -> dict[tuple[int, int], Stored]:
+    """Each storage flop's Q, judged, and the slave latch node behind Q's two inverters, set by the switches."""
     found = {}
     for word in range(WORDS):
         for bit in range(WIDTH):
@@ -385,7 +413,7 @@ def storage_nodes(block: Block) -> dict[tuple[int, int], tuple[str, str, str]]:
             if q not in block.nets:
                 raise RateError(f"no storage net {q} in the netlist")
             middle = inverter_input(block, q)
-            found[(word, bit)] = (q, middle, inverter_input(block, middle))
+            found[(word, bit)] = Stored(q, ((inverter_input(block, middle), False),))
     return found
 
 
@@ -477,10 +505,12 @@ def read_paths(path: Path) -> Paths:
 # area
 
 def sta_figures(paths: Paths, prefix: str = PREFIX) -> dict[str, float]:
-    """OpenSTA's worst RA arrival and shortest read and write periods at typical, from paths.tcl's report."""
-    return {f"{prefix}_sta_typ_read_access_ns": paths.worst_access(1)[0].arrival_ns,
-            f"{prefix}_sta_typ_read_period_ns": max(paths.periods["read"], paths.periods["read_after_write"]),
-            f"{prefix}_sta_typ_write_period_ns": paths.periods["write"]}
+    """OpenSTA's worst RA arrival and, where the report has them, its shortest read and write periods."""
+    figures = {f"{prefix}_sta_typ_read_access_ns": paths.worst_access(1)[0].arrival_ns}
+    if paths.periods:
+        figures[f"{prefix}_sta_typ_read_period_ns"] = max(paths.periods["read"], paths.periods["read_after_write"])
+        figures[f"{prefix}_sta_typ_write_period_ns"] = paths.periods["write"]
+    return figures
 
 
 def cell_area(verilog: Path, lefs: list[Path]) -> float:
@@ -533,18 +563,46 @@ def numbers(values: list[float]) -> str:
     return " ".join(f"{value:.6g}" for value in values)
 
 
-def vectors(plan: Plan, paths: Paths | None, storage: dict) -> list[str]:
+def vectors(plan: Plan, paths: Paths | None, storage: dict, extras=None) -> list[str]:
     names = ["v(clk)", "i(vblock)"] if plan.tail else ["v(clk)"]
     if plan.reads:
         names += [f"v(ra{index})" for index in range(4)]
         names += [f"v(rd{index})" for index in range(WIDTH)]
         names += [f"v(xblock.{plain(paths.d_nets[bit])})" for bit in range(WIDTH)]
         names += [f"v(xblock.{plain(net)})" for net in sorted(set(paths.clock_nets.values()))]
-    return names + [f"v(xblock.{plain(storage[key][0])})" for key in sorted(storage)]
+    names += [f"v(xblock.{plain(storage[key].judged)})" for key in sorted(storage)]
+    if extras is not None:
+        names += extras.vectors(plan)
+    return list(dict.fromkeys(names))
 
 
-def preloaded(text: str, storage: dict, preload: list[int], tail: bool = False) -> str:
-    """The renamed netlist with a switch from each storage flop's slave node to the supply of its preloaded value.
+# vectors per wrdata file, to keep ngspice's control lines short
+CHUNK = 100
+
+
+def chunks(names: list[str]) -> list[list[str]]:
+    return [names[start:start + CHUNK] for start in range(0, len(names), CHUNK)]
+
+
+def read_waves(folder: Path, names: list[str], stop: float) -> Waves:
+    time_, found = None, {}
+    for index, group in enumerate(chunks(names)):
+        part = read_point(folder / f"waves{index}.txt", group, stop)
+        if time_ is not None and not np.array_equal(time_, part.time):
+            raise RateError(f"{folder}: the wave files do not share one time axis")
+        time_ = part.time
+        found |= part.vectors
+    return Waves(time_, found)
+
+
+def switch_to(node: str, level: int, control: str, name: str) -> str:
+    return f"S{name} {plain(node)} {'VDD' if level else 'VSS'} {control} 0 gadrix_preload"
+
+
+def preloaded(text: str, storage: dict, preload: list[int], tail: bool = False,
+              flops: dict[str, tuple[str, int]] | None = None) -> str:
+    """The renamed netlist with a switch from each stored node to the supply of its preloaded value, and from each
+    flop of flops (name to its slave node and value) to its own.
 
     .ic held the nodes through gmin stepping, which then took over ten minutes, and a .nodeset is lost in gmin
     stepping, so the words are set by switches inside the block that open before the first edge.
@@ -553,18 +611,22 @@ def preloaded(text: str, storage: dict, preload: list[int], tail: bool = False) 
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:
         raise RateError(f"the block netlist must hold one .subckt, found {len(ends)} .ends lines")
-    switches = [f"Spreload_{word}_{bit} {plain(nodes[2])} {'VDD' if (preload[word] >> bit) & 1 else 'VSS'} "
-                f"preload_hold 0 gadrix_preload" for (word, bit), nodes in sorted(storage.items())]
-    if tail:
-        for supply, control in (("VSS", "reload_zeros"), ("VDD", "reload_ones")):
-            switches += [f"S{control}_{word}_{bit} {plain(nodes[2])} {supply} {control} 0 gadrix_preload"
-                         for (word, bit), nodes in sorted(storage.items())]
+    switches = []
+    for (word, bit), stored in sorted(storage.items()):
+        value = (preload[word] >> bit) & 1
+        for number, (node, complement) in enumerate(stored.nodes):
+            switches.append(switch_to(node, value ^ complement, "preload_hold", f"preload_{word}_{bit}_{number}"))
+            if tail:
+                switches += [switch_to(node, level ^ complement, control, f"{control}_{word}_{bit}_{number}")
+                             for level, control in ((0, "reload_zeros"), (1, "reload_ones"))]
+    for name, (node, value) in sorted((flops or {}).items()):
+        switches.append(switch_to(node, value, "preload_hold", f"preload_{name}"))
     lines[ends[0]:ends[0]] = switches
     return "\n".join(lines) + "\n"
 
 
 def deck(plan: Plan, period: float, vdd: float, header: list[str], netlist: Path, block: Block,
-         storage: dict, paths: Paths | None) -> list[str]:
+         names: list[str]) -> list[str]:
     cells = kit_root().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not cells.is_file():
         raise RateError(f"{cells}: the kit's standard cell netlist is missing")
@@ -596,14 +658,11 @@ def deck(plan: Plan, period: float, vdd: float, header: list[str], netlist: Path
             lines += [f".global {control}", f"V{control} {control} 0 pwl({numbers(ramps(0, [(start, 1), (end, 0)], 1.0))})"]
 
     stop = stop_time(plan, period)
-    names = vectors(plan, paths, storage)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
-              f"save {' '.join(names)}",
-              f"tran {STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
-              "rusage all",
-              f"wrdata waves.txt {' '.join(names)}",
-              "quit", ".endc", ".end"]
-    return lines
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    lines += [f"save {' '.join(group)}" for group in chunks(names)]
+    lines += [f"tran {STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}", "rusage all"]
+    lines += [f"wrdata waves{index}.txt {' '.join(group)}" for index, group in enumerate(chunks(names))]
+    return lines + ["quit", ".endc", ".end"]
 
 
 # judging
@@ -720,6 +779,33 @@ def access_delays(waves, plan: Plan, paths: Paths, period: float, vdd: float, co
     return measured
 
 
+def clock_to_output(waves, plan: Plan, paths: Paths, period: float, vdd: float) -> float:
+    """CLK port at 50% to RD's settling 50% crossing, worst over every read whose RD bit changes from the read before."""
+    captured, _ = model(plan)
+    worst = None
+    for cycle in plan.reads:
+        if cycle - 1 not in plan.reads:
+            continue
+        rises = [moment for moment, sense in crossings(waves.time, waves["v(clk)"], vdd / 2,
+                                                        edge(cycle + 1, period) - period / 4,
+                                                        edge(cycle + 1, period) + period / 4) if sense == "rise"]
+        if len(rises) != 1:
+            raise RateError(f"CLK rises {len(rises)} times near edge {cycle + 1}")
+        for bit in range(WIDTH):
+            old, new = (captured[cycle - 1] >> bit) & 1, (captured[cycle] >> bit) & 1
+            if old == new:
+                continue
+            stop = clock_rise(waves, paths, bit, edge(cycle + 2, period), period, vdd)
+            moves = crossings(waves.time, waves[f"v(rd{bit})"], vdd / 2, rises[0], stop)
+            if not moves or moves[-1][1] != ("rise" if new else "fall"):
+                raise RateError(f"RD[{bit}] does not settle to {new} after edge {cycle + 1}")
+            delay = moves[-1][0] - rises[0]
+            worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise RateError("no read changes RD, so there is no clock to output")
+    return worst
+
+
 def clock_charge_ff(time_: np.ndarray, current: np.ndarray, start: float, stop: float, vdd: float) -> float:
     """Charge drawn from the block's supply source between start and stop, over the supply, in fF."""
     if not time_[0] <= start < stop <= time_[-1] + 1e-15:
@@ -743,10 +829,19 @@ class Result:
     seconds: float
     simulated_ns: float
     access: list[tuple[Access, float]] = field(default_factory=list)
+    # CLK port edge to RD settled, worst over the reads whose RD bit changes
+    clock_to_output: float | None = None
     # charge over VDD in fF of one quiet cycle, words all zeros and all ones
     clock_ff: list[float] | None = None
     # first cycle whose capture went wrong, for the prefix that CI runs one step below
     first_bad: int | None = None
+    # the block's own figures and report lines (garf16x8's driver overlap)
+    figures: dict[str, float | str] = field(default_factory=dict)
+    lines: list[str] = field(default_factory=list)
+
+
+def judged_levels(waves, storage: dict, moment: float) -> dict[tuple[int, int], float]:
+    return {key: at(waves.time, waves[f"v(xblock.{plain(stored.judged)})"], moment) for key, stored in storage.items()}
 
 
 @dataclass
@@ -759,6 +854,8 @@ class Bench:
     vdd: float
     work: Path
     count: int = PATHS
+    # what only garf16x8 has: the flops set by switches and the driver overlap
+    extras: object | None = None
 
     def plan(self, kind: str, cycles: tuple[int, int] | None = None) -> Plan:
         if kind == "read":
@@ -776,34 +873,37 @@ class Bench:
         period = period_ps * 1e-12
         folder = self.work / f"{plan.name}_{period_ps}ps"
         netlist = self.work / f"{self.block.top}_{plan.name}_{period_ps}ps.spice"
-        netlist.write_text(preloaded(self.renamed, self.storage, plan.preload, plan.tail))
-        lines = deck(plan, period, self.vdd, self.header, netlist, self.block, self.storage, self.paths)
+        flops = self.extras.switched(plan) if self.extras is not None else None
+        netlist.write_text(preloaded(self.renamed, self.storage, plan.preload, plan.tail, flops))
+        names = vectors(plan, self.paths, self.storage, self.extras)
+        lines = deck(plan, period, self.vdd, self.header, netlist, self.block, names)
         started = time.monotonic()
         run_deck(folder, lines, RUN_TIMEOUT)
         seconds = time.monotonic() - started
         stop = stop_time(plan, period)
-        waves = read_point(folder / "waves.txt", vectors(plan, self.paths, self.storage), stop)
+        waves = read_waves(folder, names, stop)
         result = Result(plan.name, period_ps, True, [], seconds, stop * 1e9)
 
+        # A node off its value at the operating point would start the run from a state that no earlier cycle
+        # leaves, so the run stops rather than judge it.
         captured, words = model(plan)
-        start = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], FIRST_EDGE - RAMP)
-                 for key, nets in self.storage.items()}
-        missed = judge_words(start, plan.preload, self.vdd)
-        if missed:
-            raise RateError(f"{folder}: the preload did not hold before the first edge: {'; '.join(missed[:3])}")
+        for moment, when in ((0.0, "at the operating point"), (FIRST_EDGE - RAMP, "before the first edge")):
+            missed = judge_words(judged_levels(waves, self.storage, moment), plan.preload, self.vdd)
+            if missed:
+                raise RateError(f"{folder}: the preload is off {when}: {'; '.join(missed[:3])}")
+            if self.extras is not None:
+                self.extras.check_start(waves, plan, moment, self.vdd, f"{folder}: {when}")
         if plan.tail:
             times = tail_times(plan, period)
             result.clock_ff = [clock_charge_ff(waves.time, waves["i(vblock)"], start, end, self.vdd)
                                for start, end in times.windows]
             for value, (_, end) in zip((0x00, 0xFF), times.reloads):
-                moment = end + RELOAD_GAP - RAMP
-                held = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], moment) for key, nets in self.storage.items()}
+                held = judged_levels(waves, self.storage, end + RELOAD_GAP - RAMP)
                 missed = judge_words(held, [value] * WORDS, self.vdd)
                 if missed:
                     raise RateError(f"{folder}: the reload to {value:08b} did not hold: {'; '.join(missed[:3])}")
         if plan.check_words:
-            moment = check_time(plan, period)
-            found = {key: at(waves.time, waves[f"v(xblock.{plain(nets[0])})"], moment) for key, nets in self.storage.items()}
+            found = judged_levels(waves, self.storage, check_time(plan, period))
             result.problems += judge_words(found, words, self.vdd)
             result.first_bad = first_bad_write(found, words, plan, self.vdd)
         if plan.reads:
@@ -814,6 +914,9 @@ class Bench:
                 result.first_bad = bad
             if access and not result.problems:
                 result.access = access_delays(waves, plan, self.paths, period, self.vdd, self.count)
+                result.clock_to_output = clock_to_output(waves, plan, self.paths, period, self.vdd)
+                if self.extras is not None:
+                    result.figures, result.lines = self.extras.measure(waves, plan, period, self.vdd)
         result.passed = not result.problems
         (folder / "result.txt").write_text(summary(result) + "\n")
         return result
@@ -825,6 +928,9 @@ def summary(result: Result) -> str:
     lines += [f"  {problem}" for problem in result.problems]
     lines += [f"  RA[{path.address}] to D of RD[{path.bit}] ({path.edge}): {delay * 1e12:.1f} ps, "
               f"OpenSTA {path.arrival_ns * 1e3:.1f} ps" for path, delay in result.access]
+    if result.clock_to_output is not None:
+        lines.append(f"  CLK to RD: {result.clock_to_output * 1e12:.1f} ps")
+    lines += [f"  {line}" for line in result.lines]
     if result.clock_ff is not None:
         lines.append(f"  clock charge over VDD, words all zeros and all ones: {result.clock_ff[0]:.1f} fF and "
                      f"{result.clock_ff[1]:.1f} fF")
@@ -918,8 +1024,9 @@ def read_periods(path: Path, corner: str) -> tuple[int, int, int, int, int]:
     return (*periods, step)
 
 
-def write_periods(path: Path, found: dict[str, dict[str, int]], step: int, note: list[str]) -> None:
-    lines = ["# Generated by `make rates-search` with src/gadrix/rates.py; `make baseline-rates` measures at these.",
+def write_periods(path: Path, found: dict[str, dict[str, int]], step: int, note: list[str],
+                  command: str = "make rates-search") -> None:
+    lines = [f"# Generated by `{command}` with src/gadrix/rates.py; the rate bench runs at these and one step below.",
              *[f"# {line}" for line in note], f"step_ps = {step}", ""]
     for corner, periods in found.items():
         lines.append(f"[{corner}]")
@@ -943,6 +1050,37 @@ def header_lines(path: Path) -> list[str]:
     return [f'.include "{path.resolve()}"']
 
 
+def access_reports(entries: list[str]) -> dict[str, Path]:
+    found = {}
+    for entry in entries:
+        corner, _, path = entry.partition("=")
+        if not corner or not path or corner in found:
+            raise RateError(f"--access takes CORNER=REPORT once for each corner, not {entry}")
+        found[corner] = Path(path)
+    return found
+
+
+def ratios(design: dict[str, float], baseline: dict[str, float], prefix: str) -> dict[str, float]:
+    """The block's figures over the baseline's committed ones; periods over the baseline's less one step, the
+    block's clock figure over the baseline's least, and the rates in MHz of both."""
+    def take(table: dict, name: str) -> float:
+        value = table.get(name)
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise RateError(f"no positive {name} for the ratios")
+        return float(value)
+
+    step = take(baseline, f"{PREFIX}_period_step_ns")
+    found = {"read_access_ratio": take(design, f"{prefix}_read_access_ns") / take(baseline, f"{PREFIX}_read_access_ns")}
+    for kind in ("read", "write"):
+        period = take(design, f"{prefix}_{kind}_period_ns")
+        found[f"{kind}_period_ratio"] = period / (take(baseline, f"{PREFIX}_{kind}_period_ns") - step)
+        found[f"{kind}_rate_mhz"] = 1000 / period
+        found[f"{PREFIX}_{kind}_rate_mhz"] = 1000 / take(baseline, f"{PREFIX}_{kind}_period_ns")
+    found["area_ratio"] = take(design, f"{prefix}_area_um2") / take(baseline, f"{PREFIX}_area_um2")
+    found["clock_cap_ratio"] = take(design, f"{prefix}_clock_cap_fF") / take(baseline, f"{PREFIX}_clock_cap_fF")
+    return found
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.rates", description=__doc__)
     parser.add_argument("netlist", type=Path, help="flat extraction of the routed block")
@@ -951,7 +1089,14 @@ def main(argv: list[str] | None = None) -> int:
                              "theirs, and they are printed as they stand")
     parser.add_argument("--limits", type=Path, default=Path("signoff/gadrix.limits.toml"),
                         help="locked limits, whose corners a committed reference must all hold")
-    parser.add_argument("--paths", type=Path, help="report of paths.tcl on the routed block")
+    parser.add_argument("--paths", type=Path, help="report of paths.tcl on the routed baseline")
+    parser.add_argument("--access", action="append", default=[], metavar="CORNER=REPORT",
+                        help="garf16x8: access.tcl's report at a corner, typical's naming the words written")
+    parser.add_argument("--against", type=Path,
+                        help="the baseline's committed figures, for the ratios; its netlist's hash must match")
+    parser.add_argument("--against-netlist", type=Path, help="fresh extraction of the baseline")
+    parser.add_argument("--clock-cap", choices=["least", "greatest"], default="least",
+                        help="which of the two clock figures, words all zeros and all ones, the block is judged on")
     parser.add_argument("--routed", type=Path, help="the flow's routed Verilog, for the cell area")
     parser.add_argument("--lef", type=Path, action="append", help="LEF with the cells' sizes")
     parser.add_argument("--periods", type=Path, help="committed periods")
@@ -978,7 +1123,11 @@ def main(argv: list[str] | None = None) -> int:
     started = time.monotonic()
     if args.reference:
         return committed(args)
-    missing = [option for option in ("paths", "routed", "lef", "periods") if not getattr(args, option)]
+    missing = [option for option in ("routed", "lef", "periods") if not getattr(args, option)]
+    if not args.paths and not args.access:
+        missing.append("paths or --access")
+    if bool(args.against) != bool(args.against_netlist):
+        missing.append("against and --against-netlist together")
     if missing:
         parser.error(f"a simulated run needs --{', --'.join(missing)}")
     try:
@@ -997,11 +1146,21 @@ def main(argv: list[str] | None = None) -> int:
         header.append(f'.include "{cell_netlist.resolve()}"')
 
         block = read_block(args.netlist, args.top)
-        storage = storage_nodes(block)
-        paths = read_paths(args.paths)
+        extras = None
+        if args.access:
+            from gadrix import readpath
+
+            storage, paths, extras = readpath.garf_parts(block, args.routed, access_reports(args.access), corner)
+        else:
+            storage, paths = storage_nodes(block), read_paths(args.paths)
         area = cell_area(args.routed, args.lef)
+        baseline = None
+        if args.against:
+            reference, _ = guarded(args.against, args.against_netlist, args.limits, corner,
+                                   [f"{PREFIX}_{name}" for name in REFERENCE_FIGURES], MEASURE)
+            baseline = (reference, reference.corner(corner))
         work.mkdir(parents=True, exist_ok=True)
-        bench = Bench(header, plain_netlist(block), block, storage, paths, vdd, work)
+        bench = Bench(header, plain_netlist(block), block, storage, paths, vdd, work, extras=extras)
 
         if args.search:
             return period_search(bench, args, corner)
@@ -1016,7 +1175,7 @@ def main(argv: list[str] | None = None) -> int:
                 ("write", write_ps - step, failing_window("write", write_bad, bench), False)]
         write_at, read_at, read_below, write_below = in_pool(jobs, args.workers, bench.run)
         results = [read_at, read_below, write_at, write_below]
-    except (RateError, NgspiceError, CornerError, OSError) as error:
+    except (RateError, NgspiceError, CornerError, ReferenceError, OSError) as error:
         print(f"rates: {error}", file=sys.stderr)
         return 1
 
@@ -1034,6 +1193,7 @@ def main(argv: list[str] | None = None) -> int:
         worst = max(read_at.access, key=lambda item: item[1])
         figures[f"{prefix}_read_access_ns"] = worst[1] * 1e9
         figures[f"{prefix}_sta_typ_path_access_ns"] = worst[0].arrival_ns
+        figures[f"{prefix}_rd_clock_to_output_ns"] = read_at.clock_to_output * 1e9
     figures[f"{prefix}_read_period_ns"] = read_ps / 1000
     figures[f"{prefix}_write_period_ns"] = write_ps / 1000
     figures.update(sta_figures(paths, prefix))
@@ -1044,11 +1204,20 @@ def main(argv: list[str] | None = None) -> int:
     zeros, ones = write_at.clock_ff
     figures[f"{prefix}_clock_cap_zeros_fF"] = zeros
     figures[f"{prefix}_clock_cap_ones_fF"] = ones
-    figures[f"{prefix}_clock_cap_fF"] = min(zeros, ones)
+    figures[f"{prefix}_clock_cap_fF"] = min(zeros, ones) if args.clock_cap == "least" else max(zeros, ones)
+    figures |= {f"{prefix}_{name}": value for name, value in read_at.figures.items() if not isinstance(value, str)}
     simulated = sum(result.simulated_ns for result in results)
     figures[f"{prefix}_simulated_ns"] = simulated
     figures[f"{prefix}_seconds_per_ns"] = sum(result.seconds for result in results) / simulated
     figures[f"{prefix}_transistors"] = block.transistors
+    if baseline is not None:
+        reference, committed_figures = baseline
+        print(f"rates: {args.against_netlist} hashes as in {args.against}; the baseline's figures at {corner} were "
+              f"measured at {reference.commit} by `{reference.command}`")
+        try:
+            figures |= ratios(figures, committed_figures, prefix)
+        except RateError as error:
+            problems.append(str(error))
     text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()) + f"problems = {len(problems)}\n"
     (work / "rates.toml").write_text(text)
     if args.summary:
@@ -1064,10 +1233,10 @@ def main(argv: list[str] | None = None) -> int:
 
 # figures of a committed measurement that the bench prints in CI; its costs (simulated ns and seconds per ns)
 # stand apart in the reference and are not compared
-REFERENCE_FIGURES = ["read_access_ns", "sta_typ_path_access_ns", "sta_typ_read_access_ns", "read_period_ns",
-                     "write_period_ns", "sta_typ_read_period_ns", "sta_typ_write_period_ns", "period_step_ns",
-                     "read_fails_by_cycle", "write_fails_by_cycle", "area_um2", "clock_cap_zeros_fF",
-                     "clock_cap_ones_fF", "clock_cap_fF", "transistors"]
+REFERENCE_FIGURES = ["read_access_ns", "sta_typ_path_access_ns", "rd_clock_to_output_ns", "sta_typ_read_access_ns",
+                     "read_period_ns", "write_period_ns", "sta_typ_read_period_ns", "sta_typ_write_period_ns",
+                     "period_step_ns", "read_fails_by_cycle", "write_fails_by_cycle", "area_um2",
+                     "clock_cap_zeros_fF", "clock_cap_ones_fF", "clock_cap_fF", "transistors"]
 MEASURE = "make baseline-rates"
 
 
@@ -1117,11 +1286,11 @@ def period_search(bench: Bench, args, corner: str) -> int:
         found[f"{kind}_period_ps"] = least
     for kind, (_, _, _, bad) in zip(kinds, outcomes):
         found[f"{kind}_fails_by_cycle"] = bad
-    merge_periods(args.periods, corner, found)
+    merge_periods(args.periods, corner, found, "make rates-search" if args.top == TOP else "make garf-rates-search")
     return 0
 
 
-def merge_periods(path: Path, corner: str, found: dict[str, int]) -> None:
+def merge_periods(path: Path, corner: str, found: dict[str, int], command: str = "make rates-search") -> None:
     """Adds one search's periods to the committed file. Searches of other corners and sequences may end at the same
     moment, so the file is read and written under a lock."""
     import fcntl
@@ -1131,7 +1300,7 @@ def merge_periods(path: Path, corner: str, found: dict[str, int]) -> None:
         data = tomllib.loads(path.read_text())
         existing = {name: value for name, value in data.items() if isinstance(value, dict)}
         existing[corner] = existing.get(corner, {}) | found
-        write_periods(path, existing, STEP_PS, [])
+        write_periods(path, existing, STEP_PS, [], command)
 
 
 if __name__ == "__main__":

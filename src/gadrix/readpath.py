@@ -31,15 +31,11 @@ WIDTH = 8
 GROUPS = 4
 WORDS_PER_GROUP = WORDS // GROUPS
 PERIOD_PS = 2000
-# Every step changes one RA bit. Each bit moves with D rising and with D falling, and the groups are entered and
-# left along all eight single-bit group changes (0 to 1, 1 to 3, 3 to 2, 2 to 0 and back).
-WALK = [0, 1, 3, 7, 15, 11, 3, 2, 0, 8, 9, 11, 15, 7, 3]
+WALK = rates.WALK
 # word written after the walk and read in the next cycle, then the word read while the hit must clear
 WRITTEN = 12
 CLEARED = 5
 RUN_TIMEOUT = 4 * 3600
-# vectors per wrdata file, to keep the control lines short
-CHUNK = 100
 LIMITS = Path("signoff/gadrix.limits.toml")
 BASELINE_PERIODS = Path("block/garf16x8_flops/periods.toml")
 ROUTED = Path("results/ihp-sg13g2/garf16x8/base/6_final.v")
@@ -92,6 +88,28 @@ class Named:
 
 ACCESS = re.compile(r"^access RA\[(\d+)\] (\S+)/D (rise|fall) (\S+)$")
 REGISTER = re.compile(r"^column(\d+)_rd$")
+WORD = re.compile(r"^word (\d+) (\S+)$")
+
+
+def read_words(path: Path) -> dict[int, float]:
+    """The worst arrival through each word's bitcells at the RD registers."""
+    if not path.is_file():
+        raise ReadPathError(f"{path}: no access report (run make block-access)")
+    words = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = WORD.match(line.strip())
+        if not match:
+            continue
+        try:
+            word, arrival = int(match[1]), rates.finite(match[2])
+            if word >= WORDS or word in words or arrival <= 0:
+                raise ValueError
+        except ValueError:
+            raise ReadPathError(f"{path}:{number}: unreadable line: {line}") from None
+        words[word] = arrival
+    if sorted(words) != list(range(WORDS)):
+        raise ReadPathError(f"{path}: needs an arrival for each of the {WORDS} words, has {len(words)}")
+    return words
 
 
 def read_access(path: Path) -> list[Named]:
@@ -101,7 +119,7 @@ def read_access(path: Path) -> list[Named]:
     found: dict[tuple[int, str], Named] = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
-        if not line or line.startswith("#"):
+        if not line or line.startswith("#") or WORD.match(line):
             continue
         match = ACCESS.match(line)
         register = REGISTER.match(match[2]) if match else None
@@ -211,14 +229,21 @@ def model(plan: Plan) -> tuple[list[Expected], list[int]]:
 
 
 def flop_state(plan: Plan) -> dict[str, int]:
-    """Each flop of the write-through and each output register as the idle cycles before edge 0 leave it."""
-    first = plan.cycles[0]
-    state = {f"column{bit}_rd": (plan.preload[first.ra] >> bit) & 1 for bit in range(WIDTH)}
-    state |= {f"held_address{bit}": (first.wa >> bit) & 1 for bit in range(4)}
-    state["held_enable_flop"] = 0
-    state |= {f"held_data{bit}": (first.wd >> bit) & 1 for bit in range(WIDTH)}
-    state["hit_flop"] = 0
-    state |= {f"copy{bit}": (first.wd >> bit) & 1 for bit in range(WIDTH)}
+    """Each flop of the write-through and each output register as the cycles before edge 0 leave it.
+
+    Before edge 0 the held flops hold the last earlier cycle's inputs, and hit, the copies and the output registers
+    what that cycle read. A whole sequence starts after idle cycles with its first cycle's inputs and WE low.
+    """
+    first = (plan.before or plan.cycles)[0]
+    idle = Cycle(we=0, wa=first.wa, wd=first.wd, ra=first.ra)
+    last, earlier = ([idle, idle] + plan.before)[-1], ([idle, idle] + plan.before)[-2]
+    array = plan.last_read if plan.before else plan.preload[first.ra]
+    state = {f"column{bit}_rd": (array >> bit) & 1 for bit in range(WIDTH)}
+    state |= {f"held_address{bit}": (last.wa >> bit) & 1 for bit in range(4)}
+    state["held_enable_flop"] = int(vote(last.we))
+    state |= {f"held_data{bit}": (last.wd >> bit) & 1 for bit in range(WIDTH)}
+    state["hit_flop"] = int(vote(earlier.we) and earlier.wa == last.ra)
+    state |= {f"copy{bit}": (earlier.wd >> bit) & 1 for bit in range(WIDTH)}
     return state
 
 
@@ -436,56 +461,6 @@ def vectors(nodes: Nodes) -> list[str]:
     return names + [inside(net) for net in dict.fromkeys(nets)]
 
 
-def chunks(names: list[str]) -> list[list[str]]:
-    return [names[start:start + CHUNK] for start in range(0, len(names), CHUNK)]
-
-
-def deck(plan: Plan, period: float, vdd: float, header: list[str], netlist: Path, block: rates.Block,
-         names: list[str]) -> list[str]:
-    cells = kit_root().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not cells.is_file():
-        raise ReadPathError(f"{cells}: the kit's standard cell netlist is missing")
-    lines = [f"* {block.top} extracted, read walk and write-through at {period * 1e12:.0f} ps", *header,
-             f'.include "{netlist.resolve()}"', f'.include "{cells}"']
-    lines += [f".option {option}" for option in rates.OPTIONS]
-    lines += ["Vsupply vdd 0 'vdd'", "Vblock vdd_block 0 'vdd'"]
-
-    # inputs through kit drivers
-    waves = {"CLK": rates.clock_wave(plan, period, vdd)}
-    for bus, width in rates.BUSES.items():
-        for index in range(width):
-            waves[f"{bus}[{index}]"] = rates.input_wave(plan, bus, index, period, vdd)
-    for port, points in waves.items():
-        name = rates.node(port)
-        lines.append(f"Vin_{name} in_{name} 0 pwl({rates.numbers(points)})")
-        lines.append(f"Xdrive_{name} {name} in_{name} vdd 0 {rates.DRIVER}")
-    lines.append(f"Xblock {' '.join(rates.node(port) for port in block.ports)} {block.top}")
-    lines += [f"Cload_rd{index} rd{index} 0 {rates.LOAD:.3g}" for index in range(WIDTH)]
-
-    # preload switches
-    lines += [".global preload_hold",
-              f"Vpreload preload_hold 0 pwl(0 1 {rates.RELEASE:.4g} 1 {rates.RELEASE + RAMP / 5:.4g} 0)",
-              f".model gadrix_preload sw vt=0.5 vh=0.1 ron={rates.PRELOAD_OHMS:g} roff=1e12"]
-
-    stop = rates.stop_time(plan, period)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
-    lines += [f"save {' '.join(group)}" for group in chunks(names)]
-    lines += [f"tran {rates.STEP:.6g} {stop:.6g} 0 {rates.MAX_STEP:.6g}", "rusage all"]
-    lines += [f"wrdata waves{index}.txt {' '.join(group)}" for index, group in enumerate(chunks(names))]
-    return lines + ["quit", ".endc", ".end"]
-
-
-def read_waves(folder: Path, names: list[str], stop: float) -> Waves:
-    time_, found = None, {}
-    for index, group in enumerate(chunks(names)):
-        part = read_point(folder / f"waves{index}.txt", group, stop)
-        if time_ is not None and not np.array_equal(time_, part.time):
-            raise ReadPathError(f"{folder}: the wave files do not share one time axis")
-        time_ = part.time
-        found |= part.vectors
-    return Waves(time_, found)
-
-
 # measures
 
 def sense(value: int) -> str:
@@ -668,6 +643,68 @@ def over_limits(figures: dict, access_limit: float, period_limit: float) -> list
     return problems
 
 
+# the rate bench on garf16x8
+
+FLOPS = sorted(flop_state(Plan("", [Cycle(0, 0, 0, 0)], [0] * WORDS)))
+TYPICAL = "typ_1p20V_25C"
+
+
+@dataclass
+class RateExtras:
+    """What the rate bench adds for garf16x8: its flops set by switches and checked, and the drivers' overlap."""
+
+    nodes: Nodes
+
+    def switched(self, plan: Plan) -> dict[str, tuple[str, int]]:
+        return {name: (self.nodes.flops[name][2], value) for name, value in flop_state(plan).items()}
+
+    def vectors(self, plan: Plan) -> list[str]:
+        nets = [node for flop in self.nodes.flops.values() for node in (flop[0], flop[2])]
+        if plan.reads:
+            nets += [node for enable, inverted in (*self.nodes.group_drivers.values(),
+                                                   *self.nodes.word_drivers.values()) for node in (enable, *inverted)]
+        return [inside(net) for net in dict.fromkeys(nets)]
+
+    def check_start(self, waves: Waves, plan: Plan, moment: float, vdd: float, when: str) -> None:
+        wrong = off_flops(waves, self.nodes, flop_state(plan), moment, vdd)
+        if wrong:
+            raise RateError(f"{when}, {len(wrong)} flop nodes are off the state that the earlier cycles leave: "
+                            f"{'; '.join(wrong[:6])}")
+
+    def measure(self, waves: Waves, plan: Plan, period: float, vdd: float) -> tuple[dict[str, float | str], list[str]]:
+        try:
+            found = overlaps(waves, self.nodes, plan, period, vdd)
+            figures, lines = {}, []
+            for name, items in found.items():
+                label, value = worst(items, name)
+                figures[f"{name}_overlap_ns"] = value * 1e9
+                figures[f"{name}_overlap_line"] = label
+                lines.append(f"longest {name.replace('_', ' ')} overlap: {value * 1e12:.1f} ps ({label})")
+        except ReadPathError as error:
+            raise RateError(str(error)) from None
+        return figures, lines
+
+
+def garf_parts(block: rates.Block, routed: Path, reports: dict[str, Path],
+               corner: str) -> tuple[dict, rates.Paths, RateExtras]:
+    """The rate bench's stored bits, paths and extras for garf16x8: the bitcells judged on Q and set on X1 to X4,
+    the corner's own access report for the paths, and typical's for the words written."""
+    missing = [name for name in (TYPICAL, corner) if name not in reports]
+    if missing:
+        raise RateError(f"no access report for {', '.join(sorted(set(missing)))}")
+    try:
+        instances = read_routed(routed)
+        nodes = find_nodes(block, instances, FLOPS)
+        named = read_access(reports[corner])
+        words = read_words(reports[TYPICAL])
+    except ReadPathError as error:
+        raise RateError(str(error)) from None
+    storage = {key: rates.Stored(nodes.bit_q[key], tuple((node, number % 2 == 1) for number, node in enumerate(cell)))
+               for key, cell in nodes.bitcells.items()}
+    access = [rates.Access(path.address, path.bit, path.edge, path.arrival_ns) for path in named]
+    return storage, rates.Paths(nodes.d_nets, nodes.register_clocks, access, words), RateExtras(nodes)
+
+
 # run
 
 @dataclass
@@ -678,21 +715,32 @@ class Report:
     over: list[str] = field(default_factory=list)
 
 
+def off_value(waves: Waves, node: str, level: int, moment: float, vdd: float) -> float | None:
+    """The node's voltage where it is not at the given logic level, else None."""
+    seen = rates.at(waves.time, waves[inside(node)], moment) / vdd
+    return seen * vdd if (seen > rates.HIGH) != bool(level) or rates.LOW <= seen <= rates.HIGH else None
+
+
+def off_flops(waves: Waves, nodes: Nodes, state: dict[str, int], moment: float, vdd: float) -> list[str]:
+    wrong = []
+    for name, value in sorted(state.items()):
+        for node in (nodes.flops[name][2], nodes.flops[name][0]):
+            seen = off_value(waves, node, value, moment, vdd)
+            if seen is not None:
+                wrong.append(f"{name} {node} at {seen:.3f} V")
+    return wrong
+
+
 def check_preload(waves: Waves, nodes: Nodes, plan: Plan, state: dict[str, int], moment: float, vdd: float,
                   when: str) -> None:
     wrong = []
     for (word, bit), cell in sorted(nodes.bitcells.items()):
         value = (plan.preload[word] >> bit) & 1
         for number, node in enumerate(cell, 1):
-            level = value if number % 2 else 1 - value
-            seen = rates.at(waves.time, waves[inside(node)], moment) / vdd
-            if (seen > rates.HIGH) != bool(level) or rates.LOW <= seen <= rates.HIGH:
-                wrong.append(f"word{word}_bit{bit} X{number} at {seen * vdd:.3f} V")
-    for name, value in sorted(state.items()):
-        for node in (nodes.flops[name][2], nodes.flops[name][0]):
-            seen = rates.at(waves.time, waves[inside(node)], moment) / vdd
-            if (seen > rates.HIGH) != bool(value) or rates.LOW <= seen <= rates.HIGH:
-                wrong.append(f"{name} {node} at {seen * vdd:.3f} V")
+            seen = off_value(waves, node, value if number % 2 else 1 - value, moment, vdd)
+            if seen is not None:
+                wrong.append(f"word{word}_bit{bit} X{number} at {seen:.3f} V")
+    wrong += off_flops(waves, nodes, state, moment, vdd)
     if wrong:
         raise ReadPathError(f"{len(wrong)} preloaded nodes are off their value {when}: {'; '.join(wrong[:6])}")
 
@@ -867,13 +915,13 @@ def run(args, corner: str) -> Report:
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / f"{TOP}_readpath.spice"
     netlist.write_text(with_switches(rates.plain_netlist(block), preload_switches(nodes, plan.preload, state)))
-    lines = deck(plan, period, vdd, header, netlist, block, names)
+    lines = rates.deck(plan, period, vdd, header, netlist, block, names)
 
     started = time.monotonic()
     log = run_deck(work / "run", lines, RUN_TIMEOUT)
     seconds = time.monotonic() - started
     stop = rates.stop_time(plan, period)
-    waves = read_waves(work / "run", names, stop)
+    waves = rates.read_waves(work / "run", names, stop)
 
     # start state at the operating point and after the switches open
     check_preload(waves, nodes, plan, state, 0.0, vdd, "at the operating point")

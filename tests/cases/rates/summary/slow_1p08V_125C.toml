@@ -1,5 +1,6 @@
 flops_read_access_ns = 1.62
 flops_sta_typ_path_access_ns = 0.9
+flops_rd_clock_to_output_ns = 0.66
 flops_sta_typ_read_access_ns = 0.9
 flops_read_period_ns = 1.364
 flops_write_period_ns = 1.182
