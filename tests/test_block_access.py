@@ -15,6 +15,7 @@ KIT_LIBERTY = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" 
     "sg13g2_stdcell_typ_1p20V_25C.lib"
 LIBERTY = f"{KIT_LIBERTY} {ROOT / 'lib' / 'gadrix_typ_1p20V_25C.lib'}"
 LINE = re.compile(r"^access RA\[([0-3])\] column(\d)_rd/D (rise|fall) (\d+\.\d{4})$")
+WORD = re.compile(r"^word (\d+) (\d+\.\d{4})$")
 
 
 # sta writes the script's errors to standard output
@@ -31,11 +32,15 @@ def test_routed_block(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = report.read_text().splitlines()
     assert lines[0].startswith("#")
-    found = [LINE.match(line) for line in lines[1:]]
+    found = [LINE.match(line) for line in lines[1:9]]
     assert all(found), lines
     assert sorted((match[1], match[3]) for match in found) == [(bit, edge) for bit in "0123"
                                                                 for edge in ("fall", "rise")]
     assert all(0.2 < float(match[4]) < 3.0 for match in found)
+    words = [WORD.match(line) for line in lines[9:]]
+    assert all(words), lines
+    assert [int(match[1]) for match in words] == list(range(16))
+    assert all(0.5 < float(match[2]) < 3.0 for match in words)
 
 
 def test_unset_results_fail(tmp_path):
