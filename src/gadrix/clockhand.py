@@ -57,17 +57,25 @@ class HandSum:
     flops: int
     buffers: int
     clock_nets: int
+    latch_pins_ff: float = 0.0
+    latch_internal_ff: float = 0.0
+    gate_pins_ff: float = 0.0
+    gate_internal_ff: float = 0.0
+    latches: int = 0
+    gates: int = 0
+    # the level each flop and latch on the clock tree holds
+    held: dict[str, int] = field(default_factory=dict)
     notes: list[str] = field(default_factory=list)
 
     @property
     def parts(self) -> dict[str, float]:
-        return {
-            "flop_clock_pins_ff": self.flop_pins_ff,
-            "flop_internal_ff": self.flop_internal_ff,
-            "buffer_input_pins_ff": self.buffer_pins_ff,
-            "buffer_internal_ff": self.buffer_internal_ff,
-            "wire_ff": self.wire_ff,
-        }
+        found = {"flop_clock_pins_ff": self.flop_pins_ff, "flop_internal_ff": self.flop_internal_ff}
+        if self.latches:
+            found |= {"latch_clock_pins_ff": self.latch_pins_ff, "latch_internal_ff": self.latch_internal_ff}
+        if self.gates:
+            found |= {"gate_clock_pins_ff": self.gate_pins_ff, "gate_internal_ff": self.gate_internal_ff}
+        return found | {"buffer_input_pins_ff": self.buffer_pins_ff, "buffer_internal_ff": self.buffer_internal_ff,
+                        "wire_ff": self.wire_ff}
 
     @property
     def total_ff(self) -> float:
@@ -89,6 +97,7 @@ class Module:
     name: str
     path: Path
     inputs: set[str] = field(default_factory=set)
+    ranges: dict[str, tuple[int, int]] = field(default_factory=dict)
     instances: list[Instance] = field(default_factory=list)
     assigned: dict[str, int] = field(default_factory=dict)
 
@@ -172,7 +181,14 @@ class VerilogReader:
             if word == "endmodule":
                 return module
             if word == "input":
-                module.inputs.update(text for kind, text, _ in self.skip_statement() if kind == "name")
+                words = self.skip_statement()
+                names = [text for kind, text, _ in words if kind == "name"]
+                module.inputs.update(names)
+                texts = [text for _, text, _ in words]
+                if texts[:1] == ["["] and len(texts) > 5 and texts[2] == ":" and texts[4] == "]" \
+                        and texts[1].isdigit() and texts[3].isdigit():
+                    for name in names:
+                        module.ranges[name] = (int(texts[1]), int(texts[3]))
             elif word in DECLARATIONS:
                 self.skip_statement()
             elif word == "assign":
@@ -311,6 +327,8 @@ class Cell:
     directions: dict[str, str]
     kind: str
     clock: str | None = None
+    # the enable pin of a clock gate
+    enable: str | None = None
 
     @property
     def name(self) -> str:
@@ -322,30 +340,52 @@ class Cell:
     def output_pin(self) -> str:
         return next(pin for pin, direction in self.directions.items() if direction == "output")
 
+    def storage(self) -> Group | None:
+        return self.group.find("ff") or self.group.find("latch")
+
+
+def flagged_pin(group: Group, attribute: str) -> str:
+    pins = [name for pin in group.pins() if pin.get(attribute, "false").lower() == "true" for name in pin.args]
+    if len(pins) != 1:
+        raise group.error(f"clock gate {group.name} has {len(pins)} pins with {attribute}")
+    return pins[0]
+
 
 class Library:
-    def __init__(self, path: Path):
-        self.path = path
-        self.group = read_liberty(path)
-        self.time_ns = time_unit_ns(self.group)
-        self.capacitance_ff = capacitance_unit_pf(self.group) * 1000.0
-        text = self.group.get("voltage_unit", "1V")
-        match = UNIT.fullmatch(text.strip())
-        if not match or match.group(2).lower() not in VOLTAGE_UNITS_V:
-            raise self.group.error(f"voltage_unit {text!r} is not read", "voltage_unit")
-        volt = float(match.group(1)) * VOLTAGE_UNITS_V[match.group(2).lower()]
-        self.vdd = self.group.number("nom_voltage") * volt
+    def __init__(self, paths: Path | list[Path]):
+        self.paths = [Path(paths)] if isinstance(paths, (str, Path)) else [Path(path) for path in paths]
+        if not self.paths:
+            raise HandError("no Liberty file given")
+        self.groups = [read_liberty(path) for path in self.paths]
+        units = [self.units(group) for group in self.groups]
+        if any(other != units[0] for other in units[1:]):
+            raise HandError(f"{', '.join(map(str, self.paths))}: time, capacitance and voltage units and nom_voltage "
+                            f"differ ({units})")
+        self.time_ns, self.capacitance_ff, volt, self.vdd = units[0]
 
         # Liberty has no energy unit, so internal power is read in voltage unit squared times capacitance unit
         self.energy_fj = volt * volt * self.capacitance_ff
         self.cells: dict[str, Cell] = {}
 
+    @staticmethod
+    def units(group: Group) -> tuple[float, float, float, float]:
+        text = group.get("voltage_unit", "1V")
+        match = UNIT.fullmatch(text.strip())
+        if not match or match.group(2).lower() not in VOLTAGE_UNITS_V:
+            raise group.error(f"voltage_unit {text!r} is not read", "voltage_unit")
+        volt = float(match.group(1)) * VOLTAGE_UNITS_V[match.group(2).lower()]
+        return time_unit_ns(group), capacitance_unit_pf(group) * 1000.0, volt, group.number("nom_voltage") * volt
+
     def cell(self, name: str, instance: Instance, verilog: Path) -> Cell:
         if name in self.cells:
             return self.cells[name]
-        group = self.group.find("cell", name)
-        if group is None:
-            raise HandError(f"{verilog}:{instance.line}: cell {name} of {instance.name} is not in {self.path}")
+        found = [group for library in self.groups if (group := library.find("cell", name)) is not None]
+        if not found:
+            paths = ", ".join(map(str, self.paths))
+            raise HandError(f"{verilog}:{instance.line}: cell {name} of {instance.name} is not in {paths}")
+        if len(found) > 1:
+            raise HandError(f"cell {name} is in more than one Liberty file ({found[0].where()}, {found[1].where()})")
+        group = found[0]
         directions = {}
         for pin in group.pins():
             for pin_name in pin.args:
@@ -354,17 +394,31 @@ class Library:
 
         inputs = [pin for pin, direction in directions.items() if direction == "input"]
         outputs = [pin for pin, direction in directions.items() if direction == "output"]
-        ff = group.find("ff")
+        ff, latch = group.find("ff"), group.find("latch")
+        gating = group.get("clock_gating_integrated_cell")
         if ff is not None:
             clocked_on = ff.get("clocked_on", "")
             clocks = atoms(parse_expression(clocked_on, ff.where("clocked_on")))
             if len(clocks) != 1:
                 raise ff.error(f"clocked_on of {name} is not a single pin", "clocked_on")
             cell.kind, cell.clock = "flop", clocks.pop()
+        elif latch is not None:
+            enable = latch.get("enable", "")
+            clocks = atoms(parse_expression(enable, latch.where("enable")))
+            if len(clocks) != 1:
+                raise latch.error(f"enable of {name} is not a single pin", "enable")
+            cell.kind, cell.clock = "latch", clocks.pop()
+        elif gating is not None:
+            # Only an AND-type gate leaves its output low while the enable is held low
+            if not gating.startswith("latch_posedge"):
+                raise group.error(f"clock gate {name} of type {gating} is not read", "clock_gating_integrated_cell")
+            cell.kind = "gate"
+            cell.clock = flagged_pin(group, "clock_gate_clock_pin")
+            cell.enable = flagged_pin(group, "clock_gate_enable_pin")
         elif len(inputs) == 1 and len(outputs) == 1:
             pin = group.pin(outputs[0])
             function = pin.get("function")
-            if function:
+            if function and not pin.get("three_state"):
                 node = parse_expression(function, pin.where("function"))
                 if atoms(node) == set(inputs):
                     truth = tuple(evaluate(node, {inputs[0]: level}, function) for level in (0, 1))
@@ -444,20 +498,25 @@ def cycle_energy(group: Group, slew: float, load: Callable[[], float], cell: str
     return total
 
 
+def data_attribute(storage: Group) -> str:
+    return "next_state" if storage.type == "ff" else "data_in"
+
+
 def flop_levels(cell: Cell, value: int) -> dict[str, int]:
-    ff = cell.group.find("ff")
-    data = atoms(parse_expression(ff.get("next_state", ""), ff.where("next_state")))
+    storage = cell.storage()
+    attribute = data_attribute(storage)
+    data = atoms(parse_expression(storage.get(attribute, ""), storage.where(attribute)))
     if len(data) != 1 or data & {cell.clock}:
-        raise ff.error(f"next_state of {cell.name} is not a single data pin, so D equal to Q is not decided")
+        raise storage.error(f"{attribute} of {cell.name} is not a single data pin, so D equal to Q is not decided")
     levels = {data.pop(): value}
-    if ff.args:
-        levels[ff.args[0]] = value
-    if len(ff.args) > 1:
-        levels[ff.args[1]] = 1 - value
+    if storage.args:
+        levels[storage.args[0]] = value
+    if len(storage.args) > 1:
+        levels[storage.args[1]] = 1 - value
 
     # Asynchronous pins at the one level that leaves clear and preset off
-    controls = [ff.get(name) for name in ("clear", "preset") if ff.get(name)]
-    nodes = [parse_expression(text, ff.where()) for text in controls]
+    controls = [storage.get(name) for name in ("clear", "preset") if storage.get(name)]
+    nodes = [parse_expression(text, storage.where()) for text in controls]
     pins = sorted(set().union(*(atoms(node) for node in nodes)) - set(levels))
     quiet = []
     for code in range(2 ** len(pins)):
@@ -465,7 +524,7 @@ def flop_levels(cell: Cell, value: int) -> dict[str, int]:
         if not any(evaluate(node, trial, text) for node, text in zip(nodes, controls)):
             quiet.append(trial)
     if len(quiet) != 1:
-        raise ff.error(f"clear and preset of {cell.name} do not leave one inactive level of {', '.join(pins)}")
+        raise storage.error(f"clear and preset of {cell.name} do not leave one inactive level of {', '.join(pins)}")
     levels = quiet[0]
 
     for pin, direction in cell.directions.items():
@@ -476,10 +535,10 @@ def flop_levels(cell: Cell, value: int) -> dict[str, int]:
     return levels
 
 
-def flop_power_group(cell: Cell, value: int) -> Group:
-    # Take the clock pin's own group whose when holds, or the one without a when if none holds. The
-    # groups on Q related to CLK are left out because they cover Q switching, which D equal to Q rules out.
-    levels = flop_levels(cell, value)
+def clock_power_group(cell: Cell, levels: dict[str, int]) -> Group:
+    # Take the clock pin's own group whose when holds, or the one without a when if none holds. The groups on
+    # outputs related to the clock are left out because they cover the output switching, which a held D (or a
+    # shut clock gate) rules out.
     pin = cell.group.pin(cell.clock)
     groups = [group for group in pin.subgroups("internal_power")
               if group.get("related_pin", cell.clock) == cell.clock]
@@ -496,6 +555,10 @@ def flop_power_group(cell: Cell, value: int) -> Group:
     return matching[0]
 
 
+def flop_power_group(cell: Cell, value: int) -> Group:
+    return clock_power_group(cell, flop_levels(cell, value))
+
+
 def buffer_power_group(cell: Cell) -> Group:
     source, output = cell.input_pin(), cell.output_pin()
     pin = cell.group.pin(output)
@@ -505,6 +568,160 @@ def buffer_power_group(cell: Cell) -> Group:
     return groups[0]
 
 
+# Held levels
+
+def evaluate_partly(node: tuple, levels: dict[str, int | None]) -> int | None:
+    """Level of an expression in which some names are undecided (None), where the decided ones fix it."""
+    kind = node[0]
+    if kind == "atom":
+        name = node[1]
+        if name in ("1'b0", "1'b1"):
+            return int(name[-1])
+        return levels.get(name)
+    if kind == "!":
+        level = evaluate_partly(node[1], levels)
+        return None if level is None else 1 - level
+    values = [evaluate_partly(term, levels) for term in node[1]]
+    if kind == "&&":
+        return 0 if 0 in values else None if None in values else 1
+    if kind == "||":
+        return 1 if 1 in values else None if None in values else 0
+    return None if None in values else sum(values) % 2
+
+
+def port_levels(module: Module, ports: dict[str, int]) -> dict[str, int]:
+    levels = {}
+    for name, value in ports.items():
+        if name not in module.inputs or name == CLOCK_PORT:
+            raise HandError(f"{module.path}: {name} is not an input of {module.name} other than {CLOCK_PORT}")
+        msb, lsb = module.ranges.get(name, (0, 0))
+        low, width = min(msb, lsb), abs(msb - lsb) + 1
+        if not 0 <= value < 2 ** width:
+            raise HandError(f"{name} = {value} does not fit in its {width} bits")
+        if name in module.ranges:
+            for bit in range(low, low + width):
+                levels[f"{name}[{bit}]"] = (value >> (bit - low)) & 1
+        else:
+            levels[name] = value
+    missing = sorted(module.inputs - set(ports) - {CLOCK_PORT})
+    if missing:
+        raise HandError(f"no held level for input {', '.join(missing)} of {module.name}")
+    return levels
+
+
+class Settler:
+    """Levels of the nets that stay still while CLK runs alone with the other inputs held.
+
+    Every flop and latch that the clock reaches holds its own D, because the clock has taken that D at least
+    once. Every one that it does not reach is storage that holds the words' value, which needs a latch's enable
+    to be held off. An AND-type clock gate with its enable held low keeps its output low.
+    """
+
+    def __init__(self, module: Module, library: Library, tree: Tree, ports: dict[str, int], value: int):
+        self.module, self.value = module, value
+        self.levels: dict[str, int | None] = dict(port_levels(module, ports))
+        self.states: dict[str, int | None] = {}
+        self.clocked = {instance.name for instance, _ in tree.flops + tree.latches}
+        self.moving = set(tree.nets) | {CLOCK_PORT}
+        self.expressions: dict[str, tuple | None] = {}
+        self.cells = {instance.name: library.cell(instance.cell, instance, module.path)
+                      for instance in module.instances}
+        self.drivers: dict[str, list[tuple[Instance, str]]] = {}
+        for instance in module.instances:
+            cell = self.cells[instance.name]
+            for pin, net in instance.pins.items():
+                if net is not None and cell.directions.get(pin) == "output":
+                    self.drivers.setdefault(net, []).append((instance, pin))
+
+    def expression(self, group: Group, attribute: str, key: str) -> tuple | None:
+        if key not in self.expressions:
+            text = group.get(attribute)
+            self.expressions[key] = parse_expression(text, group.where(attribute)) if text else None
+        return self.expressions[key]
+
+    def pins(self, instance: Instance) -> dict[str, int | None]:
+        found = {pin: self.levels.get(net) for pin, net in instance.pins.items() if net is not None}
+        cell = self.cells[instance.name]
+        storage = cell.storage()
+        state = self.states.get(instance.name)
+        if storage is not None and state is not None:
+            for name, level in zip(storage.args, (state, 1 - state)):
+                found[name] = level
+        return found
+
+    def state(self, instance: Instance) -> int | None:
+        cell = self.cells[instance.name]
+        storage = cell.storage()
+        pins = self.pins(instance)
+        for name in ("clear", "preset"):
+            control = self.expression(storage, name, f"{cell.name} {name}")
+            if control is not None and evaluate_partly(control, pins) == 1:
+                raise HandError(f"{self.module.path}:{instance.line}: {name} of {instance.name} is asserted")
+            if control is not None and evaluate_partly(control, pins) is None:
+                return None
+        if instance.name in self.clocked:
+            attribute = data_attribute(storage)
+            return evaluate_partly(self.expression(storage, attribute, f"{cell.name} {attribute}"), pins)
+        if storage.type == "latch":
+            enable = evaluate_partly(self.expression(storage, "enable", f"{cell.name} enable"), pins)
+            if enable == 1:
+                raise HandError(f"{self.module.path}:{instance.line}: storage latch {instance.name} is open")
+            if enable is None:
+                return None
+        return self.value
+
+    def drive(self, instance: Instance, pin: str) -> tuple[int | None, int | None]:
+        """Whether the output pin drives its net, and the level it drives."""
+        cell = self.cells[instance.name]
+        pins = self.pins(instance)
+        if cell.kind == "gate":
+            return 1, 0 if pins.get(cell.enable) == 0 else None
+        group = cell.group.pin(pin)
+        off = self.expression(group, "three_state", f"{cell.name} {pin} three_state")
+        function = self.expression(group, "function", f"{cell.name} {pin} function")
+        on = 1 if off is None else (None if (level := evaluate_partly(off, pins)) is None else 1 - level)
+        return on, None if function is None else evaluate_partly(function, pins)
+
+    def net(self, net: str) -> int | None:
+        driving = []
+        for instance, pin in self.drivers[net]:
+            on, level = self.drive(instance, pin)
+            if on is None:
+                return None
+            if on:
+                driving.append(level)
+        if not driving or None in driving:
+            return None
+        if len(set(driving)) > 1:
+            raise HandError(f"{self.module.path}: net {net} is driven both high and low")
+        return driving[0]
+
+    def settle(self) -> None:
+        sequential = [instance for instance in self.module.instances if self.cells[instance.name].storage()]
+        for _ in range(len(self.module.instances) + 2):
+            changed = False
+            for instance in sequential:
+                state = self.state(instance)
+                if state != self.states.get(instance.name):
+                    self.states[instance.name] = state
+                    changed = True
+            for net in self.drivers:
+                if net in self.moving:
+                    continue
+                level = self.net(net)
+                if level != self.levels.get(net):
+                    self.levels[net] = level
+                    changed = True
+            if not changed:
+                return
+        raise HandError(f"{self.module.path}: the held levels do not settle")
+
+    def clock_levels(self, instance: Instance, cell: Cell) -> dict[str, int]:
+        """Decided levels of every pin but the clock, with the state, for the clock pin's when conditions."""
+        pins = self.pins(instance)
+        return {name: level for name, level in pins.items() if level is not None and name != cell.clock}
+
+
 # Sum
 
 @dataclass
@@ -512,6 +729,8 @@ class Tree:
     nets: list[str] = field(default_factory=list)
     buffers: list[tuple[Instance, Cell]] = field(default_factory=list)
     flops: list[tuple[Instance, Cell]] = field(default_factory=list)
+    latches: list[tuple[Instance, Cell]] = field(default_factory=list)
+    gates: list[tuple[Instance, Cell]] = field(default_factory=list)
 
 
 def clock_tree(module: Module, library: Library) -> Tree:
@@ -542,24 +761,31 @@ def clock_tree(module: Module, library: Library) -> Tree:
                 seen.add(output)
                 tree.nets.append(output)
                 pending.append(output)
-            elif cell.kind == "flop" and pin == cell.clock:
-                tree.flops.append((instance, cell))
+            elif cell.kind in ("flop", "latch", "gate") and pin == cell.clock:
+                {"flop": tree.flops, "latch": tree.latches, "gate": tree.gates}[cell.kind].append((instance, cell))
             else:
                 raise HandError(f"{where}: clock net {net} reaches pin {pin} of {instance.name} ({cell.name}), "
-                                     f"which is neither a clock buffer input nor a flop clock pin")
+                                f"which is neither a clock buffer input nor the clock pin of a flop, latch or "
+                                f"clock gate")
         if drivers != (0 if net == CLOCK_PORT else 1):
             raise HandError(f"{module.path}: clock net {net} has {drivers} cell drivers")
-    if not tree.flops:
-        raise HandError(f"{module.path}: no flop clock pin is reached from {CLOCK_PORT}")
+    if not tree.flops + tree.latches:
+        raise HandError(f"{module.path}: no flop or latch clock pin is reached from {CLOCK_PORT}")
     return tree
 
 
-def hand_sum(verilog: Path, liberty: Path, netlist: Path, top: str, value: int, slew_ns: float = 0.1) -> HandSum:
+def hand_sum(verilog: Path, liberty: Path | list[Path], netlist: Path, top: str, value: int, slew_ns: float = 0.1,
+             ports: dict[str, int] | None = None) -> HandSum:
+    """The clock charge over VDD of one cycle with every input but CLK held.
+
+    Without ports every flop and latch holds value. With ports, the held level of each input bus, the flops and
+    latches on the clock tree hold what the netlist settles to, and the storage off the tree holds value.
+    """
     if value not in (0, 1):
         raise HandError(f"value {value} is not 0 or 1")
     if not slew_ns > 0:
         raise HandError(f"slew {slew_ns} ns is not positive")
-    verilog, liberty, netlist = Path(verilog), Path(liberty), Path(netlist)
+    verilog, netlist = Path(verilog), Path(netlist)
     try:
         library = Library(liberty)
         module = read_verilog(verilog, top)
@@ -590,27 +816,58 @@ def hand_sum(verilog: Path, liberty: Path, netlist: Path, top: str, value: int, 
         def equivalent_ff(energy: float) -> float:
             return energy * library.energy_fj / library.vdd ** 2
 
-        # Flops
-        # Pins on the CLK port net are charged from the external driver's supply, so they are left out.
-        flop_pins = flop_internal = 0.0
-        for instance, cell in tree.flops:
-            if instance.pins[cell.clock] != CLOCK_PORT:
-                flop_pins += library.pin_capacitance_ff(cell, cell.clock)
-            group = flop_power_group(cell, value)
+        # Held levels
+        held: dict[str, int] = {}
+        if ports is None:
+            if tree.gates:
+                instance = tree.gates[0][0]
+                raise HandError(f"{verilog}:{instance.line}: clock gate {instance.name} needs the held input levels")
+            levels = {instance.name: flop_levels(cell, value) for instance, cell in tree.flops + tree.latches}
+            held = {name: value for name in levels}
+        else:
+            settler = Settler(module, library, tree, ports, value)
+            settler.settle()
+            levels = {}
+            for instance, cell in tree.gates:
+                enable = settler.levels.get(instance.pins.get(cell.enable))
+                if enable != 0:
+                    shown = "undecided" if enable is None else enable
+                    raise HandError(f"{verilog}:{instance.line}: {cell.enable} of clock gate {instance.name} is "
+                                    f"{shown}, not held low, so its gated clock would move")
+                levels[instance.name] = settler.clock_levels(instance, cell)
+            for instance, cell in tree.flops + tree.latches:
+                state = settler.states.get(instance.name)
+                if state is None:
+                    raise HandError(f"{verilog}:{instance.line}: the level that {instance.name} holds is not decided")
+                held[instance.name] = state
+                levels[instance.name] = settler.clock_levels(instance, cell)
+
+        def output_load(instance: Instance, cell: Cell) -> Callable[[], float]:
             outputs = [net for pin, net in instance.pins.items() if cell.directions.get(pin) == "output" and net]
             if len(outputs) == 1:
-                output_load = load(outputs[0])
-            else:
-                output_load = undecided(f"{verilog}:{instance.line}: output load of {instance.name} is not decided")
-            flop_internal += equivalent_ff(cycle_energy(group, slew, output_load, cell.name, clamps))
+                return load(outputs[0])
+            return undecided(f"{verilog}:{instance.line}: output load of {instance.name} is not decided")
+
+        # Flops, latches and clock gates
+        # Pins on the CLK port net are charged from the external driver's supply, so they are left out.
+        sinks = {}
+        for kind, members in (("flop", tree.flops), ("latch", tree.latches), ("gate", tree.gates)):
+            pins = internal = 0.0
+            for instance, cell in members:
+                if instance.pins[cell.clock] != CLOCK_PORT:
+                    pins += library.pin_capacitance_ff(cell, cell.clock)
+                group = clock_power_group(cell, levels[instance.name])
+                energy = cycle_energy(group, slew, output_load(instance, cell), cell.name, clamps)
+                internal += equivalent_ff(energy)
+            sinks[kind] = (pins, internal)
 
         # Buffers and inverters
         buffer_pins = buffer_internal = 0.0
         for instance, cell in tree.buffers:
             if instance.pins[cell.input_pin()] != CLOCK_PORT:
                 buffer_pins += library.pin_capacitance_ff(cell, cell.input_pin())
-            output_load = load(instance.pins.get(cell.output_pin()))
-            energy = cycle_energy(buffer_power_group(cell), slew, output_load, cell.name, clamps)
+            energy = cycle_energy(buffer_power_group(cell), slew, load(instance.pins.get(cell.output_pin())),
+                                  cell.name, clamps)
             buffer_internal += equivalent_ff(energy)
 
         wire = sum(wire_ff(net) for net in tree.nets)
@@ -622,22 +879,40 @@ def hand_sum(verilog: Path, liberty: Path, netlist: Path, top: str, value: int, 
         unit, scale = ("ns", library.time_ns) if label.endswith("slew") else ("fF", library.capacitance_ff)
         notes.append(f"{label} {clamp.extreme * scale:g} {unit} is {side} the table's {clamp.bound * scale:g} {unit}, "
                      f"clamped in {clamp.count} lookups")
-    return HandSum(top, value, slew_ns, library.vdd, flop_pins, flop_internal, buffer_pins, buffer_internal, wire,
-                   len(tree.flops), len(tree.buffers), len(tree.nets), notes)
+    return HandSum(top, value, slew_ns, library.vdd, *sinks["flop"], buffer_pins, buffer_internal, wire,
+                   len(tree.flops), len(tree.buffers), len(tree.nets), *sinks["latch"], *sinks["gate"],
+                   len(tree.latches), len(tree.gates), held, notes)
+
+
+def port_value(text: str) -> tuple[str, int]:
+    name, _, value = text.partition("=")
+    try:
+        return name, int(value, 0)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=LEVEL (LEVEL a whole number, 0x.. for hex)") from None
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.clockhand", description=__doc__)
     parser.add_argument("--verilog", type=Path, required=True, help="routed netlist (6_final.v)")
-    parser.add_argument("--liberty", type=Path, required=True, help="typical Liberty of the kit")
+    parser.add_argument("--liberty", type=Path, action="append", required=True,
+                        help="typical Liberty, the kit's and any of our own cells in the netlist (repeat)")
     parser.add_argument("--netlist", type=Path, required=True, help="flat Magic extraction of the same run")
     parser.add_argument("--top", required=True)
     parser.add_argument("--value", type=int, choices=(0, 1), required=True, help="level preloaded in every word")
+    parser.add_argument("--port", type=port_value, action="append",
+                        help="held level of an input bus, such as WA=11 (repeat for every input but CLK); without "
+                             "it every flop holds --value")
     parser.add_argument("--slew-ns", type=float, default=0.1)
     args = parser.parse_args(argv)
 
+    ports = None
+    if args.port:
+        ports = dict(args.port)
+        if len(ports) != len(args.port):
+            parser.error("an input is given twice in --port")
     try:
-        result = hand_sum(args.verilog, args.liberty, args.netlist, args.top, args.value, args.slew_ns)
+        result = hand_sum(args.verilog, args.liberty, args.netlist, args.top, args.value, args.slew_ns, ports)
     except HandError as error:
         print(f"clockhand: {error}", file=sys.stderr)
         return 1
@@ -647,8 +922,15 @@ def main(argv: list[str] | None = None) -> int:
     print(f"slew_ns = {result.slew_ns:g}")
     print(f"vdd_v = {result.vdd:g}")
     print(f"flops = {result.flops}")
+    if result.latches or result.gates:
+        print(f"latches = {result.latches}")
+        print(f"clock_gates = {result.gates}")
     print(f"clock_buffers = {result.buffers}")
     print(f"clock_nets = {result.clock_nets}")
+    if ports is not None:
+        for level in (0, 1):
+            names = [name for name, held in result.held.items() if held == level]
+            print(f"holding_{level} = {' '.join(names) if names else '(none)'}")
     for name, part in result.parts.items():
         print(f"{name} = {part:.3f}")
     print(f"total_ff = {result.total_ff:.3f}")
