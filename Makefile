@@ -343,11 +343,16 @@ baseline-rates: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1
 	    --note "of each one step below, at each corner on the Magic extraction of the routed baseline."
 
 # OpenSTA on the freshly routed baseline, the flow's area and a hand sum of the clock charge against the committed
-# figures, after signoff's rate bench has compared the hash
+# figures, after signoff's rate bench has compared the hash; then garf16x8's summaries from the same signoff run
+# against its access report, area and hand sum
+BLOCK_RATES := build/rates/garf16x8
 rates-check: $(BASELINE_PATHS) | $(VENV_READY)
 	$(PYTHON) -m gadrix.ratecheck $(BASELINE_RATES) --paths $(BASELINE_PATHS) --verilog $(BASELINE_RESULTS)/6_final.v \
 	    --liberty $(KIT_LIBERTY) --netlist $(BASELINE_EXTRACTED) \
 	    --report $(BASELINE_RUN)/logs/ihp-sg13g2/$(BASELINE)/base/6_report.json
+	$(PYTHON) -m gadrix.ratecheck $(BLOCK_RATES) --access $(BLOCK_ACCESS) --verilog $(BLOCK_NETLIST) \
+	    --liberty $(KIT_LIBERTY) --liberty lib/gadrix_$(TYPICAL).lib --netlist $(BLOCK_EXTRACTED) \
+	    --report $(BLOCK_RUN)/logs/ihp-sg13g2/garf16x8/base/6_report.json --top garf16x8 --prefix garf
 
 update-views: views
 	cp $(LEF) lef/

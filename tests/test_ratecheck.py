@@ -94,8 +94,8 @@ def test_sta_figures_garbled_report_fails(tmp_path):
 def run_main(monkeypatch, summaries, tmp_path, netlist=CASES / "block.spice"):
     calls = []
 
-    def hand_sum(verilog, liberty, netlist, top, value, slew_ns):
-        calls.append((top, value, slew_ns))
+    def hand_sum(verilog, liberty, netlist, top, value, slew_ns, ports):
+        calls.append((top, value, slew_ns, ports))
         return SimpleNamespace(total_ff=[400.0, 420.0][value])
 
     monkeypatch.setattr(clockhand, "hand_sum", hand_sum)
@@ -103,7 +103,7 @@ def run_main(monkeypatch, summaries, tmp_path, netlist=CASES / "block.spice"):
                            "--liberty", str(tmp_path / "typ.lib"), "--netlist", str(netlist),
                            "--report", str(CASES / "report.json"), "--limits", str(CASES / "limits.toml")])
     if code == 0 or calls:
-        assert calls == [("garf16x8_flops", 0, 0.1), ("garf16x8_flops", 1, 0.1)]
+        assert calls == [("garf16x8_flops", 0, 0.1, None), ("garf16x8_flops", 1, 0.1, None)]
     return code
 
 
@@ -148,3 +148,134 @@ def test_main_missing_summary_fails(monkeypatch, tmp_path, capsys):
                            "--report", str(CASES / "report.json"), "--limits", str(CASES / "limits.toml")])
     assert code == 1
     assert f"left no summary at {SLOW}" in capsys.readouterr().err
+
+
+# garf16x8: read access on the bench's worst path, area and clock charge, no periods
+
+GARF_SUMMARY = CASES / "garf_summary"
+ACCESS = CASES.parent / "readpath_access.txt"
+
+
+def garf_summaries(tmp_path, edits=None, drop=None, corner=TYPICAL):
+    folder = tmp_path / "garf"
+    shutil.copytree(GARF_SUMMARY, folder)
+    path = folder / f"{corner}.toml"
+    lines = path.read_text().splitlines()
+    for name, value in (edits or {}).items():
+        lines = [f"{name} = {value}" if line.split(" = ")[0] == name else line for line in lines]
+    lines = [line for line in lines if line.split(" = ")[0] != drop]
+    path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_garf(monkeypatch, figures, access=ACCESS, hand=(1200.0, 1248.0)):
+    calls = []
+
+    def hand_sum(verilog, liberty, netlist, top, value, slew_ns, ports):
+        calls.append((top, liberty, value, ports))
+        return SimpleNamespace(total_ff=hand[value])
+
+    monkeypatch.setattr(clockhand, "hand_sum", hand_sum)
+    code = ratecheck.main([str(figures), "--access", str(access), "--verilog", str(CASES / "cells.v"),
+                           "--liberty", "kit.lib", "--liberty", "gadrix.lib", "--netlist", str(CASES / "block.spice"),
+                           "--report", str(CASES / "report.json"), "--limits", str(CASES / "limits.toml"),
+                           "--top", "garf16x8", "--prefix", "garf"])
+    if code == 0:
+        # the quiet tail holds WE low and the write sequence's last WA, WD and RA
+        ports = {"WE": 0, "WA": 11, "WD": 0xF0, "RA": 0}
+        liberty = [Path("kit.lib"), Path("gadrix.lib")]
+        assert calls == [("garf16x8", liberty, 0, ports), ("garf16x8", liberty, 1, ports)]
+    return code
+
+
+def test_garf_main_passes(monkeypatch, tmp_path, capsys):
+    assert run_garf(monkeypatch, GARF_SUMMARY) == 0
+    out = capsys.readouterr().out
+    assert "RA[0] to column3_rd/D fall" in out and "0.6400 ns" in out
+    assert "OpenSTA has no period report for garf16x8" in out
+    assert "hand sum 1248.0 fF" in out
+    assert out.splitlines()[-1] == "ratecheck: pass"
+
+
+@pytest.mark.parametrize("measured, ok", [(0.7031, False), (0.7029, True), (0.5195, False), (0.5197, True)])
+def test_garf_access_tolerance(monkeypatch, tmp_path, capsys, measured, ok):
+    # 15% either side of OpenSTA's 0.6113 ns is 0.70300 and 0.51961 ns
+    summaries = garf_summaries(tmp_path, {"garf_read_access_ns": measured})
+    assert run_garf(monkeypatch, summaries) == (0 if ok else 1)
+    assert capsys.readouterr().out.splitlines()[-1] == f"ratecheck: {'pass' if ok else 'FAIL'}"
+
+
+@pytest.mark.parametrize("name, measured, ok", [
+    ("garf_clock_cap_zeros_fF", 1500.2, False), ("garf_clock_cap_zeros_fF", 1499.8, True),
+    ("garf_clock_cap_zeros_fF", 899.8, False), ("garf_clock_cap_zeros_fF", 900.2, True),
+    ("garf_clock_cap_ones_fF", 1560.2, False), ("garf_clock_cap_ones_fF", 935.8, False),
+])
+def test_garf_clock_tolerance(monkeypatch, tmp_path, capsys, name, measured, ok):
+    # the hand sums are 1200 and 1248 fF, so 25% either side is 900 to 1500 and 936 to 1560 fF
+    summaries = garf_summaries(tmp_path, {name: measured})
+    assert run_garf(monkeypatch, summaries) == (0 if ok else 1)
+    assert capsys.readouterr().out.splitlines()[-1] == f"ratecheck: {'pass' if ok else 'FAIL'}"
+
+
+@pytest.mark.parametrize("measured, ok", [(9879.9, False), (9879.8, True), (9860.1, False), (9860.2, True)])
+def test_garf_area_tolerance(monkeypatch, tmp_path, capsys, measured, ok):
+    # the flow's report gives 9870 um2, and 0.1% of it is 9.87 um2
+    summaries = garf_summaries(tmp_path, {"garf_area_um2": measured})
+    assert run_garf(monkeypatch, summaries) == (0 if ok else 1)
+    assert capsys.readouterr().out.splitlines()[-1] == f"ratecheck: {'pass' if ok else 'FAIL'}"
+
+
+def test_garf_path_figure_from_another_route_fails(monkeypatch, tmp_path, capsys):
+    summaries = garf_summaries(tmp_path, {"garf_sta_typ_path_access_ns": 0.6118})
+    assert run_garf(monkeypatch, summaries) == 1
+    assert "0.6118 ns is none of OpenSTA's arrivals" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["garf_read_access_ns", "garf_sta_typ_path_access_ns", "garf_area_um2",
+                                  "garf_clock_cap_zeros_fF", "garf_clock_cap_ones_fF", "problems"])
+def test_garf_missing_figure_fails(monkeypatch, tmp_path, capsys, name):
+    assert run_garf(monkeypatch, garf_summaries(tmp_path, drop=name)) == 1
+    assert f"has no {name}" in capsys.readouterr().err
+
+
+def test_garf_missing_summary_fails(monkeypatch, tmp_path, capsys):
+    summaries = garf_summaries(tmp_path)
+    (summaries / f"{SLOW}.toml").unlink()
+    assert run_garf(monkeypatch, summaries) == 1
+    assert f"left no summary at {SLOW}" in capsys.readouterr().err
+
+
+def test_garf_garbled_summary_fails(monkeypatch, tmp_path, capsys):
+    summaries = garf_summaries(tmp_path)
+    shutil.copy(CASES / "summary_garbled.toml", summaries / f"{TYPICAL}.toml")
+    assert run_garf(monkeypatch, summaries) == 1
+    assert f"{TYPICAL}.toml" in capsys.readouterr().err
+
+
+def test_garf_problems_at_a_corner_fail(monkeypatch, tmp_path, capsys):
+    assert run_garf(monkeypatch, garf_summaries(tmp_path, {"problems": 2}, corner=SLOW)) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "ratecheck: FAIL"
+
+
+def test_garf_needs_the_summaries_folder(monkeypatch, tmp_path, capsys):
+    assert run_garf(monkeypatch, committed_rates(tmp_path)) == 1
+    assert "no folder of the rate bench's summaries" in capsys.readouterr().err
+
+
+def test_garf_missing_access_report_fails(monkeypatch, tmp_path, capsys):
+    assert run_garf(monkeypatch, GARF_SUMMARY, access=tmp_path / "access.txt") == 1
+    assert "no access report" in capsys.readouterr().err
+
+
+def test_garf_garbled_access_report_fails(monkeypatch, tmp_path, capsys):
+    access = tmp_path / "access.txt"
+    access.write_text(ACCESS.read_text().replace("fall 0.6113", "fall 0.61l3"))
+    assert run_garf(monkeypatch, GARF_SUMMARY, access=access) == 1
+    assert "unreadable line" in capsys.readouterr().err
+
+
+def test_paths_and_access_together_are_refused(capsys):
+    with pytest.raises(SystemExit):
+        ratecheck.main(["figures", "--paths", "paths.txt", "--access", "access.txt", "--verilog", "a.v",
+                        "--liberty", "a.lib", "--netlist", "a.spice", "--report", "report.json"])
+    assert "not allowed with argument" in capsys.readouterr().err

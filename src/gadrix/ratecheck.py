@@ -23,6 +23,8 @@ PERIOD_TOLERANCE = 0.25
 AREA_TOLERANCE = 0.001
 AREA_KEY = "finish__design__instance__area"
 SLEW_NS = 0.1
+# access.tcl writes arrivals to 0.1 ps
+ARRIVAL_ROUNDING_NS = 0.5e-4
 
 
 class CheckError(Exception):
@@ -76,6 +78,38 @@ def check_access(summary: dict[str, float], prefix: str = PREFIX) -> tuple[bool,
                    ("OpenSTA", figure(summary, f"{prefix}_sta_typ_read_access_ns", TYPICAL)), ACCESS_TOLERANCE, "ns", 4)
 
 
+def read_arrivals(access: Path) -> list:
+    """OpenSTA's worst arrival at an RD register for each RA bit and edge, from access.tcl on the routed block."""
+    from gadrix import readpath
+
+    try:
+        return readpath.read_access(access)
+    except readpath.ReadPathError as error:
+        raise CheckError(str(error)) from None
+
+
+def check_path_access(summary: dict[str, float], arrivals: list, prefix: str) -> tuple[bool, str]:
+    # The bench names its worst path only by OpenSTA's arrival, so the path is found again in the fresh report.
+    # A figure that matches none of its arrivals was measured on another route.
+    reported = figure(summary, f"{prefix}_sta_typ_path_access_ns", TYPICAL)
+    paths = [path for path in arrivals if abs(path.arrival_ns - reported) <= ARRIVAL_ROUNDING_NS]
+    if not paths:
+        raise CheckError(f"{prefix}_sta_typ_path_access_ns = {reported:g} ns is none of OpenSTA's arrivals on the "
+                         f"routed block, so the bench's summary is not of this route")
+    path = paths[0]
+    label = f"read access at {TYPICAL}, RA[{path.address}] to {path.register}/D {path.edge}"
+    return compare(label, ("ngspice", figure(summary, f"{prefix}_read_access_ns", TYPICAL)),
+                   ("OpenSTA", path.arrival_ns), ACCESS_TOLERANCE, "ns", 4)
+
+
+def quiet_ports() -> dict[str, int]:
+    """Inputs through the quiet tail of the write run: WE low, WA, WD and RA as in the sequence's last cycle."""
+    from gadrix import rates
+
+    last = rates.write_plan(tail=True).cycles[-1]
+    return {"WE": 0, "WA": last.wa, "WD": last.wd, "RA": last.ra}
+
+
 def check_clock(measured: float, hand: float, value: int) -> tuple[bool, str]:
     words = "zeros" if value == 0 else "ones"
     return compare(f"clock charge over VDD, words all {words}", ("ngspice", measured), ("hand sum", hand),
@@ -102,12 +136,14 @@ def check_area(summary: dict[str, float], flow: float, prefix: str = PREFIX) -> 
                    AREA_TOLERANCE, "um2", 1)
 
 
-def measured(source: Path, corners: list[str], netlist: Path,
-             prefix: str) -> tuple[dict[str, dict], list[str], bool]:
+def measured(source: Path, corners: list[str], netlist: Path, prefix: str,
+             summaries_only: bool = False) -> tuple[dict[str, dict], list[str], bool]:
     """Each corner's figures, lines on where they come from, and whether the bench reported problems: the figures
     come from a committed reference or from the bench's summaries."""
     from gadrix.rates import MEASURE, REFERENCE_FIGURES
 
+    if summaries_only and not source.is_dir():
+        raise CheckError(f"{source}: no folder of the rate bench's summaries")
     if source.is_dir():
         summaries, lines, failed = {}, [], False
         for corner in corners:
@@ -130,9 +166,13 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gadrix.ratecheck", description=__doc__)
     parser.add_argument("figures", type=Path,
                         help="the block's committed reference, or the folder of the bench's summaries, one per corner")
-    parser.add_argument("--paths", type=Path, required=True, help="report of paths.tcl on the freshly routed block")
+    sta = parser.add_mutually_exclusive_group(required=True)
+    sta.add_argument("--paths", type=Path, help="report of paths.tcl on the freshly routed baseline")
+    sta.add_argument("--access", type=Path,
+                     help="report of access.tcl on the freshly routed garf16x8, which has no period report")
     parser.add_argument("--verilog", type=Path, required=True, help="routed netlist of the block")
-    parser.add_argument("--liberty", type=Path, required=True, help="the kit's typical Liberty")
+    parser.add_argument("--liberty", type=Path, action="append", required=True,
+                        help="typical Liberty, the kit's and that of our own cells in the block (repeat)")
     parser.add_argument("--netlist", type=Path, required=True, help="flat extraction of the block")
     parser.add_argument("--report", type=Path, required=True, help="the flow's final metrics, 6_report.json")
     parser.add_argument("--top", default="garf16x8_flops")
@@ -147,16 +187,28 @@ def main(argv: list[str] | None = None) -> int:
         corners = load_corners(args.limits)
         if TYPICAL not in corners:
             raise CheckError(f"{args.limits} has no corner {TYPICAL}")
-        figures, lines, failed = measured(args.figures, list(corners), args.netlist, args.prefix)
-        typical = dict(figures[TYPICAL]) | sta_figures(args.paths, args.prefix)
-        checks = [check_access(typical, args.prefix), check_period(typical, "read", args.prefix),
-                  check_period(typical, "write", args.prefix), check_area(typical, flow_area(args.report), args.prefix)]
+        figures, lines, failed = measured(args.figures, list(corners), args.netlist, args.prefix,
+                                          summaries_only=args.access is not None)
+        typical = dict(figures[TYPICAL])
+        if args.access:
+            checks = [check_path_access(typical, read_arrivals(args.access), args.prefix),
+                      check_area(typical, flow_area(args.report), args.prefix)]
+            ports = quiet_ports()
+        else:
+            typical |= sta_figures(args.paths, args.prefix)
+            checks = [check_access(typical, args.prefix), check_period(typical, "read", args.prefix),
+                      check_period(typical, "write", args.prefix),
+                      check_area(typical, flow_area(args.report), args.prefix)]
+            ports = None
         for ok, text in checks:
             failed |= not ok
             lines.append(text)
+        if args.access:
+            lines.append(f"read and write periods at {TYPICAL}: not compared, OpenSTA has no period report for "
+                         f"{args.top}")
         for value, name in ((0, "zeros"), (1, "ones")):
             measured_ff = figure(typical, f"{args.prefix}_clock_cap_{name}_fF", TYPICAL)
-            hand = clockhand.hand_sum(args.verilog, args.liberty, args.netlist, args.top, value, SLEW_NS)
+            hand = clockhand.hand_sum(args.verilog, args.liberty, args.netlist, args.top, value, SLEW_NS, ports)
             ok, text = check_clock(measured_ff, hand.total_ff, value)
             failed |= not ok
             lines.append(text)
