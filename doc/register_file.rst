@@ -767,8 +767,8 @@ drawn from VDD over one of them, divided by VDD, is the capacitance that the clo
 and again all ones, because a flop's clock energy moves with the value it holds (sg13g2_dfrbpq_1 switches 21.8 fF
 holding 1 and 14.5 fF holding 0 by its Liberty). The row takes garf16x8's larger figure over the baseline's
 smaller one. Note that the CLK port of a block with a clock tree sees only the root buffer, so the pin capacitance
-says little. A hand sum of pin, buffer and wire capacitance with each flop's and clock buffer's Liberty clock
-internal energy checks the figure once.
+says little. A hand sum of pin, buffer and wire capacitance with the Liberty clock internal energy of each flop,
+latch, clock gate and clock buffer checks the figure once.
 
 The bench
 ~~~~~~~~~
@@ -845,22 +845,30 @@ from the report on the freshly routed block:
      - Second figure
      - Tolerance
    * - read access
-     - OpenSTA's worst RA to RD register arrival on the routed block, kit typical Liberty and the flow's SPEF
+     - OpenSTA's worst RA to RD register arrival on the routed block, kit typical Liberty and the flow's SPEF; for
+       garf16x8, OpenSTA's arrival of the path that the bench measured worst
      - 15%
-   * - read period
+   * - read period (baseline only)
      - OpenSTA's shortest period of the RA and read-after-write paths (the target less the worst slack)
      - 25%
-   * - write period
+   * - write period (baseline only)
      - OpenSTA's shortest period of the WE, WA and WD paths to the storage flops
      - 25%
    * - clock capacitance, all zeros and all ones
      - hand sum (python -m gadrix.clockhand) of Liberty clock pin capacitances and clock internal energies over
-       VDD squared of every flop and clock buffer for the held value, and the extracted capacitance of the clock
-       nets; the root buffer's input and the port net are left out, because the CLK driver charges them
+       VDD squared of every flop, latch, clock gate and clock buffer on the clock tree for the level it holds, and
+       the extracted capacitance of the clock nets. The root buffers' inputs and the port net are left out, because
+       the CLK driver charges them.
      - 25%
    * - cell area
      - the flow's own cell area of the routed block
      - 0.1%
+
+garf16x8 is checked from the bench's summaries in build/rates/garf16x8 (``--access``, ``--top garf16x8 --prefix
+garf``), after the baseline. The bench names its worst read path only by OpenSTA's arrival
+(garf_sta_typ_path_access_ns), so the check looks that arrival up in access.tcl's report on the freshly routed
+block and fails when none matches to 0.05 ps, because the summary was then measured on another route. OpenSTA has
+no period report for garf16x8, so its periods are not compared.
 
 Baseline figures
 ~~~~~~~~~~~~~~~~
@@ -950,6 +958,70 @@ The whole measurement is 36.1 simulated ns at 75.1 s per ns at typical and 54.3 
 all 30 figures exactly (``python -m gadrix.reference compare``); only its costs differed, 72.7 and 48.9 s per ns.
 ``make release`` as a whole was not run: its last step, ``signoff run --release``, fails while signoff/pending
 holds rows, as it must.
+
+Clock charge of garf16x8 by hand
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the quiet tail of the write run, WE is low and WA, WD and RA keep the sequence's last values (WA 11, WD 0xF0,
+RA 0). The voted enable is low, so every sg13g2_lgcp_1 has GATE low, no word line moves and no gadice_1 sees its G
+switch. CLK then moves the two root buffers, the five sg13g2_buf_4 that the clock tree builder put on array_clock
+and its two dummy loads (an sg13g2_inv_2 and an sg13g2_buf_16 with nothing on their outputs), the 30
+sg13g2_dfrbpq_1, the 8 sg13g2_dllrq_1 column latches and the 16 clock gates. None of their outputs move, so the
+hand sum leaves out every internal power group on an output and takes the clock pin's own group.
+
+A flop's clock energy depends on the level it holds, and we do not list those levels by hand. With the held
+inputs given (``--port WE=0 --port WA=11 ...``), clockhand settles the routed netlist: the inputs are carried
+through every cell's Liberty function, three-state drivers included, each flop and latch on the clock tree holds
+the level at its own D, and the bitcells off the tree hold the words' value. For the quiet tail this gives what
+the write-through's logic says. The output registers hold the word at RA, held_address<i> and held_data<i> hold
+WA and WD, held_enable_flop holds the voted enable (low), hit_flop is low, copy<i> follows held_data and each
+column latch holds its WD bit. The sum fails when a clock gate's GATE is not low or a level on the tree is left
+undecided. ``make rates-check`` takes the held inputs from the write sequence itself.
+
+On the routed block and its Magic extraction, at the kit's typical Liberty and ours and a 0.1 ns clock slew, the
+hand sum is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Words all zeros
+     - Words all ones
+   * - 30 flop clock pins
+     - 83.1 fF
+     - 83.1 fF
+   * - flop internal energy
+     - 514.5 fF
+     - 573.3 fF
+   * - 8 latch GATE_N pins
+     - 17.4 fF
+     - 17.4 fF
+   * - latch internal energy
+     - 120.8 fF
+     - 120.8 fF
+   * - 16 clock gate CLK pins
+     - 79.0 fF
+     - 79.0 fF
+   * - clock gate internal energy
+     - 171.8 fF
+     - 171.8 fF
+   * - 7 buffer inputs below the roots
+     - 41.2 fF
+     - 41.2 fF
+   * - 9 buffers' internal energy
+     - 381.0 fF
+     - 381.0 fF
+   * - wire of the 7 clock nets
+     - 140.5 fF
+     - 140.5 fF
+   * - total
+     - 1,549.3 fF
+     - 1,608.1 fF
+
+The totals differ by the eight output registers, which hold the word and switch 7.35 fF more each holding one.
+The column latches hold WD, not the words, so their part does not move. The two dummy loads are looked up at the
+table's least load of 1 fF. Both totals are about a third under the stretch limit of 2,394 fF. The bench's figures
+are compared with them once garf16x8's rate bench writes its summaries.
 
 Budgets of garf16x8
 ~~~~~~~~~~~~~~~~~~~
