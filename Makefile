@@ -44,7 +44,7 @@ TEMPLATE_SOURCES := src/gadrix/template.py src/gadrix/layout.py
 
 .PHONY: all cells views liberty reports strike-tables block block-pin-grid routed-pin-grid block-bench block-cells \
     block-access block-timing block-delay-cells block-insertion block-extract block-cost enable-drive \
-    baseline baseline-sweep baseline-closure baseline-extract baseline-rates rates-search rates-check \
+    baseline baseline-sweep baseline-closure baseline-extract baseline-rates rates-search rates-check garf-rates-search rates-bench \
     strike-reference lines release check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -327,6 +327,7 @@ rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.s
 # garf16x8's rate bench: what it reads besides its extraction, and its offline period search, the four searches at
 # once on a quarter of the cores each, merged into the committed periods
 GARF_PERIODS := block/garf16x8/periods.toml
+BLOCK_RATES := build/rates/garf16x8
 GARF_RATES_INPUTS := --top garf16x8 --prefix garf --routed $(BLOCK_NETLIST) \
     --access $(TYPICAL)=$(BLOCK_ACCESS) --access $(SLOW)=$(BLOCK_RUN)/access_$(SLOW).txt \
     --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --lef lef/gadice_1.lef --lef lef/garbuf_1.lef \
@@ -343,6 +344,12 @@ garf-rates-search: $(BLOCK_EXTRACTED) | $(VENV_READY)
 	    $(PYTHON) -m gadrix.rates $(BLOCK_EXTRACTED) $(GARF_RATES_INPUTS) --cell-netlist build/spice/gadice_1.spice \
 	        --own-header --corner $${item#*-} --kinds $${item%%-*} --workers $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )) \
 	        --work $(GARF_SEARCHED)/$$item --search $$(printenv GARF_BOUNDS_$${item%%-*}_$${item#*-}))
+
+# The rate bench as signoff runs it at each corner: garf16x8 at its committed periods and one step below, and the
+# ratios against the baseline's committed figures once the fresh baseline extraction hashes as theirs
+rates-bench:
+	$(PYTHON) -m gadrix.rates $(BLOCK_EXTRACTED) $(GARF_RATES_INPUTS) --against $(BASELINE_RATES) \
+	    --against-netlist $(BASELINE_EXTRACTED) --summary $(BLOCK_RATES)
 
 # The baseline's whole rate measurement at both corners, each corner with half the cores, written with the hash
 # of the extraction it ran on; not run in CI, where the rate bench compares the hash and prints these figures
@@ -365,7 +372,6 @@ baseline-rates: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1
 # OpenSTA on the freshly routed baseline, the flow's area and a hand sum of the clock charge against the committed
 # figures, after signoff's rate bench has compared the hash; then garf16x8's summaries from the same signoff run
 # against its access report, area and hand sum
-BLOCK_RATES := build/rates/garf16x8
 rates-check: $(BASELINE_PATHS) | $(VENV_READY)
 	$(PYTHON) -m gadrix.ratecheck $(BASELINE_RATES) --paths $(BASELINE_PATHS) --verilog $(BASELINE_RESULTS)/6_final.v \
 	    --liberty $(KIT_LIBERTY) --netlist $(BASELINE_EXTRACTED) \
@@ -386,7 +392,7 @@ test: | $(VENV_READY)
 build/extracted/sg13g2_dlhq_1.spice: signoff/gadrix.toml
 	$(SIGNOFF) extract signoff/gadrix.toml sg13g2_dlhq_1
 
-signoff: cells views block build/extracted/sg13g2_dlhq_1.spice baseline-extract
+signoff: cells views block block-access block-extract build/extracted/sg13g2_dlhq_1.spice baseline-extract
 	$(SIGNOFF) run signoff/gadrix.toml
 
 # The kit latch's strike figures at both corners, written with the hash of its extraction; not run in CI, where

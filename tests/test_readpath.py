@@ -507,3 +507,92 @@ def test_figures_at_their_limits_pass():
 def test_figures_just_past_their_limits_fail(access, compare, words):
     problems = readpath.over_limits(budget(access, compare), 0.717, 0.770)
     assert len(problems) == 1 and words in problems[0]
+
+
+# The rate bench's start state in a whole deck (sixth review, K5): a kit flop standing for the held enable, set high
+# by the bench's own switch, is found high at the operating point and the run stops.
+
+def one_flop(tmp_path, held_enable):
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    text = cells.read_text()
+    body = text[text.index(".subckt sg13g2_dfrbpq_1 "):]
+    body = body[:body.index(".ends")].splitlines()[1:]
+    ports = {"Q": "held_q", "CLK": "clk", "D": "low", "RESET_B": "VDD"}
+    flat = [" ".join(ports.get(word, word) for word in line.split()) for line in body]
+    subckt = "\n".join([".subckt one_flop clk VDD VSS", *flat, "Rlow low VSS 1", ".ends"]) + "\n"
+    netlist = tmp_path / "one_flop.spice"
+    netlist.write_text(rates.preloaded(subckt, {}, [0] * 16, flops={"held_enable_flop": ("net5", held_enable)}))
+    where = readpath.corners.corner("typ_1p20V_25C", ROOT / "signoff" / "gadrix.limits.toml")
+    deck = ["* one kit flop with the bench's preload switch", *readpath.ngspice.header(where, []),
+            f'.include "{netlist}"', *(f".option {option}" for option in rates.OPTIONS),
+            "Vsupply vdd 0 1.2", "Vclk clk 0 0", "Xblock clk vdd 0 one_flop",
+            ".global preload_hold", "Vpreload preload_hold 0 1",
+            f".model gadrix_preload sw vt=0.5 vh=0.1 ron={rates.PRELOAD_OHMS:g} roff=1e12",
+            ".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 20p",
+            "wrdata flop.txt v(xblock.held_q) v(xblock.net5) v(xblock.low)", "quit", ".endc", ".end"]
+    run_deck(tmp_path / "flop", deck)
+    waves = read_point(tmp_path / "flop" / "flop.txt", ["v(xblock.held_q)", "v(xblock.net5)", "v(xblock.low)"],
+                       20e-12)
+    # every other flop stands on the grounded D, which holds the low level that a whole run starts from
+    flops = {name: ("low", "low", "low") for name in readpath.FLOPS} | {"held_enable_flop": ("held_q", "net1", "net5")}
+    nodes = readpath.Nodes({}, {}, flops, {}, {}, "", "", {}, {})
+    plan = rates.Plan("one", [rates.Cycle(we=0, wa=0, wd=0, ra=0)], [0] * 16)
+    return readpath.RateExtras(nodes), plan, waves
+
+
+def test_rate_bench_stops_when_the_held_enable_starts_high(tmp_path, kit):
+    extras, plan, waves = one_flop(tmp_path, 0)
+    assert readpath.flop_state(plan)["held_enable_flop"] == 0
+    extras.check_start(waves, plan, 0.0, VDD, "at the operating point")
+
+    extras, plan, waves = one_flop(tmp_path, 1)
+    with pytest.raises(rates.RateError, match=r"at the operating point, 2 flop nodes are off .*held_enable_flop net5 at 1\.2"):
+        extras.check_start(waves, plan, 0.0, VDD, "at the operating point")
+
+
+# flops of a window, as the cycles before it leave them
+
+def test_window_after_a_write_starts_with_the_held_enable_high():
+    plan = rates.read_plan([13, 9])
+    first = len(rates.WALK)
+    assert plan.cycles[first].wa == 13 and rates.vote(plan.cycles[first].we)
+    state = readpath.flop_state(plan.window(first + 1, first + 4))
+    assert state["held_enable_flop"] == 1 and state["hit_flop"] == 0
+    assert [state[f"held_address{bit}"] for bit in range(4)] == [1, 0, 1, 1]
+    assert sum(state[f"held_data{bit}"] << bit for bit in range(8)) == ~rates.parity(13) & 0xFF
+    # the write's own cycle read word 3 before the write
+    assert sum(state[f"column{bit}_rd"] << bit for bit in range(8)) == rates.parity(3)
+
+
+def test_window_after_a_hit_read_starts_with_hit_and_the_copy():
+    plan = rates.read_plan([13, 9])
+    state = readpath.flop_state(plan.window(len(rates.WALK) + 2, len(rates.WALK) + 4))
+    assert state["hit_flop"] == 1
+    assert sum(state[f"copy{bit}"] << bit for bit in range(8)) == ~rates.parity(13) & 0xFF
+    assert sum(state[f"column{bit}_rd"] << bit for bit in range(8)) == ~rates.parity(13) & 0xFF
+
+
+def test_whole_sequence_starts_after_idle_cycles():
+    plan = rates.read_plan([13, 9])
+    state = readpath.flop_state(plan)
+    assert state["held_enable_flop"] == 0 and state["hit_flop"] == 0
+    assert sorted(state) == readpath.FLOPS
+
+
+def test_rate_bench_needs_an_access_report_for_typical_and_its_corner():
+    with pytest.raises(rates.RateError, match="no access report for typ_1p20V_25C"):
+        readpath.garf_parts(None, ROUTED, {"slow_1p08V_125C": ACCESS}, "slow_1p08V_125C")
+    with pytest.raises(rates.RateError, match="no access report for slow_1p08V_125C"):
+        readpath.garf_parts(None, ROUTED, {"typ_1p20V_25C": ACCESS}, "slow_1p08V_125C")
+
+
+def test_words_of_the_access_report(tmp_path):
+    path = tmp_path / "access.txt"
+    lines = ACCESS.read_text().splitlines() + [f"word {word} {1.4 + word / 1000:.4f}" for word in range(16)]
+    path.write_text("\n".join(lines) + "\n")
+    assert readpath.read_words(path)[15] == pytest.approx(1.415)
+    assert len(readpath.read_access(path)) == 8
+    for old, new in (("word 15 1.4150", ""), ("word 15 1.4150", "word 15 nan"), ("word 15 1.4150", "word 14 1.5")):
+        path.write_text("\n".join(lines).replace(old, new) + "\n")
+        with pytest.raises(ReadPathError, match="word"):
+            readpath.read_words(path)
