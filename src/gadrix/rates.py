@@ -31,8 +31,10 @@ BUSES = {"WE": 3, "WA": 4, "WD": 8, "RA": 4}
 DRIVER = "sg13g2_buf_4"
 LOAD = 10e-15
 FIRST_EDGE = 0.3e-9
-# after the last edge: slow-corner clock insertion and clock-to-Q, with room to spare
-SETTLE = 1.5e-9
+# After the last edge, until the words are judged: the last write lands in the high phase after that edge, and in
+# garf16x8 at the slow corner a bitcell's Q moves up to 1.3 ns after the edge (clock tree, clock gate, word line, the
+# DICE nodes, then Q's C-element), so the 1.35 ns that the baseline's flops needed judged a word still moving.
+SETTLE = 2.5e-9
 # after the last edge of a read sequence, whose last sample is where the RD register's clock rises
 READ_SETTLE = 0.8e-9
 # with a largest step given, the step no longer caps the timestep; 100 ps took no fewer points than 50 ps
