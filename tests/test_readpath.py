@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -217,6 +218,71 @@ def test_driver_enable_from_another_net_fails(tmp_path):
     instances = readpath.read_routed(ROUTED)
     with pytest.raises(ReadPathError, match="word0_driver0"):
         readpath.driver_enable(devices(netlist), "word0_driver0", instances)
+
+
+# a copy with the kit delay cell on group 0's enable
+
+DELAY = "Xdelay_group0 group_enable[0]_delayed group_enable[0] VDD VSS sg13g2_dlygate4sd3_1"
+
+
+def delayed_copy(line=DELAY):
+    text, moved = re.subn(r"^(X\d+ \S+) group_enable\[0\] ", r"\1 group_enable[0]_delayed ", CELLS.read_text(),
+                          flags=re.MULTILINE)
+    assert moved == 6
+    return text.replace(".ends", line + "\n.ends")
+
+
+def test_delayed_group_takes_the_delay_cell_output(tmp_path):
+    text, line, delayed = readpath.split_delay(delayed_copy(), "group_enable[0]")
+    assert (line, delayed) == (DELAY, "group_enable[0]_delayed")
+    assert "sg13g2_dlygate4sd3_1" not in text
+    netlist = tmp_path / "without.spice"
+    netlist.write_text(text)
+    instances = readpath.read_routed(ROUTED)
+    enables = {"group_enable[0]": delayed}
+    assert readpath.driver_enable(devices(netlist), "group0_driver0", instances, enables) == \
+        ("group_enable[0]_delayed", ("a_40_1#", "a_40_4#"))
+    assert readpath.driver_enable(devices(netlist), "word0_driver0", instances, enables) == \
+        ("read_enable[0]", ("a_20_1#",))
+    with pytest.raises(ReadPathError, match="no net group_enable\\[0\\] \\(group0_driver0 E\\)"):
+        readpath.driver_enable(devices(netlist), "group0_driver0", instances)
+
+
+def test_copy_read_without_the_option_fails(tmp_path):
+    netlist = tmp_path / "copy.spice"
+    netlist.write_text(delayed_copy())
+    with pytest.raises(rates.RateError, match="unknown device sg13g2_dlygate4sd3_1"):
+        rates.read_block(netlist, "garf16x8")
+
+
+@pytest.mark.parametrize("text, words", [
+    (CELLS.read_text(), "exactly one sg13g2_dlygate4sd3_1, it has 0"),
+    (delayed_copy(DELAY + "\n" + DELAY.replace("group0", "group1")), "it has 2"),
+    (delayed_copy(DELAY.replace("_delayed group_enable[0]", "_delayed group_enable[1]")), "not the enable"),
+    (delayed_copy(DELAY.replace("VDD VSS", "VSS VDD")), "not on the block's VDD and VSS"),
+    (delayed_copy(DELAY.replace(" VSS sg13g2", " sg13g2")), "unreadable delay cell"),
+    (delayed_copy(DELAY.replace("_delayed group_enable[0]", " group_enable[0]")), "drives group_enable"),
+])
+def test_delay_cell_missing_twice_or_misplaced_fails(text, words):
+    with pytest.raises(ReadPathError, match=re.escape(words)):
+        readpath.split_delay(text, "group_enable[0]")
+
+
+def test_group_enable_needs_all_eight_garbuf_2_on_one_net(tmp_path):
+    routed = CASES / "enabledelay_routed.v"
+    assert readpath.group_enable(readpath.read_routed(routed), 0) == "group_enable[0]"
+    with pytest.raises(ReadPathError, match="no instance group0_driver1"):
+        readpath.group_enable(readpath.read_routed(ROUTED), 0)
+    other = variant(tmp_path, routed, "garbuf_2 group0_driver5", "garbuf_1 group0_driver5")
+    with pytest.raises(ReadPathError, match="group0_driver5 is a garbuf_1"):
+        readpath.group_enable(readpath.read_routed(other), 0)
+
+
+def test_delayed_group_past_the_last_group_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        readpath.main(["block.spice", "--access", "access.txt", "--corner", "typ_1p20V_25C", "--work", "run",
+                       "--delayed-group", "4"])
+    assert "invalid choice: 4" in capsys.readouterr().err
 
 
 def test_flop_nodes_as_the_rate_bench_finds_them():

@@ -43,6 +43,9 @@ CHUNK = 100
 LIMITS = Path("signoff/gadrix.limits.toml")
 BASELINE_PERIODS = Path("block/garf16x8_flops/periods.toml")
 ROUTED = Path("results/ihp-sg13g2/garf16x8/base/6_final.v")
+# kit delay cell of the edited copy for sixth review K2, ports in the kit's own order
+DELAY_CELL = "sg13g2_dlygate4sd3_1"
+DELAY_PINS = ("X", "A", "VDD", "VSS")
 
 
 class ReadPathError(Exception):
@@ -77,6 +80,20 @@ def pin_net(instances: dict[str, Instance], name: str, pin: str) -> str:
     if not net:
         raise ReadPathError(f"{name} ({instances[name].master}) has no net on its pin {pin} in the routed netlist")
     return net
+
+
+def group_enable(instances: dict[str, Instance], one: int) -> str:
+    """The one net on the E pins of a group's eight garbuf_2."""
+    nets = set()
+    for bit in range(WIDTH):
+        name = f"group{one}_driver{bit}"
+        net = pin_net(instances, name, "E")
+        if instances[name].master != "garbuf_2":
+            raise ReadPathError(f"{name} is a {instances[name].master}, not a garbuf_2")
+        nets.add(net)
+    if len(nets) != 1:
+        raise ReadPathError(f"the E pins of group {one} are on {len(nets)} nets: {', '.join(sorted(nets))}")
+    return nets.pop()
 
 
 # OpenSTA's worst arrivals
@@ -323,12 +340,15 @@ def flop_nodes(devices: Devices, name: str, q: str) -> tuple[str, str, str]:
         raise ReadPathError(f"{name}: {error}") from None
 
 
-def driver_enable(devices: Devices, name: str, instances: dict[str, Instance]) -> tuple[str, tuple[str, ...]]:
+def driver_enable(devices: Devices, name: str, instances: dict[str, Instance],
+                  enables: dict[str, str] | None = None) -> tuple[str, tuple[str, ...]]:
     """E and the inverted enables inside one garbuf, which gate its PMOS stacks from Z to VDD beside A.
 
-    garbuf_2 is two garbuf_1 halves side by side, each with its own enable inverter.
+    garbuf_2 is two garbuf_1 halves side by side, each with its own enable inverter. enables maps a routed net
+    to the net that replaces it on the E pins in an edited extraction.
     """
     a, e, z = (pin_net(instances, name, pin) for pin in ("A", "E", "Z"))
+    e = (enables or {}).get(e, e)
     for net, pin in ((a, "A"), (e, "E"), (z, "Z")):
         devices.need(net, f"{name} {pin}")
     found = set()
@@ -369,7 +389,8 @@ class Nodes:
     word_drivers: dict[tuple[int, int], tuple[str, tuple[str, ...]]]
 
 
-def find_nodes(block: rates.Block, instances: dict[str, Instance], flops: list[str]) -> Nodes:
+def find_nodes(block: rates.Block, instances: dict[str, Instance], flops: list[str],
+               enables: dict[str, str] | None = None) -> Nodes:
     devices = Devices(block)
     bitcells, bit_q = {}, {}
     for word in range(WORDS):
@@ -389,10 +410,35 @@ def find_nodes(block: rates.Block, instances: dict[str, Instance], flops: list[s
     group_drivers, word_drivers = {}, {}
     for bit in range(WIDTH):
         for one in range(GROUPS):
-            group_drivers[(one, bit)] = driver_enable(devices, f"group{one}_driver{bit}", instances)
+            group_drivers[(one, bit)] = driver_enable(devices, f"group{one}_driver{bit}", instances, enables)
         for word in range(WORDS):
-            word_drivers[(word, bit)] = driver_enable(devices, f"word{word}_driver{bit}", instances)
+            word_drivers[(word, bit)] = driver_enable(devices, f"word{word}_driver{bit}", instances, enables)
     return Nodes(bitcells, bit_q, found, d_nets, clocks, hit, hit_clock, group_drivers, word_drivers)
+
+
+def split_delay(text: str, enable: str) -> tuple[str, str, str]:
+    """The netlist without its one kit delay cell, that cell's line and its output net.
+
+    The cell must take enable at A and the block's own supplies. The rest of the netlist holds transistors and
+    capacitors alone, as the rate bench's reader wants.
+    """
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line[:1] in "Xx" and DELAY_CELL in line.split()]
+    if len(found) != 1:
+        raise ReadPathError(f"the netlist must hold exactly one {DELAY_CELL}, it has {len(found)}")
+    line = lines[found[0]]
+    words = line.split()
+    if len(words) != len(DELAY_PINS) + 2 or words[-1] != DELAY_CELL:
+        raise ReadPathError(f"unreadable delay cell: {line}")
+    pins = dict(zip(DELAY_PINS, words[1:-1]))
+    if pins["A"] != enable:
+        raise ReadPathError(f"{words[0]} takes {pins['A']} at A, not the enable {enable}")
+    if (pins["VDD"], pins["VSS"]) != ("VDD", "VSS"):
+        raise ReadPathError(f"{words[0]} is not on the block's VDD and VSS: {line}")
+    if pins["X"] in (enable, "VDD", "VSS"):
+        raise ReadPathError(f"{words[0]} drives {pins['X']}: {line}")
+    rest = lines[:found[0]] + lines[found[0] + 1:]
+    return "\n".join(rest) + "\n", line, pins["X"]
 
 
 # deck
@@ -859,14 +905,26 @@ def run(args, corner: str) -> Report:
     limit = read_period_limit_ns(args.baseline_periods, args.limits, corner)
     access_limit = read_access_limit_ns(args.baseline_rates, args.limits, corner)
     digest = netlist_sha256(args.netlist)
-
-    block = rates.read_block(args.netlist, TOP)
-    nodes = find_nodes(block, instances, sorted(state))
-    names = vectors(nodes)
     work = args.work
     work.mkdir(parents=True, exist_ok=True)
+
+    # An edited copy's delay cell is set aside while the transistors are read and goes back into the deck.
+    source, enables, delay_lines = args.netlist, {}, []
+    if args.delayed_group is not None:
+        enable = group_enable(instances, args.delayed_group)
+        text, line, delayed = split_delay(args.netlist.read_text(), enable)
+        source = work / f"{TOP}_without_delay.spice"
+        source.write_text(text)
+        enables = {enable: delayed}
+        words = line.split()
+        delay_lines = [" ".join([words[0], *(plain(net) for net in words[1:-1]), words[-1]])]
+
+    block = rates.read_block(source, TOP)
+    nodes = find_nodes(block, instances, sorted(state), enables)
+    names = vectors(nodes)
     netlist = work / f"{TOP}_readpath.spice"
-    netlist.write_text(with_switches(rates.plain_netlist(block), preload_switches(nodes, plan.preload, state)))
+    netlist.write_text(with_switches(rates.plain_netlist(block),
+                                     delay_lines + preload_switches(nodes, plan.preload, state)))
     lines = deck(plan, period, vdd, header, netlist, block, names)
 
     started = time.monotonic()
@@ -901,6 +959,9 @@ def run(args, corner: str) -> Report:
 
     figures = report.figures
     figures["netlist_sha256"] = digest
+    if enables:
+        figures["delayed_group"] = args.delayed_group
+        figures["delayed_enable"] = delayed
     figures["period_ns"] = period * 1e9
     figures["read_access_ns"] = overall[1] * 1e9
     figures["read_access_change"] = overall[0]
@@ -983,6 +1044,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--baseline-periods", type=Path, default=BASELINE_PERIODS)
     parser.add_argument("--baseline-rates", type=Path, default=BASELINE_RATES)
+    parser.add_argument("--delayed-group", type=int, choices=range(GROUPS),
+                        help=f"the netlist is a copy with a {DELAY_CELL} on this group's enable, whose output "
+                             "the group's drivers take as E")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
