@@ -261,6 +261,28 @@ block-read: $(BLOCK_EXTRACTED) block-access | $(VENV_READY)
 	    --access $$(if [ $$item = $(TYPICAL) ]; then echo $(BLOCK_ACCESS); else echo $(BLOCK_RUN)/access_$$item.txt; fi) \
 	    --routed $(BLOCK_NETLIST) --corner $$item --work $(BLOCK_READ)/$$item --summary $(BLOCK_READ)/readpath.toml)
 
+# Sixth review K2 on an edited copy of the extraction: the kit delay cell on one group's enable, then the read walk
+# at both corners as block-read runs it. The copy is expected to read late or wrong, so readpath's own failure does
+# not fail the target, but a corner that leaves no figures does. Not run in CI.
+.PHONY: enable-delay
+ENABLE_DELAY := build/block/enable_delay
+ENABLE_DELAY_GROUP := 0
+enable-delay: $(BLOCK_EXTRACTED) build/spice/garbuf_2.spice block-access | $(VENV_READY)
+	rm -rf $(ENABLE_DELAY)
+	@mkdir -p $(ENABLE_DELAY)
+	$(PYTHON) -m gadrix.enabledelay $(BLOCK_EXTRACTED) --routed $(BLOCK_NETLIST) --cell build/spice/garbuf_2.spice \
+	    --group $(ENABLE_DELAY_GROUP) -o $(ENABLE_DELAY)/garf16x8.spice
+	( $(call at_once,$(ENABLE_DELAY),$(CORNERS),$(PYTHON) -m gadrix.readpath $(ENABLE_DELAY)/garf16x8.spice \
+	    --access $$(if [ $$item = $(TYPICAL) ]; then echo $(BLOCK_ACCESS); else echo $(BLOCK_RUN)/access_$$item.txt; fi) \
+	    --routed $(BLOCK_NETLIST) --corner $$item --work $(ENABLE_DELAY)/$$item --summary $(ENABLE_DELAY)/readpath.toml \
+	    --delayed-group $(ENABLE_DELAY_GROUP)) ) || echo "readpath failed at one corner or both"
+	@status=0; for corner in $(CORNERS); do \
+	    figures=$(ENABLE_DELAY)/$$corner/readpath.toml; \
+	    if [ -f $$figures ]; then \
+	        grep -E '^(read_access|group_enable_overlap|group_drive_overlap|wrong_reads)' $$figures | sed "s/^/$$corner: /"; \
+	    else echo "$$corner: no figures, see $(ENABLE_DELAY)/$$corner.log"; status=1; fi; \
+	done; exit $$status
+
 # flop-and-mux baseline through ORFS at its committed clock target, in its own run folder
 BASELINE := garf16x8_flops
 BASELINE_RUN := build/block/$(BASELINE)
