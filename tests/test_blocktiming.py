@@ -11,7 +11,7 @@ from gadrix import blocktiming
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-PERIODS = ROOT / "block" / "garf16x8" / "periods.toml"
+PERIODS = CASES / "blocktiming_periods.toml"
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 SCRIPT = ROOT / "block" / "garf16x8" / "timing.tcl"
 SDC = ROOT / "block" / "garf16x8" / "garf16x8.sdc"
@@ -20,9 +20,9 @@ KIT_LIBERTY = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" 
 LIBERTY = f"{KIT_LIBERTY} {ROOT / 'lib' / 'gadrix_typ_1p20V_25C.lib'}"
 
 
-def check(capsys, *names, corners=CORNERS):
+def check(capsys, *names, corners=CORNERS, pending=CASES / "blocktiming_pending_none"):
     arguments = [str(CASES / name) for name in names]
-    status = blocktiming.main(arguments + ["--corners", *corners, "--periods", str(PERIODS)])
+    status = blocktiming.main(arguments + ["--corners", *corners, "--periods", str(PERIODS), "--pending", str(pending)])
     output = capsys.readouterr()
     return status, output.out, output.err
 
@@ -190,3 +190,31 @@ def test_script_with_an_unconstrained_output_fails(tmp_path):
     result = run(tmp_path, results(tmp_path, kept))
     assert result.returncode == 1
     assert "timing.tcl: unconstrained endpoints" in result.stdout + result.stderr
+
+
+# a corner listed in signoff/pending prints its violations and passes; its row must go once nothing fails there
+
+def test_listed_corner_prints_its_violation(capsys, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("garf16x8:timing:typ_1p20V_25C   the RD outputs at the read period\n")
+    status, out, err = check(capsys, "blocktiming_typ_setup_below.txt", "blocktiming_slow.txt", pending=pending)
+    assert status == 0, err
+    assert "blocktiming: listed in signoff/pending: typ_1p20V_25C: setup slack -0.0010 ns" in out
+
+    status, out, err = check(capsys, "blocktiming_typ.txt", "blocktiming_slow_setup_below.txt", pending=pending)
+    assert status == 1
+    assert "blocktiming: slow_1p08V_125C: setup slack -0.0010 ns" in err
+
+
+def test_listed_corner_without_a_violation_fails(capsys, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("garf16x8:timing:slow_1p08V_125C   a row left behind\n")
+    status, out, err = check(capsys, "blocktiming_typ.txt", "blocktiming_slow.txt", pending=pending)
+    assert status == 1
+    assert "the row garf16x8:timing:slow_1p08V_125C must leave signoff/pending" in err
+
+
+def test_missing_pending_list_fails(capsys, tmp_path):
+    status, out, err = check(capsys, "blocktiming_typ.txt", "blocktiming_slow.txt", pending=tmp_path / "absent")
+    assert status == 1
+    assert "no pending list" in err

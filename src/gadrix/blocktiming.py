@@ -119,17 +119,35 @@ def margin(report: Report, check: str) -> str:
     return f" beyond the {report.hold_margin:.4f} ns margin" if check == "hold" else ""
 
 
-def problems(reports: dict[str, Report], periods: dict[str, int]) -> list[str]:
-    found = []
+PENDING_ROW = "garf16x8:timing:{corner}"
+
+
+def listed(pending: Path, key: str) -> bool:
+    """Whether signoff/pending holds a row with this key."""
+    if not pending.is_file():
+        raise TimingError(f"{pending}: no pending list")
+    return any(line.split()[:1] == [key] for line in pending.read_text().splitlines())
+
+
+def problems(reports: dict[str, Report], periods: dict[str, int],
+             listed_corners: set[str] = frozenset()) -> tuple[list[str], list[str]]:
+    """Problems that fail the check, and violations at a corner listed in signoff/pending, which are only printed."""
+    found, misses = [], []
     for corner, report in reports.items():
         # the report gives the period to 0.1 ps
         if abs(report.period * 1000 - periods[corner]) > 0.05:
             found.append(f"{corner}: timed at {report.period:.4f} ns, not the committed {periods[corner]} ps")
-        for each in report.checks:
-            if each.slack < 0 or each.violating > 0:
-                found.append(f"{corner}: {each.check} slack {each.slack:.4f} ns{margin(report, each.check)} in group "
-                             f"{each.group} ({each.violating} endpoints below zero, worst {each.start} to {each.end})")
-    return found
+        violations = [f"{corner}: {each.check} slack {each.slack:.4f} ns{margin(report, each.check)} in group "
+                      f"{each.group} ({each.violating} endpoints below zero, worst {each.start} to {each.end})"
+                      for each in report.checks if each.slack < 0 or each.violating > 0]
+        if corner in listed_corners:
+            misses += violations
+            if not violations:
+                found.append(f"{corner} has no violation, so the row {PENDING_ROW.format(corner=corner)} must leave "
+                             f"signoff/pending")
+        else:
+            found += violations
+    return found, misses
 
 
 def summary(reports: dict[str, Report]) -> list[str]:
@@ -148,6 +166,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--periods", type=Path, default=Path("block/garf16x8/periods.toml"),
                         help="committed read periods, which each report must be timed at")
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"),
+                        help="pending list, whose garf16x8:timing:CORNER rows make that corner's violations misses")
     parser.add_argument("--print-periods", action="store_true",
                         help="print each corner's committed read period in ns, one a line, and check nothing")
     args = parser.parse_args(argv)
@@ -163,13 +183,16 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"{periods[corner] / 1000:.3f}")
             return 0
         reports = reports_by_corner([read_report(path) for path in args.reports], args.corners)
+        listed_corners = {corner for corner in args.corners if listed(args.pending, PENDING_ROW.format(corner=corner))}
     except (TimingError, OSError, UnicodeDecodeError) as error:
         print(f"blocktiming: {error}", file=sys.stderr)
         return 1
 
     for line in summary(reports):
         print(line)
-    found = problems(reports, periods)
+    found, misses = problems(reports, periods, listed_corners)
+    for miss in misses:
+        print(f"blocktiming: listed in signoff/pending: {miss}")
     for problem in found:
         print(f"blocktiming: {problem}", file=sys.stderr)
     return 1 if found else 0
