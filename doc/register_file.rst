@@ -488,10 +488,54 @@ through the array after a write is longer than either period limit, which is why
 only overlap of two group drivers comes on leaving group 3, whose decode takes both RA[3:2] bits through the
 sg13g2_buf_1 of the true polarity, a stage behind the complements that the entering group uses. The same skew
 makes entering group 3 about 0.1 ns slower than entering another group (0.49 ns against 0.39 ns at typical), still
-well inside the access of the RA[1:0] paths. A trial run of the bench on a flat netlist written from the
-structural Verilog, not the extraction, with a delay cell added on group_enable[0], showed a 0.353 ns overlap on
-leaving group 0 and that read's access grown from 0.36 ns to 0.68 ns. The run on an extracted copy with such a cell
-belongs to the rate bench (sixth review, K2).
+well inside the access of the RA[1:0] paths.
+
+A delay cell on a group's enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow cannot put a delay cell on an enable net (the nets are dont_touch and ``make block`` fails on one), so the
+case of the sixth review (K2) is shown on an edited copy. ``make enable-delay`` (python -m gadrix.enabledelay, not
+run in CI) copies the extraction and moves every gate on group_enable[0] behind an sg13g2_dlygate4sd3_1 from the
+kit's netlist, leaving the wire capacitance on the original net, and refuses the edit unless the gates it moves are
+exactly those of the group's eight garbuf_2. The read path bench then runs on the copy at both corners with
+``--delayed-group 0``, so that it takes the delayed net as the group's enable. Group 0 was taken because the walk
+enters and leaves every group twice, so none is seen better than another. The run at commit 8fb6988 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, clean
+     - Typical, delayed
+     - Slow, clean
+     - Slow, delayed
+   * - read access, worst
+     - 0.573 ns
+     - 0.852 ns (RA 7 to 3)
+     - 0.927 ns
+     - 1.318 ns (RA 7 to 3)
+   * - longest overlap of two garbuf_2 enables on one line
+     - 30.5 ps
+     - 403.5 ps (RA 3 to 7)
+     - 76.5 ps
+     - 645.5 ps (RA 3 to 7)
+   * - the same, counting either half of each driver
+     - 74.5 ps
+     - 458.5 ps
+     - 148 ps
+     - 741.5 ps
+   * - wrong reads at 2 ns
+     - 0 of 18
+     - 0 of 18
+     - 0 of 18
+     - 0 of 18
+
+Entering group 0 the access is late by the delay cell itself (RA 7 to 3 grows from 0.368 ns to 0.852 ns at
+typical). Leaving it, two garbuf_2 fight on every output line for about 0.4 ns, and D settles late by the fight
+(RA 3 to 7 grows from 0.392 ns to 0.642 ns). Both are over the access limit, 0.717 ns and 1.165 ns, so the bench
+fails on them, and the read is still right at 2 ns only because the period leaves room. The other groups'
+handovers and the write-through compare do not change. The rate bench reports the same overlaps at its committed
+period on every run (see Rates against the baseline).
 
 The group decode of RA[1:0], extracted and run the same way from ``make enable-drive``, gives 0.654 ns at typical
 and 1.054 ns at slow, against the shared decode's 0.573 ns and 0.927 ns, so ngspice agrees with OpenSTA on the
@@ -732,8 +776,9 @@ its flops update at the edge that ends the write cycle. garf16x8 writes the word
 edge, so it needs a write-through path. Since the fifth review (F1) it is registered: the last write's address and
 data are held in flops, compared with RA during the next cycle, and hit and a copy of the held data are captured
 at the edge that captures the output line; a kit mux2 after each output register gives RD the copy when hit is
-set. A block without it fails the read sequence at any period that beats the baseline. The read sequence will
-gain a read of another word right after such a read, in both blocks, when garf16x8's rate bench lands.
+set. A block without it fails the read sequence at any period that beats the baseline. After the last such read
+the sequence reads another word, in both blocks, so that the read leaving a hit comes from the array again in
+time.
 
 Write sequence
 ~~~~~~~~~~~~~~
@@ -778,10 +823,16 @@ of the routed block. Every input is driven through an sg13g2_buf_4 from a 50 ps 
 the block has a supply source of its own so that its charge can be read. ngspice runs with KLU, method=gear,
 reltol=1e-3, a 10 ps step and a largest step of 50 ps, one thread a run and each run in its own folder.
 
-The words are preloaded by switches that the bench adds inside its copy of the block netlist, one from each
-storage flop's slave node to the supply of its value. They are closed for the operating point and open 0.2 ns
-before the first edge, and the run stops with an error unless all 128 words hold their values at that point.
-Inputs of cycle k move with the CLK port edge k and are taken at edge k + 1.
+The words are preloaded by switches that the bench adds inside its copy of the block netlist: in the baseline one
+from each storage flop's slave node to the supply of its value, in garf16x8 one from each of the four DICE nodes of
+every bitcell, X1 and X3 to the value and X2 and X4 to its complement. In garf16x8 the 22 write-through flops and
+the 8 output registers are set the same way, on each flop's slave node, to the state that the cycles before the
+run leave: before a whole sequence, idle cycles with the first cycle's inputs and WE low, so the held enable is
+low; before a window, the cycles of the sequence ahead of it (sixth review, K5). The flat extraction keeps no
+names inside cells, so the bench finds these nodes by their circuit, as the read path bench does. The switches are
+closed for the operating point and open 0.2 ns before the first edge, and the run stops with an error unless every
+word and flop holds its value at the operating point and again just before the first edge. Inputs of cycle k move
+with the CLK port edge k and are taken at edge k + 1.
 
 .. list-table::
    :header-rows: 1
@@ -790,25 +841,36 @@ Inputs of cycle k move with the CLK port edge k and are taken at edge k + 1.
      - Cycles
      - Judged
    * - read
-     - RA steps through 0, 1, 3, 7, 15, 13, 12, 4 and 0, one bit at a time and each bit both ways, over words
-       preloaded 0xFF where the address has an odd number of ones and 0x00 elsewhere, so every step flips all of
-       RD. Then the two words that OpenSTA gives the slowest path to the RD register are written, each read in
-       the next cycle, and the last is read once more.
+     - RA steps through 0, 1, 3, 7, 15, 11, 3, 2, 0, 8, 9, 11, 15, 7 and 3, one bit at a time, each bit both ways
+       with RD rising and falling, and into and out of each of garf16x8's four groups both ways (sixth review,
+       K2), over words preloaded 0xFF where the address has an odd number of ones and 0x00 elsewhere, so every
+       step flips all of RD. Then the two words that OpenSTA gives the slowest path to the RD register are
+       written, each read in the next cycle, the last is read once more, and then another word is read whose
+       value differs from that read in every bit (fifth review, F1).
      - RD of each cycle, where the RD register's own clock rises for the edge after the capture
    * - write
      - four groups of an idle cycle, a write and a write of the opposite data to the next word, first with all
        three WE copies and then with copy 0, 1 and 2 held against the others (high in the idle cycle, low in the
        writes); each write's data is the complement of the word's preload and each idle cycle drives the
        complement of its word on WD
-     - all 128 storage flop outputs, 1.35 ns after the last edge
+     - every stored bit's output (a storage flop's Q, a bitcell's Q), 2.25 ns after the last edge
    * - quiet tail of the write run
      - with CLK low the words are set all zeros by a second bank of switches, CLK runs three cycles alone, then
        the words are set all ones and CLK runs three more
      - charge from the block's supply over the second cycle of each three
 
 Read access is taken from the read run at the committed period. For each of the eight worst RA paths that
-block/garf16x8_flops/paths.tcl names, it is the time from RA at half the supply to the RD register's D at half the
-supply, over every step of the walk that moves that RA bit with that edge at D, and the worst of all is printed.
+block/garf16x8_flops/paths.tcl names, or in garf16x8 for each RA bit and edge at D that block/garf16x8/access.tcl
+names at the corner, it is the time from RA at half the supply to the RD register's D at half the supply, over
+every step of the walk that moves that RA bit with that edge at D, and the worst of all is printed. The same run
+gives the CLK to RD figure, the CLK port at half the supply to RD settled at half the supply, worst over every read
+whose RD bit changes, and in garf16x8 the longest time that two drivers of one line are on together at each RA
+change (sixth review, K2), by the enables alone and by either half of each driver.
+
+The words are judged 2.25 ns after the last edge. A bitcell's Q follows its last write at slow_1p08V_125C by up to
+1.3 ns after that edge (clock tree, clock gate, word line, the DICE nodes, then Q's C-element), so the 1.35 ns
+that the baseline's flops needed judged a garf16x8 word that was still moving: the write sequence failed at every
+period up to 1300 ps on the last word alone, half-way through its change.
 
 The periods are searched by ``make rates-search`` on each sequence at each corner, from a bracket that must pass
 at its top and fail at its bottom, to a step of 2 ps. The first round tries both ends of the bracket and as many
@@ -827,13 +889,14 @@ runs it offline at both corners, each on half the cores, and writes block/garf16
 that the bench prints at each corner (the step and first failing cycles included), the sha256 of the extracted
 netlist without any comment line that holds a path or a date, the commit and the command, and apart from these
 the simulated nanoseconds and seconds per nanosecond, which no comparison reads. In CI signoff's bench ``rates``
-extracts nothing itself: ``make baseline-extract`` has extracted the freshly routed baseline, the bench hashes
-that netlist, fails when the hash differs from rates.toml (naming both hashes and ``make baseline-rates``), and
-otherwise prints the committed figures at the corner it runs. ``make rates-check`` then compares the committed
+(``make rates-bench``) runs garf16x8 and extracts nothing itself: ``make baseline-extract`` has extracted the
+freshly routed baseline, the bench hashes that netlist, fails when the hash differs from rates.toml (naming both
+hashes and ``make baseline-rates``), and otherwise takes the committed figures at the corner it runs for the
+ratios. ``make rates-check`` then compares the committed
 figures with OpenSTA's report on the freshly routed baseline, the flow's area and the hand sum of the clock charge
 on the fresh extraction, after checking the hash once more. ``make release`` runs ``make baseline-rates`` into
-build/release/ and fails unless every figure is reproduced exactly. garf16x8 itself will be simulated in CI on
-every run.
+build/release/ and fails unless every figure is reproduced exactly. garf16x8 itself is simulated in CI on every
+run (see Rates against the baseline).
 
 ``make rates-check`` (python -m gadrix.ratecheck) compares each figure with a second one at typical, OpenSTA's
 from the report on the freshly routed block:

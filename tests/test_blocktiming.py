@@ -214,6 +214,15 @@ def test_listed_corner_without_a_violation_fails(capsys, tmp_path):
     assert "the row garf16x8:timing:slow_1p08V_125C must leave signoff/pending" in err
 
 
+def test_listed_corner_still_fails_on_hold(capsys, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("garf16x8:timing:typ_1p20V_25C   the RD outputs at the read period\n")
+    status, out, err = check(capsys, "blocktiming_typ_hold_below.txt", "blocktiming_slow.txt", pending=pending)
+    assert status == 1
+    assert "blocktiming: typ_1p20V_25C: hold slack -0.0010 ns" in err
+    assert "must leave signoff/pending" in err
+
+
 def test_missing_pending_list_fails(capsys, tmp_path):
     status, out, err = check(capsys, "blocktiming_typ.txt", "blocktiming_slow.txt", pending=tmp_path / "absent")
     assert status == 1

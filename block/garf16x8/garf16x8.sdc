@@ -1,5 +1,8 @@
-# constraints of garf16x8, as the baseline's: one clock, zero input delay, 10 fF on every output, and the
-# block's own read period
+# constraints of garf16x8, as the baseline's: one clock, zero input delay, 10 fF on every output
+#
+# The clock stays at the read period limit, not the committed read period (block/garf16x8/periods.toml): at the
+# latter OpenSTA fails the RD ports, which it wants within a period of the ideal edge, and the bitcells' D to Q arc
+# from the column latches, so repair would chase paths that the rate bench passes. signoff/pending lists both.
 create_clock -name CLK -period 0.770 [get_ports CLK]
 
 set inputs [delete_from_list [all_inputs] [get_ports CLK]]

@@ -131,22 +131,24 @@ def listed(pending: Path, key: str) -> bool:
 
 def problems(reports: dict[str, Report], periods: dict[str, int],
              listed_corners: set[str] = frozenset()) -> tuple[list[str], list[str]]:
-    """Problems that fail the check, and violations at a corner listed in signoff/pending, which are only printed."""
+    """Problems that fail the check, and setup violations at a corner listed in signoff/pending, which are only
+    printed."""
     found, misses = [], []
     for corner, report in reports.items():
         # the report gives the period to 0.1 ps
         if abs(report.period * 1000 - periods[corner]) > 0.05:
             found.append(f"{corner}: timed at {report.period:.4f} ns, not the committed {periods[corner]} ps")
-        violations = [f"{corner}: {each.check} slack {each.slack:.4f} ns{margin(report, each.check)} in group "
-                      f"{each.group} ({each.violating} endpoints below zero, worst {each.start} to {each.end})"
-                      for each in report.checks if each.slack < 0 or each.violating > 0]
-        if corner in listed_corners:
-            misses += violations
-            if not violations:
-                found.append(f"{corner} has no violation, so the row {PENDING_ROW.format(corner=corner)} must leave "
-                             f"signoff/pending")
-        else:
-            found += violations
+        for each in report.checks:
+            if each.slack >= 0 and each.violating == 0:
+                continue
+            text = (f"{corner}: {each.check} slack {each.slack:.4f} ns{margin(report, each.check)} in group "
+                    f"{each.group} ({each.violating} endpoints below zero, worst {each.start} to {each.end})")
+            # a listed corner's row covers its setup violations only
+            (misses if corner in listed_corners and each.check == "setup" else found).append(text)
+        if corner in listed_corners and not any(each.check == "setup" and (each.slack < 0 or each.violating > 0)
+                                                for each in report.checks):
+            found.append(f"{corner} has no setup violation, so the row {PENDING_ROW.format(corner=corner)} must "
+                         f"leave signoff/pending")
     return found, misses
 
 
@@ -167,7 +169,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--periods", type=Path, default=Path("block/garf16x8/periods.toml"),
                         help="committed read periods, which each report must be timed at")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"),
-                        help="pending list, whose garf16x8:timing:CORNER rows make that corner's violations misses")
+                        help="pending list, whose garf16x8:timing:CORNER rows make that corner's setup violations misses")
     parser.add_argument("--print-periods", action="store_true",
                         help="print each corner's committed read period in ns, one a line, and check nothing")
     args = parser.parse_args(argv)
