@@ -5,8 +5,9 @@ This is the project's review table. Each row is a fault that a review showed wit
 reason for none, and the test or run that covers it. Rows R1 to R7 come from the first review of the plan, C1 to
 C3 from the second, D1 to D5 from the third, E1 and E2 from the fourth, F1 to F4 from the fifth, G rows from our
 own work on the cells, H rows from the baseline and its rate bench, J rows from the read drivers garbuf_1 and
-garbuf_2, K1 to K5 from the sixth review (clock insertion and the read path's hold), and L rows from the 16-word
-block. Where the covering part is not built yet, the row names that part and its row in signoff/pending.
+garbuf_2, K1 to K5 from the sixth review (clock insertion and the read path's hold), L rows from the 16-word
+block and M rows from garf16x8's rate bench. Where the covering part is not built yet, the row names that part and
+its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -473,23 +474,32 @@ block. Where the covering part is not built yet, the row names that part and its
      - A delay cell on one group's enable net delays its disable, so two garbuf_2 fight on the output lines when
        the read leaves that group; STA times the two arcs apart and never names it.
      - high
-     - No delay cell can reach an enable net (K1). The read path bench of the extracted block walks every group both
-       ways beside OpenSTA's worst changes and reports the longest overlap of two drivers on one line: both of a
-       line's garbuf_2 enables above half the supply for 30.5 ps at typical and 76.5 ps at slow, on leaving group 3
-       only, whose decode takes both RA[3:2] bits through the slower true-polarity buffer. The rate bench will walk
-       the same way (``study:rates``); the run on an extracted copy with a delay cell on an enable net comes with it.
-     - ``make block-read``; the rate bench, when it lands
+     - No delay cell can reach an enable net (K1). The rate bench and the read path bench walk RA through every
+       group both ways (0, 1, 3, 7, 15, 11, 3, 2, 0, 8, 9, 11, 15, 7, 3) beside OpenSTA's worst changes, in both
+       blocks, and report the longest time both drivers of one line are on. At the committed periods garf16x8's
+       group enables overlap 32.5 ps at typical and 79.5 ps at slow, on leaving group 3, whose decode takes both
+       RA[3:2] bits through the slower true-polarity buffer. On an extracted copy with an sg13g2_dlygate4sd3_1 on
+       group_enable[0] (``make enable-delay``, commit 8fb6988) the overlap grows to 403.5 ps and 645.5 ps and read
+       access to 0.852 ns and 1.318 ns, over the limits of 0.717 ns and 1.165 ns, so the bench fails it.
+     - ``make rates-bench`` in signoff (overlap figures); ``make block-read``; ``make enable-delay`` (offline);
+       tests/test_enabledelay.py
    * - K3
      - The block's own STA could not fail: at the slice's 2.0 ns nothing fails, and at the read period the G to Q
        arc of every bitcell fails by design as a one-cycle path.
      - high
-     - garf16x8 is constrained at its committed read period (block/garf16x8/periods.toml: 0.770 ns typical,
-       1.261 ns slow, the limits until the rate bench searches its own) with the baseline's port constraints and
-       the one two-cycle exception through the bitcells' Q. python -m gadrix.blocktiming fails CI on any setup or
-       hold violation at either corner, hold judged against the flow's 100 ps margin. The routed block passes
-       with setup slack 0.054 and 0.138 ns and hold slack 0.049 and 0.141 ns at typical and slow.
+     - python -m gadrix.blocktiming checks the routed block at each corner's committed read period
+       (block/garf16x8/periods.toml: 0.626 ns typical, 1.032 ns slow, from the rate bench's search) with the
+       baseline's port constraints, the flow's 100 ps hold margin and the one two-cycle exception through the
+       bitcells' Q, and fails CI on any hold violation and on any setup violation at a corner that
+       signoff/pending does not list. At the committed periods it finds 16 setup endpoints at each corner: the RD
+       ports (0.716 ns from CLK at typical, where the ports want RD within a period of the ideal edge, while the
+       rate bench takes RD at the registers' next clock and passes) and the output registers' D through the
+       bitcells' D to Q arc from the column latches (row L3). Both stand in signoff/pending as
+       garf16x8:timing:*, and the flow stays constrained at 0.770 ns so that repair does not chase them. Hold
+       passes with 0.049 ns and 0.141 ns beyond the margin.
      - ``make block-timing``; tests/test_blocktiming.py (a slack just below zero fails at either corner and in
-       either order of the corners' slacks; a report without a corner or a path group fails)
+       either order of the corners' slacks; a report without a corner or a path group fails; a listed corner
+       prints its setup violations, still fails on hold, and its row must go once nothing fails there)
    * - K4
      - gadicef_1 had a setup budget only, yet its hold and clock to Q bind the RA[1:0] paths and the compare.
      - medium
@@ -500,10 +510,12 @@ block. Where the covering part is not built yet, the row names that part and its
    * - K5
      - The rate bench left the write-through's flops to the operating point, so a run could start with a hit.
      - medium
-     - The read path bench sets the 22 write-through flops and the output registers by switches, with the held
-       enable low, and stops with an error when any of them or any bitcell node is off its value at the operating
-       point. The rate bench will do the same (``study:rates``), with its test on a whole deck.
-     - ``make block-read``; tests/test_readpath.py (held enable high at the operating point stops the run)
+     - The rate bench and the read path bench set the 22 write-through flops and the output registers by switches
+       to the state the earlier cycles leave (held enable low before a whole sequence, the sequence's own earlier
+       cycles before a window) and stop with an error when any of them or any stored bit is off its value at the
+       operating point or before the first edge.
+     - ``make rates-bench`` in signoff; ``make block-read``; tests/test_readpath.py (a kit flop's deck with the held
+       enable switched high stops the run; the state before a window after a write and after a hit read)
    * - L1
      - With one D and one DN driver per column, each drove 16 bitcells, past the kit's fanout limit of 8, and the
        flow's repair hung chains of sg13g2_buf_8 and sg13g2_buf_16 on every DN net (about 480 um2).
@@ -520,10 +532,27 @@ block. Where the covering part is not built yet, the row names that part and its
      - ``make enable-drive`` (offline)
    * - L3
      - gadice_1's Liberty has a DN to Q arc of timing type combinational, which OpenSTA follows whether G is high
-       or not, so it times the column latch through a closed bitcell to the output register. It is the block's
-       worst setup path at slow (0.138 ns of slack), where the real path cannot start before the word line opens
-       about half a period later.
+       or not, so it times the column latch through a closed bitcell to the output register. Through the two-cycle
+       exception it fails by 0.143 ns at typical and 0.205 ns at slow at the committed read periods, where the real
+       path cannot start before the word line opens about half a period later (the array path after a write is
+       0.950 ns and 1.541 ns in ngspice, against two periods of 1.252 ns and 2.064 ns).
      - low
-     - None yet. The path is covered by the two-cycle exception and passes at both corners; a latch with two data
-       pins cannot be written in Liberty as one, so the arc stays as characterised.
+     - None yet; listed as garf16x8:timing:* in signoff/pending. A latch with two data pins cannot be written in
+       Liberty as one, so the arc stays as characterised.
      - ``make block-timing``
+   * - M1
+     - The rate bench judged garf16x8's words 1.35 ns after the last edge, as the baseline's flops allowed. A
+       bitcell's Q follows its write at slow_1p08V_125C by up to 1.3 ns after the edge, so the write sequence
+       failed at every period up to 1300 ps, always on the last word, half-way through its change.
+     - medium
+     - The words are judged 2.25 ns after the last edge in both blocks. garf16x8's write period at slow is
+       1.132 ns.
+     - ``make rates-bench``; ``make garf-rates-search`` (offline)
+   * - M2
+     - The read of another word right after the last hit read (fifth review, F1) moves RA at the port edge, 0.34 ns
+       before the baseline's output register takes the late word of the read after a write. At the baseline's
+       committed 0.780 ns and 1.276 ns the word read in the cycle after its write lost bit 3.
+     - medium
+     - None needed in the design; the baseline's read period is searched again with the new sequence and its
+       committed figures measured again.
+     - ``make rates-search`` and ``make baseline-rates`` (offline); the rates bench's hash check in CI

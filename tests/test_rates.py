@@ -701,10 +701,10 @@ def ci_run(tmp_path, monkeypatch, verdicts):
 
 
 def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypatch, capsys):
-    verdicts = {"read": True, "read7to11": False, "write_quiet": True, "write2to6": False}
+    verdicts = {"read": True, "read11": False, "write_quiet": True, "write6": False}
     status, ran = ci_run(tmp_path, monkeypatch, verdicts)
     assert status == 0
-    assert ran == [("write_quiet", 750), ("read", 800), ("read7to11", 798), ("write2to6", 748)]
+    assert ran == [("write_quiet", 750), ("read", 800), ("read11", 798), ("write6", 748)]
     printed = capsys.readouterr().out
     assert "flops_read_access_ns = 0.85\n" in printed and "flops_read_period_ns = 0.8\n" in printed
     assert "flops_clock_cap_fF = 8000\n" in printed and "flops_clock_cap_ones_fF = 8100\n" in printed
@@ -713,10 +713,10 @@ def test_ci_runs_both_periods_and_the_prefixes_one_step_below(tmp_path, monkeypa
 
 
 @pytest.mark.parametrize("verdicts, message", [
-    ({"read": False, "read7to11": False, "write_quiet": True, "write2to6": False}, "committed read period 800 ps no longer"),
-    ({"read": True, "read7to11": True, "write_quiet": True, "write2to6": False}, "passes at 798 ps too"),
-    ({"read": True, "read7to11": False, "write_quiet": False, "write2to6": False}, "committed write period 750 ps"),
-    ({"read": True, "read7to11": False, "write_quiet": True, "write2to6": True}, "passes at 748 ps too"),
+    ({"read": False, "read11": False, "write_quiet": True, "write6": False}, "committed read period 800 ps no longer"),
+    ({"read": True, "read11": True, "write_quiet": True, "write6": False}, "passes at 798 ps too"),
+    ({"read": True, "read11": False, "write_quiet": False, "write6": False}, "committed write period 750 ps"),
+    ({"read": True, "read11": False, "write_quiet": True, "write6": True}, "passes at 748 ps too"),
 ])
 def test_ci_fails_on_a_stale_or_failing_period(tmp_path, monkeypatch, capsys, verdicts, message):
     status, _ = ci_run(tmp_path, monkeypatch, verdicts)
@@ -725,10 +725,10 @@ def test_ci_fails_on_a_stale_or_failing_period(tmp_path, monkeypatch, capsys, ve
     assert "problems = 1" in (tmp_path / "summary" / f"{TYPICAL}.toml").read_text()
 
 
-def test_window_one_step_below_starts_two_cycles_ahead():
+def test_run_one_step_below_starts_at_the_first_cycle():
     bench = rates.Bench([], "", Block(TOP, [], "", set(), []), {}, rates.read_paths(PATHS), 1.2, Path("."))
-    assert rates.failing_window("read", 17, bench) == (15, 19)
-    assert rates.failing_window("write", 7, bench) == (5, 9)
+    assert rates.failing_window("read", 17, bench) == (0, 19)
+    assert rates.failing_window("read", 7, bench) == (0, 9)
     assert rates.failing_window("write", 0, bench) == (0, 2)
     with pytest.raises(RateError, match="no cycle 19"):
         rates.failing_window("read", 19, bench)

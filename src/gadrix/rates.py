@@ -52,8 +52,6 @@ PATHS = 8
 # the strike bench and the rest of signoff sharing two cores, one run took over the characteriser's 30 minutes.
 RUN_TIMEOUT = 7200
 RAW_WORDS = 2
-# cycles run ahead of the one that failed in the search, one step below the committed period
-WARM = 2
 RELEASE = 0.1e-9
 PRELOAD_OHMS = 1e3
 # quiet tail of the write run: the words are set by switches with CLK low, then CLK runs alone
@@ -940,10 +938,11 @@ def summary(result: Result) -> str:
 
 
 def failing_window(kind: str, first_bad: int, bench: Bench) -> tuple[int, int]:
+    """The sequence from its start to the cycle after the one that failed first in the search."""
     count = len(bench.plan(kind).cycles)
     if not 0 <= first_bad < count:
         raise RateError(f"the {kind} sequence has no cycle {first_bad} to fail at")
-    return max(0, first_bad - WARM), min(count, first_bad + 2)
+    return 0, min(count, first_bad + 2)
 
 
 def in_pool(jobs: list, workers: int, work) -> list:
@@ -1167,11 +1166,11 @@ def main(argv: list[str] | None = None) -> int:
         if args.search:
             return period_search(bench, args, corner)
         read_ps, write_ps, read_bad, write_bad, step = read_periods(args.periods, corner)
-        # One step below, only a window of the sequence is run: from WARM cycles before the one that failed
-        # first in the search to the cycle after it, on the words that the earlier cycles leave. One cycle ahead
-        # is not enough: at slow_1p08V_125C the read-after-write read of cycle 11 then passed at 1314 ps, because
-        # RA had not moved into cycle 10 and the read path had settled long before.
-        # the two whole sequences start first, so that the windows fill the workers at the end
+        # One step below, the sequence runs from its start to the cycle after the one that failed first in the
+        # search, so the failing cycle keeps all of its history. A window that started two cycles ahead of it, on
+        # the words and flops that the earlier cycles leave, passed one step below in garf16x8 at slow_1p08V_125C
+        # (1030 ps read, 1130 ps write) where the whole sequences had failed.
+        # the two whole sequences start first, so that the shorter runs fill the workers at the end
         jobs = [("write_quiet", write_ps, None, True), ("read", read_ps, None, True),
                 ("read", read_ps - step, failing_window("read", read_bad, bench), False),
                 ("write", write_ps - step, failing_window("write", write_bad, bench), False)]
