@@ -351,7 +351,7 @@ rates-search: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1.s
 GARF_PERIODS := block/garf16x8/periods.toml
 BLOCK_RATES := build/rates/garf16x8
 GARF_RATES_INPUTS := --top garf16x8 --prefix garf --routed $(BLOCK_NETLIST) \
-    --access $(TYPICAL)=$(BLOCK_ACCESS) --access $(SLOW)=$(BLOCK_RUN)/access_$(SLOW).txt \
+    --access $(BLOCK_ACCESS) \
     --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef --lef lef/gadice_1.lef --lef lef/garbuf_1.lef \
     --lef lef/garbuf_2.lef --periods $(GARF_PERIODS) --clock-cap greatest
 export GARF_BOUNDS_read_typ_1p20V_25C ?= 600 800

@@ -875,14 +875,14 @@ period up to 1300 ps on the last word alone, half-way through its change.
 The periods are searched by ``make rates-search`` on each sequence at each corner, from a bracket that must pass
 at its top and fail at its bottom, to a step of 2 ps. The first round tries both ends of the bracket and as many
 periods between them as the workers allow; each later round tries the open bracket left. block/garf16x8_flops/
-periods.toml holds the result with the first cycle that failed one step below. The whole measurement then runs
-the read sequence and the write sequence with its quiet tail at the committed periods. One step below it runs
-only a window of each sequence, from two cycles before that first failing cycle to the cycle after it, with the
-words preloaded as the earlier cycles leave them. The failing cycle keeps the input history of the two cycles
-that lead into it, and the window costs a third of the whole sequence or less. One cycle ahead is not enough: at
-slow_1p08V_125C the window then passed at 1314 ps, because RA had not moved into the cycle before and the read
-path had settled. The measurement fails when a committed period no longer passes or the window one step below
-passes.
+periods.toml holds the result with the first cycle that failed one step below, and block/garf16x8/periods.toml
+garf16x8's, from ``make garf-rates-search``. The whole measurement then runs the read sequence and the write
+sequence with its quiet tail at the committed periods. One step below it runs each sequence from its start to the
+cycle after that first failing cycle, so the failing cycle keeps all of its history. A window that started two
+cycles ahead of it, with the words and flops preloaded as the earlier cycles leave them, was used before garf16x8
+ran: it passed one step below in garf16x8 at slow_1p08V_125C (1030 ps read, 1130 ps write) where the whole
+sequences had failed, so CI could not have told a stale period. The measurement fails when a committed period no
+longer passes or the run one step below passes.
 
 The baseline never changes, so its whole measurement is not run in CI (fifth review, F2). ``make baseline-rates``
 runs it offline at both corners, each on half the cores, and writes block/garf16x8_flops/rates.toml: every figure

@@ -866,11 +866,3 @@ def test_ratios_without_a_figure_fail(table, name):
     (design if table == "design" else baseline).pop(name)
     with pytest.raises(RateError, match=f"no positive {name}"):
         rates.ratios(design, baseline, "garf")
-
-
-def test_access_reports_by_corner():
-    assert rates.access_reports(["typ_1p20V_25C=a.txt", "slow_1p08V_125C=b.txt"]) == {
-        "typ_1p20V_25C": Path("a.txt"), "slow_1p08V_125C": Path("b.txt")}
-    for entries in (["a.txt"], ["typ_1p20V_25C="], ["typ_1p20V_25C=a.txt", "typ_1p20V_25C=b.txt"]):
-        with pytest.raises(RateError, match="CORNER=REPORT"):
-            rates.access_reports(entries)

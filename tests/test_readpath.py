@@ -645,11 +645,9 @@ def test_whole_sequence_starts_after_idle_cycles():
     assert sorted(state) == readpath.FLOPS
 
 
-def test_rate_bench_needs_an_access_report_for_typical_and_its_corner():
-    with pytest.raises(rates.RateError, match="no access report for typ_1p20V_25C"):
-        readpath.garf_parts(None, ROUTED, {"slow_1p08V_125C": ACCESS}, "slow_1p08V_125C")
-    with pytest.raises(rates.RateError, match="no access report for slow_1p08V_125C"):
-        readpath.garf_parts(None, ROUTED, {"typ_1p20V_25C": ACCESS}, "slow_1p08V_125C")
+def test_rate_bench_without_an_access_report_fails(tmp_path):
+    with pytest.raises(rates.RateError, match="no access report"):
+        readpath.garf_parts(None, ROUTED, tmp_path / "access.txt")
 
 
 def test_words_of_the_access_report(tmp_path):

@@ -1051,16 +1051,6 @@ def header_lines(path: Path) -> list[str]:
     return [f'.include "{path.resolve()}"']
 
 
-def access_reports(entries: list[str]) -> dict[str, Path]:
-    found = {}
-    for entry in entries:
-        corner, _, path = entry.partition("=")
-        if not corner or not path or corner in found:
-            raise RateError(f"--access takes CORNER=REPORT once for each corner, not {entry}")
-        found[corner] = Path(path)
-    return found
-
-
 def ratios(design: dict[str, float], baseline: dict[str, float], prefix: str) -> dict[str, float]:
     """The block's figures over the baseline's committed ones; periods over the baseline's less one step, the
     block's clock figure over the baseline's least, and the rates in MHz of both."""
@@ -1091,8 +1081,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limits", type=Path, default=Path("signoff/gadrix.limits.toml"),
                         help="locked limits, whose corners a committed reference must all hold")
     parser.add_argument("--paths", type=Path, help="report of paths.tcl on the routed baseline")
-    parser.add_argument("--access", action="append", default=[], metavar="CORNER=REPORT",
-                        help="garf16x8: access.tcl's report at a corner, typical's naming the words written")
+    parser.add_argument("--access", type=Path,
+                        help="garf16x8: access.tcl's report at typical, naming the paths and the words written")
     parser.add_argument("--against", type=Path,
                         help="the baseline's committed figures, for the ratios; its netlist's hash must match")
     parser.add_argument("--against-netlist", type=Path, help="fresh extraction of the baseline")
@@ -1151,7 +1141,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.access:
             from gadrix import readpath
 
-            storage, paths, extras = readpath.garf_parts(block, args.routed, access_reports(args.access), corner)
+            storage, paths, extras = readpath.garf_parts(block, args.routed, args.access)
         else:
             storage, paths = storage_nodes(block), read_paths(args.paths)
         area = cell_area(args.routed, args.lef)

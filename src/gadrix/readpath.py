@@ -692,7 +692,6 @@ def over_limits(figures: dict, access_limit: float, period_limit: float) -> list
 # the rate bench on garf16x8
 
 FLOPS = sorted(flop_state(Plan("", [Cycle(0, 0, 0, 0)], [0] * WORDS)))
-TYPICAL = "typ_1p20V_25C"
 
 
 @dataclass
@@ -731,18 +730,14 @@ class RateExtras:
         return figures, lines
 
 
-def garf_parts(block: rates.Block, routed: Path, reports: dict[str, Path],
-               corner: str) -> tuple[dict, rates.Paths, RateExtras]:
-    """The rate bench's stored bits, paths and extras for garf16x8: the bitcells judged on Q and set on X1 to X4,
-    the corner's own access report for the paths, and typical's for the words written."""
-    missing = [name for name in (TYPICAL, corner) if name not in reports]
-    if missing:
-        raise RateError(f"no access report for {', '.join(sorted(set(missing)))}")
+def garf_parts(block: rates.Block, routed: Path, report: Path) -> tuple[dict, rates.Paths, RateExtras]:
+    """The rate bench's stored bits, paths and extras for garf16x8: the bitcells judged on Q and set on X1 to X4, and
+    the paths and words written that OpenSTA names at typical, at every corner as for the baseline."""
     try:
         instances = read_routed(routed)
+        named = read_access(report)
+        words = read_words(report)
         nodes = find_nodes(block, instances, FLOPS)
-        named = read_access(reports[corner])
-        words = read_words(reports[TYPICAL])
     except ReadPathError as error:
         raise RateError(str(error)) from None
     storage = {key: rates.Stored(nodes.bit_q[key], tuple((node, number % 2 == 1) for number, node in enumerate(cell)))
