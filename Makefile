@@ -388,8 +388,8 @@ baseline-rates: $(BASELINE_EXTRACTED) $(BASELINE_PATHS) build/extracted/gadice_1
 	$(PYTHON) -m gadrix.reference write $(RATES_REFERENCE) --netlist $(BASELINE_EXTRACTED) \
 	    $(foreach corner,$(CORNERS),--corner $(corner) $(MEASURED)/$(corner).toml) --require-zero problems \
 	    --cost flops_simulated_ns --cost flops_seconds_per_ns --command "make baseline-rates" \
-	    --note "The rate bench's read and write sequences at the periods of block/$(BASELINE)/periods.toml and a window" \
-	    --note "of each one step below, at each corner on the Magic extraction of the routed baseline."
+	    --note "The rate bench's read and write sequences at the periods of block/$(BASELINE)/periods.toml, and one step" \
+	    --note "below up to the cycle after the first failure, at each corner on the Magic extraction of the routed baseline."
 
 # OpenSTA on the freshly routed baseline, the flow's area and a hand sum of the clock charge against the committed
 # figures, after signoff's rate bench has compared the hash; then garf16x8's summaries from the same signoff run

@@ -500,7 +500,7 @@ def test_kit_flop_setup_at_the_fastest_slews():
     assert readpath.setup_time(liberty, "sg13g2_dfrbpq_1", "rise", 0.0186, 0.0186) == pytest.approx(0.112479)
 
 
-@pytest.mark.parametrize("corner, limit", [("typ_1p20V_25C", 0.770), ("slow_1p08V_125C", 1.261)])
+@pytest.mark.parametrize("corner, limit", [("typ_1p20V_25C", 0.772), ("slow_1p08V_125C", 1.263)])
 def test_read_period_limit_from_the_baseline(corner, limit):
     found = readpath.read_period_limit_ns(ROOT / readpath.BASELINE_PERIODS, ROOT / readpath.LIMITS, corner)
     assert found == pytest.approx(limit, abs=1e-9)
