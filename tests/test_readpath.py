@@ -538,10 +538,10 @@ def test_garbled_summary_fails(tmp_path):
 def test_access_limit_from_the_committed_baseline():
     limit = readpath.read_access_limit_ns(ROOT / "block" / "garf16x8_flops" / "rates.toml",
                                           ROOT / "signoff" / "gadrix.limits.toml", "typ_1p20V_25C")
-    assert limit == 0.717
+    assert limit == 0.712
     limit = readpath.read_access_limit_ns(ROOT / "block" / "garf16x8_flops" / "rates.toml",
                                           ROOT / "signoff" / "gadrix.limits.toml", "slow_1p08V_125C")
-    assert limit == 1.165
+    assert limit == 1.141
 
 
 def test_access_limit_without_the_corner_fails(tmp_path):
