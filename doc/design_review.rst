@@ -477,7 +477,7 @@ its row in signoff/pending.
      - No delay cell can reach an enable net (K1). The rate bench and the read path bench walk RA through every
        group both ways (0, 1, 3, 7, 15, 11, 3, 2, 0, 8, 9, 11, 15, 7, 3) beside OpenSTA's worst changes, in both
        blocks, and report the longest time both drivers of one line are on. At the committed periods garf16x8's
-       group enables overlap 32.5 ps at typical and 79.5 ps at slow, on leaving group 3, whose decode takes both
+       group enables overlap 32.5 ps at typical and 49.5 ps at slow, on leaving group 3, whose decode takes both
        RA[3:2] bits through the slower true-polarity buffer. On an extracted copy with an sg13g2_dlygate4sd3_1 on
        group_enable[0] (``make enable-delay``, commit 8fb6988) the overlap grows to 403.5 ps and 645.5 ps and read
        access to 0.852 ns and 1.318 ns, over the limits of 0.717 ns and 1.165 ns, so the bench fails it.
@@ -553,6 +553,6 @@ its row in signoff/pending.
        before the baseline's output register takes the late word of the read after a write. At the baseline's
        committed 0.780 ns and 1.276 ns the word read in the cycle after its write lost bit 3.
      - medium
-     - None needed in the design; the baseline's read period is searched again with the new sequence and its
-       committed figures measured again.
+     - None needed in the design; the baseline's read period is searched again with the new sequence (0.782 ns and
+       1.278 ns, 2 ps longer at both corners) and its committed figures measured again at commit 684efd0.
      - ``make rates-search`` and ``make baseline-rates`` (offline); the rates bench's hash check in CI

@@ -28,17 +28,21 @@ On a machine with the tools listed below:
 corners; `make check` runs it. `make block` routes garf16x8 and fails when the flow has put a delay cell on its read
 path. `make block-pin-grid` routes it a second time, on the cells' pin grid instead of the platform's tracks, and
 `make routed-pin-grid` runs signoff's routed check on that route. `make block-timing` fails on any setup or hold
-violation of the routed block at either corner and its committed read period, and `make block-access` and `make
-block-insertion` report its read access and clock insertion at both corners; `make check` runs all of these.
-`make enable-drive` routes the other RA[1:0] enable drive for comparison, by hand.
+violation of the routed block at either corner and its committed read period that signoff/pending does not list,
+and `make block-access` and `make block-insertion` report its read access and clock insertion at both corners;
+`make check` runs all of these. signoff's bench `rates` runs `make rates-bench`, garf16x8's rate bench at one
+corner: its committed periods and one step below, and the ratios against the baseline's committed figures.
+`make enable-drive` routes the other RA[1:0] enable drive for comparison, and `make enable-delay` runs the read
+path bench on a copy of the extraction with a delay cell on one group's enable, both by hand.
 
-Four targets are run by hand and their results committed: `make baseline-sweep` (the baseline's clock sweep,
+Five targets are run by hand and their results committed: `make baseline-sweep` (the baseline's clock sweep,
 doc/baseline_sweep.rst), `make rates-search` (the baseline's read and write periods at both corners,
-block/garf16x8_flops/periods.toml), `make baseline-rates` (the baseline's whole rate measurement at both corners,
-block/garf16x8_flops/rates.toml) and `make strike-reference` (sg13g2_dlhq_1's strike figures,
-reference/sg13g2_dlhq_1_strike.toml). The last two are designs the project never changes, so their figures are
-committed with the sha256 of the extracted netlist they were measured on: CI extracts both afresh, the rate and
-strike benches fail on another hash, and otherwise print the committed figures. `make release` measures both
+block/garf16x8_flops/periods.toml), `make garf-rates-search` (garf16x8's, block/garf16x8/periods.toml), `make
+baseline-rates` (the baseline's whole rate measurement at both corners, block/garf16x8_flops/rates.toml) and `make
+strike-reference` (sg13g2_dlhq_1's strike figures, reference/sg13g2_dlhq_1_strike.toml). The last two are designs
+the project never changes, so their figures are committed with the sha256 of the extracted netlist they were
+measured on: CI extracts both afresh, the rate and strike benches fail on another hash, and otherwise use or print
+the committed figures. `make release` measures both
 again, fails unless every figure is reproduced exactly, and then runs `signoff run signoff/gadrix.toml --release`.
 
 `make` creates a Python environment in build/venv with KLayout's Python module, NumPy and pytest.
