@@ -1197,14 +1197,14 @@ start where the earlier cycles leave them. Both blocks are driven, loaded, seque
      - garf16x8, slow
      - baseline, slow
    * - read access
-     - GARF_TYP_ACCESS
+     - 0.571 ns
      - 0.890 ns
-     - GARF_SLOW_ACCESS
+     - 0.931 ns
      - 1.427 ns
    * - CLK to RD
-     - GARF_TYP_CLKRD
+     - 0.669 ns
      - 0.677 ns
-     - GARF_SLOW_CLKRD
+     - 1.065 ns
      - 1.218 ns
    * - read period, rate
      - 0.626 ns, 1,597 MHz
@@ -1217,9 +1217,9 @@ start where the earlier cycles leave them. Both blocks are driven, loaded, seque
      - 1.132 ns, 883 MHz
      - 1.234 ns, 810 MHz
    * - clock capacitance, words all zeros and all ones
-     - GARF_TYP_CLOCK
+     - 1,460 and 1,461 fF
      - 6,868 and 6,842 fF
-     - GARF_SLOW_CLOCK
+     - 1,550 and 1,751 fF
      - 6,856 and 6,856 fF
    * - cell area
      - 9,812 um2
@@ -1235,8 +1235,8 @@ start where the earlier cycles leave them. Both blocks are driven, loaded, seque
      - slow_1p08V_125C
      - Limit
    * - read_access_ratio
-     - GARF_TYP_ACCESS_RATIO
-     - GARF_SLOW_ACCESS_RATIO
+     - 0.571 / 0.890 = 0.641
+     - 0.931 / 1.427 = 0.653
      - at most 0.80
    * - read_period_ratio
      - 0.626 / 0.780 = 0.803
@@ -1251,11 +1251,18 @@ start where the earlier cycles leave them. Both blocks are driven, loaded, seque
      - 0.617
      - at most 0.80
    * - clock_cap_ratio (stretch)
-     - GARF_TYP_CLOCK_RATIO
-     - GARF_SLOW_CLOCK_RATIO
+     - 1,461 / 6,842 = 0.214
+     - 1,751 / 6,856 = 0.255
      - at most 0.35
 
-GARF_RUN_SENTENCE
+garf16x8's figures and the ratios are from signoff's bench ``rates`` in the 8-core CI run at commit 96a7d10
+(its summaries in build/rates/garf16x8), which gave the same figures as a run of the bench by hand at 37e6c53. The
+baseline's are the committed ones of 684efd0. At the committed periods garf16x8's longest overlap of two garbuf_2
+enables on one line is 32.5 ps at typical and 49.5 ps at slow (78.5 ps and 126.5 ps counting either half of each
+driver), on leaving group 3, and of two garbuf_1 on a local line 0 ps by the enables and 55.5 ps and 84 ps by
+either half. CLK to RD is compared once with OpenSTA on the routed blocks at typical, with propagated clocks and
+report_checks to the RD ports: 0.716 ns for garf16x8 and 0.57 ns for the baseline, against the bench's 0.669 ns
+and 0.677 ns.
 
 Every row is met at both corners. The read period is set by the walk, not by the write-through: one step below,
 the first read to fail is cycle 7 (RA 3 to 2, RA[0] falling), at both corners. The write period is set by the
