@@ -365,5 +365,58 @@ are from one clean run at commit 24512a1 under ``taskset -c 0,1`` with nothing e
      - 1353 s, 22.6 minutes (40.4 core-min)
 
 The read path bench simulates 39.1 ns of the extracted block (5,963 transistors) at each corner, 12.1 s per
-simulated ns at typical and 9.5 s at slow on one core each, about 14 core-minutes in all. The run fits the plan's 90 minutes on 2 cores with 67 minutes to spare. The rate bench on garf16x8 is the plan's largest
-stage (60 core-minutes) and is still to come.
+simulated ns at typical and 9.5 s at slow on one core each, about 14 core-minutes in all. The run fits the plan's 90 minutes on 2 cores with 67 minutes to spare. The rate bench on garf16x8, the plan's largest
+stage (60 core-minutes), is in the next section.
+
+The rate bench on garf16x8
+--------------------------
+
+signoff's bench ``rates`` now simulates garf16x8's extraction at both corners on every run: the read sequence and
+the write sequence with its quiet tail at the committed periods, and each sequence one step below up to the cycle
+after its first failure. The check stage gains it inside signoff, and the read path bench stays in the block checks.
+The runs are on clean clones of main with an empty HOME: at commit 96a7d10 on all 8 cores, and at commit 726c0de
+under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 8 cores, 96a7d10
+     - 2 cores, 726c0de
+   * - install
+     - 14 s (0.2 core-min)
+     - 15 s (0.2 core-min)
+   * - build
+     - 324 s (30.2 core-min)
+     - 691 s (21.4 core-min); flows side by side with the characterisation: garf16x8_flops 301 s,
+       garf16x8 on the platform's tracks 431 s and on the pin grid 292 s
+   * - check, of which
+     - 1175 s (69.2 core-min)
+     - 2371 s (74.6 core-min)
+   * - pytest
+     - 65 s
+     - 81 s
+   * - block checks, the read path bench among them
+     - 616 s; read path bench 570 s at typical and 468 s at slow
+     - 714 s; read path bench 664 s at typical and 552 s at slow
+   * - read lines
+     - 35 s
+     - 49 s
+   * - baseline checks
+     - 17 s
+     - 17 s
+   * - signoff, its checks side by side
+     - 437 s, of which the spec group (rate, strike and spacing benches side by side) 385 s
+     - 1503 s, of which the spec group 1370 s
+   * - total
+     - 1513 s, 25.2 minutes (99.6 core-min)
+     - 3077 s, 51.3 minutes (96.2 core-min)
+
+The rate bench simulates 47.8 ns of garf16x8 (5,963 transistors) at typical and 72.4 ns at slow. On 8 cores, with
+four workers a corner and the rest of signoff beside it, that took 24.9 s per simulated ns at typical and 15.6 s at
+slow, 19.9 and 18.9 core-minutes. On 2 cores, one worker a corner, it took 25.5 s per ns at typical and 16.7 s at slow, 20.3 and
+20.1 core-minutes, and the two corners side by side set signoff's time. The 2-core run fits the plan's 90 minutes
+with 39 minutes to spare, and both runs gave the same figures.
+
+The plan budgets 60 core-minutes for this stage; it costs about 40. The baseline's whole measurement grew to 60.5
+and 93.0 simulated ns, because one step below each sequence now runs from its start, but it stays offline.
