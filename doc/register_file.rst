@@ -1267,12 +1267,13 @@ and 0.677 ns.
 Every row is met at both corners. The read period is set by the walk, not by the write-through: one step below,
 the first read to fail is cycle 7 (RA 3 to 2, RA[0] falling), at both corners. The write period is set by the
 write with one WE copy held against the other two: one step below, cycle 10 (word 10 written with copy 2 held low)
-leaves two or three bits of the word unwritten. garf16x8's RD comes through a kit mux2 after the output register,
-so its CLK to RD is close to the baseline's at typical although its registers are clocked 0.25 ns earlier, and
-shorter at slow.
+leaves one bit of the word unwritten at typical and two at slow. garf16x8's RD comes through a kit mux2 after the
+output register, so its CLK to RD is close to the baseline's at typical although its registers are clocked
+0.25 ns earlier, and shorter at slow.
 
 The searches ran at commit 62c9453 (typical, and the read at slow) and bf2ec73 (the write at slow, after the words
-were judged later), 43 runs in all. Each period passes and the one 2 ps under it fails:
+were judged later), 43 runs in all, besides a first write search at slow that judged the words too early and
+failed at both 600 ps and 1300 ps (review row M1). Each period passes and the one 2 ps under it fails:
 
 .. list-table::
    :header-rows: 1
