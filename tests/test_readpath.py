@@ -298,11 +298,14 @@ def test_flop_nodes_as_the_rate_bench_finds_them():
 
 
 def test_preload_switches_set_the_complement_nodes_opposite():
-    nodes = readpath.Nodes({(0, 0): ("x1", "x2", "x3", "x4")}, {}, {"hit_flop": ("hit_q", "m", "s[1]")},
-                           {}, {}, "", "", {}, {})
-    switches = readpath.preload_switches(nodes, [0x01] + [0] * 15, {"hit_flop": 0})
-    assert [line.split()[1:3] for line in switches] == [["x1", "VDD"], ["x2", "VSS"], ["x3", "VDD"], ["x4", "VSS"],
-                                                       ["s_1_", "VSS"]]
+    nodes = readpath.Nodes({(0, 0): ("x1", "x2", "x3", "x4")}, {(0, 0): "q0[0]"},
+                           {"hit_flop": ("hit_q", "m", "s[1]")}, {}, {}, "", "", {}, {})
+    text = rates.preloaded(".subckt garf16x8 VDD VSS\n.ends\n", readpath.stored_bits(nodes), [0x01] + [0] * 15,
+                           flops=readpath.flop_switches(nodes, {"hit_flop": 0}), extra=["Xdelay a b VDD VSS cell"])
+    lines = text.splitlines()[1:-1]
+    assert lines[0] == "Xdelay a b VDD VSS cell"
+    assert [line.split()[1:3] for line in lines[1:]] == [["x1", "VDD"], ["x2", "VSS"], ["x3", "VDD"], ["x4", "VSS"],
+                                                        ["s_1_", "VSS"]]
 
 
 # start state

@@ -344,6 +344,14 @@ class Cell:
         return self.group.find("ff") or self.group.find("latch")
 
 
+def single_pin(storage: Group, attribute: str, cell: str) -> str:
+    """The one pin that a flop's clocked_on or a latch's enable names."""
+    clocks = atoms(parse_expression(storage.get(attribute, ""), storage.where(attribute)))
+    if len(clocks) != 1:
+        raise storage.error(f"{attribute} of {cell} is not a single pin", attribute)
+    return clocks.pop()
+
+
 def flagged_pin(group: Group, attribute: str) -> str:
     pins = [name for pin in group.pins() if pin.get(attribute, "false").lower() == "true" for name in pin.args]
     if len(pins) != 1:
@@ -397,17 +405,9 @@ class Library:
         ff, latch = group.find("ff"), group.find("latch")
         gating = group.get("clock_gating_integrated_cell")
         if ff is not None:
-            clocked_on = ff.get("clocked_on", "")
-            clocks = atoms(parse_expression(clocked_on, ff.where("clocked_on")))
-            if len(clocks) != 1:
-                raise ff.error(f"clocked_on of {name} is not a single pin", "clocked_on")
-            cell.kind, cell.clock = "flop", clocks.pop()
+            cell.kind, cell.clock = "flop", single_pin(ff, "clocked_on", name)
         elif latch is not None:
-            enable = latch.get("enable", "")
-            clocks = atoms(parse_expression(enable, latch.where("enable")))
-            if len(clocks) != 1:
-                raise latch.error(f"enable of {name} is not a single pin", "enable")
-            cell.kind, cell.clock = "latch", clocks.pop()
+            cell.kind, cell.clock = "latch", single_pin(latch, "enable", name)
         elif gating is not None:
             # Only an AND-type gate leaves its output low while the enable is held low
             if not gating.startswith("latch_posedge"):

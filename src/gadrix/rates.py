@@ -600,9 +600,9 @@ def switch_to(node: str, level: int, control: str, name: str) -> str:
 
 
 def preloaded(text: str, storage: dict, preload: list[int], tail: bool = False,
-              flops: dict[str, tuple[str, int]] | None = None) -> str:
-    """The renamed netlist with a switch from each stored node to the supply of its preloaded value, and from each
-    flop of flops (name to its slave node and value) to its own.
+              flops: dict[str, tuple[str, int]] | None = None, extra: list[str] = ()) -> str:
+    """The renamed netlist with a switch from each stored node to the supply of its preloaded value, from each
+    flop of flops (name to its slave node and value) to its own, and the extra lines, all before .ends.
 
     .ic held the nodes through gmin stepping, which then took over ten minutes, and a .nodeset is lost in gmin
     stepping, so the words are set by switches inside the block that open before the first edge.
@@ -621,7 +621,7 @@ def preloaded(text: str, storage: dict, preload: list[int], tail: bool = False,
                              for level, control in ((0, "reload_zeros"), (1, "reload_ones"))]
     for name, (node, value) in sorted((flops or {}).items()):
         switches.append(switch_to(node, value, "preload_hold", f"preload_{name}"))
-    lines[ends[0]:ends[0]] = switches
+    lines[ends[0]:ends[0]] = [*extra, *switches]
     return "\n".join(lines) + "\n"
 
 

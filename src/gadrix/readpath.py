@@ -468,28 +468,16 @@ def split_delay(text: str, enable: str) -> tuple[str, str, str]:
 
 # deck
 
-def with_switches(text: str, switches: list[str]) -> str:
-    lines = text.rstrip("\n").split("\n")
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise ReadPathError(f"the block netlist must hold one .subckt, found {len(ends)} .ends lines")
-    lines[ends[0]:ends[0]] = switches
-    return "\n".join(lines) + "\n"
+def stored_bits(nodes: Nodes) -> dict[tuple[int, int], rates.Stored]:
+    """Each bitcell as the rate bench stores it: judged on Q, set on X1 and X3 to the value and X2 and X4 to its
+    complement."""
+    return {key: rates.Stored(nodes.bit_q[key], tuple((node, number % 2 == 1) for number, node in enumerate(cell)))
+            for key, cell in nodes.bitcells.items()}
 
 
-def preload_switches(nodes: Nodes, preload: list[int], state: dict[str, int]) -> list[str]:
-    """A switch from every preloaded node to the supply of its value, closed until just before edge 0."""
-    switches = []
-    for (word, bit), cell in sorted(nodes.bitcells.items()):
-        value = (preload[word] >> bit) & 1
-        for number, node in enumerate(cell, 1):
-            level = value if number % 2 else 1 - value
-            switches.append(f"Spreload_{word}_{bit}_x{number} {plain(node)} {'VDD' if level else 'VSS'} "
-                            f"preload_hold 0 gadrix_preload")
-    for name, value in sorted(state.items()):
-        slave = nodes.flops[name][2]
-        switches.append(f"Spreload_{name} {plain(slave)} {'VDD' if value else 'VSS'} preload_hold 0 gadrix_preload")
-    return switches
+def flop_switches(nodes: Nodes, state: dict[str, int]) -> dict[str, tuple[str, int]]:
+    """Each flop's slave node with the value it is set to."""
+    return {name: (nodes.flops[name][2], value) for name, value in state.items()}
 
 
 def inside(net: str) -> str:
@@ -701,7 +689,7 @@ class RateExtras:
     nodes: Nodes
 
     def switched(self, plan: Plan) -> dict[str, tuple[str, int]]:
-        return {name: (self.nodes.flops[name][2], value) for name, value in flop_state(plan).items()}
+        return flop_switches(self.nodes, flop_state(plan))
 
     def vectors(self, plan: Plan) -> list[str]:
         nets = [node for flop in self.nodes.flops.values() for node in (flop[0], flop[2])]
@@ -740,10 +728,8 @@ def garf_parts(block: rates.Block, routed: Path, report: Path) -> tuple[dict, ra
         nodes = find_nodes(block, instances, FLOPS)
     except ReadPathError as error:
         raise RateError(str(error)) from None
-    storage = {key: rates.Stored(nodes.bit_q[key], tuple((node, number % 2 == 1) for number, node in enumerate(cell)))
-               for key, cell in nodes.bitcells.items()}
     access = [rates.Access(path.address, path.bit, path.edge, path.arrival_ns) for path in named]
-    return storage, rates.Paths(nodes.d_nets, nodes.register_clocks, access, words), RateExtras(nodes)
+    return stored_bits(nodes), rates.Paths(nodes.d_nets, nodes.register_clocks, access, words), RateExtras(nodes)
 
 
 # run
@@ -966,8 +952,8 @@ def run(args, corner: str) -> Report:
     nodes = find_nodes(block, instances, sorted(state), enables)
     names = vectors(nodes)
     netlist = work / f"{TOP}_readpath.spice"
-    netlist.write_text(with_switches(rates.plain_netlist(block),
-                                     delay_lines + preload_switches(nodes, plan.preload, state)))
+    netlist.write_text(rates.preloaded(rates.plain_netlist(block), stored_bits(nodes), plan.preload,
+                                       flops=flop_switches(nodes, state), extra=delay_lines))
     lines = rates.deck(plan, period, vdd, header, netlist, block, names)
 
     started = time.monotonic()
